@@ -99,3 +99,26 @@ def worst(values, key=abs):
     if not values:
         raise MeasurementError("worst of nothing")
     return max(values, key=key)
+
+
+def pulses(time, values, level, start=None, stop=None):
+    """Start times and widths of the high pulses of VALUES inside [start, stop].
+
+    A pulse already high at START begins there, and one still high at STOP ends there.
+    """
+    time, values = _checked(time, values)
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} is not inside the waveform")
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    falls = falls[(falls > start) & (falls < stop)]
+    if np.interp(start, time, values) >= level:
+        rises = np.concatenate(([start], rises))
+    if np.interp(stop, time, values) >= level:
+        falls = np.concatenate((falls, [stop]))
+    if rises.size != falls.size or np.any(falls < rises):
+        raise MeasurementError("rising and falling edges do not alternate")
+    return rises, falls - rises

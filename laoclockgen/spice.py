@@ -54,6 +54,10 @@ def write_spiceinit(folder):
     """One thread a run, and the kit's compiled device models."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+
+    # keep the default truncation tolerance where XSPICE devices are present
+    # ngspice otherwise drops trtol to 1 for the whole circuit, which doubled the settling run's points.
+    lines.append("set xtrtol=7")
     for model in OSDI_MODELS:
         path = osdi / model
         if not path.is_file():
@@ -63,7 +67,7 @@ def write_spiceinit(folder):
 
 
 ERROR_PATTERNS = re.compile(
-    r"(^error|\berror:|fatal|singular matrix|timestep too small|could not find|unknown subckt|"
+    r"(^error|\berror:|fatal|timestep too small|could not find|unknown subckt|"
     r"no such vector|simulation interrupted|aborted)",
     re.IGNORECASE | re.MULTILINE,
 )

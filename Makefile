@@ -1,0 +1,42 @@
+# laoclockgen make targets
+
+PYTHON ?= python3
+CORNER ?= typical
+CONFIG := signoff/laoclockgen.toml
+
+.PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
+        prescaler-gds prescaler-lvs bringup budget datasheet
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Unmet rows and parts not built yet (signoff/pending):"
+	@cat signoff/pending
+
+check: test pending signoff
+
+# Whole transistor loop, recorded under runs/
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/record.py loop $(CORNER)
+
+plots: vco-plot settling-plot
+
+vco-plot:
+	signoff sim $(CONFIG) vco --corner typical
+	$(PYTHON) benches/vco.py --plot build/signoff/laoclockgen.sim.vco/spec/vco/typical doc/vco_tuning.png
+
+settling-plot:
+	signoff sim $(CONFIG) settling --corner typical
+	$(PYTHON) benches/plot_settling.py build/signoff/laoclockgen.sim.settling/spec/settling/typical doc/settling.png
+
+prescaler-gds prescaler-lvs bringup budget datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1

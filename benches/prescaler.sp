@@ -1,0 +1,45 @@
+Prescaler through its clock driver, loaded by the counters
+.param fin = {fin_ghz*1e9}
+.param tstop = {2n + 5*31/fin}
+
+* supply
+vdd vdd 0 {vdd}
+
+* tank-like differential drive, 150 ohm per side as the tank at Q = 10
+vinp srcp 0 sin({vdd/2} 0.4 {fin})
+vinn srcn 0 sin({vdd/2} -0.4 {fin})
+rsrcp srcp tankp 150
+rsrcn srcn tankn 150
+
+* output buffer coupling capacitors on both tank nodes
+cbufp tankp 0 20f
+cbufn tankn 0 20f
+
+* divider chain at P = 7, S = 3, so that both moduli occur
+xdrv vdd 0 tankp clk psdrv
+xps vdd 0 clk mc pout prescaler
+xcnt vdd 0 pout hi hi hi lo hi hi mc div counters
+xtog vdd 0 div tout toggle
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* PFD clock pin and frequency counter clock pin, with wire
+cpfd div 0 6f
+cfreq tout 0 8f
+
+* defined start: prescaler state, program count at 1 so that it reloads on the first edge
+.ic v(xps.x1)=0 v(xps.x2)=0 v(xps.x3)={vdd}
+.ic v(xcnt.c0_b)=0 v(xcnt.c1_b)={vdd} v(xcnt.c2_b)={vdd} v(xcnt.c3_b)={vdd}
+.ic v(xcnt.w0_b)={vdd} v(xcnt.w1_b)={vdd} v(xcnt.dv_b)={vdd}
+
+* input frequency in GHz, written beside the waveforms for the post script
+vfreq freq 0 {fin_ghz}
+
+.option method=trap
+.tran {1/(50*fin)} {tstop}
+
+.control
+run
+wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave) i(v.xps.vamm) i(v.xps.vams)
+.endc
+.end

@@ -1,0 +1,172 @@
+"""VCO bench measurement"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import vco  # noqa: E402
+from laoclockgen import spice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def band_curves(centres, gain=200e6, bend=-150e6):
+    """Frequencies of bands with the given mid-range centres, gain in Hz/V and a quadratic bend."""
+    points = np.array(vco.control_points(VDD))
+    offset = points - VDD / 2
+    return points, np.array([centre + gain * offset + bend * offset**2 for centre in centres])
+
+
+def write_wave(path, frequency, amplitude, supply_current, duration=1.2e-9, step=3.75e-12):
+    """Write a wrdata file of a sine on outp and outn and a steady supply current."""
+    time = np.arange(0, duration, step)
+    outp = 0.6 + amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    outn = 1.2 - outp
+    supply = np.full_like(time, supply_current)
+    columns = [time, outp, time, outn, time, supply]
+    np.savetxt(path, np.stack(columns, axis=1))
+
+
+# control points
+
+def test_control_points_hold_ends_and_taps():
+    print("control points at 1.2 V and 1.14 V")
+    for vdd in (1.2, 1.14):
+        points = vco.control_points(vdd)
+        assert points[0] == 0.25 and points[-1] == pytest.approx(vdd - 0.25)
+        for share in (1 / 3, 1 / 2, 2 / 3):
+            assert round(share * vdd, 6) in points
+        assert len(points) == 9
+
+
+def test_band_bits_put_b0_first():
+    assert vco.band_bits(1) == [1, 0, 0, 0]
+    assert vco.band_bits(8) == [0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        vco.band_bits(16)
+
+
+# local slope
+
+def test_slope_of_known_curve():
+    print("slope of a quadratic at the taps")
+    points, curves = band_curves([5.0e9])
+    for share in (1 / 3, 1 / 2, 2 / 3):
+        at = share * VDD
+        expected = 200e6 + 2 * -150e6 * (at - VDD / 2)
+        assert vco.local_slope(points, curves[0], at) == pytest.approx(expected, rel=1e-9)
+
+
+def test_slope_keeps_its_sign_and_ignores_order():
+    points, curves = band_curves([5.0e9], gain=-180e6, bend=0)
+    shuffled = np.array([4, 0, 8, 2, 6, 1, 7, 3, 5])
+    slope = vco.local_slope(points[shuffled], curves[0][shuffled], VDD / 2)
+    assert slope == pytest.approx(-180e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, frequency, at", [
+    ([0.5, 0.6, 0.7], [5e9, np.nan, 5.1e9], 0.6),
+    ([0.5, 0.6], [5e9, 5.1e9, 5.2e9], 0.6),
+    ([0.5, 0.6, 0.7], [5e9, 5.05e9, 5.1e9], 0.7),
+    ([0.5, 0.5, 0.7], [5e9, 5.05e9, 5.1e9], 0.6),
+])
+def test_slope_refuses_bad_input(vctrl, frequency, at):
+    with pytest.raises(ValueError):
+        vco.local_slope(vctrl, frequency, at)
+
+
+# band overlap
+
+def test_overlap_of_known_bands():
+    print("overlap of three bands, falling and rising with the code")
+    ranges = [(5.00e9, 5.10e9), (4.96e9, 5.06e9), (4.95e9, 4.99e9)]
+    centres = [5.05e9, 5.01e9, 4.97e9]
+    expected = [150.0, 75.0]
+    assert vco.band_overlaps(ranges, centres) == pytest.approx(expected)
+    assert vco.band_overlaps(ranges[::-1], centres[::-1]) == pytest.approx(expected[::-1])
+
+
+def test_overlap_gap_is_negative():
+    overlap = vco.band_overlaps([(5.00e9, 5.04e9), (4.90e9, 4.98e9)], [5.02e9, 4.94e9])
+    assert overlap == pytest.approx([-25.0])
+
+
+@pytest.mark.parametrize("ranges, centres", [
+    ([(5.0e9, 5.1e9)], [5.05e9]),
+    ([(5.0e9, 5.1e9), (4.9e9, 5.0e9)], [5.05e9]),
+    ([(5.1e9, 5.0e9), (4.9e9, 5.0e9)], [5.05e9, 4.95e9]),
+    ([(5.0e9, 5.1e9), (4.9e9, 5.0e9)], [5.05e9, 5.05e9]),
+    ([(5.0e9, np.nan), (4.9e9, 5.0e9)], [5.05e9, 4.95e9]),
+])
+def test_overlap_refuses_bad_input(ranges, centres):
+    with pytest.raises(ValueError):
+        vco.band_overlaps(ranges, centres)
+
+
+# bench figures
+
+def test_figures_of_known_bands():
+    print("figures of four bands, 40 MHz apart")
+    points, curves = band_curves([5.10e9, 5.06e9, 5.02e9, 4.98e9], bend=0)
+    figures = vco.tuning_figures(points, curves, VDD, [4, 5, 6, 7])
+    assert figures["fmax_ghz"] == pytest.approx(5.10 + 0.2 * 0.35, abs=1e-9)
+    assert figures["fmin_ghz"] == pytest.approx(4.98 - 0.2 * 0.35, abs=1e-9)
+
+    # a band covers 140 MHz, 3.5 steps of 40 MHz
+    assert figures["overlap_pct"] == pytest.approx(250.0)
+    assert figures["kv_mid_b05"] == pytest.approx(200.0)
+    assert figures["kv_lo_b07"] == pytest.approx(200.0)
+
+
+def test_figures_pick_the_worst_pair_in_either_place():
+    print("smallest overlap at the first pair, then at the last")
+    for centres, worst_pair in (([5.10e9, 5.00e9, 4.96e9], 0), ([5.10e9, 5.06e9, 4.96e9], 1)):
+        points, curves = band_curves(centres, bend=0)
+        figures = vco.tuning_figures(points, curves, VDD, [0, 1, 2])
+        step = abs(centres[worst_pair] - centres[worst_pair + 1])
+        assert figures["overlap_pct"] == pytest.approx(100 * (140e6 - step) / step)
+
+
+def test_figures_refuse_bands_out_of_order_or_missing():
+    points, curves = band_curves([5.10e9, 5.06e9, 5.02e9], bend=0)
+    with pytest.raises(ValueError):
+        vco.tuning_figures(points, curves, VDD, [2, 1, 0])
+    with pytest.raises(ValueError):
+        vco.tuning_figures(points, curves, VDD, [0, 1, 3])
+    with pytest.raises(ValueError):
+        vco.tuning_figures(points, curves[:, :-1], VDD, [0, 1, 2])
+    broken = curves.copy()
+    broken[1, 4] = np.nan
+    with pytest.raises(ValueError):
+        vco.tuning_figures(points, broken, VDD, [0, 1, 2])
+
+
+# one transient
+
+def test_point_of_known_wave(tmp_path):
+    print("frequency, swing and power of a 5.2 GHz sine")
+    path = tmp_path / "wave.txt"
+    write_wave(path, 5.2e9, 1.0, -3e-3)
+    frequency, swing, power = vco.point_figures(path, VDD)
+    assert frequency == pytest.approx(5.2e9, rel=2e-4)
+    assert swing == pytest.approx(1.0, rel=2e-3)
+    assert power == pytest.approx(3.6e-3, rel=1e-6)
+
+
+def test_point_without_oscillation_fails(tmp_path):
+    path = tmp_path / "flat.txt"
+    write_wave(path, 5.2e9, 0.02, -3e-3)
+    with pytest.raises(vco.OscillationError):
+        vco.point_figures(path, VDD)
+
+
+def test_point_with_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        vco.point_figures(tmp_path / "absent.txt", VDD)
+    with pytest.raises(ValueError):
+        vco.point_figures(CASES / "vco_garbled.txt", VDD)
