@@ -1,5 +1,4 @@
 Whole divider chain at a programmed ratio
-.param ratio = 32
 .param fin = 5.3e9
 .param program = {floor(ratio/4)}
 .param swallow = {ratio - 4*floor(ratio/4)}

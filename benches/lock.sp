@@ -53,6 +53,7 @@ cvaractor vctrl 0 0.56p
 run
 
 * Net charge into the filter, integrated on the solver's own steps
+* The constants below repeat the .param lines, which a control block cannot read.
 let charge = integ(i(vmeter))
 linearize v(vctrl) charge v(ref) v(div) v(vdd)
 let step = time[1] - time[0]
@@ -82,14 +83,24 @@ end
 let ripple_mv = 1e3 * vecmax(ripple)
 let current_wander_na = 1e9 * (vecmax(cycle_charge) - vecmin(cycle_charge)) / tper
 
-* Drift and net current over the last 78 cycles
+* Drift and net current over the last 78 cycles, about 0.5 us
 let final = floor((tref + last * tper - tper / 2) / step + 0.5)
 let first = final - span * points
+if first lt 0
+  echo "lock: the run is too short for the drift window"
+  let first = 0
+  let span = -1
+end
 let vstart = mean(v(vctrl)[first, first + points])
 let vend = mean(v(vctrl)[final, final + points])
 let drift_mv_per_us = 1e-3 * (vend - vstart) / (span * tper)
 let net_current_na = 1e9 * (charge[final] - charge[first]) / (span * tper)
 let static_offset_ps = 1e12 * (charge[final] - charge[first]) / span / icp
+
+* Change of that offset from the first half of the window to the second
+let middle = first + floor(span / 2) * points
+let early = (charge[middle] - charge[first]) - (charge[final] - charge[middle])
+let offset_drift_ps_per_us = -1e12 * early / floor(span / 2) / icp / (floor(span / 2) * tper * 1e6)
 
 * Offset at the detector's inputs, last cycle
 let first = floor((tref + last * tper - tper / 4) / step + 0.5)
@@ -102,11 +113,15 @@ let tref_pfd = time[nref - 1] + step * (half - v(ref)[nref - 1]) / (v(ref)[nref]
 let tdiv_pfd = time[ndiv - 1] + step * (half - v(div)[ndiv - 1]) / (v(div)[ndiv] - v(div)[ndiv - 1])
 let pfd_offset_ps = 1e12 * (tdiv_pfd - tref_pfd)
 
+* Figures, the drift ones only from a whole window
 echo "ripple_mv = $&ripple_mv"
-echo "drift_mv_per_us = $&drift_mv_per_us"
-echo "net_current_na = $&net_current_na"
-echo "static_offset_ps = $&static_offset_ps"
 echo "current_wander_na = $&current_wander_na"
 echo "pfd_offset_ps = $&pfd_offset_ps"
+if span gt 0
+  echo "drift_mv_per_us = $&drift_mv_per_us"
+  echo "net_current_na = $&net_current_na"
+  echo "static_offset_ps = $&static_offset_ps"
+  echo "offset_drift_ps_per_us = $&offset_drift_ps_per_us"
+end
 .endc
 .end

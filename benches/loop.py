@@ -24,12 +24,14 @@ SETTLING_STEP = 200e-12
 SETTLING_MAX_STEP = 100e-12
 WANDER_CYCLES = 20
 SETTLING_CYCLES = 220
+WHOLE_CYCLES = 120
 CYCLES_ENABLED = 10
 CYCLES_WARMUP = 2
 EARLIEST_EDGE = 0.3e-9
 REFERENCE_EDGE = 100e-12
 SOURCE_OHMS = 50
 VCTRL_SHIFT_MIN = 0.5e-3
+VCO_SHIFT_MIN_PPM = 20
 
 
 def log(message):
@@ -367,29 +369,46 @@ def closed_loop(folder, fit, start, ratio, vdd, offset, cycles_total, name):
     return whole_loop_run(folder, deck, name, vdd), loopen_at
 
 
-def cycles_figures(run, ratio, vdd, loopen_at, offset):
-    """Count, sign of the correction, power and swing over the cycles after the loop closed."""
+def cycles_figures(run, ratio, vdd, loopen_at):
+    """Count, power and swing after the loop closed, and where vctrl and the VCO ended."""
     stamps, waves = run["time"], run["waves"]
     enabled = stamps >= loopen_at
     div_edges = run["div_edges"][run["div_edges"] > loopen_at]
     if div_edges.size < CYCLES_ENABLED - 1:
         raise measure.MeasurementError(f"only {div_edges.size} divider edges after the loop closed")
     counts = measure.counts_per_period(run["vco_edges"], div_edges)
-    start = float(np.interp(loopen_at, stamps, waves["vctrl"]))
-    last = stamps >= stamps[-1] - REFERENCE_PERIOD
-    shift = float(np.mean(waves["vctrl"][last])) - start
-    expected = 1 if offset > 0 else -1
+    last = stamps >= div_edges[-2]
+    last_vco = run["vco_edges"][(run["vco_edges"] >= div_edges[-2]) & (run["vco_edges"] <= div_edges[-1])]
     errors = measure.phase_errors(run["ref_edges"], div_edges)
     return {
         "count_error": int(np.sum(counts != ratio)),
-        "wrong_sign": int(shift * expected < VCTRL_SHIFT_MIN),
-        "vctrl_shift_mv": shift * 1e3,
+        "end_vctrl_v": float(np.mean(waves["vctrl"][last])),
+        "end_frequency_hz": measure.frequency(last_vco),
         "first_error_ps": float(errors[0]) * 1e12,
         "last_error_ps": float(errors[-1]) * 1e12,
         "power_mw": float(-np.mean(waves["supply"][enabled]) * vdd * 1e3),
         "swing_mv": min(measure.peak_to_peak(waves["clk_p"][enabled]),
                         measure.peak_to_peak(waves["clk_n"][enabled])) * 1e3,
     }
+
+
+def correction_signs(lead, zero, lag):
+    """Wrong-sign count of the lead and lag runs against the run with no offset.
+
+    The VCO and its bias still drift after the start, by the same amount in all three runs,
+    so each run's correction is where it ended against where the zero-offset run ended.
+    A lead must end with vctrl and the VCO higher, a lag lower, by at least the thresholds.
+    """
+    wrong = 0
+    for run, sign in ((lead, 1), (lag, -1)):
+        vctrl_moved = sign * (run["end_vctrl_v"] - zero["end_vctrl_v"]) >= VCTRL_SHIFT_MIN
+        vco_moved = sign * (run["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6 >= VCO_SHIFT_MIN_PPM
+        wrong += int(not (vctrl_moved and vco_moved))
+    return wrong
+
+
+CYCLES_CASES = ((32, 1), (32, 0), (32, -1), (31, 0))
+SIDES = {1: "lead", 0: "zero", -1: "lag"}
 
 
 def cycles(folder, vdd, offset=50e-12):
@@ -399,28 +418,33 @@ def cycles(folder, vdd, offset=50e-12):
 
     def case(ratio, sign):
         fit, begin = starts[ratio]
-        name = f"n{ratio}_{'lead' if sign > 0 else 'lag'}"
+        name = f"n{ratio}_{SIDES[sign]}"
         run, loopen_at = closed_loop(folder, fit, begin, ratio, vdd, sign * offset, CYCLES_ENABLED, name)
-        result = cycles_figures(run, ratio, vdd, loopen_at, sign * offset)
-        log(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()))
-        return name, result
+        result = cycles_figures(run, ratio, vdd, loopen_at)
+        log(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in result.items()))
+        return (ratio, sign), result
 
     with ThreadPoolExecutor(2) as pool:
         starts = dict(zip(RATIOS, pool.map(start, RATIOS)))
-    with ThreadPoolExecutor(4) as pool:
-        results = dict(pool.map(lambda pair: case(*pair), [(ratio, sign) for ratio in RATIOS for sign in (1, -1)]))
+    with ThreadPoolExecutor(len(CYCLES_CASES)) as pool:
+        results = dict(pool.map(lambda pair: case(*pair), CYCLES_CASES))
 
+    lead, zero, lag = results[(32, 1)], results[(32, 0)], results[(32, -1)]
     figures = {
         "count_error": sum(result["count_error"] for result in results.values()),
-        "wrong_sign": sum(result["wrong_sign"] for result in results.values()),
+        "wrong_sign": correction_signs(lead, zero, lag),
         "power_mw": max(result["power_mw"] for result in results.values()),
         "swing_mv": min(result["swing_mv"] for result in results.values()),
+        "lead_vctrl_mv": (lead["end_vctrl_v"] - zero["end_vctrl_v"]) * 1e3,
+        "lag_vctrl_mv": (lag["end_vctrl_v"] - zero["end_vctrl_v"]) * 1e3,
+        "lead_vco_ppm": (lead["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6,
+        "lag_vco_ppm": (lag["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6,
     }
-    for name, result in results.items():
-        figures[f"vctrl_shift_{name}_mv"] = result["vctrl_shift_mv"]
-        figures[f"count_error_{name}"] = result["count_error"]
-    (folder / "cycles.json").write_text(json.dumps({"starts": {str(k): v[1] for k, v in starts.items()},
-                                                    "results": results}))
+    for (ratio, sign), result in results.items():
+        figures[f"count_error_n{ratio}_{SIDES[sign]}"] = result["count_error"]
+    (folder / "cycles.json").write_text(json.dumps({
+        "starts": {str(ratio): value[1] for ratio, value in starts.items()},
+        "results": {f"{ratio}:{sign}": result for (ratio, sign), result in results.items()}}))
     return figures
 
 
@@ -495,7 +519,7 @@ def main():
     parser.add_argument("run", choices=["settling", "cycles", "whole"])
     parser.add_argument("--ratio", type=int, choices=sorted(RATIOS), default=32)
     parser.add_argument("--duration-cycles", type=int, default=None,
-                        help="reference cycles to run (settling 220, whole 250)")
+                        help="reference cycles to run (settling 220, whole 120)")
     arguments = parser.parse_args()
 
     vdd = spice.corner_parameter("vdd")
@@ -506,7 +530,7 @@ def main():
     elif arguments.run == "cycles":
         figures = cycles(folder, vdd)
     else:
-        figures = whole(folder, vdd, arguments.ratio, arguments.duration_cycles or 250)
+        figures = whole(folder, vdd, arguments.ratio, arguments.duration_cycles or WHOLE_CYCLES)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

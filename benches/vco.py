@@ -141,22 +141,27 @@ quit
 """
 
 
-def startup_gain(folder, band, vctrl, name="startup"):
-    """Small-signal loop gain of the pairs against every loss of the loaded tank, at resonance.
+def startup_figures(log_text):
+    """Loop gain and resonance (Hz) from the log of a start-up run.
 
     The pairs give a negative differential conductance of (gm_n + gm_p)/2. The net conductance
-    at resonance is the loss less that, so the gain is pair_gm / (net + pair_gm).
+    at resonance is the tank loss less that, so the gain is pair_gm / (net + pair_gm).
     """
-    folder = Path(folder) / f"band_{band:02d}"
-    log = spice.run(startup_deck(band, vctrl), folder, name)
-    values = spice.measures(log)
+    values = spice.measures(log_text)
     missing = {"pair_gm", "resonance", "net_conductance"} - set(values)
     if missing:
-        raise spice.SimulationError(f"start-up run of band {band} gave no {', '.join(sorted(missing))}")
+        raise spice.SimulationError(f"start-up run gave no {', '.join(sorted(missing))}")
     loss = values["net_conductance"] + values["pair_gm"]
-    if values["pair_gm"] <= 0 or loss <= 0:
-        raise spice.SimulationError(f"start-up run of band {band} gave a loss of {loss:.3g} S")
+    if values["pair_gm"] <= 0 or loss <= 0 or values["resonance"] <= 0:
+        raise spice.SimulationError(f"start-up run gave pair gm {values['pair_gm']:.3g} S "
+                                    f"and loss {loss:.3g} S")
     return values["pair_gm"] / loss, values["resonance"]
+
+
+def startup_gain(folder, band, vctrl, name="startup"):
+    """Small-signal loop gain of the pairs against every loss of the loaded tank, and its resonance."""
+    folder = Path(folder) / f"band_{band:02d}"
+    return startup_figures(spice.run(startup_deck(band, vctrl), folder, name))
 
 
 def point_figures(path, vdd):
@@ -295,13 +300,16 @@ def main():
         frequency = np.array([results[band]["frequency"] for band in bands])
         figures = tuning_figures(points, frequency, vdd, bands)
 
-        # check start-up at the ends of the bank
-        def one_startup(band):
-            gain, resonance = startup_gain(folder, band, points[mid])
-            print(f"band {band:2d}: start-up gain {gain:.2f} at {resonance / 1e9:.3f} GHz", file=sys.stderr)
+        # check start-up at the ends of the bank, at the lowest and the mid control voltage
+        def one_startup(case):
+            band, vctrl = case
+            gain, resonance = startup_gain(folder, band, vctrl, name=f"startup_{vctrl:.3f}")
+            print(f"band {band:2d}, vctrl {vctrl:.3f} V: start-up gain {gain:.2f} at "
+                  f"{resonance / 1e9:.3f} GHz", file=sys.stderr)
             return gain
 
-        figures["startup_gain"] = min(pool.map(one_startup, STARTUP_BANDS))
+        cases = [(band, vctrl) for band in STARTUP_BANDS for vctrl in (points[0], points[mid])]
+        figures["startup_gain"] = min(pool.map(one_startup, cases))
     except (spice.SimulationError, OscillationError, measure.MeasurementError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
@@ -322,14 +330,15 @@ def main():
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
 
-        figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+        figure, axes = plt.subplots(figsize=(5.6, 3.4), dpi=100)
         for row, band in enumerate(bands):
             axes.plot(points, frequency[row] / 1e9, marker=".", linewidth=1, label=f"{band}")
         axes.set_xlabel("vctrl (V)")
         axes.set_ylabel("frequency (GHz)")
         axes.set_title(f"VCO bands, {os.environ.get('SIGNOFF_CORNER', 'corner')} corner")
         axes.grid(alpha=0.3)
-        axes.legend(ncol=4, fontsize=5, title="band", title_fontsize=6)
+        axes.legend(ncol=2, fontsize=6, title="band", title_fontsize=7, loc="center left",
+                    bbox_to_anchor=(1.01, 0.5))
         figure.tight_layout()
         figure.savefig(options.plot)
         print(f"wrote {options.plot}", file=sys.stderr)

@@ -16,63 +16,76 @@ xinvc1 c1b c1 vdd vss sg13g2_inv_1
 xinvc2 c2b c2 vdd vss sg13g2_inv_1
 xinvc3 c3b c3 vdd vss sg13g2_inv_1
 
+* Switch drivers
+* Each inverter is skewed so that a steering pair makes before it breaks. Driven straight from
+* the detector, both switches of a pair were half off at the mid-supply crossing, the source
+* node under them fell 120 mV and vctrl took 12 mV kicks at every edge.
+xdgdnp gdn dnb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fast rise
+xdgdnn gdn dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slow fall
+xdgdbp gdnb dn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xdgdbn gdnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdgupp gupb up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slow rise
+xdgupn gupb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ fast fall
+xdgubp gup upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdgubn gup upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * DN legs
 xmdnbase ndnbase vgn vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 4u/1u finger, 8 uA, saturated above 0.1 V
-xsdnbaseo vctrl dn ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12 $ 1u a finger in every leg and in the replica, so drains match at any code
-xsdnbased dummy dnb ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12
+xsdnbaseo vctrl gdn ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12 $ 1u a finger in every leg and in the replica, so drains match at any code
+xsdnbased dummy gdnb ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12
 xtgn0n gn0 c0 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn0p gn0 c0b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn0 gn0 c0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmdn0 ndn0 gn0 vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 1 x 8 uA
-xsdn0o vctrl dn ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsdn0d dummy dnb ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsdn0o vctrl gdn ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsdn0d dummy gdnb ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn1n gn1 c1 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn1p gn1 c1b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn1 gn1 c1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmdn1 ndn1 gn1 vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 2 x 8 uA
-xsdn1o vctrl dn ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-xsdn1d dummy dnb ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xsdn1o vctrl gdn ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xsdn1d dummy gdnb ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xtgn2n gn2 c2 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn2p gn2 c2b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn2 gn2 c2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmdn2 ndn2 gn2 vss vss sg13_lv_nmos w=16u l=1u ng=4 $ 4 x 8 uA
-xsdn2o vctrl dn ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-xsdn2d dummy dnb ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+xsdn2o vctrl gdn ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+xsdn2d dummy gdnb ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
 xtgn3n gn3 c3 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn3p gn3 c3b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn3 gn3 c3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmdn3 ndn3 gn3 vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 8 x 8 uA
-xsdn3o vctrl dn ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
-xsdn3d dummy dnb ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
+xsdn3o vctrl gdn ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
+xsdn3d dummy gdnb ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
 
 * UP legs
 xmupbase nupbase vgp vdd vdd sg13_lv_pmos w=144u l=1u ng=12 $ 12u/1u finger, 8 uA, saturated above 0.1 V
-xsupbaseo vctrl upb nupbase vdd sg13_lv_pmos w=24u l=0.13u ng=12 $ 2u a finger, as the UP replica
-xsupbased dummy up nupbase vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xsupbaseo vctrl gupb nupbase vdd sg13_lv_pmos w=12u l=0.13u ng=12 $ 1u a finger, as the UP replica, so UP and DN switches move equal gate charge
+xsupbased dummy gup nupbase vdd sg13_lv_pmos w=12u l=0.13u ng=12
 xtgp0n gp0 c0 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp0p gp0 c0b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp0 gp0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmup0 nup0 gp0 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 $ 1 x 8 uA
-xsup0o vctrl upb nup0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xsup0d dummy up nup0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsup0o vctrl gupb nup0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsup0d dummy gup nup0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xtgp1n gp1 c1 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp1p gp1 c1b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp1 gp1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmup1 nup1 gp1 vdd vdd sg13_lv_pmos w=24u l=1u ng=2 $ 2 x 8 uA
-xsup1o vctrl upb nup1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xsup1d dummy up nup1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsup1o vctrl gupb nup1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xsup1d dummy gup nup1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xtgp2n gp2 c2 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp2p gp2 c2b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp2 gp2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmup2 nup2 gp2 vdd vdd sg13_lv_pmos w=48u l=1u ng=4 $ 4 x 8 uA
-xsup2o vctrl upb nup2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xsup2d dummy up nup2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xsup2o vctrl gupb nup2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xsup2d dummy gup nup2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xtgp3n gp3 c3 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp3p gp3 c3b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp3 gp3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmup3 nup3 gp3 vdd vdd sg13_lv_pmos w=96u l=1u ng=8 $ 8 x 8 uA
-xsup3o vctrl upb nup3 vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xsup3d dummy up nup3 vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xsup3o vctrl gupb nup3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xsup3d dummy gup nup3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
 
 * DN replica, held at vctrl while it carries 16 uA of the PMOS reference
 xmpr r pb vdd vdd sg13_lv_pmos w=80u l=4u ng=4 $ 4 fingers of the pb diode
@@ -103,7 +116,7 @@ xcca za r cap_cmim w=36u l=36u $ 2 pF Miller
 
 * UP replica, matched to a DN replica at vctrl
 xmru nu vgp vdd vdd sg13_lv_pmos w=24u l=1u ng=2 $ two UP fingers
-xsru u vss nu vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsru u vss nu vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xsrn2 u vdd nr2 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmrn2 nr2 vgn vss vss sg13_lv_nmos w=8u l=1u ng=2
 

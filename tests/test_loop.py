@@ -65,41 +65,50 @@ def synthetic_run(ratio, offset, vctrl_end, missing_edge=False, supply_ma=20.0):
     return run, loopen_at
 
 
-def test_cycles_right_sign_and_count():
+def test_cycles_count_power_and_swing():
     run, loopen_at = synthetic_run(32, 50e-12, 0.603)
-    figures = loop.cycles_figures(run, 32, 1.2, loopen_at, 50e-12)
+    figures = loop.cycles_figures(run, 32, 1.2, loopen_at)
     assert figures["count_error"] == 0
-    assert figures["wrong_sign"] == 0
     assert figures["power_mw"] == pytest.approx(24.0)
     assert figures["swing_mv"] == pytest.approx(400, rel=1e-3)
+    assert figures["end_frequency_hz"] == pytest.approx(5e9, rel=1e-4)
+    assert figures["first_error_ps"] == pytest.approx(50, abs=0.01)
 
 
-def test_cycles_wrong_sign_in_either_direction():
-    run, loopen_at = synthetic_run(32, 50e-12, 0.597)
-    assert loop.cycles_figures(run, 32, 1.2, loopen_at, 50e-12)["wrong_sign"] == 1
-    run, loopen_at = synthetic_run(32, -50e-12, 0.603)
-    assert loop.cycles_figures(run, 32, 1.2, loopen_at, -50e-12)["wrong_sign"] == 1
-    run, loopen_at = synthetic_run(32, -50e-12, 0.597)
-    assert loop.cycles_figures(run, 32, 1.2, loopen_at, -50e-12)["wrong_sign"] == 0
+def ending(vctrl, frequency):
+    return {"end_vctrl_v": vctrl, "end_frequency_hz": frequency}
 
 
-def test_cycles_no_movement_is_wrong():
-    run, loopen_at = synthetic_run(32, 50e-12, 0.6)
-    assert loop.cycles_figures(run, 32, 1.2, loopen_at, 50e-12)["wrong_sign"] == 1
+def test_correction_signs_right():
+    zero = ending(0.600, 5.000e9)
+    assert loop.correction_signs(ending(0.603, 5.0005e9), zero, ending(0.597, 4.9995e9)) == 0
+
+
+def test_correction_signs_wrong_way_in_either_run():
+    zero = ending(0.600, 5.000e9)
+    assert loop.correction_signs(ending(0.597, 4.9995e9), zero, ending(0.597, 4.9995e9)) == 1
+    assert loop.correction_signs(ending(0.603, 5.0005e9), zero, ending(0.603, 5.0005e9)) == 1
+    assert loop.correction_signs(ending(0.597, 4.9995e9), zero, ending(0.603, 5.0005e9)) == 2
+
+
+def test_correction_signs_no_movement_or_vco_not_following():
+    zero = ending(0.600, 5.000e9)
+    assert loop.correction_signs(zero, zero, zero) == 2
+    assert loop.correction_signs(ending(0.603, 5.000e9), zero, ending(0.597, 4.9995e9)) == 1
 
 
 def test_cycles_counts_a_missing_vco_edge_and_a_wrong_ratio():
     run, loopen_at = synthetic_run(32, 50e-12, 0.603, missing_edge=True)
-    assert loop.cycles_figures(run, 32, 1.2, loopen_at, 50e-12)["count_error"] == 1
+    assert loop.cycles_figures(run, 32, 1.2, loopen_at)["count_error"] == 1
     run, loopen_at = synthetic_run(32, 50e-12, 0.603)
-    assert loop.cycles_figures(run, 31, 1.2, loopen_at, 50e-12)["count_error"] == 10
+    assert loop.cycles_figures(run, 31, 1.2, loopen_at)["count_error"] == 10
 
 
 def test_cycles_fail_without_divider_edges():
     run, loopen_at = synthetic_run(32, 50e-12, 0.603)
     run["div_edges"] = run["div_edges"][:3]
     with pytest.raises(measure.MeasurementError):
-        loop.cycles_figures(run, 32, 1.2, loopen_at, 50e-12)
+        loop.cycles_figures(run, 32, 1.2, loopen_at)
 
 
 def test_control_levels():

@@ -170,3 +170,30 @@ def test_point_with_missing_or_garbled_file_fails(tmp_path):
         vco.point_figures(tmp_path / "absent.txt", VDD)
     with pytest.raises(ValueError):
         vco.point_figures(CASES / "vco_garbled.txt", VDD)
+
+
+# start-up gain
+
+STARTUP_LOG = """Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+pair_gm = 1.0e-02
+resonance           =  4.840000e+09
+net_conductance     =  -6.000000e-03
+"""
+
+
+def test_startup_gain_of_known_log():
+    print("start-up gain of 10 mS pairs against 4 mS of loss")
+    gain, resonance = vco.startup_figures(STARTUP_LOG)
+    assert gain == pytest.approx(2.5)
+    assert resonance == pytest.approx(4.84e9)
+
+
+@pytest.mark.parametrize("log_text", [
+    STARTUP_LOG.replace("net_conductance", "failed_measure"),
+    STARTUP_LOG.replace("pair_gm = 1.0e-02", "pair_gm = -1.0e-02"),
+    STARTUP_LOG.replace("-6.000000e-03", "-1.200000e-02"),
+    "",
+])
+def test_startup_gain_refuses_missing_or_impossible_values(log_text):
+    with pytest.raises(spice.SimulationError):
+        vco.startup_figures(log_text)
