@@ -29,12 +29,16 @@ loop:
 
 plots: vco-plot settling-plot
 
+# The plot runs the sweep again on the header and cells that signoff sim wrote
+VCO_RUN := build/signoff/laoclockgen.sim.vco/spec/vco/typical
+
 vco-plot:
-	signoff sim $(CONFIG) vco --corner typical
-	$(PYTHON) benches/vco.py --plot build/signoff/laoclockgen.sim.vco/spec/vco/typical doc/vco_tuning.png
+	signoff sim $(CONFIG) vco --corner typical --samples 0
+	SIGNOFF_HEADER=$(VCO_RUN)/header.spice SIGNOFF_NETLIST=$(VCO_RUN)/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_CORNER=typical \
+	SIGNOFF_DIR=build/work/vco-plot $(PYTHON) benches/vco.py --plot doc/vco_tuning.png
 
 settling-plot:
-	signoff sim $(CONFIG) settling --corner typical
+	signoff sim $(CONFIG) settling --corner typical --samples 0
 	$(PYTHON) benches/plot_settling.py build/signoff/laoclockgen.sim.settling/spec/settling/typical doc/settling.png
 
 prescaler-gds prescaler-lvs bringup budget datasheet:

@@ -3,7 +3,6 @@ Pump, detector and filter at a fixed phase offset
 .param offset_ps=0
 .param tper=6.4n tref=3n
 .param tstop=1.5u
-.param code=6
 
 * Supply and enables
 vsupply vdd 0 {vdd}
@@ -25,8 +24,8 @@ xref vdd 0 refin ref clklogic refbuf
 cclklogic clklogic 0 5f
 
 * Divider edge through 200 ohm with 50 ps edges
-* The source leads by the buffer's delay (tbuf, typical), so offset_ps is close to the
-* offset at the detector's inputs. pfd_offset_ps reports the offset actually seen there.
+* The source is delayed by the reference buffer's typical delay (tbuf), so offset_ps is close
+* to the offset at the detector's inputs. pfd_offset_ps reports the offset seen there.
 .param tbuf=137p
 vdivsrc divsrc 0 pulse(0 {vdd} {tref+tbuf+offset_ps*1p-25p} 50p 50p {tper/2-50p} {tper})
 rdivsrc divsrc div 200

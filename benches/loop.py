@@ -145,9 +145,10 @@ wrdata divider.txt v(tank) v(div)
     stamps, waves = spice.read_wrdata(Path(folder) / "divider.txt", ["tank", "div"])
     tank_edges = measure.crossings(stamps, waves["tank"], vdd / 2, "rise")
     div_edges = measure.crossings(stamps, waves["div"], vdd / 2, "rise")
-    if div_edges.size < 3:
+    if div_edges.size < 4:
         raise spice.SimulationError(f"divider made {div_edges.size} edges in {periods} input periods")
-    counts = measure.counts_per_period(tank_edges, div_edges)
+    # the first period still holds the driver's start, so it is not judged
+    counts = measure.counts_per_period(tank_edges, div_edges)[1:]
     if np.any(counts != ratio):
         raise spice.SimulationError(f"divider counted {counts.tolist()} instead of {ratio}")
     last = div_edges[-1]
@@ -484,11 +485,12 @@ xvco_{name} vdd 0 tankp_{name} tankn_{name} vctrl_{name} b0 b1 b2 b3 ibias_vco_{
 xcoil_{name} tankp_{name} tankn_{name} coil
 xbuf_{name} vdd 0 tankp_{name} tankn_{name} clkp_{name} clkn_{name} ibias_buf_{name} outbuf
 xdrv_{name} vdd 0 tankp_{name} clkps_{name} psdrv
+xps_{name} vdd 0 clkps_{name} 0 prescaler_out_{name} prescaler
+cps_{name} prescaler_out_{name} 0 10f
 xbias_{name} vdd 0 vdd 0 0 vctrl_bias_{name} ibias_cp_{name} ibias_vco_{name} ibias_buf_{name} bias
 rcp_{name} ibias_cp_{name} 0 25k
 cclkp_{name} clkp_{name} 0 50f
 cclkn_{name} clkn_{name} 0 50f
-cclkps_{name} clkps_{name} 0 8f
 """
     deck = f"""vctrl capacitance of the vco
 {spice.includes()}

@@ -74,7 +74,11 @@ xbuf vdd_aux 0 outp outn clkp clkn ibias_buf outbuf
 cclkp clkp 0 50f
 cclkn clkn 0 50f
 xdrv vdd_aux 0 outp clkps psdrv
-cclkps clkps 0 8f
+* prescaler on the driver, dividing by 4
+xps vdd_aux 0 clkps mc_low prescaler_out prescaler
+vmc mc_low 0 0
+cps prescaler_out 0 10f
+.ic v(xps.x1)=0 v(xps.x2)=0 v(xps.x3)={{vdd}}
 
 * bias with taps off, pump input as a diode
 xbias vdd_aux 0 vdd_aux 0 0 vctrl ibias_cp ibias_vco ibias_buf bias

@@ -133,3 +133,58 @@ Cases of the second reading
      - To come with the logic: the logic clock is brought out as a port and
        the register port is constrained to it.
      - Not built yet: listed in signoff/pending with the logic.
+
+Found while building the first cut
+----------------------------------
+
+These cases came up in the block benches and the loop runs. They are not
+findings of the review, but each changes what the plan assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A
+     - The plan budgets a tap move as six time constants of R x C1 in
+       0.39 us, but R x C1 alone is 0.32 us at typical and 0.39 us at slow,
+       so six of them take about 2.3 us. Only vctrl, driven by the tap
+       buffer, settles in about 0.3 to 0.6 us.
+     - serious
+     - The lock-time budget must take the tap settling from the pump bench
+       (tap_settle_us). To come with the model.
+     - pump bench prints tap_settle_us; lock_from_enable row once the model
+       exists.
+   * - B
+     - After the VCO starts, its frequency drifts by about 0.4 % over
+       50 ns while the tail and tank common mode settle, so a ten-cycle run
+       cannot start exactly in lock.
+     - minor
+     - The cycles run judges the lead and the lag run against a run with no
+       offset, which drifts the same way.
+     - cycles bench, lead_vco_ppm and lag_vco_ppm.
+   * - C
+     - The prescaler's wells stay forward biased by about 200 mV while their
+       PMOS hold, so the bias is not yet applied only while they conduct.
+     - serious
+     - Listed in signoff/pending; the conducting and holding figures are
+       printed at every corner.
+     - prescaler bench, well_conducting_mv and well_holding_mv.
+   * - D
+     - The ratioed latches have no margin for wire on their state nodes:
+       2 to 3 fF on x1 to x3 make the prescaler miscount at the slow corner
+       at 5.3 GHz. The extracted layout will add that much.
+     - serious
+     - Listed in signoff/pending; a faster latch is needed before layout.
+     - prescaler bench at slow, 5.3 GHz.
+   * - E
+     - The VCO's varactor needs its bulk at vctrl, because with the bulk at
+       vss Kv fell to about 30 MHz/V above 0.8 V. The layout needs an
+       isolated p-well for it.
+     - minor
+     - Bulk at vctrl in the schematic; the isolation goes into the layout.
+     - vco bench, Kv at the hi tap of every band.

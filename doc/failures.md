@@ -2,6 +2,22 @@
 
 Each entry is a version that did not work, what caused it and what fixed it.
 
+## VCO
+
+**Start-up gain 1.8 at the slow corner.** The tail is in triode at 1.14 V, and the PMOS pair at 0.26 um carried 336 fF of gate capacitance a device against 114 fF for the NMOS. Fix: the PMOS at 0.13 um, larger pairs, and bank switches twice as wide, which gave 2.58 at vdd/2 (2.02 remains at band 15 and vctrl = 0.25 V).
+
+**Flat tuning above vctrl = 0.8 V (Kv about 30 MHz/V) with the varactor bulk at vss.** Body effect raised the threshold as vctrl rose. Fix: the varactor bulk at vctrl, which needs an isolated p-well in layout.
+
+**A larger varactor cut the band cover.** With 53 um the overlap at typical fell to 46 %, because the swing dropped and the low end saturated in inversion, and 80u/0.26u was worse than 41u/0.5u. Fix: 41u/0.5u kept.
+
+**Bands 2 and 4 at almost the same frequency.** Bit 2 had 2 units instead of 4. Fix: an 11.4 um square plate.
+
+**"Timestep too small" at the bank's off-state plates.** PMOS pull-ups forward-biased their drain junction when the plates swung above vdd. Fix: each bottom plate goes through 21 kohm of rppd to the inverse of its bit.
+
+**"Timestep too small" after a large initial-condition kick** (0.3 to 0.4 V). Fix: the VCO bench kicks the tank with a 30 ps current pulse and drives vctrl through 100 ohm with C2 on it.
+
+**The VCO bench took 940 s of CPU a corner.** The bias block takes about three quarters of each time point. Fix: nine shared control points and 2.7 ns transients, 380 to 460 s a corner.
+
 ## Bias and charge pump
 
 **Amplifier output range.** A five-transistor amplifier with an NMOS pair cannot pull its output below vctrl - Vgs near the top of vctrl, and the PMOS-pair version cannot rise above vctrl + Vsg near the bottom. The pump's replica loops lost regulation at 0.25 V or 0.95 V, and level shifters only narrowed the gap. Fix: a symmetrical rail-to-rail amplifier with a current-mirror output.
@@ -13,6 +29,10 @@ Each entry is a version that did not work, what caused it and what fixed it.
 **Bias did not start.** With the slow reference amplifier, a start-up leg that fed the NMOS bias line left too weak a tail to pull the PMOS gate line down. Fix: the start-up leg pulls the PMOS gate line down directly.
 
 **Shared steering switch acting as a cascode.** At vctrl = 0.95 V one shared DN switch had only 0.25 V of gate drive, and the legs' drain sat 70 mV away from the replica's, giving 2.5 % UP-DN mismatch at code 0. Fix: a steering pair on every leg with the replica's width per finger, which gives 0.25 % mismatch.
+
+**Ripple of 14 mV and a drifting phase offset in lock.** The detector's complementary outputs cross at mid-supply, so both NMOS steering switches were nearly off at each crossing, and the DN source node fell 120 mV at every edge and kicked vctrl by about 12 mV. The PMOS switches were also twice the NMOS width, so their gate charge did not cancel (about -10 fC at turn-on). The net current, about 0.9 uA, moved with vctrl and while the dummy buffer and replica loops settled, which the settling run showed as 12.6 ps of wander. Fix: skewed switch drivers that keep one switch of each pair on through every transition, and PMOS switches halved to the NMOS width. Ripple fell to 5.1 mV and the net current to 0.2 uA, steady within about 5 nA, and the settling run's wander to 3.6 ps at typical.
+
+**Attempts on the ripple that did not work.** Skewed drivers alone (12.7 mV), a low-pass copy of vctrl for the replica amplifiers (13.8 mV, and a load on the filter near crossover), NMOS feed-through balance devices on vctrl (10.7 mV at 12 um, 16.5 mV at 24 um), halving both switch sets (4 mV, but UP-DN mismatch rose to 1.55 % at vctrl = 0.25 V), and cross-coupled NOR/NAND drivers (6.6 mV, with DN switching 30 ps after UP).
 
 **Comparisons in .control.** In an ngspice .control block `<` and `>` are redirections ("ambiguous output redirect"). Fix: `lt` and `gt`.
 
@@ -26,13 +46,35 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **A three-stage psdrv failed at the slow corner** with a small sine-like input. Fix: two stages of 8 um / 4 um devices, which give full swing.
 
+**The counter never reloaded at the slow corner at N = 32.** The borrow into bit 3 ran from c0_b through an inverter, a nor3, an xor2 and a mux2, about 720 ps against a 755 ps counter period, so on the step from 8 to 7 bit 3 stayed high and the counter cycled 15 to 8 for ever. Only P = 8 steps from 8 to 7, so N = 8 and 31 passed. Fix: borrows from the register outputs through nand2 and nand3, and one o21ai next-state gate a bit in place of the reload multiplexers.
+
+**Wider clocked devices in the counters garbled the sequence.** The extra clock load cut the prescaler output to a 0.93 V peak and a 210 ps high phase at the slow corner. Fix: the small clocked devices again, behind a local buf_4 clock.
+
+**TSPC outputs drooped under the borrow gates.** A TSPC output is driven only in the short clock-high phase, and with NAND inputs on c0_b it reached 0.84 V and drooped to 0.75 V at 125 C. Fix: non-critical inputs from the output inverters and wider unclocked output devices. Keepers were tried and removed, because they slowed the writes.
+
+**The reload decode was too slow.** A nand4 with inputs at 0.93 to 0.97 V took about 480 ps to fall, and the swallow reload through an and2 and a mux had 7 ps of margin, so N = 31 divided by 32. Fix: a nor2 and nor2 decode into nand2_2 from full-swing signals, and o21ai next-state gates for the swallow bits.
+
 **The counter never reloaded (div every 64 periods).** A nor4_1 driving seven loads rose only to 0.7 V in 700 ps. Fix: two nor2_1 and an and2_2.
 
 **The wells moved the same in both clock phases** (103 mV conducting, 104 mV holding). The divider's lower node swung slowly and delayed the well. Fix: a capacitive kick from the clock and a PMOS switch to vdd, which separate the phases partly.
 
 **Operating point failed in 2 of 10 mismatch samples.** The latch states were undefined at DC. Fix: initial conditions on the prescaler and counter state nodes in the benches.
 
+## Detector and output buffer
+
+**PFD overlap too long.** With the outputs taken from the flip-flops' Q and a dlygate4sd1 in the reset, the overlap was 436 ps at typical and 605 ps at slow, because the dfrbp_1 reset-to-Q alone takes 260 to 366 ps. Fix: each output is a nand3 of Q, loopen and the delayed reset, so the delay line alone sets the overlap (229 to 458 ps over the corners).
+
+**Lock window on plain Q.** Q of either flip-flop stays high for 0.7 to 1 ns in lock, and a sampler clocked by a delayed ref misses a leading div. Fix: the OR of both Q gated by the reset arms a flip-flop whose delayed output samples it, so either sign is caught.
+
+**PFD operating point failed at ss and -40 C.** Gmin and source stepping both failed. Fix: the PFD bench ramps its supply from 0 V over 1 ns and starts the clocks at 4 ns, so the flip-flops pair ref and div edges correctly.
+
+**Output buffer tail in triode.** With the gate bias at 0.62 vdd and a 20 um pair, the tail node sat at 76 mV and carried 1.6 mA. Fix: gate bias at 0.75 vdd, a 40 um pair and a 540 um tail.
+
+**Stray figures from .control measures.** A .meas in a .control block prints "name = value", which the sign-off reads as a figure. Fix: each such measure is sent to /dev/null and only the figures are echoed.
+
 ## Closed loop
+
+**The divider fit refused a correct divider at the slow corner.** The settling run's short divider run counted 33, 32, 32, 32, because the first period still holds the clock driver's start. Fix: the first period is not judged.
 
 **The settling run was too slow for CI.** With a 5 GHz d_osc driving a d_fdiv, 30 reference cycles took 232 s of CPU time, which put a settling run near an hour. Two causes: ngspice drops the transient truncation tolerance to 1 for the whole circuit when XSPICE devices are present, and the 5 GHz events forced time points between the divider edges. Fix: `set xtrtol=7` in the run's .spiceinit and one d_osc tabled at f_vco / N, so only divider edges are events. The same 30 cycles then took 95 s.
 
