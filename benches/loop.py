@@ -148,7 +148,7 @@ wrdata divider.txt v(tank) v(div)
     if div_edges.size < 4:
         raise spice.SimulationError(f"divider made {div_edges.size} edges in {periods} input periods")
     # the first period still holds the driver's start, so it is not judged
-    counts = measure.counts_per_period(tank_edges, div_edges)[1:]
+    counts = measure.counts_between(tank_edges, div_edges)[0][1:]
     if np.any(counts != ratio):
         raise spice.SimulationError(f"divider counted {counts.tolist()} instead of {ratio}")
     last = div_edges[-1]
@@ -377,7 +377,8 @@ def cycles_figures(run, ratio, vdd, loopen_at):
     div_edges = run["div_edges"][run["div_edges"] > loopen_at]
     if div_edges.size < CYCLES_ENABLED - 1:
         raise measure.MeasurementError(f"only {div_edges.size} divider edges after the loop closed")
-    counts = measure.counts_per_period(run["vco_edges"], div_edges)
+    # VCO edges at clk_p - clk_n can sit within a picosecond of a div edge, so count centred
+    counts = measure.counts_between(run["vco_edges"], div_edges)[0]
     last = stamps >= div_edges[-2]
     last_vco = run["vco_edges"][(run["vco_edges"] >= div_edges[-2]) & (run["vco_edges"] <= div_edges[-1])]
     errors = measure.phase_errors(run["ref_edges"], div_edges)
@@ -457,7 +458,7 @@ def whole(folder, vdd, ratio, cycles_total):
     run, loopen_at = closed_loop(folder, fit, begin, ratio, vdd, SETTLING_STEP, cycles_total, "whole")
     div_edges = run["div_edges"][run["div_edges"] > loopen_at]
     figures = settling_figures(run["ref_edges"], div_edges, ratio)
-    counts = measure.counts_per_period(run["vco_edges"], div_edges)
+    counts = measure.counts_between(run["vco_edges"], div_edges)[0]
     figures["count_error"] = int(np.sum(counts != ratio))
     figures["wall_minutes"] = (time.time() - started) / 60
     errors = measure.phase_errors(run["ref_edges"], div_edges)

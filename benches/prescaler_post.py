@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from laoclockgen import measure  # noqa: E402
-from laoclockgen.measure import MeasurementError  # noqa: E402
+from laoclockgen.measure import MeasurementError, counts_between  # noqa: E402
 from laoclockgen.spice import SimulationError, read_wrdata  # noqa: E402
 
 WAVES = "prescaler_waves.txt"
@@ -29,26 +29,6 @@ def input_edges(time, positive, negative, frequency):
     if abs(measured / frequency - 1) > 0.01:
         raise MeasurementError(f"input runs at {measured / 1e9:.4f} GHz, not {frequency / 1e9:.4f} GHz")
     return edges
-
-
-def counts_between(fast_edges, slow_edges):
-    """Fast periods in each slow period, with the fast edges moved to sit midway between slow edges.
-
-    The move takes out the constant delay of the divider, so a delay near a whole input period
-    can't shift an edge from one slow period into the next.
-    """
-    fast_edges = np.asarray(fast_edges, dtype=float)
-    slow_edges = np.asarray(slow_edges, dtype=float)
-    if fast_edges.size < 2:
-        raise MeasurementError("the fast clock needs two edges")
-    period = float(np.median(np.diff(fast_edges)))
-    inside = slow_edges[(slow_edges > fast_edges[0]) & (slow_edges < fast_edges[-1])]
-    if inside.size < 2:
-        raise MeasurementError("fewer than two slow edges inside the fast clock")
-    preceding = fast_edges[np.searchsorted(fast_edges, inside, side="right") - 1]
-    offset = float(np.median(inside - preceding))
-    counts = measure.counts_per_period(fast_edges + offset - period / 2, inside)
-    return counts, inside
 
 
 def modulus_errors(counts, starts, time, mc, level):

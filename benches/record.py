@@ -30,7 +30,7 @@ def cells_hash(folder):
 
 def printed_figures(log_text, bench, corner):
     """The 'BENCH CORNER: name=value, ...' line that signoff sim prints."""
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}\S*: (.*)$", log_text, re.MULTILINE)
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}[^:]*: (.*)$", log_text, re.MULTILINE)
     if not match:
         raise SystemExit(f"record: no figures of {bench} at {corner} in the log")
     figures = {}
@@ -90,6 +90,9 @@ def main():
     sim.add_argument("corner")
     sim.add_argument("log", help="what signoff sim printed")
     sim.add_argument("--cpu-seconds", type=float)
+    sim.add_argument("--name", help="record name, when a bench and corner are recorded more than once")
+    sim.add_argument("--note", help="what changed for this run")
+    sim.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     arguments = parser.parse_args()
 
     if arguments.kind == "loop":
@@ -98,7 +101,10 @@ def main():
         name, record = record_sim(arguments.out, arguments.bench, arguments.corner, arguments.log)
         if arguments.cpu_seconds is not None:
             record["cpu_seconds"] = arguments.cpu_seconds
-    record["commit"] = commit()
+        if arguments.note:
+            record["note"] = arguments.note
+        name = arguments.name or name
+    record["commit"] = getattr(arguments, "commit", None) or commit()
     record["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     record["written_by"] = "benches/record.py"
     target = ROOT / "runs" / f"{name}.json"

@@ -112,7 +112,9 @@ xmane ahm ahb vss vss sg13_lv_nmos w=4u l=2u ng=1
 xmaph ahm ahm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xmape vgn ahm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xrza vgn za vss rppd w=1u l=11u b=0 $ 3 kohm, zero near the replica pole
-xcca za r cap_cmim w=36u l=36u $ 2 pF Miller
+* At 2 pF the replica loop rang near 15 MHz at the fast corner and 8 MHz at the slow one,
+* which the settling run showed as 5 to 8 ps of wander, so both loops carry 4 pF.
+xcca za r cap_cmim w=51u l=51u $ 4 pF Miller
 
 * UP replica, matched to a DN replica at vctrl
 xmru nu vgp vdd vdd sg13_lv_pmos w=24u l=1u ng=2 $ two UP fingers
@@ -140,7 +142,7 @@ xmbne bhm bhb vss vss sg13_lv_nmos w=4u l=2u ng=1
 xmbph bhm bhm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xmbpe vgp bhm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xrzb vgp zb vss rppd w=1u l=11u b=0
-xccb zb u cap_cmim w=36u l=36u
+xccb zb u cap_cmim w=51u l=51u $ 4 pF Miller
 
 * Dummy-node buffer
 xmcn1 cga dummy cnt vss sg13_lv_nmos w=16u l=0.5u ng=4 $ weak inversion for a low Vgs at the top of vctrl

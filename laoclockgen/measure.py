@@ -64,6 +64,29 @@ def counts_per_period(fast_edges, slow_edges):
     return np.diff(index)
 
 
+def counts_between(fast_edges, slow_edges):
+    """Fast periods in each slow period, with the fast edges moved to sit midway between slow edges.
+
+    The move takes out the constant delay of the divider, so a delay near a whole input period
+    can't shift an edge from one slow period into the next. Returns the counts and the slow
+    edges that lie inside the fast clock.
+    """
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if fast_edges.size < 2:
+        raise MeasurementError("the fast clock needs two edges")
+    period = float(np.median(np.diff(fast_edges)))
+    inside = slow_edges[(slow_edges > fast_edges[0]) & (slow_edges < fast_edges[-1])]
+    if inside.size < 2:
+        raise MeasurementError("fewer than two slow edges inside the fast clock")
+    preceding = fast_edges[np.searchsorted(fast_edges, inside, side="right") - 1]
+
+    # average the delay as a phase, since it wraps when the edges nearly coincide
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (inside - preceding) / period)))
+    offset = (phase % (2 * np.pi)) / (2 * np.pi) * period
+    return counts_per_period(fast_edges + offset - period / 2, inside), inside
+
+
 def phase_errors(reference_edges, divider_edges):
     """Divider edge minus the nearest reference edge, for each divider edge.
 

@@ -73,3 +73,25 @@ def test_missing_edges_fail():
         measure.phase_errors([], [1e-9])
     with pytest.raises(measure.MeasurementError):
         measure.counts_per_period([], [0, 1e-9])
+
+
+def test_counts_between_ignores_edges_that_coincide():
+    period = 206e-12
+    fast = np.arange(400) * period
+    jitter = np.array([-0.4e-12, 0.3e-12, -0.2e-12, 0.5e-12, -0.3e-12, 0.2e-12])
+    slow = (np.arange(1, 7) * 31 * period + 2 * period) + jitter
+    assert sorted(set(measure.counts_per_period(fast, slow))) != [31]
+    counts, inside = measure.counts_between(fast, slow)
+    assert list(counts) == [31] * 5
+    assert inside.size == 6
+
+
+def test_counts_between_catches_an_extra_period_and_fails_without_edges():
+    period = 200e-12
+    fast = np.arange(300) * period
+    slow = np.array([10, 42, 74, 107, 139]) * period + 60e-12
+    assert list(measure.counts_between(fast, slow)[0]) == [32, 32, 33, 32]
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between(fast, slow[:1])
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between(fast[:1], slow)

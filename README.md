@@ -24,7 +24,40 @@ ref_in ----->| refbuf |----->| pfd |------->| chargepump |----+--->| vco |<=====
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, with every block that the bench names on the kit's transistors, and names the record under `runs/` that holds it. No figure comes from the model, which is not built yet. The whole of `signoff run` prints every row at every corner.
+
+| Row of the specification | Limit | Figure | Corner | Record |
+|---|---|---|---|---|
+| Lowest VCO frequency | at most 4.80 GHz | 4.617 GHz | typical | vco_typical |
+| Highest VCO frequency | at least 5.04 GHz | 5.453 GHz | typical | vco_typical |
+| Band overlap, smallest of 15 transitions | at least 30 % | 67.5 % | typical | vco_typical |
+| Prescaler miscounts at 5.3 GHz | 0 | 0 | typical | prescaler_typical |
+| Greatest well forward bias | at most 400 mV | 274 mV | typical | prescaler_typical |
+| Settling run, phase error at the first edge | at least 100 ps | 207.6 ps | typical | settling_typical_attempt3 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 2.65 ps | typical | settling_typical_attempt3 |
+| | | 0.77 ps | slow | settling_slow_attempt2 |
+| | | 2.53 ps | fast | settling_fast_attempt2 |
+| Settling run, VCO frequency error | at most 100 ppm | 5.9 ppm | typical | settling_typical_attempt3 |
+| | | 5.4 ppm | slow | settling_slow_attempt2 |
+| Cycles run, periods that miss N (N = 32 and 31) | 0 | 0 | typical, slow, fast | cycles_typical, cycles_slow, cycles_fast |
+| Cycles run, corrections of the wrong sign | 0 | 0 | typical, slow, fast | cycles_typical, cycles_slow, cycles_fast |
+| Total power in lock | at most 36 mW | 10.5 mW | typical | cycles_typical |
+| Loop bandwidth, phase margin, lock time, model agreement | see signoff/pending | not built | | |
+| Jitter and reference spur | see signoff/pending | not built | | |
+
+The project adds rows of its own.
+
+| Project row | Limit | Figure | Corner | Record |
+|---|---|---|---|---|
+| Divider count at N = 8, 31 and 32 from 5.3 GHz | 0 | 0 at N = 31 | typical | divider_typical |
+| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV | typical | outbuf_typical |
+| Output swing in the loop (cycles run) | at least 250 mV | 454 mV | typical | cycles_typical |
+| Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
+| Pump UP-DN mismatch | at most 2 % | 0.27 % | typical | pump_typical |
+| Pump current against 0.4 Iref x (12 + code) | within 5 % | 2.9 % | typical | pump_typical |
+| PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
+
+The settling run's earlier attempts are kept beside the last (settling_typical_attempt1 with the first-cut pump gave 12.6 ps of wander, and attempt2 gave 3.6 ps), and `doc/failures.md` says what changed. The whole transistor loop of `make loop` is recorded in `runs/loop_typical.json` once it has finished.
 
 Only a line of `signoff run` that ends in SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason.
 
@@ -54,7 +87,7 @@ It takes hours of one core for each corner, so start it in the background.
 | vco | every band at nine control voltages, tank loaded by outbuf and psdrv | fmin_ghz, fmax_ghz, overlap_pct, Kv at mid and at each tap of every band |
 | prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding |
 | divider | the whole divider at N = 8 (through the toggle), 31 and 32 at 5.3 GHz | count_error |
-| outbuf | a tank-like sine into outbuf, 50 fF a side | swing_mv, duty_cycle |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct |
 | pump | bias, pump and filter, static | Icp, UP-DN mismatch, taps, tap settling |
 | lock | refbuf, pfd, pump, bias and filter at a fixed phase offset | vctrl ripple and drift |
 | settling | transistor refbuf, pfd, pump, filter and bias, with the VCO and dividers as one phase integrator tabled from the transistor VCO at the corner | start_error_ps, wander_ps, vco_ppm |
