@@ -84,6 +84,7 @@ def main():
     sub = parser.add_subparsers(dest="kind", required=True)
     whole = sub.add_parser("loop")
     whole.add_argument("corner")
+    whole.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")

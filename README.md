@@ -45,6 +45,8 @@ Every figure is from the schematic, with every block that the bench names on the
 | Loop bandwidth, phase margin, lock time, model agreement | see signoff/pending | not built | | |
 | Jitter and reference spur | see signoff/pending | not built | | |
 
+A clean-clone run of `.ci/run` at commit a497c7b (43 minutes on eight cores) met every built row at all three corners: VCO 4.682 GHz lowest (slow) and 5.183 GHz highest (fast) with 57.5 % overlap (slow), prescaler well forward bias 337 mV at most (slow), wander 0.77 to 2.65 ps, VCO error 5.4 to 8.2 ppm, no miscount, no wrong sign, and power 10.46 mW at typical. Its last line was SIGNOFF OPEN, with the twelve rows of the model, the noise and spur estimates and the logic open in `signoff/pending`.
+
 The project adds rows of its own.
 
 | Project row | Limit | Figure | Corner | Record |
@@ -57,7 +59,7 @@ The project adds rows of its own.
 | Pump current against 0.4 Iref x (12 + code) | within 5 % | 2.9 % | typical | pump_typical |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
 
-The settling run's earlier attempts are kept beside the last (settling_typical_attempt1 with the first-cut pump gave 12.6 ps of wander, and attempt2 gave 3.6 ps), and `doc/failures.md` says what changed. The whole transistor loop of `make loop` is recorded in `runs/loop_typical.json` once it has finished.
+The settling run's earlier attempts are kept beside the last (settling_typical_attempt1 with the first-cut pump gave 12.6 ps of wander, and attempt2 gave 3.6 ps), and `doc/failures.md` says what changed. The whole transistor loop of `make loop` (record loop_typical, 120 reference cycles from a 200 ps step at N = 32, 124 minutes of one core) held every divider period at 32 VCO periods, but it had not settled by its end. The VCO's start-up drift of about 0.4 % in its first 50 ns acts on the loop as a frequency step, so the phase error ran out to -455 ps at cycle 50 and was coming back at about 6 ps a cycle, at -118 ps by cycle 120. Its wander and frequency figures are therefore not lock figures, and `signoff/pending` lists the longer run.
 
 Only a line of `signoff run` that ends in SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason.
 
@@ -70,7 +72,7 @@ make setup
 make check
 ```
 
-`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/laoclockgen.toml` on every corner, which takes about half an hour on eight cores.
+`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/laoclockgen.toml` on every corner, which took 43 minutes on eight cores.
 
 The main job runs the whole loop on transistors from a preset band and control voltage with a 200 ps phase step, and records its figures under `runs/`:
 
@@ -78,7 +80,7 @@ The main job runs the whole loop on transistors from a preset band and control v
 make loop CORNER=typical
 ```
 
-It takes hours of one core for each corner, so start it in the background.
+It took 124 minutes of one core for 120 reference cycles at typical, so start it in the background.
 
 ## Benches
 
@@ -100,4 +102,5 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and 
 
 - `doc/design_review.rst` keeps the review of the plan and the run that covers each finding.
 - `doc/failures.md` keeps each design failure with its cause and fix.
-- `doc/vco_tuning.png` shows the tuning curves at typical, and `doc/settling.png` the settling run's lock transient.
+- `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made before the prescaler was added as the driver's load in the VCO bench, which moves every band up by about 0.3 %. `make vco-plot` makes it again.
+- `doc/settling.png` shows the lock transient of the settling run at typical (record settling_typical_attempt3), from `benches/plot_settling.py`.

@@ -32,6 +32,8 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **Ripple of 14 mV and a drifting phase offset in lock.** The detector's complementary outputs cross at mid-supply, so both NMOS steering switches were nearly off at each crossing, and the DN source node fell 120 mV at every edge and kicked vctrl by about 12 mV. The PMOS switches were also twice the NMOS width, so their gate charge did not cancel (about -10 fC at turn-on). The net current, about 0.9 uA, moved with vctrl and while the dummy buffer and replica loops settled, which the settling run showed as 12.6 ps of wander. Fix: skewed switch drivers that keep one switch of each pair on through every transition, and PMOS switches halved to the NMOS width. Ripple fell to 5.1 mV and the net current to 0.2 uA, steady within about 5 nA, and the settling run's wander to 3.6 ps at typical.
 
+**Replica loops rang in lock.** With 2 pF of Miller compensation, the pump's DN and UP replica loops rang near 15 MHz at the fast corner and near 8 MHz at the slow one, and the settling run showed it as a sustained phase oscillation of 5.5 ps (fast) and 8.1 ps (slow) peak-to-peak against the 5 ps row. Fix: 4 pF in both loops, which gave 2.5 ps at fast, 0.8 ps at slow and 2.7 ps at typical.
+
 **Attempts on the ripple that did not work.** Skewed drivers alone (12.7 mV), a low-pass copy of vctrl for the replica amplifiers (13.8 mV, and a load on the filter near crossover), NMOS feed-through balance devices on vctrl (10.7 mV at 12 um, 16.5 mV at 24 um), halving both switch sets (4 mV, but UP-DN mismatch rose to 1.55 % at vctrl = 0.25 V), and cross-coupled NOR/NAND drivers (6.6 mV, with DN switching 30 ps after UP).
 
 **Comparisons in .control.** In an ngspice .control block `<` and `>` are redirections ("ambiguous output redirect"). Fix: `lt` and `gt`.
@@ -76,6 +78,10 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **The divider fit refused a correct divider at the slow corner.** The settling run's short divider run counted 33, 32, 32, 32, because the first period still holds the clock driver's start. Fix: the first period is not judged.
 
+**One VCO period too many in a count at the slow corner.** The cycles run counted 32 VCO periods in one N = 31 divider period, because a VCO edge at clk_p - clk_n fell within a picosecond of the div edge and slipped across it. The divider itself was right. Fix: the count moves the VCO edges by the mean delay, taken as a phase so that it does not wrap, to sit midway between div edges (measure.counts_between).
+
+**The cycles run could not start exactly in lock.** After the start, the VCO's frequency drifts by about 0.4 % over 50 ns while its tail and tank common mode settle, and vctrl takes a charge kick from the varactors as the amplitude builds. A lead of 50 ps then read as a lag within ten cycles, and vctrl fell in every run. Fix: vctrl is trimmed twice on the open transistor loop, and the lead and lag runs are judged against a third run with no offset, which drifts the same way.
+
 **The settling run was too slow for CI.** With a 5 GHz d_osc driving a d_fdiv, 30 reference cycles took 232 s of CPU time, which put a settling run near an hour. Two causes: ngspice drops the transient truncation tolerance to 1 for the whole circuit when XSPICE devices are present, and the 5 GHz events forced time points between the divider edges. Fix: `set xtrtol=7` in the run's .spiceinit and one d_osc tabled at f_vco / N, so only divider edges are events. The same 30 cycles then took 95 s.
 
 ## Prescaler wells
@@ -85,3 +91,5 @@ Each entry is a version that did not work, what caused it and what fixed it.
 **A lower leg switched from clkb put the well half a period late.** At 5.3 GHz the clock is nearly a sine with about 60 ps edges and clkb lags it by about 30 ps, and the coupling kick was absorbed by the hold switch that was still on. The phases came out reversed (59 mV while conducting, 101 mV while holding). Tried: a PMOS gated straight from clk, no hold switch, one well per flip-flop with a coupling capacitor. That version had the right phases at typical and at the cold crossing (225 mV conducting, -17 mV holding) but miscounted at the slow corner at 5.3 GHz, because the added clock load cut the clock swing to 0.17 to 0.94 V. Reverted.
 
 **Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Not fixed: the latch nodes carry no wire estimate yet, and a faster latch or a compact placement is needed before layout.
+
+**The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Not fixed yet: the next run keeps the loop open until the VCO has settled (about ten cycles) and runs longer.
