@@ -110,7 +110,11 @@ Cases of the second reading
        latch's PMOS are off, and a well stuck at vdd or at a constant level
        also passes the 400 mV row.
      - serious
-     - A well and a clocked bias pair for each clock phase.
+     - Two wells, one for the latch stages and one for the clocked output
+       loads, each with its own clocked bias pair. In the ratioed flip-flop
+       every PMOS conducts while the clock is low, so both are biased in
+       that phase. They still hold about 200 mV while holding, which is
+       listed in signoff/pending.
      - prescaler bench prints the bias in the conducting and in the holding
        phase of each well and the well current.
    * - 3
