@@ -1,8 +1,8 @@
 # laoclockgen
 
-laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get dynamic forward body bias while they conduct, clamped below 0.4 V.
+laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is meant only for the phase in which the PMOS conduct. In this first cut the wells still hold about 0.2 V through the rest of the cycle, and `signoff/pending` lists it.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. This first cut closes the loop on transistors at the typical corner. The SystemVerilog logic, the model, the noise and spur estimates and the layout are not built yet, and `signoff/pending` lists them.
+Every block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. This first cut closes the loop on transistors at the typical, slow and fast corners, in the two runs described under Benches. The SystemVerilog logic, the model, the noise and spur estimates and the layout are not built yet, and `signoff/pending` lists them.
 
 ## Block diagram
 
