@@ -1,6 +1,5 @@
 """Divider ratio figures"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from laoclockgen import measure  # noqa: E402
 from laoclockgen.measure import MeasurementError  # noqa: E402
-from laoclockgen.spice import SimulationError, read_wrdata  # noqa: E402
+from laoclockgen.spice import post_main, read_wrdata  # noqa: E402
 from prescaler_post import counts_between, ratio_errors  # noqa: E402
 
 WAVES = "divider_waves.txt"
@@ -67,20 +66,5 @@ def figures(folder):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("divider_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(folder)
-    except (MeasurementError, SimulationError, ValueError) as error:
-        print(f"divider_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("divider_post", figures))

@@ -42,8 +42,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def control_sources(vdd, band, code, ratio, loopen=1, en=1, tap=0, prefix=""):
-    """DC levels on the digital controls that the logic would drive."""
+def control_sources(vdd, band, code, ratio, loopen=1, en=1, tap=0):
+    """DC levels on the digital controls that the logic would drive; loopen None leaves it out."""
     program, swallow = RATIOS[ratio]
     levels = {}
     for index, bit in enumerate(bits(band, 4)):
@@ -55,10 +55,11 @@ def control_sources(vdd, band, code, ratio, loopen=1, en=1, tap=0, prefix=""):
     for index, bit in enumerate(bits(swallow, 2)):
         levels[f"s{index}"] = bit
     levels["en"] = en
-    levels["loopen"] = loopen
+    if loopen is not None:
+        levels["loopen"] = loopen
     levels["tap0"] = tap & 1
     levels["tap1"] = tap >> 1 & 1
-    return "".join(f"v{prefix}{name} {prefix}{name} 0 {vdd * level:g}\n" for name, level in levels.items())
+    return "".join(f"v{name} {name} 0 {vdd * level:g}\n" for name, level in levels.items())
 
 
 def reference_source(node, delay, vdd):
@@ -283,8 +284,7 @@ def divider_start(vdd, path):
 # Whole loop on transistors
 def whole_loop_deck(fit, ratio, vdd, vctrl, reference_delay, loopen_at, duration, step, name):
     loopen = "0" if loopen_at is None else f"pulse(0 {vdd:g} {loopen_at:.6e} 50p 50p 1 2)"
-    controls = control_sources(vdd, fit["band"], PUMP_CODE, ratio).replace(
-        f"vloopen loopen 0 {vdd:g}\n", "")
+    controls = control_sources(vdd, fit["band"], PUMP_CODE, ratio, loopen=None)
     return f"""{name}
 {spice.includes()}
 .include {ROOT / 'blocks' / 'pll.spice'}

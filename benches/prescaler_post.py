@@ -1,6 +1,5 @@
 """Prescaler division and well bias figures"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from laoclockgen import measure  # noqa: E402
 from laoclockgen.measure import MeasurementError, counts_between  # noqa: E402
-from laoclockgen.spice import SimulationError, read_wrdata  # noqa: E402
+from laoclockgen.spice import post_main, read_wrdata  # noqa: E402
 
 WAVES = "prescaler_waves.txt"
 WELLS = ("well_master", "well_slave")
@@ -126,20 +125,5 @@ def figures(folder):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("prescaler_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(folder)
-    except (MeasurementError, SimulationError, ValueError) as error:
-        print(f"prescaler_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("prescaler_post", figures))

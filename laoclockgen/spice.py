@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -118,3 +119,21 @@ def measures(log_text):
         except ValueError:
             continue
     return values
+
+
+def post_main(name, figures):
+    """Run FIGURES on the run folder of a deck bench and print them; non-zero on any failure."""
+    from laoclockgen.measure import MeasurementError
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(folder)
+    except (MeasurementError, SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
