@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -64,7 +65,20 @@ def write_spiceinit(folder):
         if not path.is_file():
             raise SimulationError(f"kit model {path} is missing")
         lines.append(f"osdi {path}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+
+    # Runs started together share a folder, and ngspice reads .spiceinit as it starts.
+    # Rewriting the file in place let a starting run read it empty, without the kit's models,
+    # so the file is left alone when it already holds these lines and is otherwise swapped whole.
+    target = Path(folder) / ".spiceinit"
+    try:
+        if target.read_text() == text:
+            return
+    except FileNotFoundError:
+        pass
+    staged = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text(text)
+    os.replace(staged, target)
 
 
 ERROR_PATTERNS = re.compile(

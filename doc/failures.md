@@ -93,3 +93,7 @@ Each entry is a version that did not work, what caused it and what fixed it.
 **Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Not fixed: the latch nodes carry no wire estimate yet, and a faster latch or a compact placement is needed before layout.
 
 **The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Not fixed yet: the next run keeps the loop open until the VCO has settled (about ten cycles) and runs longer.
+
+## Sign-off runs
+
+**CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
