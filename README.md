@@ -45,7 +45,7 @@ Every figure is from the schematic, with every block that the bench names on the
 | Loop bandwidth, phase margin, lock time, model agreement | see signoff/pending | not built | | |
 | Jitter and reference spur | see signoff/pending | not built | | |
 
-A clean-clone run of `.ci/run` at commit a497c7b (43 minutes on eight cores) met every built row at all three corners: VCO 4.682 GHz lowest (slow) and 5.183 GHz highest (fast) with 57.5 % overlap (slow), prescaler well forward bias 337 mV at most (slow), wander 0.77 to 2.65 ps, VCO error 5.4 to 8.2 ppm, no miscount, no wrong sign, and power 10.46 mW at typical. Its last line was SIGNOFF OPEN, with the twelve rows of the model, the noise and spur estimates and the logic open in `signoff/pending`.
+Clean-clone runs of `.ci/run` at commits a497c7b (43 minutes on eight cores), 0d6b446 (40 minutes) and f14fb1a (35 minutes) gave the same table of figures row for row, and met every built row at all three corners: VCO 4.682 GHz lowest (slow) and 5.183 GHz highest (fast) with 57.5 % overlap (slow), prescaler well forward bias 337 mV at most (slow), wander 0.77 to 2.65 ps, VCO error 5.4 to 8.2 ppm, no miscount, no wrong sign, and power 10.46 mW at typical. The last line of each was SIGNOFF OPEN, with the twelve rows of the model, the noise and spur estimates and the logic open in `signoff/pending`.
 
 The project adds rows of its own.
 
