@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from laoclockgen import measure  # noqa: E402
 from laoclockgen.measure import MeasurementError  # noqa: E402
 from laoclockgen.spice import post_main, read_wrdata  # noqa: E402
-from prescaler_post import counts_between, ratio_errors  # noqa: E402
+from prescaler_post import ratio_errors  # noqa: E402
 
 WAVES = "divider_waves.txt"
 COLUMNS = ["ratio", "vdd", "tankp", "tankn", "div", "tout"]
@@ -45,7 +45,7 @@ def figures(folder):
     divider = divider[divider > SETTLE]
     if divider.size < 4:
         raise MeasurementError(f"only {divider.size} divider edges after the start")
-    divider_counts, _ = counts_between(edges, divider)
+    divider_counts, _ = measure.counts_between(edges, divider)
     errors = ratio_errors(divider_counts, ratio)
     print(f"divider_post: {divider_counts.size} divider periods, {errors} off {ratio}")
 
@@ -55,7 +55,7 @@ def figures(folder):
         toggle = toggle[toggle > SETTLE]
         if toggle.size < 3:
             raise MeasurementError(f"only {toggle.size} toggle edges after the start")
-        toggle_counts, _ = counts_between(edges, toggle)
+        toggle_counts, _ = measure.counts_between(edges, toggle)
         toggle_errors = ratio_errors(toggle_counts, 2 * ratio)
         print(f"divider_post: {toggle_counts.size} toggle periods, {toggle_errors} off {2 * ratio}")
         errors += toggle_errors

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from laoclockgen.measure import MeasurementError
+
 OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
@@ -137,8 +139,6 @@ def measures(log_text):
 
 def post_main(name, figures):
     """Run FIGURES on the run folder of a deck bench and print them; non-zero on any failure."""
-    from laoclockgen.measure import MeasurementError
-
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
