@@ -1,0 +1,565 @@
+#!/usr/bin/env python3
+"""Logic bench on the PLL model"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SETS = ("typical", "slow", "fast")
+PARAMETERS = str(ROOT / "tests" / "cases" / "model_params_{}.txt")
+MODEL_SOURCES = ("model/*.sv", "rtl/*.sv")
+RESET_TEST = ROOT / "benches" / "logic_reset_tb.sv"
+PARALLEL_RUNS = 2
+
+BANDS = 16
+CODES = 16
+TARGET_RATIO = 32
+LOCK_LIMIT_US = 50.0
+TIMEOUT_US = 8.0
+LOCK_ERROR_PPM = 10.0
+TRIM_WINDOW = 1024
+CALIBRATION_DIVIDE = 16
+STALE_PCT = 2.0
+BEYOND_REACH_HZ = 5e6
+LOSS_PCT = 3.0
+END_STEPS = 1.5
+LOWEST_BAND_GAIN = 118e6
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+SCALARS = ("vdd", "fref_hz", "filter_r_ohm", "filter_c1_f", "vctrl_c_f", "vctrl_min_v", "vctrl_max_v",
+           "tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s")
+TAPS = ("lo", "mid", "hi")
+
+
+class ToolError(RuntimeError):
+    """A simulator that could not run."""
+
+
+def log(message):
+    print(f"logic: {message}", flush=True)
+
+
+# Parameter files
+def read_parameters(text):
+    """Items of a model parameter file; an unknown, garbled or missing item fails."""
+    parameters = {"vco": {}, "icp": {}, "tap_v": {}}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "vco" and len(words) == 4:
+                band, vctrl, frequency = int(words[1]), float(words[2]), float(words[3])
+                if not 0 <= band < BANDS or frequency <= 0:
+                    raise ValueError
+                parameters["vco"].setdefault(band, []).append((vctrl, frequency))
+            elif words[0] == "icp" and len(words) == 4:
+                code = int(words[1])
+                if not 0 <= code < CODES:
+                    raise ValueError
+                parameters["icp"][code] = (float(words[2]), float(words[3]))
+            elif words[0] == "tap_v" and len(words) == 3 and words[1] in TAPS:
+                parameters["tap_v"][words[1]] = float(words[2])
+            elif words[0] in SCALARS and len(words) == 2:
+                parameters[words[0]] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"parameter line {number} is garbled: {line!r}") from None
+    missing = [name for name in SCALARS if name not in parameters]
+    missing += [f"tap_v {tap}" for tap in TAPS if tap not in parameters["tap_v"]]
+    missing += [f"vco band {band}" for band in range(BANDS) if band not in parameters["vco"]]
+    missing += [f"icp code {code}" for code in range(CODES) if code not in parameters["icp"]]
+    if missing:
+        raise ValueError(f"parameter file lacks {', '.join(missing)}")
+    for band in parameters["vco"]:
+        parameters["vco"][band].sort()
+    return parameters
+
+
+def format_parameters(parameters, title):
+    lines = [f"# {title}"]
+    lines += [f"{name} {parameters[name]:.9g}" for name in SCALARS]
+    for band in range(BANDS):
+        lines += [f"vco {band} {vctrl:.6f} {frequency:.9e}" for vctrl, frequency in parameters["vco"][band]]
+    for code in range(CODES):
+        up, down = parameters["icp"][code]
+        lines.append(f"icp {code} {up:.6e} {down:.6e}")
+    lines += [f"tap_v {tap} {parameters['tap_v'][tap]:.6f}" for tap in TAPS]
+    return "\n".join(lines) + "\n"
+
+
+def curve(parameters, band):
+    """Points of BAND; a one-point band takes the shape of the nearest band with more."""
+    points = parameters["vco"][band]
+    if len(points) > 1:
+        return points
+    for distance in range(1, BANDS):
+        for shape in (band - distance, band + distance):
+            if 0 <= shape < BANDS and len(parameters["vco"][shape]) > 1:
+                vctrl, frequency = points[0]
+                scale = frequency / interpolate(parameters["vco"][shape], vctrl)
+                return [(v, f * scale) for v, f in parameters["vco"][shape]]
+    raise ValueError("no band has more than one point")
+
+
+def interpolate(points, vctrl):
+    if vctrl <= points[0][0]:
+        return points[0][1]
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if vctrl < v1:
+            return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+    return points[-1][1]
+
+
+def frequency(parameters, band, vctrl):
+    """VCO frequency in Hz, flat beyond the table and the pump's compliance."""
+    vctrl = min(max(vctrl, parameters["vctrl_min_v"]), parameters["vctrl_max_v"])
+    return interpolate(curve(parameters, band), vctrl)
+
+
+def copy(parameters):
+    result = {name: value for name, value in parameters.items() if name not in ("vco", "icp", "tap_v")}
+    result["vco"] = {band: [point for point in curve(parameters, band)] for band in range(BANDS)}
+    result["icp"] = dict(parameters["icp"])
+    result["tap_v"] = dict(parameters["tap_v"])
+    return result
+
+
+def scaled(parameters, factor):
+    """Every band moved by FACTOR in frequency."""
+    result = copy(parameters)
+    for band in range(BANDS):
+        result["vco"][band] = [(v, f * factor) for v, f in result["vco"][band]]
+    return result
+
+
+def target(parameters):
+    return TARGET_RATIO * parameters["fref_hz"]
+
+
+def mid_frequency(parameters, band):
+    return frequency(parameters, band, parameters["tap_v"]["mid"])
+
+
+def count(parameters, hertz, window=TRIM_WINDOW):
+    """Counts of the toggle output at N = 8 in WINDOW reference cycles."""
+    return hertz / CALIBRATION_DIVIDE * window / parameters["fref_hz"]
+
+
+def nearest_bands(parameters, hertz, tie=0.2):
+    """Band nearest HERTZ at mid, and its neighbour too when both lie within TIE of a step of half way."""
+    distances = sorted((abs(mid_frequency(parameters, band) - hertz), band) for band in range(BANDS))
+    (first, band), (second, other) = distances[:2]
+    step = abs(mid_frequency(parameters, band) - mid_frequency(parameters, other))
+    return [band, other] if abs(band - other) == 1 and second - first < 2 * tie * step else [band]
+
+
+def between_bands(parameters, band, share):
+    """Table moved so that the target lies SHARE of a step from BAND at mid, toward the next band."""
+    neighbour = band + 1 if band < BANDS - 1 else band - 1
+    here, there = mid_frequency(parameters, band), mid_frequency(parameters, neighbour)
+    return scaled(parameters, target(parameters) / (here + share * (there - here)))
+
+
+def beyond_end(parameters, band, steps):
+    """Table moved so that the target lies STEPS band steps beyond end BAND (0 or 15), at mid."""
+    neighbour = 1 if band == 0 else BANDS - 2
+    here, there = mid_frequency(parameters, band), mid_frequency(parameters, neighbour)
+    return scaled(parameters, target(parameters) / (here - steps * (there - here)))
+
+
+def lowest_band_count_low(parameters):
+    """Target at band 15's mid, and band 15's gain cut so that its trim count is one low.
+
+    The count is one below the lower of the band's own and the one that the fast corner's
+    lowest band gave in the first cut (LOWEST_BAND_GAIN between the taps).
+    """
+    result = scaled(parameters, target(parameters) / mid_frequency(parameters, BANDS - 1))
+    low, high = (frequency(result, BANDS - 1, result["tap_v"][tap]) for tap in ("lo", "hi"))
+    counts = count(result, high - low)
+    first_cut = count(result, LOWEST_BAND_GAIN * (result["tap_v"]["hi"] - result["tap_v"]["lo"]))
+    gain = (min(counts, first_cut) - 1) / counts
+    centre = target(result)
+    result["vco"][BANDS - 1] = [(v, centre + gain * (f - centre)) for v, f in result["vco"][BANDS - 1]]
+    return result, min(counts, first_cut) - 1
+
+
+def counter_window(parameters, band):
+    """BAND made flat beyond the trim taps, at frequencies half way between two counts.
+
+    Each trim count is then off by half a count either way, so their difference reads the
+    expected value within one.
+    """
+    result = copy(parameters)
+    taps = result["tap_v"]
+    points = []
+    for tap in TAPS:
+        hertz = frequency(parameters, band, taps[tap])
+        if tap != "mid":
+            hertz = (math.floor(count(result, hertz)) + 0.5) * CALIBRATION_DIVIDE * result["fref_hz"] / TRIM_WINDOW
+        points.append((taps[tap], hertz))
+    result["vco"][band] = points
+    expected = count(result, points[2][1] - points[0][1])
+    return result, expected
+
+
+def stale_just_beyond(parameters, band):
+    """Upward shift in % that leaves the target BEYOND_REACH_HZ below BAND's lowest frequency."""
+    lowest = frequency(parameters, band, parameters["vctrl_min_v"])
+    return ((target(parameters) + BEYOND_REACH_HZ) / lowest - 1) * 100
+
+
+# Simulator output
+def figures(text, required=()):
+    """Figures printed as 'name = number'; a garbled number or a missing REQUIRED name fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"garbled figure line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"figure line {line.strip()!r} is not finite")
+        found[match.group(1)] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} line")
+    return found
+
+
+def assertion_lines(text):
+    return [line.strip() for line in text.splitlines() if line.startswith("model: assertion")]
+
+
+# Simulators
+def compile_design(folder, top, sources, name):
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(source) for source in sources]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise ToolError(f"iverilog did not run: {error}") from None
+    (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ToolError(f"iverilog failed on {name}: {result.stderr.strip()[-600:]}")
+    return binary
+
+
+def simulate(binary, name, arguments):
+    folder = binary.parent
+    command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in arguments.items()]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ToolError(f"vvp did not run: {error}") from None
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + text)
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|VVP ERROR)", text, re.MULTILINE):
+        raise ToolError(f"vvp failed on {name} (exit {result.returncode}); see {folder / (name + '.log')}")
+    return text
+
+
+# Checks
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.failures = 0
+        self.results = {}
+
+    def report(self, corner, case, problems, summary):
+        if problems:
+            self.failures += 1
+            log(f"FAIL {corner} {case}: {'; '.join(problems)} ({summary})")
+        else:
+            log(f"PASS {corner} {case}: {summary}")
+
+    def check(self, corner, case, text, required, judge):
+        """Parse a run and judge it; a missing or garbled line fails the case."""
+        try:
+            values = figures(text, required + ("assertions",))
+        except ValueError as error:
+            self.report(corner, case, [str(error)], "figures missing")
+            return None
+        problems = judge(values)
+        asserted = assertion_lines(text)
+        if values["assertions"] != 0 or asserted:
+            problems.append(f"{int(values['assertions'])} model assertions"
+                            + (f", first: {asserted[0][len('model: '):]}" if asserted else ""))
+        summary = ", ".join(f"{name} {values[name]:g}" for name in required)
+        self.report(corner, case, problems, summary)
+        self.results[(corner, case)] = values
+        return values
+
+
+def lock_problems(values, limit=LOCK_LIMIT_US):
+    problems = []
+    if values.get("cal_fail", 0) != 0:
+        problems.append("cal_fail set")
+    if "lock_us" not in values:
+        problems.append("no lock")
+    elif limit is not None and values["lock_us"] > limit:
+        problems.append(f"lock after {values['lock_us']:.1f} us, limit {limit:.0f}")
+    if "lock_error_ppm" in values and abs(values["lock_error_ppm"]) > LOCK_ERROR_PPM:
+        problems.append(f"locked {values['lock_error_ppm']:.1f} ppm off")
+    return problems
+
+
+COLD = ("lock_us", "band", "code", "kvcount", "cal_fail", "lock_vctrl_v", "bw_mhz", "pm_deg", "lock_error_ppm")
+FAILED = ("band", "cal_fail")
+
+
+def run_set(bench, corner, model, cases, pool):
+    base_path = Path(PARAMETERS.format(corner))
+    base = read_parameters(base_path.read_text())
+    folder = bench.folder / corner
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def variant(name, parameters, title):
+        path = folder / f"{name}.txt"
+        path.write_text(format_parameters(parameters, f"{title}, from {base_path.name}"))
+        return path
+
+    def run(binary, name, path, **arguments):
+        log(f"{corner} {name} running")
+        return simulate(binary, f"{corner}/{name}", {"params": path, **arguments})
+
+    taps = base["tap_v"]
+    band = nearest_bands(base, target(base))[0]
+
+    # table variants, then every case of the set
+    near, near_shift = between_bands(base, band, 0.3), between_bands(base, band, 0.5)
+    lowest, lowest_count = lowest_band_count_low(base)
+    window, expected_count = counter_window(base, band)
+    jobs = {
+        "cold_n32": (model, base_path, {"scenario": "cold", "rate": 32}),
+        "cold_n31": (model, base_path, {"scenario": "cold", "rate": 31}),
+        "relock_stale": (model, base_path, {"scenario": "relock", "stale_pct": STALE_PCT}),
+        "relock_just_beyond": (model, base_path,
+                               {"scenario": "relock", "stale_pct": f"{stale_just_beyond(base, band):.4f}"}),
+        "target_0p3_step": (model, variant("target_0p3_step", near, "target 0.3 step from the band"),
+                            {"scenario": "cold"}),
+        "target_0p5_step": (model, variant("target_0p5_step", near_shift, "target 0.5 step from the band"),
+                            {"scenario": "cold"}),
+        "lowest_band_count_low": (model, variant("lowest_band", lowest, "band 15 at the target, count one low"),
+                                  {"scenario": "cold"}),
+        "trim_window_2048": (model, base_path, {"scenario": "cold", "windows": 2}),
+        "beyond_band_0": (model, variant("beyond_band_0", beyond_end(base, 0, END_STEPS), "target beyond band 0"),
+                          {"scenario": "cold"}),
+        "below_band_15": (model, variant("below_band_15", beyond_end(base, BANDS - 1, END_STEPS),
+                                         "target below band 15"), {"scenario": "cold"}),
+        "reset_in_calibration": (cases, base_path, {"scenario": "reset"}),
+        "loss_of_lock": (cases, base_path, {"scenario": "loss", "auto_relock": 0, "shift_pct": LOSS_PCT}),
+        "loss_of_lock_auto_relock": (cases, base_path, {"scenario": "loss", "auto_relock": 1,
+                                                        "shift_pct": LOSS_PCT}),
+        "registers": (cases, base_path, {"scenario": "registers"}),
+        "counter_window": (model, variant("counter_window", window, "band with counts half way"),
+                           {"scenario": "cold"}),
+    }
+    texts = dict(zip(jobs, pool.map(lambda name: run(jobs[name][0], name, jobs[name][1], **jobs[name][2]), jobs)))
+
+    def centred(values, limit=LOCK_LIMIT_US):
+        """Lock, and a lock point between the trim taps, where the search must leave it."""
+        problems = lock_problems(values, limit)
+        if not taps["lo"] <= values["lock_vctrl_v"] <= taps["hi"]:
+            problems.append(f"lock point {values['lock_vctrl_v']:.3f} V outside the taps "
+                            f"{taps['lo']:.3f} to {taps['hi']:.3f} V")
+        return problems
+
+    def searched(values, ratio):
+        problems = centred(values)
+        allowed = nearest_bands(base, ratio * base["fref_hz"])
+        if int(values["band"]) not in allowed:
+            problems.append(f"band {int(values['band'])}, expected {' or '.join(map(str, allowed))}")
+        return problems
+
+    results = {}
+    for ratio in (32, 31):
+        results[ratio] = bench.check(corner, f"cold_n{ratio}", texts[f"cold_n{ratio}"], COLD,
+                                     lambda values: searched(values, ratio))
+
+    cold_code, cold_count = (results[32]["code"], results[32]["kvcount"]) if results[32] else (None, None)
+
+    def relock(values, stale_name):
+        problems = []
+        for change in ("32_to_31", "31_to_32"):
+            took = values.get(f"relock_us_{change}")
+            if took is None:
+                problems.append(f"no relock {change} with stored codes")
+            elif took >= TIMEOUT_US:
+                problems.append(f"relock {change} with stored codes took {took:.1f} us")
+        took = values.get("relock_us_31_to_32_stale")
+        if took is None:
+            problems.append(f"no relock with {stale_name}")
+        elif not TIMEOUT_US <= took <= LOCK_LIMIT_US:
+            problems.append(f"relock with {stale_name} took {took:.1f} us, not {TIMEOUT_US:.0f} to "
+                            f"{LOCK_LIMIT_US:.0f} us")
+        if values.get("cal_fail", 0) != 0:
+            problems.append("cal_fail set")
+        if abs(values["lock_error_ppm"]) > LOCK_ERROR_PPM:
+            problems.append(f"locked {values['lock_error_ppm']:.1f} ppm off")
+        return problems
+
+    relock_figures = ("relock_us_32_to_31", "relock_us_31_to_32", "relock_us_31_to_32_stale", "relock_us",
+                      "band", "lock_error_ppm")
+    bench.check(corner, "relock_stale", texts["relock_stale"], relock_figures,
+                lambda values: relock(values, "codes made stale"))
+    bench.check(corner, "relock_just_beyond", texts["relock_just_beyond"], relock_figures,
+                lambda values: relock(values, f"the band {BEYOND_REACH_HZ / 1e6:.0f} MHz short"))
+
+    def nearer(values, allowed):
+        problems = centred(values)
+        if int(values["band"]) not in allowed:
+            problems.append(f"band {int(values['band'])}, expected {' or '.join(map(str, allowed))}")
+        return problems
+
+    neighbour = band + 1 if band < BANDS - 1 else band - 1
+    bench.check(corner, "target_0p3_step", texts["target_0p3_step"], COLD, lambda values: nearer(values, [band]))
+    bench.check(corner, "target_0p5_step", texts["target_0p5_step"], COLD,
+                lambda values: nearer(values, [band, neighbour]))
+    bench.check(corner, "lowest_band_count_low", texts["lowest_band_count_low"], COLD,
+                lambda values: nearer(values, [BANDS - 1]) +
+                ([f"kvcount {values['kvcount']:g}, expected {lowest_count:.1f} within one"]
+                 if abs(values["kvcount"] - lowest_count) > 1 else []))
+
+    def long_trim(values):
+        problems = centred(values, None)
+        if cold_code is None:
+            return problems + ["no cold start at 1024 cycles to compare with"]
+        if abs(values["code"] - cold_code) > 1:
+            problems.append(f"code {values['code']:g} against {cold_code:g} with 1024 cycles")
+        if abs(values["kvcount"] - 2 * cold_count) > 3:
+            problems.append(f"kvcount {values['kvcount']:g} against 2 x {cold_count:g}")
+        return problems
+
+    bench.check(corner, "trim_window_2048", texts["trim_window_2048"], COLD, long_trim)
+
+    def unreachable(values):
+        problems = []
+        if values["cal_fail"] != 1:
+            problems.append("cal_fail not set")
+        if "lock_us" in values:
+            problems.append(f"lock declared after {values['lock_us']:.1f} us")
+        return problems
+
+    bench.check(corner, "beyond_band_0", texts["beyond_band_0"], FAILED, unreachable)
+    bench.check(corner, "below_band_15", texts["below_band_15"], FAILED, unreachable)
+
+    def after_reset(values):
+        problems = lock_problems(values)
+        if values["reset_outputs_clear"] != 1:
+            problems.append("outputs not cleared by reset")
+        if values["reset_register_mismatches"] != 0:
+            problems.append(f"{values['reset_register_mismatches']:g} registers not cleared")
+        return problems
+
+    bench.check(corner, "reset_in_calibration", texts["reset_in_calibration"],
+                ("reset_outputs_clear", "reset_register_mismatches", "lock_us"), after_reset)
+
+    def loss(values, auto_relock):
+        problems = []
+        if values["loss_of_lock"] != 1:
+            problems.append("loss_of_lock not set")
+        if auto_relock and values["relocked"] != 1:
+            problems.append("no new lock with auto_relock")
+        if not auto_relock and (values["relocked"] != 0 or values["busy_after"] != 0):
+            problems.append("a new sequence ran without auto_relock")
+        return problems
+
+    loss_figures = ("lock_us", "lock_fell_us", "loss_of_lock", "relocked", "busy_after", "band_before", "band_after")
+    bench.check(corner, "loss_of_lock", texts["loss_of_lock"], loss_figures, lambda values: loss(values, False))
+    bench.check(corner, "loss_of_lock_auto_relock", texts["loss_of_lock_auto_relock"], loss_figures,
+                lambda values: loss(values, True))
+    bench.check(corner, "registers", texts["registers"], ("register_mismatches",),
+                lambda values: [f"{values['register_mismatches']:g} registers wrong"]
+                if values["register_mismatches"] != 0 else [])
+
+    def counted(values):
+        problems = lock_problems(values, None)
+        if int(values["band"]) != band:
+            problems.append(f"band {int(values['band'])}, expected {band}")
+        if abs(values["kvcount"] - expected_count) > 1:
+            problems.append(f"kvcount {values['kvcount']:g}, expected {expected_count:g} within one")
+        return problems
+
+    bench.check(corner, "counter_window", texts["counter_window"], COLD, counted)
+
+
+def reset_test(folder):
+    """Unknown outputs after reset, from the logic's own reset test; None when it gives no figure."""
+    if not RESET_TEST.is_file():
+        log(f"FAIL reset test: {RESET_TEST.relative_to(ROOT)} is missing")
+        return None
+    binary = compile_design(folder, "logic_reset_tb", [RESET_TEST] + sources("rtl/*.sv"), "reset")
+    text = simulate(binary, "reset", {})
+    try:
+        unknowns = figures(text, ("reset_unknowns",))["reset_unknowns"]
+    except ValueError as error:
+        log(f"FAIL reset test: {error}")
+        return None
+    log(f"{'PASS' if unknowns == 0 else 'FAIL'} reset test: {unknowns:g} unknown output bits")
+    return unknowns
+
+
+def sources(*patterns):
+    found = sorted(path for pattern in patterns for path in ROOT.glob(pattern))
+    if not found:
+        raise ToolError(f"no sources match {', '.join(patterns)}")
+    return found
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sets", nargs="+", choices=SETS, default=list(SETS),
+                        help="parameter sets to run, all three by default")
+    options = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"logic: {tool} is not installed", file=sys.stderr)
+            return 1
+    bench = Bench(folder)
+    try:
+        log(f"compiling the model and the logic into {folder}")
+        model = compile_design(folder, "pll_model_tb", sources(*MODEL_SOURCES), "pll_model")
+        cases = compile_design(folder, "logic_tb",
+                               [path for path in sources(*MODEL_SOURCES) if path.name != "pll_model_tb.sv"]
+                               + [ROOT / "benches" / "logic_tb.sv"], "logic_tb")
+        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+            for corner in options.sets:
+                try:
+                    run_set(bench, corner, model, cases, pool)
+                except ValueError as error:
+                    bench.report(corner, "parameter set", [str(error)], "not run")
+        print(f"failures = {bench.failures}", flush=True)
+        unknowns = reset_test(folder)
+    except ToolError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns:g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
