@@ -11,7 +11,7 @@ vloopen loopen 0 {vdd}
 vtap0 tap0 0 0
 vtap1 tap1 0 0
 
-* Pump code 6, Icp = 144 uA
+* Pump code 6, Icp = 180 uA
 vc0 c0 0 0
 vc1 c1 0 {vdd}
 vc2 c2 0 {vdd}
@@ -58,7 +58,7 @@ linearize v(vctrl) charge v(ref) v(div) v(vdd)
 let step = time[1] - time[0]
 let tper = 6.4e-9
 let tref = 3e-9
-let icp = 8e-6 * (12 + 6)
+let icp = 10e-6 * (12 + 6)
 let half = v(vdd)[0] / 2
 let points = floor(tper / step + 0.5)
 
@@ -80,6 +80,8 @@ while k lt count
   let k = k + 1
 end
 let ripple_mv = 1e3 * vecmax(ripple)
+let cycle_fc = 1e15 * cycle_charge
+print cycle_fc
 let current_wander_na = 1e9 * (vecmax(cycle_charge) - vecmin(cycle_charge)) / tper
 
 * Drift and net current over the last 78 cycles, about 0.5 us
@@ -122,5 +124,8 @@ if span gt 0
   echo "static_offset_ps = $&static_offset_ps"
   echo "offset_drift_ps_per_us = $&offset_drift_ps_per_us"
 end
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -13,8 +13,10 @@ xvcodiode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=4u ng=1
 xbufdiode ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=4u ng=1
 
 * Tap code, 00 for the static points, then mid, lo and hi with 50 ps edges
+* The transient starts at mid, because with the tap off vctrl floats at DC and the operating
+* point gave NaN at ss, -40 C and 1.26 V.
 vtap0 tap0_s 0 pwl(0 0 1.5u 0 1.50005u {vdd})
-vtap1 tap1_s 0 pwl(0 0 0.1u 0 0.10005u {vdd} 1.5u {vdd} 1.50005u 0 4.5u 0 4.50005u {vdd})
+vtap1 tap1_s 0 pwl(0 {vdd - static * vdd} 1.5u {vdd} 1.50005u 0 4.5u 0 4.50005u {vdd})
 rtap0 tap0_s tap0 1k
 rtap1 tap1_s tap1 1k
 
@@ -49,9 +51,9 @@ vhold vmeter vset 0
 .control
 * Static currents, 18 cases
 dc vcase 0 17 1
-let icode = 8e-6 * (12 + 6 * floor(v(cidx) + 0.01) + 3 * floor(v(cidx) / 2 + 0.01))
+let units = 12 + 6 * floor(v(cidx) + 0.01) + 3 * floor(v(cidx) / 2 + 0.01)
 let ipump = abs(i(vhold))
-let error = abs(ipump / icode - 1)
+let error = abs(ipump / (10e-6 * units) - 1)
 let iup = vector(9)
 let idn = vector(9)
 let n = 0
@@ -66,14 +68,18 @@ while n lt 3
 end
 let mismatch = abs(iup - idn) / ((iup + idn) / 2)
 let icp_ua = 1e6 * (iup[4] + idn[4]) / 2
+let icp_code0_ua = 1e6 * (iup[1] + idn[1]) / 2
+let icp_code15_ua = 1e6 * (iup[7] + idn[7]) / 2
 let icp_error_pct = 100 * vecmax(error)
-let ratio_error = abs(ipump / (0.4 * i(vref) * icode / 8e-6) - 1)
+let ratio_error = abs(ipump / (0.5 * i(vref) * units) - 1)
 let icp_ratio_error_pct = 100 * vecmax(ratio_error)
 let mismatch_pct = 100 * vecmax(mismatch)
 let iref_ua = 1e6 * i(vref)[4]
 let up_dn_ua = 1e6 * ipump
 print up_dn_ua
+echo "icp_code0_ua = $&icp_code0_ua"
 echo "icp_ua = $&icp_ua"
+echo "icp_code15_ua = $&icp_code15_ua"
 echo "icp_error_pct = $&icp_error_pct"
 echo "icp_ratio_error_pct = $&icp_ratio_error_pct"
 echo "mismatch_pct = $&mismatch_pct"
@@ -90,5 +96,8 @@ let tolerance = 0.0025 * abs(tap_hi_v - tap_lo_v)
 let late = (time gt 4.5u) * (abs(v(vctrl) - tap_hi_v) gt tolerance)
 let tap_settle_us = 1e6 * (vecmax(time * late) - 4.5u)
 echo "tap_settle_us = $&tap_settle_us"
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

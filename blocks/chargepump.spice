@@ -2,13 +2,20 @@
 .subckt chargepump vdd vss up upb dn dnb vctrl ibias c0 c1 c2 c3
 
 * Input diode, self-cascoded so copies match down to 0.3 V
-xmdc ibias ibias ndm vss sg13_lv_nmos w=10u l=0.5u ng=2 $ wide, holds ndm near 0.2 V
+xmdc ibias ibias ndm vss sg13_lv_nmos w=20u l=1u ng=4 $ wide, holds ndm near 0.25 V
 xmd ndm ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long, ibias near 0.57 V at 20 uA
 
 * PMOS reference line, 20 uA
-xmcc pb ibias ncm vss sg13_lv_nmos w=10u l=0.5u ng=2
+* The upper devices are 1 um long because at 0.5 um the copy ran 1.8 % above Iref at the fast
+* corner, its drain sitting 0.3 V above the diode's.
+xmcc pb ibias ncm vss sg13_lv_nmos w=20u l=1u ng=4
 xmc ncm ibias vss vss sg13_lv_nmos w=4u l=4u ng=1
-xmpb pb pb vdd vdd sg13_lv_pmos w=100u l=4u ng=5 $ 4 uA a finger, long for a flat copy
+xmpb pbs pb vdd vdd sg13_lv_pmos w=100u l=4u ng=5 $ 4 uA a finger, long for a flat copy
+xmpbc pb pc pbs vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ wide, little headroom in weak inversion
+
+* Cascode gate, leaving 0.18 to 0.28 V on the reference line's mirrors
+xmpcn pc ibias vss vss sg13_lv_nmos w=1u l=8u ng=1 $ 2.5 uA
+xmpcd pc pc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ narrow, so its Vsg exceeds the cascodes' by that much
 
 * Code complements
 xinvc0 c0b c0 vdd vss sg13g2_inv_1
@@ -30,65 +37,68 @@ xdgubp gup upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdgubn gup upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DN legs
-xmdnbase ndnbase vgn vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 4u/1u finger, 8 uA, saturated above 0.1 V
+xmdnbase ndnbase vgn vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 4u/1u finger, 10 uA, saturated above 0.16 V (0.2 V at slow)
 xsdnbaseo vctrl gdn ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12 $ 1u a finger in every leg and in the replica, so drains match at any code
 xsdnbased dummy gdnb ndnbase vss sg13_lv_nmos w=12u l=0.13u ng=12
 xtgn0n gn0 c0 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn0p gn0 c0b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn0 gn0 c0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmdn0 ndn0 gn0 vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 1 x 8 uA
+xmdn0 ndn0 gn0 vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 1 x 10 uA
 xsdn0o vctrl gdn ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsdn0d dummy gdnb ndn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn1n gn1 c1 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn1p gn1 c1b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn1 gn1 c1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmdn1 ndn1 gn1 vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 2 x 8 uA
+xmdn1 ndn1 gn1 vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 2 x 10 uA
 xsdn1o vctrl gdn ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xsdn1d dummy gdnb ndn1 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xtgn2n gn2 c2 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn2p gn2 c2b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn2 gn2 c2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmdn2 ndn2 gn2 vss vss sg13_lv_nmos w=16u l=1u ng=4 $ 4 x 8 uA
+xmdn2 ndn2 gn2 vss vss sg13_lv_nmos w=16u l=1u ng=4 $ 4 x 10 uA
 xsdn2o vctrl gdn ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
 xsdn2d dummy gdnb ndn2 vss sg13_lv_nmos w=4u l=0.13u ng=4
 xtgn3n gn3 c3 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgn3p gn3 c3b vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffn3 gn3 c3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmdn3 ndn3 gn3 vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 8 x 8 uA
+xmdn3 ndn3 gn3 vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 8 x 10 uA
 xsdn3o vctrl gdn ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
 xsdn3d dummy gdnb ndn3 vss sg13_lv_nmos w=8u l=0.13u ng=8
 
 * UP legs
-xmupbase nupbase vgp vdd vdd sg13_lv_pmos w=144u l=1u ng=12 $ 12u/1u finger, 8 uA, saturated above 0.1 V
+xmupbase nupbase vgp vdd vdd sg13_lv_pmos w=144u l=1u ng=12 $ 12u/1u finger, 10 uA, saturated above 0.16 V (0.2 V at slow)
 xsupbaseo vctrl gupb nupbase vdd sg13_lv_pmos w=12u l=0.13u ng=12 $ 1u a finger, as the UP replica, so UP and DN switches move equal gate charge
 xsupbased dummy gup nupbase vdd sg13_lv_pmos w=12u l=0.13u ng=12
 xtgp0n gp0 c0 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp0p gp0 c0b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp0 gp0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmup0 nup0 gp0 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 $ 1 x 8 uA
+xmup0 nup0 gp0 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 $ 1 x 10 uA
 xsup0o vctrl gupb nup0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsup0d dummy gup nup0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xtgp1n gp1 c1 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp1p gp1 c1b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp1 gp1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmup1 nup1 gp1 vdd vdd sg13_lv_pmos w=24u l=1u ng=2 $ 2 x 8 uA
+xmup1 nup1 gp1 vdd vdd sg13_lv_pmos w=24u l=1u ng=2 $ 2 x 10 uA
 xsup1o vctrl gupb nup1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xsup1d dummy gup nup1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xtgp2n gp2 c2 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp2p gp2 c2b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp2 gp2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmup2 nup2 gp2 vdd vdd sg13_lv_pmos w=48u l=1u ng=4 $ 4 x 8 uA
+xmup2 nup2 gp2 vdd vdd sg13_lv_pmos w=48u l=1u ng=4 $ 4 x 10 uA
 xsup2o vctrl gupb nup2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xsup2d dummy gup nup2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xtgp3n gp3 c3 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtgp3p gp3 c3b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp3 gp3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmup3 nup3 gp3 vdd vdd sg13_lv_pmos w=96u l=1u ng=8 $ 8 x 8 uA
+xmup3 nup3 gp3 vdd vdd sg13_lv_pmos w=96u l=1u ng=8 $ 8 x 10 uA
 xsup3o vctrl gupb nup3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xsup3d dummy gup nup3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
 
-* DN replica, held at vctrl while it carries 16 uA of the PMOS reference
-xmpr r pb vdd vdd sg13_lv_pmos w=80u l=4u ng=4 $ 4 fingers of the pb diode
+* DN replica, held at vctrl while it carries 20 uA of the PMOS reference
+* The cascode holds the copy at the diode's drain voltage. A plain copy with its drain on vctrl
+* lost 3 % of its current from vctrl = 0.25 V to vdd - 0.25 V.
+xmpr rs pb vdd vdd sg13_lv_pmos w=100u l=4u ng=5 $ as the pb diode
+xmprc r pc rs vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ as xmpbc, in triode near the top of vctrl
 xsrn r vdd nr vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as a leg's steering switch
 xmrn nr vgn vss vss sg13_lv_nmos w=8u l=1u ng=2 $ two DN fingers
 
