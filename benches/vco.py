@@ -2,6 +2,8 @@
 
 import argparse
 import os
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,8 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from laoclockgen import measure, spice  # noqa: E402
 
 BANDS = 16
-SETTLE = 1.5e-9
+SETTLE = 5e-9
 WINDOW = 1.2e-9
+SOURCE_RESISTANCE = 200
+LOAD_FREQUENCY = 1e6
 TIME_STEP = 3.75e-12
 KICK_CURRENT = 15e-3
 KICK_EDGE = 10e-12
@@ -24,6 +28,7 @@ EDGE_MARGIN = 0.25
 MIN_PERIODS = 4
 MIN_SWING = 0.1
 PARALLEL_RUNS = 2
+SETTLED_AT = 60e-9
 STARTUP_BANDS = (0, 15)
 STARTUP_POINTS = 401
 STARTUP_SPAN = (3e9, 7e9)
@@ -49,8 +54,12 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def circuit(band, vctrl):
-    """The oscillator at one band, loaded as in the loop, with vctrl from a source."""
+def circuit(band, vctrl, loads):
+    """The oscillator at one band, loaded as in the loop, with vctrl through the loop filter.
+
+    LOADS holds the bias currents and the pump and tap buffer capacitance on vctrl, from
+    bias_loads() at the same corner.
+    """
     bits = "\n".join(
         f"vb{bit} b{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(band_bits(band))
     )
@@ -59,7 +68,7 @@ def circuit(band, vctrl):
 vsup_vco vdd_vco 0 {{vdd}}
 vsup_aux vdd_aux 0 {{vdd}}
 vctl vctrl_source 0 {vctrl:.6f}
-rctl vctrl_source vctrl 100
+rctl vctrl_source vctrl {SOURCE_RESISTANCE}
 {bits}
 
 * oscillator and coil
@@ -74,39 +83,113 @@ xbuf vdd_aux 0 outp outn clkp clkn ibias_buf outbuf
 cclkp clkp 0 50f
 cclkn clkn 0 50f
 xdrv vdd_aux 0 outp clkps psdrv
-* prescaler on the driver, dividing by 4
-xps vdd_aux 0 clkps mc_low prescaler_out prescaler
-vmc mc_low 0 0
-cps prescaler_out 0 10f
-.ic v(xps.x1)=0 v(xps.x2)=0 v(xps.x3)={{vdd}}
+* prescaler clock input as its capacitance
+* The prescaler itself took 40 % of every time point and moved the frequency by 0.003 %.
+cpsclk clkps 0 25f
 
-* bias with taps off, pump input as a diode
-xbias vdd_aux 0 vdd_aux 0 0 vctrl ibias_cp ibias_vco ibias_buf bias
-xcpin ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u
-* bias lines, 300 um
+* loop filter, with the idle pump and tap buffer as their measured capacitance
+xlf vctrl 0 loopfilter
+cpumptap vctrl 0 {loads["pump_tap_f"]:.5g}
+
+* bias currents as the bias block delivers them at this corner
+* The bias block took three quarters of every time point while it only supplied these, so each
+* mirror input is fed through a resistor from vdd that gives the bias block's current at the
+* voltage the mirror sat at with the bias block in place.
+{feed_resistors(loads, "vdd_aux", "ibias_vco", "ibias_buf")}* bias lines, 300 um
 cwibias ibias_vco 0 60f
-
-* loop filter capacitance that returns the varactor current
-cctl vctrl 0 1.28p
-
-* give every node a path to ground
-* Without it the operating point of the bias block sometimes hit a singular matrix at high vctrl.
-.options rshunt=1e12
+cwibbuf ibias_buf 0 60f
 """
 
 
-def deck(band, vctrl_values, name):
-    """ngspice deck of the loaded tank at one band, one transient a control voltage."""
+def loads_deck(vctrl):
+    """Operating point of the bias block into the VCO and buffer, and AC of the idle pump and tap buffer."""
+    return f"""VCO bench loads
+{spice.includes()}
+vsup vdd 0 {{vdd}}
+
+* bias with taps off, feeding the oscillator and buffer mirrors through sense sources
+xbias vdd 0 vdd 0 0 vctrl ibias_cp ibias_vco_bias ibias_buf_bias bias
+vsvco ibias_vco_bias ibias_vco 0
+vsbuf ibias_buf_bias ibias_buf 0
+xvco vdd 0 outp outn vctrl_vco 0 0 0 0 ibias_vco vco
+xcoil outp outn coil
+vvco vctrl_vco 0 {vctrl:.6f}
+xbuf vdd 0 outp outn clkp clkn ibias_buf outbuf
+cwibias ibias_vco 0 60f
+cwibbuf ibias_buf 0 60f
+
+* idle pump at code 6, outputs gated off
+xcp vdd 0 0 vdd 0 vdd vctrl ibias_cp 0 vdd vdd 0 chargepump
+cwicp ibias_cp 0 60f
+
+* vctrl from a test source
+vctl vctrl 0 dc {vctrl:.6f} ac 1
+
+.control
+op
+print i(vsvco) i(vsbuf) v(ibias_vco) v(ibias_buf)
+ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
+let pump_tap_f = -imag(i(vctl)) / (2 * pi * frequency)
+print pump_tap_f
+quit
+.endc
+.end
+"""
+
+
+def feed_resistors(loads, supply, vco_node, buffer_node, suffix=""):
+    """Resistors from SUPPLY that feed the VCO and buffer mirror inputs the bias block's currents."""
+    lines = []
+    for name, node in (("vco", vco_node), ("buf", buffer_node)):
+        resistance = (loads["vdd"] - loads[f"ibias_{name}_v"]) / loads[f"ibias_{name}_a"]
+        lines.append(f"rib{name}{suffix} {supply} {node} {resistance:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def loads_figures(log_text, vdd):
+    """Bias currents (A), mirror input voltages (V) and pump and tap capacitance (F) from a loads run."""
+    names = {"i(vsvco)": "ibias_vco_a", "i(vsbuf)": "ibias_buf_a", "v(ibias_vco)": "ibias_vco_v",
+             "v(ibias_buf)": "ibias_buf_v", "pump_tap_f": "pump_tap_f"}
+    loads = {}
+    for printed, name in names.items():
+        match = re.search(rf"^{re.escape(printed)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
+        if not match:
+            raise spice.SimulationError(f"loads run gave no {printed}")
+        loads[name] = float(match.group(1))
+    if not 1e-6 < loads["ibias_vco_a"] < 1e-4 or not 1e-6 < loads["ibias_buf_a"] < 1e-4:
+        raise spice.SimulationError(f"bias currents {loads['ibias_vco_a']:.3g} A and "
+                                    f"{loads['ibias_buf_a']:.3g} A are not near 20 uA")
+    if not 1e-14 < loads["pump_tap_f"] < 1e-11:
+        raise spice.SimulationError(f"pump and tap capacitance {loads['pump_tap_f']:.3g} F is implausible")
+    if not (0.2 < loads["ibias_vco_v"] < vdd - 0.2 and 0.2 < loads["ibias_buf_v"] < vdd - 0.2):
+        raise spice.SimulationError(f"mirror inputs at {loads['ibias_vco_v']:.3g} V and "
+                                    f"{loads['ibias_buf_v']:.3g} V are not inside the supply")
+    loads["vdd"] = vdd
+    return loads
+
+
+def bias_loads(folder, vctrl=None):
+    """Bias currents and the pump and tap capacitance on vctrl at this corner, at VCTRL (vdd/2)."""
+    vdd = spice.corner_parameter("vdd")
+    vctrl = vdd / 2 if vctrl is None else vctrl
+    return loads_figures(spice.run(loads_deck(vctrl), Path(folder), "loads"), vdd)
+
+
+def deck(band, vctrl_values, name, loads, settle=SETTLE):
+    """ngspice deck of the loaded tank at one band, one transient a control voltage.
+
+    Each transient is written from SETTLE after the kick, for one WINDOW.
+    """
     runs = []
     for index, vctrl in enumerate(vctrl_values):
         runs.append(
             f"alter vctl dc = {vctrl:.6f}\n"
-            f"tran {TIME_STEP:.4g} {SETTLE + WINDOW:.4g} {SETTLE:.4g} {TIME_STEP:.4g}\n"
-            f"wrdata {name}_{index:02d}.txt v(outp) v(outn) i(vsup_vco)\n"
+            f"tran {TIME_STEP:.4g} {settle + WINDOW:.4g} {settle:.4g} {TIME_STEP:.4g}\n"
+            f"wrdata {name}_{index:02d}.txt v(outp) v(outn) i(vsup_vco) v(vctrl)\n"
             "destroy all"
         )
     return f"""VCO tuning, band {band}
-{circuit(band, vctrl_values[0])}
+{circuit(band, vctrl_values[0], loads)}
 * kick the tank
 * A charge pulse starts the oscillation. An initial condition on the tank nodes did the same
 * but left some points with a time step too small just after release.
@@ -121,10 +204,10 @@ quit
 """
 
 
-def startup_deck(band, vctrl):
+def startup_deck(band, vctrl, loads):
     """ngspice deck of the tank admittance at the balanced operating point."""
     return f"""VCO start-up, band {band}
-{circuit(band, vctrl)}
+{circuit(band, vctrl, loads)}
 * differential test current
 iacp 0 outp dc 0 ac 1
 iacn outn 0 dc 0 ac 1
@@ -162,15 +245,40 @@ def startup_figures(log_text):
     return values["pair_gm"] / loss, values["resonance"]
 
 
-def startup_gain(folder, band, vctrl, name="startup"):
+def startup_gain(folder, band, vctrl, loads, name="startup"):
     """Small-signal loop gain of the pairs against every loss of the loaded tank, and its resonance."""
     folder = Path(folder) / f"band_{band:02d}"
-    return startup_figures(spice.run(startup_deck(band, vctrl), folder, name))
+    return startup_figures(spice.run(startup_deck(band, vctrl, loads), folder, name))
+
+
+def harmonic_peak_to_peak(time, values, frequency, start, stop):
+    """Peak-to-peak size of the component of VALUES at FREQUENCY (Hz), fitted from START to STOP.
+
+    A least-squares fit takes a line and the component at half the frequency (the tank's own)
+    along, so that a slow drift and the fundamental do not leak into the result.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise ValueError("time and values must be equal one-dimensional arrays of finite numbers")
+    if not frequency > 0 or not stop > start:
+        raise ValueError("need a positive frequency and a span that is not empty")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 or (stop - start) * frequency < 1:
+        raise ValueError("the span holds too few points or less than one period")
+    time, values = time[inside], values[inside]
+    offset = time - time[0]
+    basis = [np.ones_like(offset), offset]
+    for share in (1, 0.5):
+        phase = 2 * np.pi * share * frequency * offset
+        basis += [np.cos(phase), np.sin(phase)]
+    weights = np.linalg.lstsq(np.stack(basis, axis=1), values, rcond=None)[0]
+    return 2 * np.hypot(weights[2], weights[3])
 
 
 def point_figures(path, vdd):
-    """Frequency, differential swing and VCO supply power of one transient."""
-    time, columns = spice.read_wrdata(path, ["outp", "outn", "supply"])
+    """Frequency, differential swing, VCO supply power and vctrl ripple at twice the frequency."""
+    time, columns = spice.read_wrdata(path, ["outp", "outn", "supply", "vctrl"])
     differential = columns["outp"] - columns["outn"]
     edges = measure.crossings(time, differential, 0.0, "rise")
     swing = measure.peak_to_peak(differential) / 2
@@ -178,26 +286,84 @@ def point_figures(path, vdd):
         raise OscillationError(f"{path} does not oscillate ({edges.size} edges, {swing:.3f} V swing)")
     inside = (time >= edges[0]) & (time <= edges[-1])
     power = -vdd * np.trapezoid(columns["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return measure.frequency(edges), swing, power
+    frequency = measure.frequency(edges)
+    ripple = harmonic_peak_to_peak(time, columns["vctrl"], 2 * frequency, edges[0], edges[-1])
+    return frequency, swing, power, ripple
 
 
-def sweep_band(folder, band, vctrl_values, name="tuning"):
-    """Run one band over VCTRL_VALUES; return frequency (Hz), swing (V) and power (W) arrays."""
+def sweep_band(folder, band, vctrl_values, name="tuning", loads=None, settle=SETTLE):
+    """Run one band over VCTRL_VALUES; return arrays of frequency (Hz), swing (V), power (W) and ripple (V).
+
+    LOADS comes from bias_loads(); without it a loads run is made first.
+    """
     vdd = spice.corner_parameter("vdd")
+    if loads is None:
+        loads = bias_loads(folder)
     folder = Path(folder) / f"band_{band:02d}"
 
     # clear what an earlier run left, so a skipped point cannot pass
     for stale in folder.glob(f"{name}_*.txt"):
         stale.unlink()
-    spice.run(deck(band, vctrl_values, name), folder, name)
+    spice.run(deck(band, vctrl_values, name, loads, settle), folder, name)
     figures = [point_figures(folder / f"{name}_{index:02d}.txt", vdd) for index in range(len(vctrl_values))]
-    frequency, swing, power = (np.array(column) for column in zip(*figures))
-    return {"frequency": frequency, "swing": swing, "power": power}
+    frequency, swing, power, ripple = (np.array(column) for column in zip(*figures))
+    return {"frequency": frequency, "swing": swing, "power": power, "ripple": ripple}
 
 
-def tuning(folder, band, vctrl_values, name="tuning"):
-    """Oscillation frequency in Hz at each control voltage of one band."""
-    return sweep_band(folder, band, vctrl_values, name)["frequency"]
+def tuning(folder, band, vctrl_values, name="tuning", loads=None):
+    """Settled oscillation frequency in Hz at each control voltage of one band."""
+    return sweep_band(folder, band, vctrl_values, name, loads)["frequency"]
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def settle_points(vdd):
+    """Band and control voltage of the comparison points: both ends of the range and the middle."""
+    return [(BANDS - 1, EDGE_MARGIN), (BANDS // 2, round(vdd / 2, 6)), (0, round(vdd - EDGE_MARGIN, 6))]
+
+
+def settle_figures(cases):
+    """Figures from (band, vctrl, bench Hz, settled Hz) cases: each error in % and the largest one."""
+    figures = {}
+    worst = None
+    for band, vctrl, bench, settled in cases:
+        if not (np.isfinite(bench) and np.isfinite(settled) and bench > 0 and settled > 0):
+            raise ValueError(f"band {band} at {vctrl} V has no valid frequency")
+        error = 100 * (bench - settled) / settled
+        figures[f"settle_b{band:02d}_{vctrl * 1e3:.0f}mv_pct"] = error
+        if worst is None or abs(error) > abs(worst):
+            worst = error
+    if worst is None:
+        raise ValueError("no comparison points")
+    figures["settle_error_pct"] = worst
+    return figures
+
+
+def settle_main(folder, vdd, loads):
+    """Compare the bench's frequency with the one at SETTLED_AT after the kick."""
+    cases = settle_points(vdd)
+
+    def one_case(case):
+        band, vctrl = case
+        bench = sweep_band(folder, band, [vctrl], name=f"bench_{vctrl:.3f}", loads=loads)["frequency"][0]
+        settled = sweep_band(folder, band, [vctrl], name=f"settled_{vctrl:.3f}", loads=loads,
+                             settle=SETTLED_AT - WINDOW)["frequency"][0]
+        print(f"band {band:2d}, vctrl {vctrl:.3f} V: {bench / 1e9:.5f} GHz at {SETTLE * 1e9:.1f} ns, "
+              f"{settled / 1e9:.5f} GHz at {SETTLED_AT * 1e9:.0f} ns", file=sys.stderr)
+        return band, vctrl, bench, settled
+
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = [pool.submit(one_case, case) for case in cases]
+        results = [job.result() for job in jobs]
+    figures = settle_figures(results)
+    for band, vctrl, bench, settled in results:
+        figures[f"settle_b{band:02d}_{vctrl * 1e3:.0f}mv_ghz"] = settled / 1e9
+    return figures
 
 
 def local_slope(vctrl, frequency, at):
@@ -275,6 +441,12 @@ def tuning_figures(vctrl, frequency, vdd, bands):
     return figures
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        precise = name.endswith(("_ghz", "_v")) or name.startswith("settle_")
+        print(f"{name} = {value:.4f}" if precise else f"{name} = {value:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument(
@@ -282,6 +454,8 @@ def main():
         help="also write the tuning curves to this PNG; outside signoff, set SIGNOFF_HEADER, "
         "SIGNOFF_NETLIST and SIGNOFF_VDD to the files and supply of a signoff sim run")
     parser.add_argument("--bands", type=int, nargs="*", default=list(range(BANDS)))
+    parser.add_argument("--settle", action="store_true",
+                        help=f"compare the bench's frequency with a run of {SETTLED_AT * 1e9:.0f} ns instead")
     options = parser.parse_args()
 
     vdd = spice.corner_parameter("vdd")
@@ -291,9 +465,30 @@ def main():
     bands = sorted(set(options.bands))
     print(f"vco bench: {len(bands)} bands at {len(points)} control voltages", file=sys.stderr)
 
+    # measure the bias currents and the pump load once
+    try:
+        loads = bias_loads(folder)
+    except spice.SimulationError as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bias {loads['ibias_vco_a'] * 1e6:.2f} uA to the VCO, {loads['ibias_buf_a'] * 1e6:.2f} uA "
+          f"to the buffer, {loads['pump_tap_f'] * 1e15:.0f} fF of pump and tap buffer on vctrl",
+          file=sys.stderr)
+
+    # compare with a settled oscillator on request
+    if options.settle:
+        try:
+            figures = settle_main(folder, vdd, loads)
+        except (spice.SimulationError, OscillationError, measure.MeasurementError, ValueError) as error:
+            print(f"vco settle comparison failed: {error}", file=sys.stderr)
+            return 1
+        figures["cpu_s"] = cpu_seconds()
+        print_figures(figures)
+        return 0
+
     # run the bands, two at a time
     def one_band(band):
-        result = sweep_band(folder, band, points)
+        result = sweep_band(folder, band, points, loads=loads)
         print(f"band {band:2d}: {result['frequency'].min() / 1e9:.4f} to "
               f"{result['frequency'].max() / 1e9:.4f} GHz", file=sys.stderr)
         return result
@@ -307,13 +502,14 @@ def main():
         # check start-up at the ends of the bank, at the lowest and the mid control voltage
         def one_startup(case):
             band, vctrl = case
-            gain, resonance = startup_gain(folder, band, vctrl, name=f"startup_{vctrl:.3f}")
+            gain, resonance = startup_gain(folder, band, vctrl, loads, name=f"startup_{vctrl:.3f}")
             print(f"band {band:2d}, vctrl {vctrl:.3f} V: start-up gain {gain:.2f} at "
                   f"{resonance / 1e9:.3f} GHz", file=sys.stderr)
-            return gain
+            return gain, band, vctrl
 
         cases = [(band, vctrl) for band in STARTUP_BANDS for vctrl in (points[0], points[mid])]
-        figures["startup_gain"] = min(pool.map(one_startup, cases))
+        gain, band, vctrl = min(pool.map(one_startup, cases))
+        figures.update(startup_gain=gain, startup_band=band, startup_vctrl_v=vctrl)
     except (spice.SimulationError, OscillationError, measure.MeasurementError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
@@ -324,8 +520,13 @@ def main():
     reference = 8 if 8 in results else bands[0]
     figures["vco_power_mw"] = results[reference]["power"][mid] * 1e3
     figures["diff_swing_v"] = results[reference]["swing"][mid]
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if name.endswith(("_ghz", "_v")) else f"{name} = {value:.2f}")
+    figures["vctrl_ripple_mv"] = max(results[band]["ripple"].max() for band in bands) * 1e3
+    figures["vctrl_load_ff"] = loads["pump_tap_f"] * 1e15
+    figures["cpu_s"] = cpu_seconds()
+
+    # rows and summary first, the gain of each band after them
+    first = {name: value for name, value in figures.items() if not name.startswith("kv_")}
+    print_figures({**first, **figures})
 
     # draw the curves on request
     if options.plot:

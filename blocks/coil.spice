@@ -1,6 +1,7 @@
 * Differential tank coil
 .subckt coil p n
-.param inductance=1n reference_frequency=5g
+* 0.978 nH sets the bands midway between the fast corner's top and the ss corners' bottom
+.param inductance=0.978n reference_frequency=5g
 
 * series branch, loss set by the corner's coil Q at 5 GHz
 lseries p middle {inductance}

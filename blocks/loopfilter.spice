@@ -10,8 +10,8 @@ xc1b c1top vss cap_cmim w=60u l=53.5u
 xc1c c1top vss cap_cmim w=60u l=53.5u
 xc1d c1top vss cap_cmim w=60u l=53.5u
 
-* C2 tops up vctrl to 1.28 pF. Already on vctrl: 0.56 pF of VCO varactor (a 20 mV step at
-* band 6, vctrl 0.53 V) and 0.34 pF of idle pump and tap buffer with their wire loads (AC at
-* 1 MHz, typical), so C2 = 1.28 - 0.56 - 0.34 = 0.38 pF.
-xc2 vctrl vss cap_cmim w=15.9u l=15.9u $ 0.38 pF
+* C2 tops up vctrl to 1.28 pF. Already on vctrl: 0.66 pF of VCO (varactors behind their filter,
+* its capacitor and wire, from a 20 mV step at band 6, vctrl 0.53 V, typical) and 0.34 pF of idle
+* pump and tap buffer with their wire loads (AC at 1 MHz, typical), so C2 = 1.28 - 0.66 - 0.34 = 0.28 pF.
+xc2 vctrl vss cap_cmim w=13.5u l=13.5u $ 0.28 pF
 .ends loopfilter

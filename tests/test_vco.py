@@ -22,13 +22,17 @@ def band_curves(centres, gain=200e6, bend=-150e6):
     return points, np.array([centre + gain * offset + bend * offset**2 for centre in centres])
 
 
-def write_wave(path, frequency, amplitude, supply_current, duration=1.2e-9, step=3.75e-12):
-    """Write a wrdata file of a sine on outp and outn and a steady supply current."""
+def write_wave(path, frequency, amplitude, supply_current, ripple=0.0, duration=1.2e-9, step=3.75e-12):
+    """Write a wrdata file of a sine on outp and outn, a steady supply current and vctrl.
+
+    vctrl carries RIPPLE peak-to-peak at twice the frequency and a slow fall of 2 mV.
+    """
     time = np.arange(0, duration, step)
     outp = 0.6 + amplitude / 2 * np.sin(2 * np.pi * frequency * time)
     outn = 1.2 - outp
     supply = np.full_like(time, supply_current)
-    columns = [time, outp, time, outn, time, supply]
+    vctrl = 0.6 - 2e-3 * time / duration + ripple / 2 * np.cos(4 * np.pi * frequency * time + 0.3)
+    columns = [time, outp, time, outn, time, supply, time, vctrl]
     np.savetxt(path, np.stack(columns, axis=1))
 
 
@@ -149,13 +153,42 @@ def test_figures_refuse_bands_out_of_order_or_missing():
 # one transient
 
 def test_point_of_known_wave(tmp_path):
-    print("frequency, swing and power of a 5.2 GHz sine")
+    print("frequency, swing, power and vctrl ripple of a 5.2 GHz sine")
     path = tmp_path / "wave.txt"
-    write_wave(path, 5.2e9, 1.0, -3e-3)
-    frequency, swing, power = vco.point_figures(path, VDD)
+    write_wave(path, 5.2e9, 1.0, -3e-3, ripple=0.02)
+    frequency, swing, power, ripple = vco.point_figures(path, VDD)
     assert frequency == pytest.approx(5.2e9, rel=2e-4)
     assert swing == pytest.approx(1.0, rel=2e-3)
     assert power == pytest.approx(3.6e-3, rel=1e-6)
+    assert ripple == pytest.approx(0.02, rel=0.03)
+
+
+# ripple at a harmonic
+
+def test_harmonic_of_known_signal():
+    print("10 mV peak-to-peak at 10 GHz beside 40 mV at 5 GHz and a drift")
+    time = np.arange(0, 1.2e-9, 3.75e-12)
+    values = (0.5 + 0.01 * time / 1e-9 + 0.02 * np.sin(2 * np.pi * 5e9 * time)
+              + 0.005 * np.sin(2 * np.pi * 10e9 * time + 1.0))
+    assert vco.harmonic_peak_to_peak(time, values, 10e9, 0, 1.0e-9) == pytest.approx(0.01, rel=0.03)
+    assert vco.harmonic_peak_to_peak(time, values, 5e9, 0, 1.0e-9) == pytest.approx(0.04, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency, start, stop", [(0, 0, 1e-9), (10e9, 1e-9, 0), (10e9, 0, 5e-11)])
+def test_harmonic_refuses_bad_span(frequency, start, stop):
+    time = np.arange(0, 1.2e-9, 3.75e-12)
+    with pytest.raises(ValueError):
+        vco.harmonic_peak_to_peak(time, np.sin(time * 6e10), frequency, start, stop)
+
+
+def test_harmonic_refuses_garbled_values():
+    time = np.arange(0, 1.2e-9, 3.75e-12)
+    values = np.sin(time * 6e10)
+    values[40] = np.nan
+    with pytest.raises(ValueError):
+        vco.harmonic_peak_to_peak(time, values, 10e9, 0, 1e-9)
+    with pytest.raises(ValueError):
+        vco.harmonic_peak_to_peak(time, values[:-1], 10e9, 0, 1e-9)
 
 
 def test_point_without_oscillation_fails(tmp_path):
@@ -197,3 +230,74 @@ def test_startup_gain_of_known_log():
 def test_startup_gain_refuses_missing_or_impossible_values(log_text):
     with pytest.raises(spice.SimulationError):
         vco.startup_figures(log_text)
+
+
+# bias currents and pump load
+
+LOADS_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+i(vsvco) = 2.015e-05
+i(vsbuf) = 2.020e-05
+v(ibias_vco) = 5.6e-01
+v(ibias_buf) = 5.2e-01
+pump_tap_f = 3.42e-13
+"""
+
+
+def test_loads_of_known_log():
+    print("bias currents, mirror voltages and pump capacitance from a loads log")
+    loads = vco.loads_figures(LOADS_LOG, 1.2)
+    assert loads == pytest.approx({"ibias_vco_a": 2.015e-5, "ibias_buf_a": 2.02e-5, "ibias_vco_v": 0.56,
+                                   "ibias_buf_v": 0.52, "pump_tap_f": 3.42e-13, "vdd": 1.2})
+
+
+def test_feed_resistors_give_the_bias_current_at_the_mirror_voltage():
+    print("feed resistors from the loads")
+    lines = vco.feed_resistors(vco.loads_figures(LOADS_LOG, 1.2), "vdd", "nv", "nb").splitlines()
+    assert lines[0].split()[:3] == ["ribvco", "vdd", "nv"]
+    assert float(lines[0].split()[3]) == pytest.approx((1.2 - 0.56) / 2.015e-5, rel=1e-5)
+    assert float(lines[1].split()[3]) == pytest.approx((1.2 - 0.52) / 2.02e-5, rel=1e-5)
+
+
+@pytest.mark.parametrize("log_text", [
+    LOADS_LOG.replace("pump_tap_f", "pump_tap"),
+    LOADS_LOG.replace("i(vsvco) = 2.015e-05", "i(vsvco) = -2.015e-05"),
+    LOADS_LOG.replace("3.42e-13", "3.42e-10"),
+    LOADS_LOG.replace("2.020e-05", "garbled"),
+    LOADS_LOG.replace("v(ibias_vco) = 5.6e-01", "v(ibias_vco) = 1.19"),
+    LOADS_LOG.replace("v(ibias_buf) = 5.2e-01\n", ""),
+    "",
+])
+def test_loads_refuse_missing_or_impossible_values(log_text):
+    with pytest.raises(spice.SimulationError):
+        vco.loads_figures(log_text, 1.2)
+
+
+# settled frequency
+
+def test_settle_of_known_cases():
+    print("bench 0.02 % low at one point and 0.01 % high at another")
+    figures = vco.settle_figures([(15, 0.25, 4.999e9, 5.0e9), (0, 0.95, 5.0005e9, 5.0e9)])
+    assert figures["settle_b15_250mv_pct"] == pytest.approx(-0.02)
+    assert figures["settle_b00_950mv_pct"] == pytest.approx(0.01)
+    assert figures["settle_error_pct"] == pytest.approx(-0.02)
+
+
+def test_settle_picks_the_largest_error_in_either_place():
+    cases = [(15, 0.25, 5.0005e9, 5.0e9), (0, 0.95, 4.999e9, 5.0e9)]
+    assert vco.settle_figures(cases)["settle_error_pct"] == pytest.approx(-0.02)
+    assert vco.settle_figures(cases[::-1])["settle_error_pct"] == pytest.approx(-0.02)
+    cases = [(15, 0.25, 4.9995e9, 5.0e9), (0, 0.95, 5.001e9, 5.0e9)]
+    assert vco.settle_figures(cases)["settle_error_pct"] == pytest.approx(0.02)
+    assert vco.settle_figures(cases[::-1])["settle_error_pct"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("cases", [[], [(15, 0.25, np.nan, 5e9)], [(15, 0.25, 5e9, 0.0)]])
+def test_settle_refuses_missing_or_garbled_cases(cases):
+    with pytest.raises(ValueError):
+        vco.settle_figures(cases)
+
+
+def test_settle_points_span_the_range():
+    points = vco.settle_points(1.14)
+    assert points[0] == (15, 0.25) and points[-1] == (0, pytest.approx(0.89))
+    assert (8, 0.57) in points
