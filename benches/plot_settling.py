@@ -31,7 +31,14 @@ def main():
 
     # draw phase error and vctrl
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(divider * 1e6, errors * 1e12, ".", markersize=2)
+    top.plot(divider * 1e6, errors * 1e12, ".", markersize=2, label="settling run")
+
+    # overlay the model's step response from the same state
+    if "model_errors_ps" in data:
+        response = np.array(data["model_errors_ps"])
+        count = min(response.size, divider.size)
+        top.plot(divider[:count] * 1e6, response[:count], linewidth=0.8, label="model")
+        top.legend(fontsize=7)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
     bottom.plot(np.array(trace["time"]) * 1e6, np.array(trace["vctrl"]), linewidth=0.8)
@@ -39,8 +46,10 @@ def main():
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
     figures = data["figures"]
-    top.set_title(f"Settling run, typical corner, schematic: wander {figures['wander_ps']:.2f} ps, "
-                  f"{figures['vco_ppm']:.1f} ppm", fontsize=9)
+    title = f"Settling run, typical, schematic: wander {figures['wander_ps']:.2f} ps, {figures['vco_ppm']:.1f} ppm"
+    if "model_error_pct" in figures:
+        title += f", model {figures['model_error_pct']:.1f} %"
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     print(f"plot: wrote {sys.argv[2]}")

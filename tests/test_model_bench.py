@@ -1,0 +1,274 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import model  # noqa: E402
+from laoclockgen import measure  # noqa: E402
+
+PERIOD = model.REFERENCE_PERIOD
+STEP = 200e-12
+CASES = ROOT / "tests" / "cases"
+
+
+def step_response(cycles=220):
+    k = np.arange(cycles)
+    return STEP * np.exp(-k / 25) * np.cos(k / 12)
+
+
+# Model error
+def test_model_error_known_answer():
+    settling = step_response()
+    response = settling.copy()
+    response[7] += 12e-12
+    response[40] -= 5e-12
+    assert model.model_error_pct(settling, response, STEP) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_model_error_catches_a_swapped_sign():
+    settling = step_response()
+    assert model.model_error_pct(settling, -settling, STEP) == pytest.approx(200.0, rel=1e-9)
+
+
+def test_model_error_compares_only_common_cycles_and_needs_enough():
+    settling = step_response()
+    assert model.model_error_pct(settling, settling[:100], STEP) == 0
+    with pytest.raises(measure.MeasurementError):
+        model.model_error_pct(settling, settling[:5], STEP)
+
+
+def test_cycle_errors_sign_and_alignment():
+    reference = 1e-9 + np.arange(30) * PERIOD
+    lag = np.linspace(200e-12, 10e-12, 30)
+    errors = model.cycle_errors(reference, reference + lag)
+    assert errors[0] == pytest.approx(200e-12)
+    assert np.allclose(errors, lag)
+
+    # a divider whose first edge pairs with the second reference edge is refused
+    with pytest.raises(measure.MeasurementError):
+        model.cycle_errors(reference, reference[1:] + lag[1:])
+
+
+# Worst picking
+def cold_figures(bandwidth, margin, lock):
+    figures = {name: 0.0 for name in model.COLD_FIGURES}
+    figures.update(bw_mhz=bandwidth, pm_deg=margin, lock_us=lock)
+    return figures
+
+
+@pytest.mark.parametrize("first, second", [((1.6, 58.0, 30.0), (2.3, 61.0, 33.0)),
+                                           ((2.3, 61.0, 33.0), (1.6, 58.0, 30.0))])
+def test_worst_of_both_rates_in_either_order(first, second):
+    cold = {32: cold_figures(*first), 31: cold_figures(*second)}
+    relocks = [{"relock_us": 2.1, "assertions": 1, "relock_us_31_to_32": 2.1, "relock_us_31_to_32_stale": 41.0},
+               {"relock_us": 2.4, "relock_us_31_to_32": 2.4, "relock_us_32_to_31_uncalibrated": 30.0}]
+    figures = model.model_figures(cold, relocks[::1 if first[0] < 2 else -1])
+    assert figures["bw_mhz"] == 1.6
+    assert figures["pm_deg"] == 58.0
+    assert figures["lock_us"] == 33.0
+    assert figures["relock_us"] == 41.0
+    assert figures["relock_us_31_to_32"] == 2.4
+    assert figures["bw_mhz_n32"] == first[0]
+    assert figures["bw_mhz_n31"] == second[0]
+    assert figures["model_assertions"] == 1
+
+
+def test_farthest_bandwidth_either_side():
+    assert model.farthest_bandwidth([2.5, 1.8]) == 2.5
+    assert model.farthest_bandwidth([1.8, 2.5]) == 2.5
+    assert model.farthest_bandwidth([1.55, 2.4]) == 1.55
+    assert model.farthest_bandwidth([2.4, 1.55]) == 1.55
+
+
+def test_failed_calibration_is_not_a_figure():
+    cold = {32: cold_figures(2.0, 60.0, 30.0), 31: cold_figures(2.0, 60.0, 30.0)}
+    cold[31]["cal_fail"] = 1
+    with pytest.raises(measure.MeasurementError):
+        model.model_figures(cold, [{"relock_us": 2.0}])
+
+
+# Model output
+COLD_OUTPUT = """model: parameters from params.txt
+model: cold start at N = 32, figures from the real-number model
+lock_us = 31.250
+lock_error_ppm = 0.120
+band = 7
+code = 6
+kvcount = 27
+cal_fail = 0
+lock_vctrl_v = 0.5480
+kv_mhz_per_v = 151.20
+icp_ua = 146.80
+bw_mhz = 1.9800
+pm_deg = 59.60
+assertions = 0
+"""
+
+
+def test_parse_cold_output():
+    figures, trace = model.parse_model_output(COLD_OUTPUT, model.COLD_FIGURES)
+    assert figures["lock_us"] == 31.25
+    assert figures["bw_mhz"] == 1.98
+    assert figures["code"] == 6
+    assert trace == []
+
+
+@pytest.mark.parametrize("broken", [
+    COLD_OUTPUT.replace("lock_us = 31.250\n", ""),
+    COLD_OUTPUT.replace("bw_mhz = 1.9800", "bw_mhz = 1.98.00"),
+    COLD_OUTPUT.replace("pm_deg = 59.60", "pm_deg = nan"),
+    COLD_OUTPUT.replace("code = 6", "code = x"),
+])
+def test_parse_missing_or_garbled_figure_fails(broken):
+    with pytest.raises(measure.MeasurementError):
+        model.parse_model_output(broken, model.COLD_FIGURES)
+
+
+def test_parse_step_trace():
+    text = "model: phase step\n" + "".join(f"error {cycle} {200 - 10 * cycle:.4f}\n" for cycle in range(5))
+    _, trace = model.parse_model_output(text + "assertions = 0\n", ["assertions"])
+    assert trace == [(0, 200.0), (1, 190.0), (2, 180.0), (3, 170.0), (4, 160.0)]
+
+
+@pytest.mark.parametrize("broken", ["error 0 200\nerror 2 180\n", "error 0 200\nerror 1 1.9e\n",
+                                    "error 0 200\nerror x 190\n", "error 0 200\nerror 0 190\n"])
+def test_parse_garbled_trace_fails(broken):
+    with pytest.raises(measure.MeasurementError):
+        model.parse_model_output(broken, [])
+
+
+# Parameter file
+def parameters():
+    table = {band: [(0.6, 5.35e9 - band * 50e6)] for band in range(16)}
+    table[7] = [(0.25 + index * 0.7 / 6, 4.9e9 + index * 30e6) for index in range(7)]
+    return {
+        "vdd": 1.2, "fref_hz": 156.25e6, "vco": table,
+        "icp": {code: (10e-6 * (12 + code), 10.1e-6 * (12 + code)) for code in range(16)},
+        "filter_r_ohm": 16.5e3, "filter_c1_f": 19.3e-12, "vctrl_c_f": 1.28e-12,
+        "vctrl_min_v": 0.1, "vctrl_max_v": 1.05,
+        "tap_v": {"lo": 0.4, "mid": 0.6, "hi": 0.8}, "tap_tau_s": 52e-9,
+        "pfd_overlap_s": 334e-12, "lockwin_s": 0.9e-9, "divider_delay_s": 176e-12,
+        "refbuf_delay_s": 92e-12, "vco_start_s": 103e-9,
+    }
+
+
+def read_back(text):
+    items = {}
+    for line in text.splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            items.setdefault(fields[0], []).append(fields[1:])
+    return items
+
+
+def test_parameter_file_items():
+    items = read_back(model.format_parameters(parameters()))
+    assert float(items["vdd"][0][0]) == 1.2
+    assert len(items["vco"]) == 15 + 7
+    assert sorted({int(row[0]) for row in items["vco"]}) == list(range(16))
+    band7 = [(float(row[1]), float(row[2])) for row in items["vco"] if row[0] == "7"]
+    assert band7[0] == (0.25, 4.9e9) and band7[-1][1] == pytest.approx(5.08e9)
+    assert [int(row[0]) for row in items["icp"]] == list(range(16))
+    up, down = (float(value) for value in items["icp"][6][1:])
+    assert up == pytest.approx(180e-6) and down == pytest.approx(181.8e-6)
+    assert float(items["filter_r_ohm"][0][0]) == pytest.approx(16.5e3)
+    assert {row[0]: float(row[1]) for row in items["tap_v"]} == {"lo": 0.4, "mid": 0.6, "hi": 0.8}
+    for name in ("tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s"):
+        assert float(items[name][0][0]) == pytest.approx(parameters()[name])
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values["vco"].pop(3),
+    lambda values: values["vco"].__setitem__(7, values["vco"][7] * 2),
+    lambda values: values["icp"].pop(15),
+    lambda values: values["icp"].__setitem__(2, (0.0, 1e-4)),
+    lambda values: values.pop("lockwin_s"),
+    lambda values: values.__setitem__("vctrl_c_f", -1e-12),
+    lambda values: values.__setitem__("vctrl_min_v", 1.1),
+    lambda values: values["tap_v"].pop("hi"),
+])
+def test_parameter_file_refuses_missing_or_bad_items(change):
+    values = parameters()
+    change(values)
+    with pytest.raises(measure.MeasurementError):
+        model.format_parameters(values)
+
+
+# Measurement helpers
+def test_filter_fit_known_answer():
+    frequency = np.logspace(3, 8, 51)
+    omega = 2 * np.pi * frequency
+    resistance, c1, c2 = 16.5e3, 19.3e-12, 0.38e-12
+    admittance = 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+    fitted = model.fit_filter(frequency, admittance)
+    assert fitted == pytest.approx((resistance, c1, c2), rel=1e-6)
+    assert model.shunt_capacitance(frequency, admittance, resistance, c1, 1e6) == pytest.approx(c2, rel=1e-6)
+
+
+def test_compliance_known_answer():
+    vctrl = np.arange(0.05, 1.16, 0.01)
+    current = 150e-6 * (1 - 0.1 * np.clip((0.2 - vctrl) / 0.1, 0, None) - 0.1 * np.clip((vctrl - 1.0) / 0.1, 0, None))
+    low, high = model.compliance(vctrl, current, 0.6)
+    assert low == pytest.approx(0.15, abs=1e-6)
+    assert high == pytest.approx(1.05, abs=1e-6)
+
+
+def test_lockwin_threshold_known_answer_and_order():
+    widths = np.array([0.55, 0.65, 0.75, 0.85, 0.95, 1.05]) * 1e-9
+    assert model.lockwin_threshold(widths, [0, 0, 0, 0, 1, 1]) == pytest.approx(0.9e-9)
+    assert model.lockwin_threshold(widths[::-1], [1, 1, 0, 0, 0, 0]) == pytest.approx(0.9e-9)
+    for flags in ([0, 0, 1, 0, 1, 1], [0] * 6, [1] * 6):
+        with pytest.raises(measure.MeasurementError):
+            model.lockwin_threshold(widths, flags)
+
+
+def test_search_band_and_reachable_bands():
+    centres = [5.35e9 - band * 50e6 for band in range(16)]
+    assert model.search_band(centres, 5.0e9) == 7
+    assert model.search_band(centres, 5.02e9) == 7
+    assert model.search_band(centres, 5.03e9) == 6
+    assert model.search_band(centres, 4.84375e9) == 10
+    assert model.search_band(centres, 6e9) == 0
+    assert model.search_band(centres, 4e9) == 15
+    assert model.reachable_bands(centres, [5.0e9, 4.84375e9]) == [6, 7, 8, 9, 10, 11]
+
+
+def test_lock_point_known_answer():
+    vctrl, slope = model.lock_point([0.25, 0.6, 0.95], [4.9e9, 5.0e9, 5.14e9], 5.07e9)
+    assert vctrl == pytest.approx(0.775)
+    assert slope == pytest.approx(0.4e9)
+    with pytest.raises(measure.MeasurementError):
+        model.lock_point([0.25, 0.6, 0.95], [4.9e9, 5.0e9, 5.14e9], 5.2e9)
+
+
+def test_tap_time_constant_known_answer():
+    stamps = np.arange(0, 3e-6, 1e-9)
+    tau = 50e-9
+    vctrl = np.where(stamps < 1.5e-6, 0.4, 0.8 - 0.4 * np.exp(-(stamps - 1.5e-6) / tau))
+    fitted, final = model.tap_time_constant(stamps, vctrl, 1.5e-6, 3e-6)
+    assert final == pytest.approx(0.8, abs=1e-6)
+    assert fitted == pytest.approx(tau, rel=0.01)
+
+
+def test_steady_time_known_answer():
+    periods = 200e-12 * (1 + 0.01 * np.exp(-np.arange(400) / 40))
+    edges = np.concatenate(([0], np.cumsum(periods)))
+    settled = model.steady_time(edges, tolerance=1e-3)
+    index = int(np.ceil(40 * np.log(10)))
+    assert settled == pytest.approx(edges[index], abs=201e-12)
+
+    # an oscillator still drifting at the end of the run has no start time
+    drifting = np.concatenate(([0], np.cumsum(200e-12 * (1 + np.linspace(0.01, 0, 200)))))
+    with pytest.raises(measure.MeasurementError):
+        model.steady_time(drifting, tolerance=1e-3)
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL_SOURCES", ("nomodel/*.sv",))
+    with pytest.raises(model.spice.SimulationError):
+        model.build_model(tmp_path)
+
