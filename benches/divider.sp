@@ -49,5 +49,7 @@ vratio ratio_level 0 {ratio}
 .control
 run
 wrdata divider_waves.txt v(ratio_level) v(vdd) v(tankp) v(tankn) v(div) v(tout)
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

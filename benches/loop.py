@@ -2,7 +2,12 @@
 """Closed-loop runs"""
 
 import argparse
+import copy
 import json
+import re
+import resource
+import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from laoclockgen import measure, spice  # noqa: E402
+import cpu_time  # noqa: E402
 import vco  # noqa: E402
 
 REFERENCE_HZ = 156.25e6
@@ -24,15 +30,26 @@ SETTLING_STEP = 200e-12
 SETTLING_MAX_STEP = 100e-12
 WANDER_CYCLES = 20
 SETTLING_CYCLES = 220
-WHOLE_CYCLES = 120
 CYCLES_ENABLED = 10
-CYCLES_WARMUP = 2
-EARLIEST_EDGE = 0.3e-9
+CYCLES_OFFSET = 50e-12
 REFERENCE_EDGE = 100e-12
+REFERENCE_START = 1e-9
 SOURCE_OHMS = 50
-VCTRL_SHIFT_MIN = 0.5e-3
-VCO_SHIFT_MIN_PPM = 20
-
+TRIM_K32 = 420
+TIME_STEP = 4e-12
+HOLD_OHMS = 50
+RELEASED_OHMS = 1e12
+OPEN_WINDOWS_MAX = 12
+MIN_WINDOW_EDGES = 16
+SETTLED_PPM = 15
+TRIM_PPM = 30
+CLOSE_MARGIN = 0.8e-9
+VCTRL_SPLIT_MIN = 1e-3
+VCO_SPLIT_MIN_PPM = 30
+WANDER_LIMIT = 5e-12
+PROGRESS_CYCLES = 10
+REFERENCE_RAMPS = 2 * (PROGRESS_CYCLES + 5)
+WHOLE_MAX_CYCLES = 200
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
@@ -118,7 +135,11 @@ def preset(folder, ratio, vdd):
 
 # Divider delay from a short transistor run
 def divider_delay(folder, ratio, frequency, vdd):
-    """Delay from a VCO rising edge to the div edge it makes, from psdrv, prescaler and counters."""
+    """Delay from a VCO rising edge to the div edge it makes, from psdrv, prescaler and counters.
+
+    It is taken from the last VCO edge before the div edge, so a delay longer than one VCO period
+    reads short by whole periods. The loop sees that only as a constant phase offset.
+    """
     program, swallow = RATIOS[ratio]
     periods = 4 * ratio + 16
     period = 1 / frequency
@@ -188,7 +209,12 @@ vctrl vctrl 0 {fit['vctrl']:.6f}
 cdiv div 0 30f
 {reference_source('ref_in', source_delay, vdd)}
 xref vdd 0 ref_in ref clklogic refbuf
-cref ref 0 10f
+* ref and div loaded as in the settling run
+* With a 10 fF stand-in for the detector, ref came 6 ps later than in the loop.
+cclklogic clklogic 0 5f
+vloopen loopen 0 {vdd:g}
+xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
+clockwin lockwin 0 5f
 .tran 10p {1.5 * REFERENCE_PERIOD:.4e}
 .control
 run
@@ -205,58 +231,7 @@ wrdata first.txt v(div) v(ref)
     return float(divider[0]), float(reference[0] - source_delay)
 
 
-# Settling run
-def settling(folder, ratio, vdd, duration):
-    fit = preset(folder / "vco", ratio, vdd)
-    delay = divider_delay(folder / "divider", ratio, ratio * REFERENCE_HZ, vdd)
-    divider_edge, refbuf_delay = first_edges(folder / "first", fit, ratio, vdd, delay)
-    capacitance = varactor_capacitance(folder / "capacitance", fit, vdd)
-
-    # the reference leads at the PFD, so the divider starts behind by the step
-    reference_delay = divider_edge - SETTLING_STEP - refbuf_delay
-    deck = f"""settling run
-{spice.includes()}
-vsupply vdd 0 {vdd:g}
-{reference_source('ref_in', reference_delay, vdd)}
-xref vdd 0 ref_in ref clklogic refbuf
-xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
-xcp vdd 0 up upb dn dnb vctrl ibias_cp c0 c1 c2 c3 chargepump
-xlf vctrl 0 loopfilter
-xbias vdd 0 en tap0 tap1 vctrl ibias_cp ibias_vco ibias_buf bias
-{control_sources(vdd, fit['band'], PUMP_CODE, ratio)}
-* stand-ins for the vco's bias input and its load on vctrl
-rvco_bias ibias_vco 0 25k
-rbuf_bias ibias_buf 0 25k
-cref_load clklogic 0 5f
-clockwin lockwin 0 5f
-{behavioural_oscillator(fit, ratio, vdd, delay)}
-cdiv div 0 30f
-cvaractor vctrl 0 {capacitance:.4g}
-.ic v(vctrl)={fit['vctrl']:.6f}
-.options method=trap
-.tran 20p {duration:.4e} 0 {SETTLING_MAX_STEP:g}
-.control
-run
-wrdata settling.txt v(ref) v(div) v(vctrl) i(vsupply)
-.endc
-.end
-"""
-    started = time.process_time()
-    spice.run(deck, folder, "settling")
-    stamps, waves = spice.read_wrdata(folder / "settling.txt", ["ref", "div", "vctrl", "supply"])
-    reference_edges = measure.crossings(stamps, waves["ref"], vdd / 2, "rise")
-    divider_edges = measure.crossings(stamps, waves["div"], vdd / 2, "rise")
-    figures = settling_figures(reference_edges, divider_edges, ratio)
-    figures["settling_vctrl_v"] = float(waves["vctrl"][-1])
-    figures["preset_band"] = fit["band"]
-    figures["kv_mhz_per_v"] = fit["kv_hz_per_v"] / 1e6
-    log(f"settling run took {time.process_time() - started:.1f} s of this process")
-    trace = {"time": stamps[::10].tolist(), "vctrl": waves["vctrl"][::10].tolist(),
-             "reference_edges": reference_edges.tolist(), "divider_edges": divider_edges.tolist()}
-    (folder / "settling.json").write_text(json.dumps({"fit": fit, "figures": figures, "trace": trace}))
-    return figures
-
-
+# Settling figures, shared with the settling run in benches/model.py
 def settling_figures(reference_edges, divider_edges, ratio):
     """Start error, wander and frequency from the edges of a settling run."""
     if reference_edges.size < WANDER_CYCLES + 2 or divider_edges.size < WANDER_CYCLES + 2:
@@ -282,14 +257,143 @@ def divider_start(vdd, path):
 
 
 # Whole loop on transistors
-def whole_loop_deck(fit, ratio, vdd, vctrl, reference_delay, loopen_at, duration, step, name):
-    loopen = "0" if loopen_at is None else f"pulse(0 {vdd:g} {loopen_at:.6e} 50p 50p 1 2)"
-    controls = control_sources(vdd, fit["band"], PUMP_CODE, ratio, loopen=None)
-    return f"""{name}
+LIVE_SESSIONS = set()
+
+
+def cpu_seconds():
+    """CPU time of this process, of the ngspice runs it has waited for and of those still running."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    live = 0.0
+    for pid in list(LIVE_SESSIONS):
+        try:
+            live += cpu_time.cpu_seconds(pid)
+        except (OSError, ValueError, IndexError):
+            pass
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime + live
+
+
+def trim_code(fit, ratio, vdd, window=1024):
+    """Pump code that the logic's trim would pick from the band's fitted curve."""
+    low = float(np.interp(vdd / 3, fit["table_v"], fit["table_hz"]))
+    high = float(np.interp(2 * vdd / 3, fit["table_v"], fit["table_hz"]))
+    dcount = (high - low) * window / (16 * REFERENCE_HZ)
+    if dcount <= 0:
+        raise spice.SimulationError(f"the band does not tune between the taps ({dcount:.2f} counts)")
+    constant = TRIM_K32 * ratio / 32 * window / 1024
+    return int(np.clip(round(constant / dcount) - 12, 0, 15))
+
+
+def transitions_pwl(levels, vdd, count, initial=0):
+    """PWL points of a source that starts at INITIAL and ramps to each (time, high) in LEVELS.
+
+    The points are padded to COUNT ramps, because ngspice alters a PWL only point for point.
+    """
+    if len(levels) > count:
+        raise spice.SimulationError(f"{len(levels)} ramps do not fit in {count}")
+    level = vdd * initial
+    points = [(0.0, level)]
+    for time, high in levels:
+        if time <= points[-1][0]:
+            raise spice.SimulationError("source ramps overlap")
+        points += [(time, level), (time + REFERENCE_EDGE, vdd * high)]
+        level = vdd * high
+    pad = points[-1][0]
+    for index in range(count - len(levels)):
+        points += [(pad + (2 * index + 1) * 1e-9, level), (pad + (2 * index + 2) * 1e-9, level)]
+    return " ".join(f"{time:.7e} {value:g}" for time, value in points)
+
+
+def ramps_ahead(ramps, start, stop):
+    """The level at START and the ramps that a run from START to STOP can reach."""
+    if any(time < start < time + REFERENCE_EDGE for time, _ in ramps):
+        raise spice.SimulationError(f"a run cannot start at {start:.4e} s, inside a ramp of its source")
+    past = [high for time, high in ramps if time + REFERENCE_EDGE <= start]
+    ahead = [ramp for ramp in ramps if start < ramp[0] < stop + REFERENCE_PERIOD]
+    return (past[-1] if past else 0), ahead
+
+
+def reference_ramps(rises, falls):
+    return sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+
+
+class NgspiceSession:
+    """One ngspice process in pipe mode, so that a transient can stop, take new source values and go on.
+
+    A snapshot (snsave, snload) does not bring the kit's OSDI devices back as they were: at the slow
+    corner the VCO resumed 0.57 % fast and drew 8 % less current than in one unbroken run, so a
+    transient is never split across processes.
+    """
+
+    MARK = "@@stretch-done@@"
+
+    def __init__(self, folder, log_path):
+        spice.write_spiceinit(folder)
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        LIVE_SESSIONS.add(self.process.pid)
+
+    def send(self, commands):
+        """Run COMMANDS and return what ngspice printed for them."""
+        try:
+            for command in [*commands, f"echo {self.MARK}"]:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimulationError(f"ngspice ended with exit code {self.process.wait()}")
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise spice.SimulationError(f"ngspice ended with exit code {self.process.wait()}; see {self.log.name}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        LIVE_SESSIONS.discard(self.process.pid)
+        self.log.close()
+
+
+class WholeLoop:
+    """Every block on transistors, in one transient that stops and goes on in one ngspice process.
+
+    While the loop is open, vctrl and the top of C1 are held from a bench source through
+    HOLD_OHMS, so that vctrl can be trimmed to the lock point; the hold is let go as the loop closes.
+    Each stretch gets only the reference ramps that it can reach, because ngspice refuses to alter a
+    PWL of some 450 points or more.
+    """
+
+    def __init__(self, folder, fit, ratio, code, vdd, duration):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.ratio, self.vdd, self.duration = ratio, vdd, duration
+        start = REFERENCE_START + np.arange(int(np.ceil(duration / REFERENCE_PERIOD)) + 1) * REFERENCE_PERIOD
+        self.reference = reference_ramps(start, start + REFERENCE_PERIOD / 2)
+        controls = control_sources(vdd, fit["band"], code, ratio, loopen=None)
+        # ngspice alters a PWL only with the same number of points, so every stretch alters the
+        # reference again with the ramps it can reach, and the hold and loopen with it.
+        text = f"""whole loop
 {spice.includes()}
 .include {ROOT / 'blocks' / 'pll.spice'}
 vsupply vdd 0 {vdd:g}
-{reference_source('ref_in', reference_delay, vdd)}
+vrefsrc ref_src 0 pwl({transitions_pwl([], vdd, REFERENCE_RAMPS)})
+rrefsrc ref_src ref_in {SOURCE_OHMS}
 xpll vdd 0 ref_in clk_p clk_n b0 b1 b2 b3 c0 c1 c2 c3 p0 p1 p2 p3 s0 s1
 + en loopen tap0 tap1 lockwin divhalf clklogic pll
 * serializer clock input, 50 fF a side; outbuf holds its own wire
@@ -298,181 +402,442 @@ cclk_n clk_n 0 50f
 clockwin lockwin 0 5f
 cdivhalf divhalf 0 5f
 cclklogic clklogic 0 5f
-{controls}vloopen loopen 0 {loopen}
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tankp)={vdd / 2 + 0.15:g} v(xpll.tankn)={vdd / 2 - 0.15:g}
+{controls}vloopen loopen 0 pwl({transitions_pwl([], vdd, 1)})
+* bench hold of vctrl and C1 while the loop is open
+vhold hold 0 {fit['vctrl']:.6f}
+rhold_vctrl hold xpll.vctrl {HOLD_OHMS}
+rhold_c1 hold xpll.xlf.c1top {HOLD_OHMS}
+.ic v(xpll.vctrl)={fit['vctrl']:.6f} v(xpll.xlf.c1top)={fit['vctrl']:.6f}
+.ic v(xpll.tankp)={vdd / 2 + 0.15:g} v(xpll.tankn)={vdd / 2 - 0.15:g}
 {divider_start(vdd, "xpll.")}
 .options method=trap
-.tran {step:g} {duration:.4e} 0 {step:g}
-.control
-run
-wrdata {name}.txt v(clk_p) v(clk_n) v(xpll.div) v(xpll.ref) v(xpll.vctrl) i(vsupply) v(loopen)
-.endc
 .end
 """
+        (self.folder / "circuit.cir").write_text(text)
+        self.session = None
+        self.history = []
+        self.time = self.stop_at = 0.0
+        self.hold_volts = fit["vctrl"]
+        self.released = False
+        self.loopen_at = None
+
+    def branch(self, folder, replay=True):
+        """A copy that goes on from this one's last stop in a folder of its own.
+
+        With REPLAY the copy runs this one's stretches again in a process of its own, which gives
+        the same state because the transient is deterministic; without it the copy takes over this
+        one's process.
+        """
+        other = copy.copy(self)
+        other.folder = Path(folder)
+        other.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(self.folder / "circuit.cir", other.folder / "circuit.cir")
+        other.history = list(self.history)
+        if replay:
+            other.session = None
+        else:
+            self.session = None
+        return other
+
+    def alters(self):
+        """The sources and hold as they stand now."""
+        lines = [f"alter vhold dc = {self.hold_volts:.6f}"]
+        if self.released:
+            lines += [f"alter rhold_vctrl r = {RELEASED_OHMS:g}", f"alter rhold_c1 r = {RELEASED_OHMS:g}"]
+        if self.loopen_at is not None:
+            lines.append(f"alter @vloopen[pwl] = [ {transitions_pwl([(self.loopen_at, 1)], self.vdd, 1)} ]")
+        initial, ahead = ramps_ahead(self.reference, self.time, self.stop_at)
+        lines.append(f"alter @vrefsrc[pwl] = [ {transitions_pwl(ahead, self.vdd, REFERENCE_RAMPS, initial)} ]")
+        return lines
+
+    def close(self, loopen_at):
+        """Let go of the hold and raise loopen at LOOPEN_AT."""
+        self.released = True
+        self.loopen_at = loopen_at
+
+    def stretch(self, name, commands):
+        text = self.session.send(commands)
+        problem = segment_problem(text)
+        if problem:
+            raise spice.SimulationError(f"ngspice failed in {self.folder / name} ({problem}); "
+                                        f"see {self.folder / 'ngspice.log'}")
+
+    def open_session(self):
+        """Start ngspice on the circuit and run again the stretches that this copy inherited."""
+        self.session = NgspiceSession(self.folder, self.folder / "ngspice.log")
+        self.stretch("source", ["source circuit.cir", f"save {' '.join(WHOLE_VECTORS)}"])
+        for index, commands in enumerate(self.history):
+            self.stretch(f"replay{index:02d}", commands)
+
+    def run(self, name, stop_at):
+        """Go on to STOP_AT and stop there; returns the waves of this stretch."""
+        if not self.time < stop_at < self.duration:
+            raise spice.SimulationError(f"{name}: stop at {stop_at:.4e} s is outside {self.time:.4e} to {self.duration:.4e} s")
+        if self.session is None:
+            self.open_session()
+        go = f"tran {TIME_STEP:g} {self.duration:.6e} 0 {TIME_STEP:g}" if not self.history else "resume"
+        self.stop_at = stop_at
+        commands = [*self.alters(), f"stop when time = {stop_at:.6e}", go]
+        self.stretch(name, commands)
+        self.history.append(commands)
+        vectors = " ".join(WHOLE_VECTORS)
+        self.stretch(name, [f"wrdata {(self.folder / name).resolve()}.txt {vectors}"])
+        stamps, waves = spice.read_wrdata(self.folder / f"{name}.txt", WHOLE_COLUMNS)
+        if abs(stamps[-1] - stop_at) > TIME_STEP:
+            raise spice.SimulationError(f"{name}: the run ended at {stamps[-1]:.4e} s, not {stop_at:.4e} s")
+
+        # wrdata writes the whole transient so far; keep this stretch and the point it began at
+        keep = stamps >= self.time
+        self.time = stop_at
+        return stamps[keep], {column: values[keep] for column, values in waves.items()}
+
+    def quit(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
 
-WHOLE_COLUMNS = ["clk_p", "clk_n", "div", "ref", "vctrl", "supply", "loopen"]
+# ngspice reports a stop by 'when' as an interrupted analysis, with a wrong reason beside it
+STOP_LINES = re.compile(r"^(doAnalyses: (Too many iterations without convergence|pause requested)|"
+                        r"(tran )?simulation interrupted)\s*$", re.MULTILINE)
 
 
-def whole_loop_run(folder, deck_text, name, vdd):
-    spice.run(deck_text, folder, name)
-    stamps, waves = spice.read_wrdata(Path(folder) / f"{name}.txt", WHOLE_COLUMNS)
-    clock = waves["clk_p"] - waves["clk_n"]
+def segment_problem(text):
+    """Why a stretch that should have stopped at its time failed, or None."""
+    stopped = "condition met: stop" in text
+    bad = spice.ERROR_PATTERNS.search(STOP_LINES.sub("", text) if stopped else text)
+    if bad:
+        return bad.group(0)
+    refused = re.search(r"^(ngspice \d+ -> )?(alter|resume|source|wrdata): .*$", text, re.MULTILINE)
+    if refused:
+        return refused.group(0)
+    if "tran " in text or "resume" in text:
+        if not stopped:
+            return "no stop"
+    return None
+
+
+WHOLE_VECTORS = ["v(clk_p)", "v(clk_n)", "v(xpll.div)", "v(xpll.ref)", "v(xpll.vctrl)", "i(vsupply)"]
+WHOLE_COLUMNS = ["clk_p", "clk_n", "div", "ref", "vctrl", "supply"]
+
+
+class Waves:
+    """Edges and levels gathered over the runs of one whole-loop transient."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.parts = []
+
+    def add(self, stamps, waves):
+        self.parts.append((stamps, waves))
+
+    def joined(self, start=None):
+        stamps = np.concatenate([part[0] for part in self.parts])
+        waves = {name: np.concatenate([part[1][name] for part in self.parts]) for name in WHOLE_COLUMNS}
+        # each run repeats the point it started from
+        keep = np.concatenate(([True], np.diff(stamps) > 0))
+        if start is not None:
+            keep &= stamps >= start
+        return stamps[keep], {name: values[keep] for name, values in waves.items()}
+
+    def edges(self, start=None):
+        stamps, waves = self.joined(start)
+        return {
+            "vco": measure.crossings(stamps, waves["clk_p"] - waves["clk_n"], 0.0, "rise"),
+            "div": measure.crossings(stamps, waves["div"], self.vdd / 2, "rise"),
+            "ref": measure.crossings(stamps, waves["ref"], self.vdd / 2, "rise"),
+        }
+
+
+def window_frequency(vco_edges, start, stop):
+    """VCO frequency in [START, STOP] from a straight-line fit of its edge times."""
+    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
+    if inside.size < MIN_WINDOW_EDGES:
+        raise measure.MeasurementError(f"only {inside.size} VCO edges from {start:.4e} to {stop:.4e} s")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1 / period
+
+
+def settled(frequencies, since, limit_ppm):
+    """True once the last two windows from SINCE on agree within LIMIT_PPM."""
+    usable = frequencies[since:]
+    if len(usable) < 2:
+        return False
+    return abs(usable[-1] / usable[-2] - 1) * 1e6 <= limit_ppm
+
+
+def hold_gain(trims, hold, frequency, fitted):
+    """Slope of frequency against the hold from the last trim, where it is believable, else the fit's."""
+    if trims:
+        last_hold, last_frequency = trims[-1]
+        if hold != last_hold:
+            slope = (frequency - last_frequency) / (hold - last_hold)
+            if fitted / 3 < slope < 3 * fitted:
+                return slope
+    return fitted
+
+
+def open_loop(folder, fit, ratio, code, vdd, duration, prefix):
+    """Open-loop run until the VCO has settled at N x fref, with vctrl trimmed through the hold."""
+    loop = WholeLoop(folder, fit, ratio, code, vdd, duration)
+    try:
+        return loop, open_loop_windows(loop, fit, ratio, vdd, prefix)
+    except Exception:
+        loop.quit()
+        raise
+
+
+def open_loop_windows(loop, fit, ratio, vdd, prefix):
+    target = ratio * REFERENCE_HZ
+    waves = Waves(vdd)
+    hold = fit["vctrl"]
+    frequencies, since, trims = [], 0, []
+    window_end = REFERENCE_START + REFERENCE_PERIOD / 4
+    for window in range(OPEN_WINDOWS_MAX):
+        window_end += REFERENCE_PERIOD
+        waves.add(*loop.run(f"{prefix}_open{window:02d}", window_end))
+        edges = waves.edges(window_end - REFERENCE_PERIOD)
+        frequencies.append(window_frequency(edges["vco"], window_end - REFERENCE_PERIOD, window_end))
+        error_ppm = (frequencies[-1] / target - 1) * 1e6
+        drift = (frequencies[-1] / frequencies[-2] - 1) * 1e6 if len(frequencies) > 1 else float("nan")
+        log(f"{prefix} open window {window}: {frequencies[-1] / 1e9:.6f} GHz, {error_ppm:+.1f} ppm from N x fref, "
+            f"{drift:+.1f} ppm from the window before, hold {hold:.5f} V, cpu {cpu_seconds():.0f} s")
+        if settled(frequencies, since, SETTLED_PPM) and abs(error_ppm) <= TRIM_PPM:
+            break
+
+        # move the hold by the error, then wait for two windows that agree
+        # The first window holds the oscillator's start, so it is never trimmed on.
+        if window > 0 and abs(error_ppm) > TRIM_PPM:
+            gain = hold_gain(trims, hold, frequencies[-1], fit["kv_hz_per_v"])
+            trims.append((hold, frequencies[-1]))
+            hold += (target - frequencies[-1]) / gain
+            loop.hold_volts = hold
+            since = len(frequencies)
+    else:
+        raise spice.SimulationError(f"{prefix}: the open loop did not settle within {TRIM_PPM} ppm of N x fref "
+                                    f"in {OPEN_WINDOWS_MAX} reference cycles")
+
+    # refbuf delay and the divider's edges at the end of the open loop
+    edges = waves.edges(REFERENCE_START)
+    sources = np.array([time for time, high in loop.reference if high])
+    paired = sources[np.searchsorted(sources, edges["ref"]) - 1]
+    refbuf_delay = float(np.median(edges["ref"] - paired))
+    if not 0 < refbuf_delay < REFERENCE_PERIOD / 4:
+        raise measure.MeasurementError(f"refbuf delay of {refbuf_delay * 1e12:.0f} ps is not believable")
+    divider = edges["div"][edges["div"] > window_end - 2 * REFERENCE_PERIOD]
+    if divider.size < 1:
+        raise measure.MeasurementError(f"{prefix}: no divider edge in the last two open windows")
     return {
-        "time": stamps,
-        "waves": waves,
-        "vco_edges": measure.crossings(stamps, clock, 0.0, "rise"),
-        "div_edges": measure.crossings(stamps, waves["div"], vdd / 2, "rise"),
-        "ref_edges": measure.crossings(stamps, waves["ref"], vdd / 2, "rise"),
+        "frequency_hz": frequencies[-1], "drift_ppm": abs(frequencies[-1] / frequencies[-2] - 1) * 1e6,
+        "windows": len(frequencies), "hold_v": hold, "refbuf_delay": refbuf_delay,
+        "last_divider_edge": float(divider[-1]), "end": window_end, "waves": waves,
     }
 
 
-def open_loop_prepass(folder, fit, ratio, vdd, vctrl, name):
-    """Loop held open: VCO frequency at clk_p - clk_n and the div edges."""
-    duration = 2.2 * REFERENCE_PERIOD
-    deck = whole_loop_deck(fit, ratio, vdd, vctrl, REFERENCE_PERIOD, None, duration, 4e-12, name)
-    run = whole_loop_run(folder, deck, name, vdd)
-    last = run["vco_edges"][run["vco_edges"] > duration - REFERENCE_PERIOD]
-    frequency = measure.frequency(last)
-    if run["ref_edges"].size < 1:
-        raise spice.SimulationError(f"{name}: refbuf made no edge")
-    refbuf_delay = float(run["ref_edges"][0] - REFERENCE_PERIOD)
-    log(f"{name}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz")
-    return frequency, run["div_edges"], refbuf_delay
+def close_plan(start, ratio, offset, end_time):
+    """Reference ramps after the open loop, and when loopen rises, for an error of OFFSET at closing.
+
+    The divider edge that the loop closes on is predicted from the last open-loop edge and
+    the settled frequency. The reference's high phase that holds END_TIME is stretched or cut
+    so that every later edge sits OFFSET ahead of its divider edge (behind when negative).
+    """
+    divider_period = ratio / start["frequency_hz"]
+    earliest = end_time + REFERENCE_PERIOD / 2 + CLOSE_MARGIN
+    steps = np.ceil((earliest - start["last_divider_edge"]) / divider_period)
+    closing = start["last_divider_edge"] + steps * divider_period
+    rise = closing - offset - start["refbuf_delay"]
+    if rise - REFERENCE_PERIOD / 2 < end_time + CLOSE_MARGIN / 2:
+        raise spice.SimulationError("the reference cannot move before the loop closes")
+    return closing, rise
 
 
-def locked_start(folder, fit, ratio, vdd, prefix):
-    """vctrl trimmed twice on the open transistor loop to N x fref, and the div edges then expected."""
-    target = ratio * REFERENCE_HZ
-    vctrl = fit["vctrl"]
-    for attempt in (1, 2):
-        frequency, div_edges, refbuf_delay = open_loop_prepass(folder, fit, ratio, vdd, vctrl,
-                                                               f"{prefix}_open{attempt}")
-        vctrl += (target - frequency) / fit["kv_hz_per_v"]
-    # the reference must pair with the very first div edge, or the PFD holds a stale DN
-    edges = div_edges[div_edges > EARLIEST_EDGE]
-    if edges.size < 1 or edges[0] > REFERENCE_PERIOD + EARLIEST_EDGE:
-        raise spice.SimulationError(f"{prefix}: the divider's first edge is not in the first cycle")
-
-    # the last trim moves the edge by the frequency it corrects, counted from the start
-    first = float(edges[0] * frequency / target)
-    return {"vctrl": vctrl, "first_edge": first, "frequency": frequency, "refbuf_delay": refbuf_delay}
+def moved_reference(ramps, end_time, rise, duration):
+    """The reference's ramps up to END_TIME, then a fall and rises every period from RISE on."""
+    kept = [ramp for ramp in ramps if ramp[0] + REFERENCE_EDGE <= end_time]
+    if not kept or kept[-1][1] != 1:
+        raise spice.SimulationError("the reference must be high where it is moved")
+    if rise - REFERENCE_PERIOD / 2 <= end_time:
+        raise spice.SimulationError("the moved reference would fall before the open loop ends")
+    rises = np.arange(rise, duration, REFERENCE_PERIOD)
+    return kept + reference_ramps(rises, rises - REFERENCE_PERIOD / 2)
 
 
-def closed_loop(folder, fit, start, ratio, vdd, offset, cycles_total, name):
-    """Reference edges OFFSET ahead of the divider's (negative: behind), loop closed after the warm-up."""
-    first = start["first_edge"]
-    reference_delay = first - offset - start["refbuf_delay"]
-    loopen_at = first + (CYCLES_WARMUP - 0.5) * REFERENCE_PERIOD
-    duration = first + (CYCLES_WARMUP + cycles_total - 0.3) * REFERENCE_PERIOD
-    deck = whole_loop_deck(fit, ratio, vdd, start["vctrl"], reference_delay, loopen_at, duration,
-                           4e-12, name)
-    return whole_loop_run(folder, deck, name, vdd), loopen_at
+def closed_loop(loop, start, offset, cycles_total, name, progress=None, stop_rule=None):
+    """Close the loop with the reference OFFSET ahead of the divider, and run CYCLES_TOTAL reference cycles.
+
+    Runs in stretches of PROGRESS_CYCLES when PROGRESS is given, and ends early once STOP_RULE
+    holds for the phase errors so far.
+    """
+    closing, rise = close_plan(start, loop.ratio, offset, start["end"])
+    levels = moved_reference(loop.reference, start["end"], rise, loop.duration)
+    loopen_at = closing - REFERENCE_PERIOD / 2
+    loop.reference = levels
+    loop.close(loopen_at)
+    waves = Waves(loop.vdd)
+    waves.parts = list(start["waves"].parts)
+    stretch = PROGRESS_CYCLES if progress else cycles_total
+    done = 0
+    errors = np.array([])
+    while done < cycles_total:
+        done = min(done + stretch, cycles_total)
+        stop_at = closing + (done - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD * 0.7
+        waves.add(*loop.run(f"{name}_{done:03d}", stop_at))
+        edges = waves.edges(loopen_at)
+        errors = measure.phase_errors(edges["ref"], edges["div"])
+        if progress:
+            progress(done, errors, waves)
+        if stop_rule and stop_rule(errors):
+            break
+    return waves, loopen_at, closing
 
 
-def cycles_figures(run, ratio, vdd, loopen_at):
-    """Count, power and swing after the loop closed, and where vctrl and the VCO ended."""
-    stamps, waves = run["time"], run["waves"]
-    enabled = stamps >= loopen_at
-    div_edges = run["div_edges"][run["div_edges"] > loopen_at]
-    if div_edges.size < CYCLES_ENABLED - 1:
-        raise measure.MeasurementError(f"only {div_edges.size} divider edges after the loop closed")
+def closed_figures(waves, ratio, loopen_at, expected):
+    """Count, power, swing and phase errors after the loop closed, and where vctrl and the VCO ended."""
+    stamps, levels = waves.joined(loopen_at)
+    edges = waves.edges(loopen_at)
+    divider = edges["div"]
+    if divider.size < max(expected, 3):
+        raise measure.MeasurementError(f"only {divider.size} of {expected} divider edges after the loop closed")
     # VCO edges at clk_p - clk_n can sit within a picosecond of a div edge, so count centred
-    counts = measure.counts_between(run["vco_edges"], div_edges)[0]
-    last = stamps >= div_edges[-2]
-    last_vco = run["vco_edges"][(run["vco_edges"] >= div_edges[-2]) & (run["vco_edges"] <= div_edges[-1])]
-    errors = measure.phase_errors(run["ref_edges"], div_edges)
+    counts = measure.counts_between(edges["vco"], divider)[0]
+    last = stamps >= divider[-3]
+    errors = measure.phase_errors(edges["ref"], divider)
     return {
         "count_error": int(np.sum(counts != ratio)),
-        "end_vctrl_v": float(np.mean(waves["vctrl"][last])),
-        "end_frequency_hz": measure.frequency(last_vco),
-        "first_error_ps": float(errors[0]) * 1e12,
-        "last_error_ps": float(errors[-1]) * 1e12,
-        "power_mw": float(-np.mean(waves["supply"][enabled]) * vdd * 1e3),
-        "swing_mv": min(measure.peak_to_peak(waves["clk_p"][enabled]),
-                        measure.peak_to_peak(waves["clk_n"][enabled])) * 1e3,
+        "end_vctrl_v": time_mean(stamps[last], levels["vctrl"][last]),
+        "end_frequency_hz": window_frequency(edges["vco"], divider[-3], divider[-1]),
+        "errors": errors,
+        "power_mw": -time_mean(stamps, levels["supply"]) * waves.vdd * 1e3,
+        "swing_mv": min(measure.peak_to_peak(levels["clk_p"]), measure.peak_to_peak(levels["clk_n"])) * 1e3,
     }
 
 
-def correction_signs(lead, zero, lag):
-    """Wrong-sign count of the lead and lag runs against the run with no offset.
+def time_mean(stamps, values):
+    if stamps.size < 2:
+        raise measure.MeasurementError("a mean over time needs two points")
+    return float(np.trapezoid(values, stamps) / (stamps[-1] - stamps[0]))
 
-    The VCO and its bias still drift after the start, by the same amount in all three runs,
-    so each run's correction is where it ended against where the zero-offset run ended.
-    A lead must end with vctrl and the VCO higher, a lag lower, by at least the thresholds.
+
+def wrong_signs(lead, lag):
+    """Lead and lag runs that did not end apart in the right direction: 0, 1 or 2.
+
+    A lead must end with vctrl and the VCO above the lag's by at least the thresholds. When
+    they end the wrong way round, both runs count; when they end too close, one does.
     """
-    wrong = 0
-    for run, sign in ((lead, 1), (lag, -1)):
-        vctrl_moved = sign * (run["end_vctrl_v"] - zero["end_vctrl_v"]) >= VCTRL_SHIFT_MIN
-        vco_moved = sign * (run["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6 >= VCO_SHIFT_MIN_PPM
-        wrong += int(not (vctrl_moved and vco_moved))
-    return wrong
+    vctrl_split = lead["end_vctrl_v"] - lag["end_vctrl_v"]
+    vco_split = (lead["end_frequency_hz"] / lag["end_frequency_hz"] - 1) * 1e6
+    if vctrl_split <= -VCTRL_SPLIT_MIN or vco_split <= -VCO_SPLIT_MIN_PPM:
+        return 2
+    if vctrl_split < VCTRL_SPLIT_MIN or vco_split < VCO_SPLIT_MIN_PPM:
+        return 1
+    return 0
 
 
-CYCLES_CASES = ((32, 1), (32, 0), (32, -1), (31, 0))
-SIDES = {1: "lead", 0: "zero", -1: "lag"}
+def close_error(errors_by_offset):
+    """Largest distance of the error at the closing cycle from the intended offset, in seconds."""
+    if not errors_by_offset:
+        raise measure.MeasurementError("no run to judge")
+    return max(abs(errors[0] - offset) for offset, errors in errors_by_offset)
 
 
-def cycles(folder, vdd, offset=50e-12):
-    def start(ratio):
-        fit = preset(folder / f"vco_n{ratio}", ratio, vdd)
-        return fit, locked_start(folder, fit, ratio, vdd, f"n{ratio}")
+def cycles(folder, vdd, code=None, ratio=32, offset=CYCLES_OFFSET):
+    fit = preset(folder / "vco", ratio, vdd)
+    code = trim_code(fit, ratio, vdd) if code is None else code
+    log(f"pump code {code}")
+    duration = (OPEN_WINDOWS_MAX + CYCLES_ENABLED + 4) * REFERENCE_PERIOD
+    loop, start = open_loop(folder / "open", fit, ratio, code, vdd, duration, "cycles")
 
-    def case(ratio, sign):
-        fit, begin = starts[ratio]
-        name = f"n{ratio}_{SIDES[sign]}"
-        run, loopen_at = closed_loop(folder, fit, begin, ratio, vdd, sign * offset, CYCLES_ENABLED, name)
-        result = cycles_figures(run, ratio, vdd, loopen_at)
-        log(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in result.items()))
-        return (ratio, sign), result
+    # the lead goes on in the open loop's ngspice, the lag runs the open loop again in its own
+    branches = {"lead": loop.branch(folder / "lead", replay=False), "lag": loop.branch(folder / "lag")}
+
+    def case(side, sign):
+        branch = branches[side]
+        try:
+            waves, loopen_at, _ = closed_loop(branch, start, sign * offset, CYCLES_ENABLED, side)
+        finally:
+            branch.quit()
+        result = closed_figures(waves, ratio, loopen_at, CYCLES_ENABLED)
+        for cycle, error in enumerate(result["errors"]):
+            log(f"{side} cycle {cycle}: phase error {error * 1e12:+.2f} ps")
+        return side, result
 
     with ThreadPoolExecutor(2) as pool:
-        starts = dict(zip(RATIOS, pool.map(start, RATIOS)))
-    with ThreadPoolExecutor(len(CYCLES_CASES)) as pool:
-        results = dict(pool.map(lambda pair: case(*pair), CYCLES_CASES))
-
-    lead, zero, lag = results[(32, 1)], results[(32, 0)], results[(32, -1)]
+        results = dict(pool.map(lambda pair: case(*pair), (("lead", 1), ("lag", -1))))
+    lead, lag = results["lead"], results["lag"]
     figures = {
-        "count_error": sum(result["count_error"] for result in results.values()),
-        "wrong_sign": correction_signs(lead, zero, lag),
-        "power_mw": max(result["power_mw"] for result in results.values()),
-        "swing_mv": min(result["swing_mv"] for result in results.values()),
-        "lead_vctrl_mv": (lead["end_vctrl_v"] - zero["end_vctrl_v"]) * 1e3,
-        "lag_vctrl_mv": (lag["end_vctrl_v"] - zero["end_vctrl_v"]) * 1e3,
-        "lead_vco_ppm": (lead["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6,
-        "lag_vco_ppm": (lag["end_frequency_hz"] / zero["end_frequency_hz"] - 1) * 1e6,
+        "count_error": lead["count_error"] + lag["count_error"],
+        "wrong_sign": wrong_signs(lead, lag),
+        "close_error_ps": close_error([(offset, lead["errors"]), (-offset, lag["errors"])]) * 1e12,
+        "power_mw": max(lead["power_mw"], lag["power_mw"]),
+        "swing_mv": min(lead["swing_mv"], lag["swing_mv"]),
+        "vctrl_split_mv": (lead["end_vctrl_v"] - lag["end_vctrl_v"]) * 1e3,
+        "vco_split_ppm": (lead["end_frequency_hz"] / lag["end_frequency_hz"] - 1) * 1e6,
+        "pump_code": code,
+        "band": fit["band"],
+        "open_windows": start["windows"],
+        "open_error_ppm": (start["frequency_hz"] / (ratio * REFERENCE_HZ) - 1) * 1e6,
     }
-    for (ratio, sign), result in results.items():
-        figures[f"count_error_n{ratio}_{SIDES[sign]}"] = result["count_error"]
     (folder / "cycles.json").write_text(json.dumps({
-        "starts": {str(ratio): value[1] for ratio, value in starts.items()},
-        "results": {f"{ratio}:{sign}": result for (ratio, sign), result in results.items()}}))
+        "fit": fit, "code": code, "hold_v": start["hold_v"],
+        "errors_ps": {side: (result["errors"] * 1e12).tolist() for side, result in results.items()},
+        "figures": figures}))
+    figures["cpu_s"] = cpu_seconds()
     return figures
 
 
-def whole(folder, vdd, ratio, cycles_total):
-    """Every block on transistors, from the preset band and vctrl with the settling run's phase step."""
+def wander_met(errors):
+    """True once the last WANDER_CYCLES phase errors stay within WANDER_LIMIT peak to peak."""
+    errors = np.asarray(errors)
+    return errors.size >= WANDER_CYCLES and measure.peak_to_peak(errors[-WANDER_CYCLES:]) <= WANDER_LIMIT
+
+
+def whole(folder, vdd, ratio, code, cycles_max):
+    """Every block on transistors from a settled open loop, closed with the settling run's phase step."""
     started = time.time()
     fit = preset(folder / "vco", ratio, vdd)
-    begin = locked_start(folder, fit, ratio, vdd, "whole")
-    run, loopen_at = closed_loop(folder, fit, begin, ratio, vdd, SETTLING_STEP, cycles_total, "whole")
-    div_edges = run["div_edges"][run["div_edges"] > loopen_at]
-    figures = settling_figures(run["ref_edges"], div_edges, ratio)
-    counts = measure.counts_between(run["vco_edges"], div_edges)[0]
-    figures["count_error"] = int(np.sum(counts != ratio))
-    figures["wall_minutes"] = (time.time() - started) / 60
-    errors = measure.phase_errors(run["ref_edges"], div_edges)
+    code = trim_code(fit, ratio, vdd) if code is None else code
+    log(f"pump code {code}")
+    duration = (OPEN_WINDOWS_MAX + cycles_max + 4) * REFERENCE_PERIOD
+    loop, start = open_loop(folder / "open", fit, ratio, code, vdd, duration, "whole")
+
+    def progress(done, errors, waves):
+        stamps, levels = waves.parts[-1]
+        log(f"cycle {done}: phase error {errors[-1] * 1e12:+.2f} ps, vctrl {levels['vctrl'][-1]:.5f} V, "
+            f"cpu {cpu_seconds() / 60:.1f} min")
+
+    try:
+        waves, loopen_at, _ = closed_loop(loop, start, SETTLING_STEP, cycles_max, "closed",
+                                          progress=progress, stop_rule=wander_met)
+    finally:
+        loop.quit()
+    edges = waves.edges(loopen_at)
+    result = closed_figures(waves, ratio, loopen_at, edges["div"].size)
+    errors = result["errors"]
+    figures = settling_figures(edges["ref"], edges["div"], ratio)
+    figures.update({
+        "count_error": result["count_error"],
+        "cycles": int(errors.size),
+        "wander_met": int(wander_met(errors)),
+        "open_windows": start["windows"],
+        "pump_code": code,
+        "wall_minutes": (time.time() - started) / 60,
+        "cpu_minutes": cpu_seconds() / 60,
+    })
     (folder / "whole.json").write_text(json.dumps({
-        "fit": fit, "start": begin, "figures": figures, "ratio": ratio, "cycles": cycles_total,
-        "divider_edges": div_edges.tolist(), "phase_errors": errors.tolist()}))
+        "fit": fit, "start": {"vctrl": start["hold_v"], "open_windows": start["windows"],
+                              "open_frequency_hz": start["frequency_hz"]},
+        "code": code, "figures": figures, "ratio": ratio, "cycles": int(errors.size), "max_cycles": cycles_max,
+        "divider_edges": edges["div"].tolist(), "phase_errors": errors.tolist()}))
+    figures["cpu_s"] = cpu_seconds()
     return figures
 
 
-def varactor_capacitance(folder, fit, vdd):
+def varactor_capacitance(folder, fit, vdd, loads=None):
     """Average capacitance of the oscillating vco on vctrl, from the charge a 20 mV step draws.
 
     A twin with a flat vctrl runs beside it, and its charge is taken off, so the tank's own
-    ripple current through the varactors cancels.
+    ripple current through the varactors cancels. LOADS from vco.bias_loads() sizes the resistors
+    that feed the bias currents in place of the bias block, as in the vco bench.
     """
     step = 0.02
     levels = "".join(f"vb{index} b{index} 0 {vdd * bit:g}\n"
@@ -481,16 +846,21 @@ def varactor_capacitance(folder, fit, vdd):
     lock = fit["vctrl"]
     twins = ""
     for name, final in (("step", lock + step), ("flat", lock)):
+        if loads is None:
+            supplies = f"""xps_{name} vdd 0 clkps_{name} 0 prescaler_out_{name} prescaler
+cps_{name} prescaler_out_{name} 0 10f
+xbias_{name} vdd 0 vdd 0 0 vctrl_bias_{name} ibias_cp_{name} ibias_vco_{name} ibias_buf_{name} bias
+rcp_{name} ibias_cp_{name} 0 25k
+"""
+        else:
+            supplies = (f"cps_{name} clkps_{name} 0 25f\n"
+                        + vco.feed_resistors(loads, "vdd", f"ibias_vco_{name}", f"ibias_buf_{name}", f"_{name}"))
         twins += f"""vctl_{name} vctrl_{name} 0 pwl(0 {lock:.6f} {start:g} {lock:.6f} {start + rise:g} {final:.6f})
 xvco_{name} vdd 0 tankp_{name} tankn_{name} vctrl_{name} b0 b1 b2 b3 ibias_vco_{name} vco
 xcoil_{name} tankp_{name} tankn_{name} coil
 xbuf_{name} vdd 0 tankp_{name} tankn_{name} clkp_{name} clkn_{name} ibias_buf_{name} outbuf
 xdrv_{name} vdd 0 tankp_{name} clkps_{name} psdrv
-xps_{name} vdd 0 clkps_{name} 0 prescaler_out_{name} prescaler
-cps_{name} prescaler_out_{name} 0 10f
-xbias_{name} vdd 0 vdd 0 0 vctrl_bias_{name} ibias_cp_{name} ibias_vco_{name} ibias_buf_{name} bias
-rcp_{name} ibias_cp_{name} 0 25k
-cclkp_{name} clkp_{name} 0 50f
+{supplies}cclkp_{name} clkp_{name} 0 50f
 cclkn_{name} clkn_{name} 0 50f
 """
     deck = f"""vctrl capacitance of the vco
@@ -517,23 +887,29 @@ meas tran charge_flat integ i(vctl_flat) from={start - 1e-9:g} to={end:g}
     return capacitance
 
 
+def pump_code(text):
+    code = int(text)
+    if not 0 <= code <= 15:
+        raise argparse.ArgumentTypeError(f"pump code {code} is outside 0..15")
+    return code
+
+
 def main():
-    parser = argparse.ArgumentParser(description="closed-loop runs")
-    parser.add_argument("run", choices=["settling", "cycles", "whole"])
-    parser.add_argument("--ratio", type=int, choices=sorted(RATIOS), default=32)
-    parser.add_argument("--duration-cycles", type=int, default=None,
-                        help="reference cycles to run (settling 220, whole 120)")
+    parser = argparse.ArgumentParser(description="whole-loop runs on transistors")
+    parser.add_argument("run", choices=["cycles", "whole"])
+    parser.add_argument("--ratio", type=int, choices=sorted(RATIOS), default=32, help="N of the whole run")
+    parser.add_argument("--code", type=pump_code, default=None,
+                        help="pump code; by default the one the logic's trim takes from the band's curve")
+    parser.add_argument("--max-cycles", type=int, default=WHOLE_MAX_CYCLES,
+                        help=f"reference cycles after closing at most, whole run (default {WHOLE_MAX_CYCLES})")
     arguments = parser.parse_args()
 
     vdd = spice.corner_parameter("vdd")
     folder = spice.work_folder(arguments.run)
-    if arguments.run == "settling":
-        cycles_total = arguments.duration_cycles or SETTLING_CYCLES
-        figures = settling(folder, arguments.ratio, vdd, cycles_total * REFERENCE_PERIOD)
-    elif arguments.run == "cycles":
-        figures = cycles(folder, vdd)
+    if arguments.run == "cycles":
+        figures = cycles(folder, vdd, arguments.code)
     else:
-        figures = whole(folder, vdd, arguments.ratio, arguments.duration_cycles or WHOLE_CYCLES)
+        figures = whole(folder, vdd, arguments.ratio, arguments.code, arguments.max_cycles)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

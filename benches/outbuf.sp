@@ -59,5 +59,7 @@ foreach frequency 5g 4.84375g
   echo "duty_pct = $duty"
   echo "outbuf_power_mw = $power"
 end
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -106,5 +106,7 @@ echo "lockwin_true = $lockset"
 echo "pfd_power_mw = $pfdpower"
 echo "refbuf_power_mw = $refpower"
 echo "clklogic_mhz = $clkfreq"
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

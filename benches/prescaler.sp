@@ -41,5 +41,7 @@ vfreq freq 0 {fin_ghz}
 .control
 run
 wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave) i(v.xps.vamm) i(v.xps.vams)
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -11,6 +11,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+WHOLE_FIGURES = ("start_error_ps", "wander_ps", "vco_ppm", "count_error", "cycles", "wall_minutes", "cpu_minutes")
 
 
 def commit():
@@ -28,13 +29,9 @@ def cells_hash(folder):
     return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
-def printed_figures(log_text, bench, corner):
-    """The 'BENCH CORNER: name=value, ...' line that signoff sim prints."""
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}[^:]*: (.*)$", log_text, re.MULTILINE)
-    if not match:
-        raise SystemExit(f"record: no figures of {bench} at {corner} in the log")
+def parse_figures(text):
     figures = {}
-    for item in match.group(1).split(", "):
+    for item in text.split(", "):
         name, _, value = item.partition("=")
         if not value:
             continue
@@ -45,22 +42,53 @@ def printed_figures(log_text, bench, corner):
     return figures
 
 
-def record_whole(corner):
-    folder = ROOT / f"build/signoff/laoclockgen.sim.loop/spec/loop/{corner}"
+def printed_points(log_text, bench, corner):
+    """{point: figures} of the 'BENCH CORNER POINT: name=value, ...' lines that signoff sim prints."""
+    pattern = rf"^{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (.*)$"
+    points = {(match.group(1) or "").strip(): parse_figures(match.group(2))
+              for match in re.finditer(pattern, log_text, re.MULTILINE)}
+    if not points:
+        raise SystemExit(f"record: no figures of {bench} at {corner} in the log")
+    return points
+
+
+def printed_figures(log_text, bench, corner):
+    """Figures of the first point that signoff sim printed."""
+    return next(iter(printed_points(log_text, bench, corner).values()))
+
+
+def record_whole(corner, folder=None):
+    folder = Path(folder) if folder else ROOT / f"build/signoff/laoclockgen.sim.loop/spec/loop/{corner}"
     result = folder / "whole" / "whole.json"
     if not result.is_file():
         raise SystemExit(f"record: {result} is missing; the run did not finish")
     data = json.loads(result.read_text())
+    figures = data["figures"]
+    missing = [name for name in WHOLE_FIGURES if name not in figures]
+    if missing:
+        raise SystemExit(f"record: {result} lacks {', '.join(missing)}")
     return f"loop_{corner}", {
         "command": f"make loop CORNER={corner}",
         "source": "schematic, every block on transistors",
         "ratio": data["ratio"],
         "reference_cycles": data["cycles"],
-        "preset": {"band": data["fit"]["band"], "vctrl_v": data["start"]["vctrl"]},
-        "figures": data["figures"],
+        "max_cycles": data.get("max_cycles"),
+        "preset": {"band": data["fit"]["band"], "vctrl_v": data["start"]["vctrl"], "pump_code": data["code"]},
+        "figures": figures,
+        "cpu_seconds": round(figures["cpu_minutes"] * 60, 1),
         "cells_sha256": cells_hash(folder),
         "phase_errors_ps": [round(value * 1e12, 3) for value in data["phase_errors"]],
     }
+
+
+def printed_cpu_seconds(out, bench, corner):
+    """Sum of the cpu_s lines that the runs of BENCH at CORNER printed, or None where none did."""
+    total, found = 0.0, False
+    for path in sorted((Path(out) / "spec" / bench).glob(f"{corner}*/*.log")):
+        for match in re.finditer(r"^cpu_s = ([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.MULTILINE):
+            total += float(match.group(1))
+            found = True
+    return round(total, 2) if found else None
 
 
 def record_sim(out, bench, corner, log):
@@ -70,13 +98,25 @@ def record_sim(out, bench, corner, log):
     if values.is_file():
         with open(values) as handle:
             rows = list(csv.DictReader(handle))
-    return f"{bench}_{corner}", {
+    text = Path(log).read_text()
+    points = printed_points(text, bench, corner)
+    record = {
         "command": f"signoff sim signoff/laoclockgen.toml {bench} --corner {corner}",
         "source": "schematic",
-        "figures": printed_figures(Path(log).read_text(), bench, corner),
+        "figures": next(iter(points.values())),
         "rows": {row["row"]: float(row["value"]) for row in rows if row.get("value")},
         "cells_sha256": cells_hash(folder) if folder.is_dir() else None,
     }
+    if len(points) > 1:
+        record["points"] = points
+    cycles = folder / "cycles" / "cycles.json"
+    if bench == "cycles" and cycles.is_file():
+        data = json.loads(cycles.read_text())
+        record["preset"] = {"band": data["fit"]["band"], "vctrl_v": data["fit"]["vctrl"],
+                            "hold_v": data["hold_v"], "pump_code": data["code"]}
+        record["phase_errors_ps"] = {side: [round(value, 2) for value in errors]
+                                     for side, errors in data["errors_ps"].items()}
+    return f"{bench}_{corner}", record
 
 
 def main():
@@ -84,24 +124,33 @@ def main():
     sub = parser.add_subparsers(dest="kind", required=True)
     whole = sub.add_parser("loop")
     whole.add_argument("corner")
+    whole.add_argument("--folder", help="the run folder, where it is not the one that make loop uses")
+    whole.add_argument("--name", help="record name, for a run other than make loop's")
+    whole.add_argument("--note", help="what was run and why")
     whole.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")
     sim.add_argument("corner")
     sim.add_argument("log", help="what signoff sim printed")
-    sim.add_argument("--cpu-seconds", type=float)
+    sim.add_argument("--cpu-seconds", type=float, help="default: the sum of the cpu_s lines that the runs printed")
     sim.add_argument("--name", help="record name, when a bench and corner are recorded more than once")
     sim.add_argument("--note", help="what changed for this run")
     sim.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     arguments = parser.parse_args()
 
     if arguments.kind == "loop":
-        name, record = record_whole(arguments.corner)
+        name, record = record_whole(arguments.corner, arguments.folder)
+        name = arguments.name or name
+        if arguments.note:
+            record["note"] = arguments.note
     else:
         name, record = record_sim(arguments.out, arguments.bench, arguments.corner, arguments.log)
+        printed = printed_cpu_seconds(arguments.out, arguments.bench, arguments.corner)
         if arguments.cpu_seconds is not None:
             record["cpu_seconds"] = arguments.cpu_seconds
+        elif printed is not None:
+            record["cpu_seconds"] = printed
         if arguments.note:
             record["note"] = arguments.note
         name = arguments.name or name

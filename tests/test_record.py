@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -22,3 +23,73 @@ def test_figures_keep_a_range_as_text():
 def test_figures_of_another_corner_are_missing():
     with pytest.raises(SystemExit):
         record.printed_figures("outbuf slow: swing_mv=406.6\n", "outbuf", "fast")
+
+
+CASE = Path(__file__).resolve().parent / "cases" / "loop_whole"
+
+
+def test_whole_loop_record_known_answer():
+    name, data = record.record_whole("typical", CASE)
+    assert name == "loop_typical"
+    assert data["figures"]["wander_ps"] == 3.2
+    assert data["cpu_seconds"] == pytest.approx(148.5 * 60)
+    assert data["preset"] == {"band": 8, "vctrl_v": 0.6312, "pump_code": 6}
+    assert data["phase_errors_ps"] == [201.5, 190.0]
+
+
+def test_whole_loop_record_refuses_a_missing_figure(tmp_path):
+    (tmp_path / "whole").mkdir()
+    text = (CASE / "whole" / "whole.json").read_text().replace('"cpu_minutes"', '"cpu_hours"')
+    (tmp_path / "whole" / "whole.json").write_text(text)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(SystemExit):
+        record.record_whole("typical", tmp_path)
+
+
+def test_whole_loop_record_refuses_an_unfinished_run(tmp_path):
+    with pytest.raises(SystemExit):
+        record.record_whole("typical", tmp_path)
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_cpu_seconds_add_up_over_the_points_of_a_corner(tmp_path):
+    write_log(tmp_path / "spec/divider/typical_ratio_8", "count_error = 0\ncpu_s = 20.5\n")
+    write_log(tmp_path / "spec/divider/typical_ratio_31", "cpu_s = 40.25\n")
+    write_log(tmp_path / "spec/divider/slow_ratio_8", "cpu_s = 99\n")
+    assert record.printed_cpu_seconds(tmp_path, "divider", "typical") == pytest.approx(60.75)
+    assert record.printed_cpu_seconds(tmp_path, "divider", "slow") == pytest.approx(99)
+
+
+def test_cpu_seconds_missing_or_garbled_are_none(tmp_path):
+    write_log(tmp_path / "spec/pfd/typical", "cpu_s = n/a\nError: cpu time not read\n")
+    assert record.printed_cpu_seconds(tmp_path, "pfd", "typical") is None
+    assert record.printed_cpu_seconds(tmp_path, "outbuf", "typical") is None
+
+
+def test_every_point_of_a_corner_is_kept():
+    text = ("divider typical ratio=8: cpu_s=54.81, count_error=0\n"
+            "divider typical ratio=31: cpu_s=94.83, count_error=1\n"
+            "divider slow ratio=8: cpu_s=70, count_error=0\n")
+    points = record.printed_points(text, "divider", "typical")
+    assert points == {"ratio=8": {"cpu_s": 54.81, "count_error": 0.0},
+                      "ratio=31": {"cpu_s": 94.83, "count_error": 1.0}}
+    assert record.printed_figures(text, "divider", "typical") == points["ratio=8"]
+
+
+def test_cycles_record_keeps_the_phase_errors(tmp_path):
+    folder = tmp_path / "spec" / "cycles" / "typical"
+    (folder / "cycles").mkdir(parents=True)
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / "cycles" / "cycles.json").write_text(json.dumps({
+        "fit": {"band": 7, "vctrl": 0.775}, "hold_v": 0.777, "code": 11,
+        "errors_ps": {"lead": [49.361, 48.85], "lag": [-50.64, -49.32]}}))
+    log = tmp_path / "sim.log"
+    log.write_text("cycles typical: count_error=0, wrong_sign=0, close_error_ps=0.64\n")
+    _, data = record.record_sim(tmp_path, "cycles", "typical", log)
+    assert data["figures"]["close_error_ps"] == 0.64
+    assert data["phase_errors_ps"] == {"lead": [49.36, 48.85], "lag": [-50.64, -49.32]}
+    assert data["preset"]["pump_code"] == 11
