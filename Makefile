@@ -5,6 +5,7 @@ CORNER ?= typical
 CONFIG := signoff/laoclockgen.toml
 
 .PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
+        rtl-check model model-verilator logic drift crossings \
         prescaler-gds prescaler-lvs bringup budget datasheet
 
 setup:
@@ -26,6 +27,33 @@ check: test pending signoff
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) benches/record.py loop $(CORNER)
+
+# Logic lint, synthesis and reset test
+rtl-check:
+	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+# Model bench at one corner: block measurements, then cold start, relock and loop figures
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Model under Verilator, for the bring-up code
+model-verilator:
+	verilator --binary --timing --top-module pll_model_tb -Mdir build/model/verilator model/*.sv rtl/*.sv
+
+# Self-checking logic bench around the model, with the reset test
+logic:
+	signoff sim $(CONFIG) logic
+
+# vctrl at a fixed band over temperature and supply, from the lock point the search can leave
+drift:
+	signoff sim $(CONFIG) drift --corner typical,slow,fast
+
+# One bench at every crossing of the corners, outside CI
+CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+BENCH ?= vco
+
+crossings:
+	signoff sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS)
 
 plots: vco-plot settling-plot
 

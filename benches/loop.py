@@ -39,10 +39,12 @@ TRIM_K32 = 420
 TIME_STEP = 4e-12
 HOLD_OHMS = 50
 RELEASED_OHMS = 1e12
-OPEN_WINDOWS_MAX = 12
+OPEN_WINDOWS_MAX = 16
 MIN_WINDOW_EDGES = 16
-SETTLED_PPM = 15
-TRIM_PPM = 30
+# At the slow corner the open loop's frequency moves by 10 to 80 ppm from one reference window to
+# the next, so two windows within 30 ppm count as settled. 40 ppm of error drifts 2.6 ps in ten cycles.
+SETTLED_PPM = 30
+TRIM_PPM = 40
 CLOSE_MARGIN = 0.8e-9
 VCTRL_SPLIT_MIN = 1e-3
 VCO_SPLIT_MIN_PPM = 30

@@ -24,15 +24,16 @@ Findings of the first review
        1.69x of typical, so the pump code clipped at both extreme corners.
      - fatal
      - Ratio-metric reference: taps at vdd/3, vdd/2 and 2vdd/3 of an rppd
-       ladder, Iref = (vdd/2)/Rref, Icp = 8 uA x (12 + code).
+       ladder, Iref = (vdd/2)/Rref, Icp = 8 uA x (12 + code), now 0.5 Iref x (12 + code) after finding 14.
      - pump bench (tap voltages, Icp against code and vctrl); the
-       loop_bandwidth and phase_margin rows once the model exists (to come).
+       loop_bandwidth and phase_margin rows (model bench, every corner).
    * - 2
      - One window enable gated counters on both edges, so both counts were
        equal and the trim quantisation was twice its budget.
      - serious
      - One 13-bit counter on the rising edge of the toggle output.
-     - Logic bench counter case (to come with the logic); divider bench at
+     - Logic bench counter case (a window of known frequency, count within
+       one); divider bench at
        N = 8 checks the toggle on transistors.
    * - 3
      - The taps charged C1 through a high-value divider, so each tap move
@@ -40,7 +41,7 @@ Findings of the first review
      - serious
      - Unity-gain tap buffer in the bias block drives vctrl.
      - pump bench prints tap_settle_us into the loop filter; the
-       lock_from_enable row once the model exists (to come).
+       lock_from_enable rows (model bench, every corner).
    * - 4
      - A target between bands locked outside taps at mid +-0.15 V, where Kv
        was 24 to 34 % below the measured average.
@@ -59,7 +60,8 @@ Findings of the first review
      - serious
      - cal_fail from the measured end step, an 8 us lock timeout with one
        retry.
-     - Logic bench cases (to come with the logic).
+     - Logic bench cases with targets above band 0 and below band 15
+       (cal_fail, no lock) and with stale codes.
    * - 7
      - The well bias aimed at vdd - 0.4 V, and switching transients would
        pass 400 mV.
@@ -83,6 +85,114 @@ Findings of the first review
        AC-coupled input with its own gate bias.
      - outbuf bench, project rows output_swing and output_duty at every
        corner.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The VCO bench measured an oscillator still drifting 0.5 % with a
+       12 ns time constant, so band tables and presets read half a step low.
+     - serious
+     - The tail mirror's gate is driven by a 385 uA diode through a PMOS
+       copy, and the bench measures 5 ns after its kick.
+     - vco_settle bench against a 60 ns run, within 0.02 % at typical,
+       slow and fast (records vco_settle_typical, vco_settle_slow,
+       vco_settle_fast); the vco rows with the settled frequencies.
+   * - 11
+     - vctrl carried 58 mV of the tank's second harmonic, which the VCO
+       bench did not see.
+     - serious
+     - The VCO bench drives vctrl through the loop filter block. The
+       varactors sit behind 1.35 kohm and 0.25 pF inside the VCO, and C2 is
+       0.28 pF so that vctrl carries 1.28 pF.
+     - vco bench figure vctrl_ripple_mv (2.2 to 3.6 mV); the model bench
+       measures the capacitance on vctrl.
+   * - 12
+     - The prescaler's wells stay forward biased while their PMOS hold.
+     - serious
+     - An NMOS switch at the foot of each well divider, with the layout.
+     - Not built yet: listed in ``signoff/pending``
+       (prescaler_well_phases).
+   * - 13
+     - The latches have no room for their wiring.
+     - serious
+     - Wire estimates on the latch nodes and 6.0 GHz at slow, with the
+       layout.
+     - Not built yet: listed in ``signoff/pending``
+       (prescaler_latch_margin).
+   * - 14
+     - The trim centred the bandwidth low and its code range missed the
+       fast corner's lowest band.
+     - serious
+     - Pump unit 0.5 Iref (Icp 121 to 273 uA at typical), K = 420 for
+       2.0 MHz at typical, scaled by N and by the trim window.
+     - loop_bandwidth rows at every corner (model bench, 1.83 to
+       2.18 MHz); logic bench cases for the fast corner's lowest band with
+       a count one low and for a 2048-cycle trim window; pump_current and
+       pump_mismatch rows.
+   * - 15
+     - The last neighbour compare could pick the farther band.
+     - serious
+     - The last compare uses windows twice as long (512 cycles).
+     - Logic bench cases with targets 0.3 and 0.5 step from a band, and the
+       planted fault logic_far_neighbour; the drift run (record drift),
+       which misses and is listed.
+   * - 16
+     - A loop pinned just beyond its band declared lock.
+     - serious
+     - 256 quiet reference cycles before lock, and a loss of lock within
+       two windows of the declaration counts as a failed attempt.
+     - Logic bench case with a target just beyond the band's reach;
+       relock_after_n_change rows with stale codes (41.3 to 41.6 us).
+   * - 17
+     - The model's VCO table held only the taps, so Kv at the lock point
+       read about 11 % high.
+     - serious
+     - Seven control voltages in the bands the search can reach at the
+       corner, mid alone in the others, flat beyond the pump's compliance.
+     - model bench, which prints the band table it gave the model;
+       loop_bandwidth rows.
+   * - 18
+     - The cycles run did not start in lock, so one of its runs corrected
+       the wrong way on a good circuit.
+     - serious
+     - One open loop held until the oscillator runs at N times the
+       reference within 30 ppm, then a lead and a lag run closed 50 ps
+       either side of it and judged against each other, in one unbroken
+       transient each.
+     - lock_sign rows, the phase error printed at every cycle, and the
+       project row cycles_close_error (0.6 ps at typical, record
+       cycles_typical).
+   * - 19
+     - The whole run did not fit a machine of two cores.
+     - serious
+     - The zero-offset and N = 31 cycles runs went, the divider bench
+       keeps N = 8 and 31, and every bench prints cpu_s.
+     - The CPU figures in the README. The whole run is still over 240
+       CPU-minutes and is listed in ``signoff/pending`` (ci_cpu_budget).
+   * - 20
+     - ``make loop`` never settled, because the oscillator's warm-up acted
+       as a frequency step.
+     - serious
+     - The loop closes only once the open-loop oscillator has settled at
+       N times the reference, and the run goes on until the wander limit
+       is met.
+     - Record loop_typical. Slow and fast are still to run and are listed
+       (whole_loop_settled).
+   * - 21
+     - A 2048-cycle trim window clipped the code.
+     - minor
+     - K is scaled by the trim window too.
+     - Logic bench case with a 2048-cycle trim window.
 
 Cases of the second reading
 ---------------------------
@@ -123,7 +233,9 @@ Cases of the second reading
      - serious
      - Measure the vctrl needed at a fixed band over temperature and supply,
        and size the band coverage for it.
-     - Not built yet: the drift run is listed in signoff/pending.
+     - ``make drift`` (record drift). vctrl leaves the range over
+       temperature at slow and fast and over supply at every corner, which
+       is listed in ``signoff/pending`` (drift_after_calibration).
    * - 4
      - No figure looks at clk_p and clk_n, so a dead output buffer passes.
      - serious
@@ -134,9 +246,11 @@ Cases of the second reading
      - The register port is sampled on an internal 78.125 MHz clock that
        the host cannot see.
      - serious
-     - To come with the logic: the logic clock is brought out as a port and
-       the register port is constrained to it.
-     - Not built yet: listed in signoff/pending with the logic.
+     - The logic clock is brought out as a port and the register port is
+       sampled on it; the flow constrains it to that clock.
+     - clk_logic is an output of the IP and the register port is sampled
+       on its rising edge (``rtl/laoclockgen_registers.sv``); its input
+       constraint comes with the flow, listed in ``signoff/pending``.
 
 Found while building the first cut
 ----------------------------------
@@ -160,17 +274,17 @@ findings of the review, but each changes what the plan assumed.
        buffer, settles in about 0.3 to 0.6 us.
      - serious
      - The lock-time budget must take the tap settling from the pump bench
-       (tap_settle_us). To come with the model.
-     - pump bench prints tap_settle_us; lock_from_enable row once the model
-       exists.
+       (tap_settle_us). The logic waits 0.8 us after each tap move.
+     - pump bench prints tap_settle_us (0.63 us at slow); lock_from_enable
+       rows (model, 34.0 to 34.7 us).
    * - B
      - After the VCO starts, its frequency drifts by about 0.4 % over
        50 ns while the tail and tank common mode settle, so a ten-cycle run
        cannot start exactly in lock.
      - minor
-     - The cycles run judges the lead and the lag run against a run with no
-       offset, which drifts the same way.
-     - cycles bench, lead_vco_ppm and lag_vco_ppm.
+     - Removed at its cause with finding 10. The cycles run starts both of
+       its runs from one open loop held at N times the reference.
+     - vco_settle bench; cycles bench, close_error_ps.
    * - C
      - The prescaler's wells stay forward biased by about 200 mV while their
        PMOS hold, so the bias is not yet applied only while they conduct.

@@ -1,8 +1,8 @@
 # laoclockgen
 
-laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is meant only for the phase in which the PMOS conduct. In this first cut the wells still hold about 0.2 V through the rest of the cycle, and `signoff/pending` lists it.
+laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is meant only for the phase in which the PMOS conduct. The wells still hold about 0.2 V through the rest of the cycle, and `signoff/pending` lists it.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. This first cut closes the loop on transistors at the typical, slow and fast corners, in the two runs described under Benches. The SystemVerilog logic, the model, the noise and spur estimates and the layout are not built yet, and `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. A SystemVerilog controller in `rtl/` searches the VCO band, trims the pump current to the measured VCO gain and watches lock. A real-number SystemVerilog model in `model/` runs that controller unchanged around the blocks, with parameters measured from the transistor blocks at each corner in the same run. The prescaler layout, the logic's OpenROAD flow, the jitter and spur estimates, the bring-up code and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -10,97 +10,147 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/
              +--------+ ref  +-----+ up,dn  +------------+  vctrl  +-----+  tank  +------+
 ref_in ----->| refbuf |----->| pfd |------->| chargepump |----+--->| vco |<======>| coil |
              +--------+      +-----+        +------------+    |    +-----+        +------+
-                 |              ^                ^         +------------+ |
-            clklogic            | div            |ibias_cp | loopfilter | +---> outbuf ---> clk_p, clk_n
-                                |                |         +------------+ |
+                 |              ^  | lockwin      ^ c0..c3 +------------+ |
+            clk_logic           |  |              |        | loopfilter | +---> outbuf ---> clk_p, clk_n
+                 |              | div             |        +------------+ |
  +---------+   +----------+   +-----------+   +--------+                  |
  | toggle  |<--| counters |<--| prescaler |<--| psdrv  |<-----------------+
  +---------+   +----------+   +-----------+   +--------+
-  divhalf         mc --> prescaler (4/5)
-                                   +------+  ibias_cp, ibias_vco, ibias_buf
-                                   | bias |  taps vdd/3, vdd/2, 2vdd/3 onto vctrl while the loop is open
-                                   +------+
+   | divhalf      ^ p0..p3, s0, s1              +------+  ibias_cp, ibias_vco, ibias_buf
+   |              |                             | bias |  taps vdd/3, vdd/2, 2vdd/3 onto vctrl
+   v              |                             +------+  while the loop is open (tap0, tap1)
+ +---------------------------------------------+     ^ en
+ | logic: registers, sequencer, band search,    |-----+
+ | trim, lock detect, 13-bit counter            |---> b0..b3, c0..c3, p0..p3, s0, s1, loopen, tap0, tap1
+ +---------------------------------------------+<--- rst_n, reg_addr, reg_wdata, reg_write (clk_logic)
+                                                ---> reg_rdata, lock
 ```
 
 ## Results
 
-Every figure is from the schematic, with every block that the bench names on the kit's transistors, and names the record under `runs/` that holds it. No figure comes from the model, which is not built yet. The whole of `signoff run` prints every row at every corner.
+Each figure names the record under `runs/` that holds it and says whether it comes from the schematic (every block the bench names on the kit's transistors) or from the model. The whole of `signoff run` prints every row at every corner. Where a row is given at one corner, the worst of the three corners follows it.
 
-| Row of the specification | Limit | Figure | Corner | Record |
-|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.617 GHz | typical | vco_typical |
-| Highest VCO frequency | at least 5.04 GHz | 5.453 GHz | typical | vco_typical |
-| Band overlap, smallest of 15 transitions | at least 30 % | 67.5 % | typical | vco_typical |
-| Prescaler miscounts at 5.3 GHz | 0 | 0 | typical | prescaler_typical |
-| Greatest well forward bias | at most 400 mV | 274 mV | typical | prescaler_typical |
-| Settling run, phase error at the first edge | at least 100 ps | 207.6 ps | typical | settling_typical_attempt3 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 2.65 ps | typical | settling_typical_attempt3 |
-| | | 0.77 ps | slow | settling_slow_attempt2 |
-| | | 2.53 ps | fast | settling_fast_attempt2 |
-| Settling run, VCO frequency error | at most 100 ppm | 5.9 ppm | typical | settling_typical_attempt3 |
-| | | 5.4 ppm | slow | settling_slow_attempt2 |
-| Cycles run, periods that miss N (N = 32 and 31) | 0 | 0 | typical, slow, fast | cycles_typical, cycles_slow, cycles_fast |
-| Cycles run, corrections of the wrong sign | 0 | 0 | typical, slow, fast | cycles_typical, cycles_slow, cycles_fast |
-| Total power in lock | at most 36 mW | 10.5 mW | typical | cycles_typical |
-| Loop bandwidth, phase margin, lock time, model agreement | see signoff/pending | not built | | |
-| Jitter and reference spur | see signoff/pending | not built | | |
+| Row of the specification | Limit | Figure | Corner | Source | Record |
+|---|---|---|---|---|---|
+| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, vco_slow |
+| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, vco_fast |
+| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, vco_slow |
+| Prescaler miscounts at 5.3 GHz | 0 | 0 | typical | schematic | prescaler_typical |
+| Greatest well forward bias | at most 400 mV | 278 mV | typical | schematic | prescaler_typical |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.03 / 1.83 MHz | typical | model | model_typical |
+| | | 2.18 / 1.95 MHz | slow | model | model_slow |
+| | | 1.98 / 2.12 MHz | fast | model | model_fast |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.7 / 58.7 deg | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Lock from enable, calibration included | at most 50 us | 34.5 / 34.0 / 34.7 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.6 / 41.3 / 41.6 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Model against the settling run, largest difference | at most 20 % of the step | 19.0 / 24.7 / 14.2 % | typical / slow / fast | model and schematic | settling_typical_attempt4, settling_slow_attempt3, settling_fast_attempt3 |
+| Settling run, phase error at the first edge | at least 100 ps | 200.8 ps | typical | schematic | settling_typical_attempt4 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 0.16 / 3.09 / 0.24 ps | typical / slow / fast | schematic | settling_typical_attempt4, settling_slow_attempt3, settling_fast_attempt3 |
+| Settling run, VCO frequency error | at most 100 ppm | 1.1 / 2.0 / 0.7 ppm | typical / slow / fast | schematic | same |
+| Cycles run, periods that miss N = 32 | 0 | 0 | typical | schematic | cycles_typical |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | typical | schematic | cycles_typical |
+| Total power in lock | at most 36 mW | 10.8 mW | typical | schematic | cycles_typical |
+| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | logic_typical |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | logic_typical |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.83 to 2.18 MHz | every corner | model | model_typical, model_slow, model_fast |
+| Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Clean-clone runs of `.ci/run` at commits a497c7b (43 minutes on eight cores), 0d6b446 (40 minutes) and f14fb1a (35 minutes) gave the same table of figures row for row, and met every built row at all three corners: VCO 4.682 GHz lowest (slow) and 5.183 GHz highest (fast) with 57.5 % overlap (slow), prescaler well forward bias 337 mV at most (slow), wander 0.77 to 2.65 ps, VCO error 5.4 to 8.2 ppm, no miscount, no wrong sign, and power 10.46 mW at typical. The last line of each was SIGNOFF OPEN, with the twelve rows of the model, the noise and spur estimates and the logic open in `signoff/pending`.
+The model's disagreement at slow is listed in `signoff/pending`. The transistor loop settles there at a static phase offset of +24 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
+
+The trimmed pump code and the bandwidth it gives, from the model bench:
+
+| Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Record |
+|---|---|---|---|---|---|
+| typical | 6 / 9 | 162 / 140 | 4 / 4 | 162 | model_typical |
+| slow | 8 / 11 | 190 / 163 | 4 / 4 | 136 | model_slow |
+| fast | 2 / 5 | 156 / 153 | 3 / 4 | 180 / 192 | model_fast |
 
 The project adds rows of its own.
 
 | Project row | Limit | Figure | Corner | Record |
 |---|---|---|---|---|
-| Divider count at N = 8, 31 and 32 from 5.3 GHz | 0 | 0 at N = 31 | typical | divider_typical |
+| VCO range with 1.5 % to spare | at most 4.728 GHz, at least 5.1156 GHz | 4.712 GHz at ss with low passives, 5.139 GHz at fast | worst of every corner and crossing | vco_ss_bcs, vco_fast |
+| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | typical | divider_typical |
 | Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV | typical | outbuf_typical |
-| Output swing in the loop (cycles run) | at least 250 mV | 454 mV | typical | cycles_typical |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
-| Pump UP-DN mismatch | at most 2 % | 0.27 % | typical | pump_typical |
-| Pump current against 0.4 Iref x (12 + code) | within 5 % | 2.9 % | typical | pump_typical |
+| Output swing in the loop (cycles run) | at least 250 mV | 458 mV | typical | cycles_typical |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 ps | typical | cycles_typical |
+| Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
+| Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
 
-The settling run's earlier attempts are kept beside the last (settling_typical_attempt1 with the first-cut pump gave 12.6 ps of wander, and attempt2 gave 3.6 ps), and `doc/failures.md` says what changed. The whole transistor loop of `make loop` (record loop_typical, 120 reference cycles from a 200 ps step at N = 32, 124 minutes of one core) held every divider period at 32 VCO periods, but it had not settled by its end. The VCO's start-up drift of about 0.4 % in its first 50 ns acts on the loop as a frequency step, so the phase error ran out to -455 ps at cycle 50 and was coming back at about 6 ps a cycle, at -118 ps by cycle 120. Its wander and frequency figures are therefore not lock figures, and `signoff/pending` lists the longer run.
+## Registers
 
-Only a line of `signoff run` that ends in SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason.
+The register port is sampled on the rising edge of clk_logic, which leaves the IP as a port, and every register resets to 0.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 start (a write of 1 starts the sequence, reads 0), 2 auto_relock, 3 manual |
+| 1 | RATE | 0 rate (0: N = 32, 10 Gb/s; 1: N = 31, 9.6875 Gb/s) |
+| 2 | STATUS (read only) | 0 lock, 1 loss_of_lock (held until the next start), 2 cal_done, 3 cal_fail, 4 busy |
+| 3 | BAND | [3:0] band for a manual start; reads the band in use |
+| 4 | PUMP | [3:0] pump code for a manual start; reads the code in use |
+| 5 | WINDOWS | 0 band search windows of 512 reference cycles (else 256), 1 trim windows of 2048 (else 1024) |
+| 6, 7 | KVCOUNT | count difference of the last trim, low and high byte (read only) |
+
+## Start-up sequence
+
+Set enable and write start. The logic then runs the steps below, and lock rises once the loop has held 256 reference cycles without a lock-window hit. A higher band code switches in more bank capacitance, so the band search keeps a bit when the count is at or above the target.
+
+| Step | What the logic drives | Time |
+|---|---|---|
+| Bias and VCO start | en | 1.0 us |
+| vctrl to the mid tap, divider at N = 8 | tap = mid, loopen low | 2.4 us |
+| Band search, one compare per bit | b3 to b0, counts of divhalf in 256-cycle windows | 4 windows |
+| Neighbour compare | the nearer of two bands in 512-cycle windows | 2 windows |
+| Trim | tap = lo, then hi, 0.8 us each and a 1024-cycle window at each; code = clip(round(K / dcount) - 12, 0, 15) | about 15 us |
+| Close the loop | N of the rate, tap off, loopen high | |
+| Lock wait | 256 quiet reference cycles, 8 us timeout with one retry | about 2 us |
+
+The whole sequence takes 34 to 35 us at every corner in the model. K is 420 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.0 MHz at typical from the measured pump, filter and Kv. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.6 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
 
 ## Getting started
 
-The machine needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command, which judges every row of the specification from the benches here. Two commands set up and check the project:
+The machine needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5 and Yosys with read_slang, Python 3 with pip, and `signoff`, the project's sign-off command, which judges every row of the specification from the benches here. Only a run whose last line is SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason. Two commands set up and check the project:
 
 ```
 make setup
 make check
 ```
 
-`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/laoclockgen.toml` on every corner, which took 43 minutes on eight cores.
+`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/laoclockgen.toml` on every corner.
 
-The main job runs the whole loop on transistors from a preset band and control voltage with a 200 ps phase step, and records its figures under `runs/`:
+The main job runs the whole loop on transistors. It holds vctrl open-loop until the oscillator runs at N times the reference, closes the loop with a 200 ps phase step, prints a line every ten reference cycles, and stops once the wander over the last 20 cycles is at most 5 ps (200 cycles at most). It records its figures under `runs/`:
 
 ```
 make loop CORNER=typical
 ```
 
-It took 124 minutes of one core for 120 reference cycles at typical, so start it in the background.
+A reference cycle of the whole loop takes about 66 CPU-seconds, so start it in the background.
+
+Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logic` (the logic bench), `make model CORNER=slow` (the model bench at one corner), `make model-verilator` (the model built by Verilator), `make drift` (vctrl over temperature and supply at a fixed band) and `make crossings BENCH=vco` (one bench at every crossing of the corners).
 
 ## Benches
 
-| Bench | What it runs | Figures |
-|---|---|---|
-| vco | every band at nine control voltages, tank loaded by outbuf and psdrv | fmin_ghz, fmax_ghz, overlap_pct, Kv at mid and at each tap of every band |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding |
-| divider | the whole divider at N = 8 (through the toggle), 31 and 32 at 5.3 GHz | count_error |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct |
-| pump | bias, pump and filter, static | Icp, UP-DN mismatch, taps, tap settling |
-| lock | refbuf, pfd, pump, bias and filter at a fixed phase offset | vctrl ripple and drift |
-| settling | transistor refbuf, pfd, pump, filter and bias, with the VCO and dividers as one phase integrator tabled from the transistor VCO at the corner | start_error_ps, wander_ps, vco_ppm |
-| cycles | every block on transistors for ten reference cycles from lock, with the reference 50 ps ahead and behind, at N = 32 and N = 31 | count_error at clk_p - clk_n, wrong_sign, power_mw, swing_mv |
-| loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error |
+| Bench | What it runs | Figures | CPU a corner |
+|---|---|---|---|
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 410 to 450 s |
+| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding | 82 to 95 s a point, 13 runs at typical |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 45 to 55 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 68 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 74 to 84 s |
+| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 204 to 240 s |
+| model | every block measured at the corner, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 343 to 393 s |
+| settling | transistor refbuf, pfd, pump, filter and bias with the VCO and dividers as one phase integrator tabled from the transistor VCO, then the model's response to the same step | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1214 to 1430 s |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps apart from it | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1870 s at typical |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 177 s, one run |
+| loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | about 66 s a reference cycle |
 
-The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures come from the records named above. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
-- `doc/design_review.rst` keeps the review of the plan and the run that covers each finding.
+- `doc/design_review.rst` keeps the review of the plan and of the first cut, and the run that covers each finding.
 - `doc/failures.md` keeps each design failure with its cause and fix.
-- `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made before the prescaler was added as the driver's load in the VCO bench, which moves every band up by about 0.3 %. `make vco-plot` makes it again.
-- `doc/settling.png` shows the lock transient of the settling run at typical (record settling_typical_attempt3), from `benches/plot_settling.py`.
+- `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made on the first cut's VCO. `make vco-plot` makes it again.
+- `doc/settling.png` shows the lock transient of the settling run at typical from `benches/plot_settling.py`, made on the first cut (record settling_typical_attempt3).

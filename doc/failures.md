@@ -18,6 +18,14 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **The VCO bench took 940 s of CPU a corner.** The bias block takes about three quarters of each time point. Fix: nine shared control points and 2.7 ns transients, 380 to 460 s a corner.
 
+**The oscillator drifted 0.5 % for 50 ns after it started** (band 11 at vctrl = 0.6 V, typical: 4.833 GHz at 2 ns, 4.859 GHz at 50 ns). As the swing built up, the tail's drain-gate capacitance pushed the 200:1 tail mirror's gate about 8 mV off, and the 20 uA diode pulled it back with a 12 ns time constant. Holding that gate fixed gave a flat frequency from 1.5 ns. A resistor between the diode and the tail gate made the drift slower. Fix: the 20 uA is copied up through a PMOS mirror into a ten-finger diode, so the gate recovers in about 1.5 ns, and the bench measures 5 ns after its kick, within 0.02 % of a 60 ns run at every corner (records vco_settle_typical, vco_settle_slow, vco_settle_fast).
+
+**59 mV of ripple at twice the VCO frequency on vctrl.** The varactors draw a common-mode current at 2f, and with vctrl driven through the loop filter as in the loop it put 59 mV peak-to-peak on vctrl. Fix: the varactors' control node sits behind 1.35 kohm of rppd with 0.25 pF to vss inside the VCO, which leaves 2.2 to 3.6 mV on vctrl, and C2 fell to 0.28 pF so that vctrl still carries 1.28 pF.
+
+**The band cover was an artefact of the unsettled bench.** Band 0 at typical covered 56 MHz once settled, against 97 MHz read at 1.5 ns, so the overlap was -9.5 % at typical and -46 % with fast transistors and high passives. Fix: the tail current doubled (4.9 mA at rest), which doubled the cover.
+
+**The low end missed with slow transistors and low passives** (4.81 GHz against 4.728 GHz). The ss varactor lifts the whole range. Fix: the bank unit from 49 fF to 56 fF and the coil recentred at 0.978 nH. A 53 um varactor and AC-coupled varactor gates were tried first and both cut the cover, and the gate-bias node of the AC-coupled version also settled slowly.
+
 ## Bias and charge pump
 
 **Amplifier output range.** A five-transistor amplifier with an NMOS pair cannot pull its output below vctrl - Vgs near the top of vctrl, and the PMOS-pair version cannot rise above vctrl + Vsg near the bottom. The pump's replica loops lost regulation at 0.25 V or 0.95 V, and level shifters only narrowed the gap. Fix: a symmetrical rail-to-rail amplifier with a current-mirror output.
@@ -37,6 +45,10 @@ Each entry is a version that did not work, what caused it and what fixed it.
 **Attempts on the ripple that did not work.** Skewed drivers alone (12.7 mV), a low-pass copy of vctrl for the replica amplifiers (13.8 mV, and a load on the filter near crossover), NMOS feed-through balance devices on vctrl (10.7 mV at 12 um, 16.5 mV at 24 um), halving both switch sets (4 mV, but UP-DN mismatch rose to 1.55 % at vctrl = 0.25 V), and cross-coupled NOR/NAND drivers (6.6 mV, with DN switching 30 ps after UP).
 
 **Comparisons in .control.** In an ngspice .control block `<` and `>` are redirections ("ambiguous output redirect"). Fix: `lt` and `gt`.
+
+**Pump current 4.6 % off at ff with high passives after the unit change.** With the DN replica at 20 uA (five reference fingers), the replica's copy had its drain on vctrl and lost 3 % over the vctrl range, and the NMOS copy ran 1.8 % above Iref. Fix: a PMOS cascode on the reference diode and on the replica copy, and the NMOS upper devices from 0.5 um to 1 um. The error is now 1.9 % there.
+
+**The pump bench gave NaN at ss, -40 C, 1.26 V.** With the tap off, vctrl floats at DC and the transient's operating point failed. Fix: the transient starts at the mid tap; the static points are unchanged.
 
 ## Divider chain
 
@@ -83,6 +95,10 @@ Each entry is a version that did not work, what caused it and what fixed it.
 **The cycles run could not start exactly in lock.** After the start, the VCO's frequency drifts by about 0.4 % over 50 ns while its tail and tank common mode settle, and vctrl takes a charge kick from the varactors as the amplitude builds. A lead of 50 ps then read as a lag within ten cycles, and vctrl fell in every run. Fix: vctrl is trimmed twice on the open transistor loop, and the lead and lag runs are judged against a third run with no offset, which drifts the same way.
 
 **The settling run was too slow for CI.** With a 5 GHz d_osc driving a d_fdiv, 30 reference cycles took 232 s of CPU time, which put a settling run near an hour. Two causes: ngspice drops the transient truncation tolerance to 1 for the whole circuit when XSPICE devices are present, and the 5 GHz events forced time points between the divider edges. Fix: `set xtrtol=7` in the run's .spiceinit and one d_osc tabled at f_vco / N, so only divider edges are events. The same 30 cycles then took 95 s.
+
+**ngspice snapshots brought the loop back wrong at 125 C.** The first cycles run and `make loop` went on from one ngspice run to the next with snsave and snload. At typical a resumed window matched an unbroken run to 0.1 ppm, but at the slow corner the VCO came back 0.57 % fast and drew 8 % less supply current, and at fast 0.33 % fast, so the open loop chased the jumps and never settled in 12 windows (record loop_slow_attempt1). Fix: each whole-loop transient runs in one ngspice process in pipe mode that stops, takes new source values and goes on. A branch (the lag run) runs the shared open loop again in its own process, which gives the same state because the transient is deterministic.
+
+**The model disagrees with the transistor loop at slow** (24.7 % of the step against 20 %, record settling_slow_attempt3). The transistor loop settles to a static phase offset of +24 ps at slow, -6 ps at typical and -27 ps at fast, from a net pump charge under pulses. The pump's currents per code at DC match to 0.1 %, and the model takes only those, so it settles at zero. Raising the model's Icp by 10 % lowered the error at typical from 19.0 % to 15.0 %, which shows that the crossing of zero about five cycles early is the other part. Not fixed yet: it needs the pump's charge per cycle in lock measured by a block bench and carried by the model.
 
 ## Prescaler wells
 
