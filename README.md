@@ -47,8 +47,8 @@ Each figure names the record under `runs/` that holds it and says whether it com
 | Settling run, phase error at the first edge | at least 100 ps | 200.8 ps | typical | schematic | settling_typical_attempt4 |
 | Settling run, wander over the last 20 cycles | at most 5 ps | 0.16 / 3.09 / 0.24 ps | typical / slow / fast | schematic | settling_typical_attempt4, settling_slow_attempt3, settling_fast_attempt3 |
 | Settling run, VCO frequency error | at most 100 ppm | 1.1 / 2.0 / 0.7 ppm | typical / slow / fast | schematic | same |
-| Cycles run, periods that miss N = 32 | 0 | 0 | typical | schematic | cycles_typical |
-| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | typical | schematic | cycles_typical |
+| Cycles run, periods that miss N = 32 | 0 | 0 | typical, slow, fast | schematic | cycles_typical, cycles_slow, cycles_fast |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | typical, slow, fast | schematic | cycles_typical, cycles_slow, cycles_fast |
 | Total power in lock | at most 36 mW | 10.8 mW | typical | schematic | cycles_typical |
 | Logic bench failures | 0 | 0 | one run, every corner's parameters | model | logic_typical |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | logic_typical |
@@ -74,7 +74,7 @@ The project adds rows of its own.
 | Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV | typical | outbuf_typical |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
 | Output swing in the loop (cycles run) | at least 250 mV | 458 mV | typical | cycles_typical |
-| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 ps | typical | cycles_typical |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 / 0.8 / 0.5 ps | typical / slow / fast | cycles_typical, cycles_slow, cycles_fast |
 | Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
@@ -142,7 +142,7 @@ Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logi
 | pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 204 to 240 s |
 | model | every block measured at the corner, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 343 to 393 s |
 | settling | transistor refbuf, pfd, pump, filter and bias with the VCO and dividers as one phase integrator tabled from the transistor VCO, then the model's response to the same step | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1214 to 1430 s |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps apart from it | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1870 s at typical |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run repeating the open loop in its own ngspice | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 2259 to 2265 s (1870 s at typical before the lag repeated the open loop) |
 | logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 177 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | about 66 s a reference cycle |
 
