@@ -119,6 +119,51 @@ def record_sim(out, bench, corner, log):
     return f"{bench}_{corner}", record
 
 
+def bench_cpu_seconds(spec_folder):
+    """{bench: {run: cpu_s}} from the last cpu_s line that each run of a signoff run printed."""
+    table = {}
+    for log in sorted(Path(spec_folder).glob("*/*/command.log")) + sorted(Path(spec_folder).glob("*/*/run.log")):
+        values = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        if values:
+            table.setdefault(log.parent.parent.name, {})[log.parent.name] = float(values[-1])
+    if not table:
+        raise SystemExit(f"record: no cpu_s line under {spec_folder}")
+    return table
+
+
+def record_report(out):
+    """The verdict, row figures and each bench's CPU time of a whole signoff run in OUT."""
+    report_path = Path(out) / "report.json"
+    if not report_path.is_file():
+        raise SystemExit(f"record: {report_path} is missing")
+    report = json.loads(report_path.read_text())
+    if "verdict" not in report or "figures" not in report:
+        raise SystemExit(f"record: {report_path} has no verdict or figures")
+    cpu = bench_cpu_seconds(Path(out) / "spec")
+    totals = {bench: round(sum(runs.values()), 1) for bench, runs in cpu.items()}
+    printed = {}
+    for log in sorted(Path(out).glob("spec/*/*/command.log")):
+        lines = re.findall(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        if lines:
+            printed.setdefault(log.parent.parent.name, {})[log.parent.name] = {name: float(value) for name, value in lines}
+    faults = {}
+    for log in sorted(Path(out).glob("faults/*/**/command.log")):
+        values = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        if values:
+            fault = log.relative_to(Path(out) / "faults").parts[0]
+            faults[fault] = round(faults.get(fault, 0.0) + float(values[-1]), 1)
+    return {
+        "command": "signoff run signoff/laoclockgen.toml",
+        "verdict": report["verdict"],
+        "figures": report["figures"],
+        "printed_by_run": printed,
+        "cpu_seconds_by_bench": totals,
+        "cpu_seconds_by_run": cpu,
+        "cpu_seconds_by_fault": faults,
+        "cpu_seconds": round(sum(totals.values()) + sum(faults.values()), 1),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="write a run record under runs/")
     sub = parser.add_subparsers(dest="kind", required=True)
@@ -128,6 +173,11 @@ def main():
     whole.add_argument("--name", help="record name, for a run other than make loop's")
     whole.add_argument("--note", help="what was run and why")
     whole.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
+    whole_run = sub.add_parser("report")
+    whole_run.add_argument("out", help="the folder of a whole signoff run, build/signoff/laoclockgen")
+    whole_run.add_argument("name", help="record name, for example signoff_ci")
+    whole_run.add_argument("--note", help="where and how it ran")
+    whole_run.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")
@@ -139,7 +189,11 @@ def main():
     sim.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     arguments = parser.parse_args()
 
-    if arguments.kind == "loop":
+    if arguments.kind == "report":
+        name, record = arguments.name, record_report(arguments.out)
+        if arguments.note:
+            record["note"] = arguments.note
+    elif arguments.kind == "loop":
         name, record = record_whole(arguments.corner, arguments.folder)
         name = arguments.name or name
         if arguments.note:

@@ -93,3 +93,31 @@ def test_cycles_record_keeps_the_phase_errors(tmp_path):
     assert data["figures"]["close_error_ps"] == 0.64
     assert data["phase_errors_ps"] == {"lead": [49.36, 48.85], "lag": [-50.64, -49.32]}
     assert data["preset"]["pump_code"] == 11
+
+
+def whole_run(tmp_path, logs, report=True):
+    for (bench, run), text in logs.items():
+        folder = tmp_path / "spec" / bench / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    if report:
+        (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {"spec.lock_count": 0}}))
+    return tmp_path
+
+
+def test_report_sums_each_bench_from_its_last_cpu_line(tmp_path):
+    print("cpu_s of a whole run, bench by bench")
+    out = whole_run(tmp_path, {("vco", "typical"): "cpu_s = 9\nfmin_ghz = 4.4\ncpu_s = 400.5\n",
+                               ("vco", "slow"): "cpu_s = 380\n", ("logic", "typical"): "cpu_s = 150\n"})
+    result = record.record_report(out)
+    assert result["cpu_seconds_by_bench"] == {"vco": 780.5, "logic": 150.0}
+    assert result["cpu_seconds"] == pytest.approx(930.5)
+    assert result["verdict"] == "OPEN"
+    assert result["printed_by_run"]["vco"]["typical"] == {"cpu_s": 400.5, "fmin_ghz": 4.4}
+
+
+def test_report_without_report_or_cpu_lines_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        record.record_report(whole_run(tmp_path / "a", {("vco", "typical"): "cpu_s = 1\n"}, report=False))
+    with pytest.raises(SystemExit):
+        record.record_report(whole_run(tmp_path / "b", {("vco", "typical"): "fmin_ghz = 4.4\n"}))

@@ -32,49 +32,51 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 | Row of the specification | Limit | Figure | Corner | Source | Record |
 |---|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, vco_slow |
-| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, vco_fast |
-| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, vco_slow |
-| Prescaler miscounts at 5.3 GHz | 0 | 0 | typical | schematic | prescaler_typical |
-| Greatest well forward bias | at most 400 mV | 278 mV | typical | schematic | prescaler_typical |
-| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.03 / 1.83 MHz | typical | model | model_typical |
-| | | 2.18 / 1.95 MHz | slow | model | model_slow |
-| | | 1.98 / 2.12 MHz | fast | model | model_fast |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.7 / 58.7 deg | typical / slow / fast | model | model_typical, model_slow, model_fast |
-| Lock from enable, calibration included | at most 50 us | 34.5 / 34.0 / 34.7 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.6 / 41.3 / 41.6 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
-| Model against the settling run, largest difference | at most 20 % of the step | 19.0 / 24.7 / 14.2 % | typical / slow / fast | model and schematic | settling_typical_attempt4, settling_slow_attempt3, settling_fast_attempt3 |
-| Settling run, phase error at the first edge | at least 100 ps | 200.8 ps | typical | schematic | settling_typical_attempt4 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 0.16 / 3.09 / 0.24 ps | typical / slow / fast | schematic | settling_typical_attempt4, settling_slow_attempt3, settling_fast_attempt3 |
-| Settling run, VCO frequency error | at most 100 ppm | 1.1 / 2.0 / 0.7 ppm | typical / slow / fast | schematic | same |
-| Cycles run, periods that miss N = 32 | 0 | 0 | typical, slow, fast | schematic | cycles_typical, cycles_slow, cycles_fast |
-| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | typical, slow, fast | schematic | cycles_typical, cycles_slow, cycles_fast |
-| Total power in lock | at most 36 mW | 10.8 mW | typical | schematic | cycles_typical |
-| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | logic_typical |
-| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | logic_typical |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.83 to 2.18 MHz | every corner | model | model_typical, model_slow, model_fast |
+| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, signoff_ci |
+| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, signoff_ci |
+| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, signoff_ci |
+| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0 | every corner | schematic | signoff_ci |
+| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.03 / 1.83 MHz | typical | model | signoff_ci |
+| | | 2.18 / 1.95 MHz | slow | model | signoff_ci |
+| | | 1.98 / 2.12 MHz | fast | model | signoff_ci |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.7 / 58.7 deg | typical / slow / fast | model | signoff_ci |
+| Lock from enable, calibration included | at most 50 us | 34.6 / 34.4 / 34.7 us | typical / slow / fast | model | signoff_ci |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.6 / 41.3 / 41.7 us | typical / slow / fast | model | signoff_ci |
+| Model against the settling run, largest difference | at most 20 % of the step | 11.5 / 24.3 / 14.0 % | typical / slow / fast | model and schematic | signoff_ci |
+| Settling run, phase error at the first edge | at least 100 ps | 198.7 ps least | slow | schematic | signoff_ci |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 0.31 / 2.25 / 0.26 ps | typical / slow / fast | schematic | signoff_ci |
+| Settling run, VCO frequency error | at most 100 ppm | 1.7 / 3.9 / 1.3 ppm | typical / slow / fast | schematic | signoff_ci |
+| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci |
+| Total power in lock | at most 36 mW | 12.6 mW | typical | schematic | signoff_ci |
+| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.83 to 2.18 MHz | every corner | model | signoff_ci |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-The model's disagreement at slow is listed in `signoff/pending`. The transistor loop settles there at a static phase offset of +24 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
+Record signoff_ci holds the clean-clone run of `.ci/run` at commit fec7beb, which ended SIGNOFF OPEN with 36 of 42 row items met and the six open ones in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.21 to 1.35 MHz, and with the band search keeping the farther neighbour the logic bench counted 20 failed checks.
+
+The whole transistor loop of `make loop` at typical (record loop_typical, 74 CPU-minutes) closed on a settled oscillator with a 200 ps step and met the wander limit after 60 reference cycles, with 3.4 ps of wander, 24 ppm of frequency error and no divider period off N. It settles at a static phase error of -48.7 ps, where the model settles at -32.5 ps, and the model's response stays within 19.7 % of the step of it (record loop_typical_model, from `benches/loop_compare.py`). The model's disagreement at slow is listed in `signoff/pending`. The settling run's transistor loop settles there at a static phase offset of +23 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
 
 The trimmed pump code and the bandwidth it gives, from the model bench:
 
 | Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Record |
 |---|---|---|---|---|---|
-| typical | 6 / 9 | 162 / 140 | 4 / 4 | 162 | model_typical |
-| slow | 8 / 11 | 190 / 163 | 4 / 4 | 136 | model_slow |
-| fast | 2 / 5 | 156 / 153 | 3 / 4 | 180 / 192 | model_fast |
+| typical | 6 / 9 | 162 / 140 | 4 / 4 | 162 | signoff_ci |
+| slow | 8 / 11 | 190 / 163 | 4 / 4 | 136 | signoff_ci |
+| fast | 2 / 5 | 156 / 153 | 3 / 4 | 180 / 192 | signoff_ci |
 
 The project adds rows of its own.
 
 | Project row | Limit | Figure | Corner | Record |
 |---|---|---|---|---|
 | VCO range with 1.5 % to spare | at most 4.728 GHz, at least 5.1156 GHz | 4.712 GHz at ss with low passives, 5.139 GHz at fast | worst of every corner and crossing | vco_ss_bcs, vco_fast |
-| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | typical | divider_typical |
-| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV | typical | outbuf_typical |
+| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci |
+| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
-| Output swing in the loop (cycles run) | at least 250 mV | 458 mV | typical | cycles_typical |
-| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 / 0.8 / 0.5 ps | typical / slow / fast | cycles_typical, cycles_slow, cycles_fast |
+| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci |
 | Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
@@ -134,19 +136,19 @@ Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logi
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
-| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 410 to 450 s |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding | 82 to 95 s a point, 13 runs at typical |
-| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 45 to 55 s a ratio |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 68 s |
-| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 74 to 84 s |
-| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 204 to 240 s |
-| model | every block measured at the corner, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 343 to 393 s |
-| settling | transistor refbuf, pfd, pump, filter and bias with the VCO and dividers as one phase integrator tabled from the transistor VCO, then the model's response to the same step | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1214 to 1430 s |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run repeating the open loop in its own ngspice | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 2259 to 2265 s (1870 s at typical before the lag repeated the open loop) |
-| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 177 s, one run |
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 382 s typical, 373 s slow, 395 s fast |
+| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding | 78 to 96 s a run, 19 runs in all |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 50 to 100 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 57 to 60 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 72 to 91 s |
+| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 224 to 231 s |
+| model | every block measured at the corner, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 375 to 398 s |
+| settling | transistor refbuf, pfd, pump, filter and bias with the VCO and dividers as one phase integrator tabled from the transistor VCO, then the model's response to the same step | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1277 to 1344 s |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run repeating the open loop in its own ngspice | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 2106 s typical, 2516 s slow, 2271 s fast |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 148 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | about 66 s a reference cycle |
 
-The CPU figures come from the records named above. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run (record signoff_ci). The whole `signoff run` took 276 CPU-minutes and its two faults 25 more, against the 240 that CI on two cores allows, which `signoff/pending` lists. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
