@@ -57,7 +57,7 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 Record signoff_ci holds the clean-clone run of `.ci/run` at commit fec7beb, which ended SIGNOFF OPEN with 36 of 42 row items met and the six open ones in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.21 to 1.35 MHz, and with the band search keeping the farther neighbour the logic bench counted 20 failed checks.
 
-The whole transistor loop of `make loop` at typical (record loop_typical, 74 CPU-minutes) closed on a settled oscillator with a 200 ps step and met the wander limit after 60 reference cycles, with 3.4 ps of wander, 24 ppm of frequency error and no divider period off N. It settles at a static phase error of -48.7 ps, where the model settles at -32.5 ps, and the model's response stays within 19.7 % of the step of it (record loop_typical_model, from `benches/loop_compare.py`). The model's disagreement at slow is listed in `signoff/pending`. The settling run's transistor loop settles there at a static phase offset of +23 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
+The whole transistor loop of `make loop` at typical (record loop_typical, 74 CPU-minutes) closed on a settled oscillator with a 200 ps step and met the wander limit after 60 reference cycles, with 3.4 ps of wander, 24 ppm of frequency error and no divider period off N. It settles at a static phase error of -48.7 ps, where the model settles at -32.5 ps, and the model's response stays within 19.7 % of the step of it (record loop_typical_model, from `benches/loop_compare.py`). At fast (record loop_fast) it met the limit after 50 cycles with 2.3 ps of wander at -56.2 ps, and the model stays within 20.9 % (record loop_fast_model). The slow run had not settled when this was written. The model's disagreement at slow is listed in `signoff/pending`. The settling run's transistor loop settles there at a static phase offset of +23 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
 
 The trimmed pump code and the bandwidth it gives, from the model bench:
 
