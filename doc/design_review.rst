@@ -186,8 +186,9 @@ Findings of the review of the first cut
      - The loop closes only once the open-loop oscillator has settled at
        N times the reference, and the run goes on until the wander limit
        is met.
-     - Record loop_typical. Slow and fast are still to run and are listed
-       (whole_loop_settled).
+     - Records loop_typical and loop_fast, with the model compared in
+       loop_typical_model and loop_fast_model. Slow is still to be recorded
+       and is listed (whole_loop_settled).
    * - 21
      - A 2048-cycle trim window clipped the code.
      - minor
