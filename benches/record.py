@@ -81,14 +81,19 @@ def record_whole(corner, folder=None):
     }
 
 
+CPU_LINE = re.compile(r"^cpu_s = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def cpu_lines(path):
+    """Every cpu_s figure that a log printed, in order."""
+    return [float(value) for value in CPU_LINE.findall(Path(path).read_text(errors="replace"))]
+
+
 def printed_cpu_seconds(out, bench, corner):
     """Sum of the cpu_s lines that the runs of BENCH at CORNER printed, or None where none did."""
-    total, found = 0.0, False
-    for path in sorted((Path(out) / "spec" / bench).glob(f"{corner}*/*.log")):
-        for match in re.finditer(r"^cpu_s = ([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.MULTILINE):
-            total += float(match.group(1))
-            found = True
-    return round(total, 2) if found else None
+    values = [value for path in sorted((Path(out) / "spec" / bench).glob(f"{corner}*/*.log"))
+              for value in cpu_lines(path)]
+    return round(sum(values), 2) if values else None
 
 
 def record_sim(out, bench, corner, log):
@@ -123,9 +128,9 @@ def bench_cpu_seconds(spec_folder):
     """{bench: {run: cpu_s}} from the last cpu_s line that each run of a signoff run printed."""
     table = {}
     for log in sorted(Path(spec_folder).glob("*/*/command.log")) + sorted(Path(spec_folder).glob("*/*/run.log")):
-        values = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        values = cpu_lines(log)
         if values:
-            table.setdefault(log.parent.parent.name, {})[log.parent.name] = float(values[-1])
+            table.setdefault(log.parent.parent.name, {})[log.parent.name] = values[-1]
     if not table:
         raise SystemExit(f"record: no cpu_s line under {spec_folder}")
     return table
@@ -148,10 +153,10 @@ def record_report(out):
             printed.setdefault(log.parent.parent.name, {})[log.parent.name] = {name: float(value) for name, value in lines}
     faults = {}
     for log in sorted(Path(out).glob("faults/*/**/command.log")):
-        values = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        values = cpu_lines(log)
         if values:
             fault = log.relative_to(Path(out) / "faults").parts[0]
-            faults[fault] = round(faults.get(fault, 0.0) + float(values[-1]), 1)
+            faults[fault] = round(faults.get(fault, 0.0) + values[-1], 1)
     return {
         "command": "signoff run signoff/laoclockgen.toml",
         "verdict": report["verdict"],
