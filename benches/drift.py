@@ -176,7 +176,7 @@ def main():
         print(f"drift failed: {error}", file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = vco.cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if key.endswith("_v") else f"{key} = {value:.2f}")
     return 0

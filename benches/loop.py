@@ -5,7 +5,6 @@ import argparse
 import copy
 import json
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -264,15 +263,13 @@ LIVE_SESSIONS = set()
 
 def cpu_seconds():
     """CPU time of this process, of the ngspice runs it has waited for and of those still running."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     live = 0.0
     for pid in list(LIVE_SESSIONS):
         try:
             live += cpu_time.cpu_seconds(pid)
         except (OSError, ValueError, IndexError):
             pass
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime + live
+    return spice.cpu_seconds() + live
 
 
 def trim_code(fit, ratio, vdd, window=1024):

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -59,15 +58,6 @@ ERROR_LINE = re.compile(r"^\s*error\s+(\S+)\s+(\S+)\s*$")
 
 def log(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    """CPU time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def curve_controls(vdd):
@@ -946,7 +936,7 @@ def main():
         measured, model = model_bench(folder, vdd)
 
         # the model's figures first, so that signoff's one-line summary holds them
-        print_figures({"cpu_s": cpu_seconds()})
+        print_figures({"cpu_s": spice.cpu_seconds()})
         print("model: figures below come from the model", flush=True)
         print_figures(model)
         print("model: figures below are measured on the blocks at this corner", flush=True)
@@ -955,7 +945,7 @@ def main():
         measured = settling_bench(folder, vdd, arguments.cycles)
         model = {"model_error_pct": measured.pop("model_error_pct")}
         print_figures(measured)
-        print_figures({"cpu_s": cpu_seconds()})
+        print_figures({"cpu_s": spice.cpu_seconds()})
         print("model: the figure below compares the model's step response with the settling run", flush=True)
         print_figures(model)
 

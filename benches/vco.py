@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -315,13 +314,6 @@ def tuning(folder, band, vctrl_values, name="tuning", loads=None):
     return sweep_band(folder, band, vctrl_values, name, loads)["frequency"]
 
 
-def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it has waited for."""
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF),
-                             resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
 def settle_points(vdd):
     """Band and control voltage of the comparison points: both ends of the range and the middle."""
     return [(BANDS - 1, EDGE_MARGIN), (BANDS // 2, round(vdd / 2, 6)), (0, round(vdd - EDGE_MARGIN, 6))]
@@ -482,7 +474,7 @@ def main():
         except (spice.SimulationError, OscillationError, measure.MeasurementError, ValueError) as error:
             print(f"vco settle comparison failed: {error}", file=sys.stderr)
             return 1
-        figures["cpu_s"] = cpu_seconds()
+        figures["cpu_s"] = spice.cpu_seconds()
         print_figures(figures)
         return 0
 
@@ -522,7 +514,7 @@ def main():
     figures["diff_swing_v"] = results[reference]["swing"][mid]
     figures["vctrl_ripple_mv"] = max(results[band]["ripple"].max() for band in bands) * 1e3
     figures["vctrl_load_ff"] = loads["pump_tap_f"] * 1e15
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
 
     # rows and summary first, the gain of each band after them
     first = {name: value for name, value in figures.items() if not name.startswith("kv_")}

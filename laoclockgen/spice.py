@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -107,6 +108,13 @@ def run(deck_text, folder, name="run"):
         reason = bad.group(0) if bad else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed in {deck} ({reason}); see {log}")
     return text
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def includes():
