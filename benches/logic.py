@@ -35,7 +35,8 @@ LOWEST_BAND_GAIN = 118e6
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SCALARS = ("vdd", "fref_hz", "filter_r_ohm", "filter_c1_f", "vctrl_c_f", "vctrl_min_v", "vctrl_max_v",
-           "tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s")
+           "tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s",
+           "pump_offset_s", "pump_turn_on_s", "pump_turn_on_tau_s")
 TAPS = ("lo", "mid", "hi")
 
 

@@ -6,10 +6,8 @@ import copy
 import json
 import re
 import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from laoclockgen import measure, spice  # noqa: E402
-import cpu_time  # noqa: E402
+from laoclockgen import shared_ngspice  # noqa: E402
+from laoclockgen.shared_ngspice import SharedNgspice  # noqa: E402
 import vco  # noqa: E402
 
 REFERENCE_HZ = 156.25e6
@@ -28,13 +27,13 @@ PUMP_CODE = 6
 SETTLING_STEP = 200e-12
 SETTLING_MAX_STEP = 100e-12
 WANDER_CYCLES = 20
-SETTLING_CYCLES = 220
+SETTLING_CYCLES = 160
 CYCLES_ENABLED = 10
 CYCLES_OFFSET = 50e-12
 REFERENCE_EDGE = 100e-12
 REFERENCE_START = 1e-9
 SOURCE_OHMS = 50
-TRIM_K32 = 420
+TRIM_K32 = 368
 TIME_STEP = 4e-12
 HOLD_OHMS = 50
 RELEASED_OHMS = 1e12
@@ -49,7 +48,7 @@ VCTRL_SPLIT_MIN = 1e-3
 VCO_SPLIT_MIN_PPM = 30
 WANDER_LIMIT = 5e-12
 PROGRESS_CYCLES = 10
-REFERENCE_RAMPS = 2 * (PROGRESS_CYCLES + 5)
+REFERENCE_RAMPS = 2 * (PROGRESS_CYCLES + 3)
 WHOLE_MAX_CYCLES = 200
 
 def log(message):
@@ -182,19 +181,31 @@ wrdata divider.txt v(tank) v(div)
 
 
 # Behavioural oscillator and divider
+DIVIDER_EDGE_SHARPNESS = 45
+PHASE_SCALE = 1e-9
+
+
 def behavioural_oscillator(fit, ratio, vdd, divider_delay_s):
-    """The VCO's tuning curve divided by N: one phase integrator that emits only div edges."""
+    """The VCO's tuning curve divided by N, as one phase that emits only div edges.
+
+    The phase's departure from fref is integrated on a capacitor, so the solver's own truncation
+    control keeps it exact between edges. An XSPICE d_osc in its place integrated the frequency
+    with the value at the end of each time step, and its settled phase error moved from 23 to 8 ps
+    when the largest time step went from 100 to 400 ps.
+    """
     table_v = [0.0] + fit["table_v"] + [vdd]
     table_hz = [fit["table_hz"][0] - fit["kv_hz_per_v"] * fit["table_v"][0]] + fit["table_hz"] + \
                [fit["table_hz"][-1] + fit["kv_hz_per_v"] * (vdd - fit["table_v"][-1])]
-    controls = " ".join(f"{value:.6g}" for value in table_v)
-    frequencies = " ".join(f"{value / ratio:.9e}" for value in table_hz)
-    return f"""avco vctrl divclk behavioural_vco
-.model behavioural_vco d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5
-+ init_phase=0 rise_delay={divider_delay_s:.4e} fall_delay={divider_delay_s:.4e})
-abridge [divclk] [div_src] divider_bridge
-.model divider_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15
-+ t_rise=50e-12 t_fall=50e-12)
+    curve = ", ".join(f"{volts:.6g}, {hertz / ratio - REFERENCE_HZ:.9e}" for volts, hertz in zip(table_v, table_hz))
+    # start a quarter period before a rising edge, delayed by the divider
+    start = f"{REFERENCE_HZ:.9e} * (time - {divider_delay_s:.4e}) + 0.75"
+    return f"""* phase of the divided VCO less that of fref, in cycles: i / c = f(vctrl) / N - fref
+bphase 0 dphase i = {PHASE_SCALE:g} * pwl(v(vctrl), {curve})
+cphase dphase 0 {PHASE_SCALE:g}
+rphase dphase 0 1e12
+.ic v(dphase)=0
+* div: rising where the whole phase crosses a whole cycle, with edges of about 50 ps
+bdivider div_src 0 v = {vdd / 2:g} * (1 + tanh({DIVIDER_EDGE_SHARPNESS} * sin(2 * pi * ({start} + v(dphase)))))
 rdiv div_src div 200
 """
 
@@ -258,18 +269,9 @@ def divider_start(vdd, path):
 
 
 # Whole loop on transistors
-LIVE_SESSIONS = set()
-
-
 def cpu_seconds():
-    """CPU time of this process, of the ngspice runs it has waited for and of those still running."""
-    live = 0.0
-    for pid in list(LIVE_SESSIONS):
-        try:
-            live += cpu_time.cpu_seconds(pid)
-        except (OSError, ValueError, IndexError):
-            pass
-    return spice.cpu_seconds() + live
+    """CPU time of this process, with its ngspice library, and of the runs it has waited for."""
+    return spice.cpu_seconds()
 
 
 def trim_code(fit, ratio, vdd, window=1024):
@@ -300,7 +302,8 @@ def transitions_pwl(levels, vdd, count, initial=0):
     pad = points[-1][0]
     for index in range(count - len(levels)):
         points += [(pad + (2 * index + 1) * 1e-9, level), (pad + (2 * index + 2) * 1e-9, level)]
-    return " ".join(f"{time:.7e} {value:g}" for time, value in points)
+    # times in ns keep an alter of the reference below ngspice's command length
+    return " ".join(f"{time * 1e9:.6f}n {value:g}" for time, value in points)
 
 
 def ramps_ahead(ramps, start, stop):
@@ -314,59 +317,6 @@ def ramps_ahead(ramps, start, stop):
 
 def reference_ramps(rises, falls):
     return sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
-
-
-class NgspiceSession:
-    """One ngspice process in pipe mode, so that a transient can stop, take new source values and go on.
-
-    A snapshot (snsave, snload) does not bring the kit's OSDI devices back as they were: at the slow
-    corner the VCO resumed 0.57 % fast and drew 8 % less current than in one unbroken run, so a
-    transient is never split across processes.
-    """
-
-    MARK = "@@stretch-done@@"
-
-    def __init__(self, folder, log_path):
-        spice.write_spiceinit(folder)
-        self.log = open(log_path, "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        LIVE_SESSIONS.add(self.process.pid)
-
-    def send(self, commands):
-        """Run COMMANDS and return what ngspice printed for them."""
-        try:
-            for command in [*commands, f"echo {self.MARK}"]:
-                self.process.stdin.write(command + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise spice.SimulationError(f"ngspice ended with exit code {self.process.wait()}")
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                self.log.flush()
-                raise spice.SimulationError(f"ngspice ended with exit code {self.process.wait()}; see {self.log.name}")
-            if line.strip() == self.MARK:
-                break
-            lines.append(line)
-        text = "".join(lines)
-        self.log.write(text)
-        self.log.flush()
-        return text
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        LIVE_SESSIONS.discard(self.process.pid)
-        self.log.close()
 
 
 class WholeLoop:
@@ -420,22 +370,20 @@ rhold_c1 hold xpll.xlf.c1top {HOLD_OHMS}
         self.released = False
         self.loopen_at = None
 
-    def branch(self, folder, replay=True):
+    def branch(self, folder):
         """A copy that goes on from this one's last stop in a folder of its own.
 
-        With REPLAY the copy runs this one's stretches again in a process of its own, which gives
-        the same state because the transient is deterministic; without it the copy takes over this
-        one's process.
+        The copy takes over this one's ngspice. To run two copies apart, fork the process
+        (shared_ngspice.start_forked) and branch in each.
         """
         other = copy.copy(self)
         other.folder = Path(folder)
         other.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(self.folder / "circuit.cir", other.folder / "circuit.cir")
         other.history = list(self.history)
-        if replay:
-            other.session = None
-        else:
-            self.session = None
+        if self.session is not None:
+            self.session.relog(other.folder / "ngspice.log")
+        self.session = None
         return other
 
     def alters(self):
@@ -462,11 +410,13 @@ rhold_c1 hold xpll.xlf.c1top {HOLD_OHMS}
                                         f"see {self.folder / 'ngspice.log'}")
 
     def open_session(self):
-        """Start ngspice on the circuit and run again the stretches that this copy inherited."""
-        self.session = NgspiceSession(self.folder, self.folder / "ngspice.log")
-        self.stretch("source", ["source circuit.cir", f"save {' '.join(WHOLE_VECTORS)}"])
-        for index, commands in enumerate(self.history):
-            self.stretch(f"replay{index:02d}", commands)
+        """Start ngspice on the circuit; a copy that has run stretches has no ngspice to start."""
+        if self.history:
+            raise spice.SimulationError(f"{self.folder}: a branch cannot start ngspice again; it holds "
+                                        f"{len(self.history)} stretches that only its parent's process has run")
+        self.session = SharedNgspice(self.folder, self.folder / "ngspice.log")
+        self.stretch("source", [f"source {(self.folder / 'circuit.cir').resolve()}",
+                                f"save {' '.join(WHOLE_VECTORS)}"])
 
     def run(self, name, stop_at):
         """Go on to STOP_AT and stop there; returns the waves of this stretch."""
@@ -746,11 +696,8 @@ def cycles(folder, vdd, code=None, ratio=32, offset=CYCLES_OFFSET):
     duration = (OPEN_WINDOWS_MAX + CYCLES_ENABLED + 4) * REFERENCE_PERIOD
     loop, start = open_loop(folder / "open", fit, ratio, code, vdd, duration, "cycles")
 
-    # the lead goes on in the open loop's ngspice, the lag runs the open loop again in its own
-    branches = {"lead": loop.branch(folder / "lead", replay=False), "lag": loop.branch(folder / "lag")}
-
     def case(side, sign):
-        branch = branches[side]
+        branch = loop.branch(folder / side)
         try:
             waves, loopen_at, _ = closed_loop(branch, start, sign * offset, CYCLES_ENABLED, side)
         finally:
@@ -758,10 +705,16 @@ def cycles(folder, vdd, code=None, ratio=32, offset=CYCLES_OFFSET):
         result = closed_figures(waves, ratio, loopen_at, CYCLES_ENABLED)
         for cycle, error in enumerate(result["errors"]):
             log(f"{side} cycle {cycle}: phase error {error * 1e12:+.2f} ps")
-        return side, result
+        return result
 
-    with ThreadPoolExecutor(2) as pool:
-        results = dict(pool.map(lambda pair: case(*pair), (("lead", 1), ("lag", -1))))
+    # the lag goes on in a forked copy of the open loop's process, the lead in this one
+    handover = folder / "lag_result.pickle"
+    child = shared_ngspice.start_forked(lambda: case("lag", -1), handover)
+    try:
+        lead = case("lead", 1)
+    finally:
+        lag = shared_ngspice.wait_forked(child, handover, "lag")
+    results = {"lead": lead, "lag": lag}
     lead, lag = results["lead"], results["lag"]
     figures = {
         "count_error": lead["count_error"] + lag["count_error"],

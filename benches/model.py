@@ -45,12 +45,18 @@ BIAS_ENABLE_AT = 10e-9
 BIAS_START_RUN = 1e-6
 BIAS_TOLERANCE = 1e-3
 STEP_PS = 200
+# pump charge under pulses: a cycle to settle the detector, then these lags of div behind ref
+CHARGE_SETTLE_CYCLES = 1
+CHARGE_LAGS = (-60e-12, -20e-12, 0.0, 20e-12, 60e-12)
+CHARGE_MAX_STEP = 20e-12
+TURN_ON_TAUS = np.geomspace(5e-12, 1e-9, 200)
+PULSE_FIGURE_MAX = 1e-9
 MIN_COMPARED_CYCLES = 20
 MODEL_SOURCES = ("model/*.sv", "rtl/*.sv")
 MODEL_TOP = "pll_model_tb"
 
 COLD_FIGURES = ("lock_us", "band", "code", "kvcount", "cal_fail", "lock_vctrl_v", "kv_mhz_per_v",
-                "icp_ua", "bw_mhz", "pm_deg")
+                "icp_ua", "bw_mhz", "pm_deg", "bw_dc_mhz", "pm_dc_deg")
 RELOCK_FIGURES = ("relock_us",)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*error\s+(\S+)\s+(\S+)\s*$")
@@ -247,6 +253,12 @@ def format_parameters(parameters):
         lines.append(f"tap_v {tap} {_positive(parameters['tap_v'], tap):.6f}")
     for name in ("tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s"):
         lines.append(f"{name} {_positive(parameters, name):.6e}")
+    for name in ("pump_offset_s", "pump_turn_on_s"):
+        value = parameters.get(name)
+        if value is None or not np.isfinite(value) or abs(value) > PULSE_FIGURE_MAX:
+            raise measure.MeasurementError(f"model parameter {name} is missing or not believable ({value})")
+        lines.append(f"{name} {value:.6e}")
+    lines.append(f"pump_turn_on_tau_s {_positive(parameters, 'pump_turn_on_tau_s'):.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -384,6 +396,130 @@ def pump(folder, vdd):
     for code in (0, 6, 15):
         log(f"pump code {code}: UP {currents[code][0] * 1e6:.2f} uA, DN {currents[code][1] * 1e6:.2f} uA")
     return {"icp": currents, "vctrl_min_v": low, "vctrl_max_v": high}
+
+
+def pump_charge_deck(vdd, code, vctrl, refbuf_delay):
+    """Detector and pump at CODE with vctrl held, the divider edge moved about the reference's.
+
+    ref comes through refbuf as in the loop; div is driven with the 50 ps edges, 200 ohm and
+    30 fF of the settling run's behavioural divider.
+    """
+    edge = 50e-12
+    offsets = [0.0] * CHARGE_SETTLE_CYCLES + list(CHARGE_LAGS)
+    high = REFERENCE_PERIOD / 2 - edge
+    points = ["0 0"]
+    for cycle, offset in enumerate(offsets):
+        # refin crosses mid-rail half-way up its 100 ps ramp and ref follows by the refbuf delay;
+        # div's 50 ps ramp crosses half-way, and the 200 ohm and 30 fF add about 6 ps
+        reference = PFD_START + loop.REFERENCE_EDGE / 2 + cycle * REFERENCE_PERIOD + refbuf_delay
+        start = reference + offset - edge / 2 - 6e-12
+        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vdd:g}", f"{start + edge + high:.6e} {vdd:g}",
+                   f"{start + 2 * edge + high:.6e} 0"]
+    duration = PFD_START + (len(offsets) + 0.5) * REFERENCE_PERIOD
+    code_sources = "".join(f"vc{bit} c{bit} 0 {vdd * ((code >> bit) & 1):g}\n" for bit in range(4))
+    deck = f"""net pump charge at zero phase error
+{spice.includes()}
+vsupply vdd 0 {vdd:g}
+ven en 0 {vdd:g}
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+{loop.reference_source('refin', PFD_START, vdd)}xrefbuf vdd 0 refin ref clklogic refbuf
+cclklogic clklogic 0 5f
+vdiv divsrc 0 pwl({' '.join(points)})
+rdiv divsrc div 200
+cdiv div 0 30f
+vloopen loopen 0 {vdd:g}
+xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
+clockwin lockwin 0 5f
+{code_sources}xbias vdd 0 en tap0 tap1 vctrl ibias_cp ibias_vco ibias_buf bias
+xvcodiode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=4u ng=1
+xbufdiode ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=4u ng=1
+xpump vdd 0 up upb dn dnb vctrl ibias_cp c0 c1 c2 c3 chargepump
+vhold vctrl 0 {vctrl:.6f}
+.options method=trap
+.tran 2p {duration:.6e} 0 {CHARGE_MAX_STEP:g}
+.control
+run
+wrdata charge.txt v(ref) v(div) i(vhold)
+quit
+.endc
+.end
+"""
+    return deck, len(offsets)
+
+
+def net_charge(stamps, reference, divider, current, vdd, cycles):
+    """Charge into vctrl in each reference period, and the divider's lag behind the reference.
+
+    Each period runs from half a period before a reference edge to half a period after it, so
+    the pulses, the switching charge and the leakage in between all count.
+    """
+    references = measure.crossings(stamps, reference, vdd / 2, "rise")[:cycles]
+    dividers = measure.crossings(stamps, divider, vdd / 2, "rise")
+    if references.size != cycles or dividers.size != cycles:
+        raise measure.MeasurementError(f"the charge run made {references.size} reference and "
+                                       f"{dividers.size} divider edges, not {cycles} of each")
+    charges = []
+    for edge in references:
+        inside = (stamps >= edge - REFERENCE_PERIOD / 2) & (stamps <= edge + REFERENCE_PERIOD / 2)
+        if inside.sum() < 10 or edge + REFERENCE_PERIOD / 2 > stamps[-1]:
+            raise measure.MeasurementError(f"the charge run does not hold the period at {edge * 1e9:.2f} ns")
+        charges.append(float(np.trapezoid(current[inside], stamps[inside])))
+    return np.array(charges), dividers - references
+
+
+def fit_pulse_charge(lags, charges, current):
+    """Charge per comparison against the lag, as Q0 + I lag + E tanh(lag / tau).
+
+    I is the pump's DC current, so E and tau describe the extra current of a pulse's first
+    picoseconds, which saturates. Q0 and E are solved by least squares at each tau of a grid.
+    Returns (Q0, E, tau).
+    """
+    charges = np.asarray(charges, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if charges.size < 4 or charges.shape != lags.shape:
+        raise measure.MeasurementError("the charge fit needs four or more periods")
+    if not (lags.min() < -10e-12 and lags.max() > 10e-12):
+        raise measure.MeasurementError(f"the lags {np.round(lags * 1e12, 1).tolist()} ps do not bracket zero")
+    if not current > 0:
+        raise measure.MeasurementError("the pump's DC current must be positive")
+    left = charges - current * lags
+    best = None
+    for tau in TURN_ON_TAUS:
+        columns = np.stack([np.ones_like(lags), np.tanh(lags / tau)], axis=1)
+        solution, *_ = np.linalg.lstsq(columns, left, rcond=None)
+        error = float(np.sum((columns @ solution - left) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(solution[0]), float(solution[1]), float(tau))
+    _, offset, extra, tau = best
+    # the charge must still grow with the lag everywhere in the measured span
+    span = np.linspace(lags.min(), lags.max(), 201)
+    if np.any(np.diff(offset + current * span + extra * np.tanh(span / tau)) <= 0):
+        raise measure.MeasurementError(f"the fitted charge falls with the lag (E {extra * 1e15:.2f} fC, "
+                                       f"tau {tau * 1e12:.0f} ps)")
+    return offset, extra, tau
+
+
+def pump_pulses(folder, vdd, code, vctrl, refbuf_delay, currents, overlap):
+    """The pump's charge under pulses at CODE and VCTRL, as the model's three pulse parameters.
+
+    CURRENTS is (UP, DN) at the code. The model already carries the UP and DN currents over the
+    overlap, so pump_offset_s is the rest of the charge at zero lag, in seconds of the mean current.
+    """
+    up, down = currents
+    current = (up + down) / 2
+    deck, cycles = pump_charge_deck(vdd, code, vctrl, refbuf_delay)
+    spice.run(deck, folder, "charge")
+    stamps, waves = spice.read_wrdata(Path(folder) / "charge.txt", ["ref", "div", "current"])
+    charges, lags = net_charge(stamps, waves["ref"], waves["div"], waves["current"], vdd, cycles)
+    charges, lags = charges[CHARGE_SETTLE_CYCLES:], lags[CHARGE_SETTLE_CYCLES:]
+    offset, extra, tau = fit_pulse_charge(lags, charges, current)
+    log(f"pump at code {code}, vctrl {vctrl:.3f} V: " + ", ".join(
+        f"{charge * 1e15:+.2f} fC at {lag * 1e12:+.1f} ps" for lag, charge in zip(lags, charges)))
+    log(f"pump charge beyond DC: {offset * 1e15:+.2f} fC at zero lag, {extra * 1e15:+.2f} fC more "
+        f"at the start of a pulse over {tau * 1e12:.0f} ps")
+    return {"pump_offset_s": (offset - (up - down) * overlap) / current,
+            "pump_turn_on_s": extra / current, "pump_turn_on_tau_s": tau}
 
 
 def admittance_deck(vdd):
@@ -684,6 +820,14 @@ def measure_blocks(folder, vdd):
                 jobs["capacitance"] = pool.submit(loop.varactor_capacitance, folder / "capacitance", fit, vdd,
                                                   loads.result())
         results = {name: job.result() for name, job in jobs.items()}
+
+        # pump charge under pulses where the loop locks at N = 32, at the code its trim will take
+        fit = curve_fit(table, search[32], 32)
+        code = loop.trim_code(fit, 32, vdd)
+        results["pulses"] = pump_pulses(folder / "charge", vdd, code, fit["vctrl"],
+                                        results["detector"]["refbuf_delay_s"], results["pump"]["icp"][code],
+                                        results["detector"]["pfd_overlap_s"])
+        results["pulses"]["pulse_code"] = code
     finally:
         pool.shutdown(cancel_futures=True)
 
@@ -691,6 +835,7 @@ def measure_blocks(folder, vdd):
     for name in ("pump", "detector", "taps", "filter", "start"):
         parameters.update(results[name])
     parameters["divider_delay_s"] = results["divider"]
+    parameters.update(results["pulses"])
     capacitance = results["capacitance"]
     parameters["varactor_c_f"] = capacitance
     parameters["vctrl_c_f"] = parameters["node_c_f"] + capacitance
@@ -733,6 +878,10 @@ def measured_figures(parameters):
         "divider_delay_ps": parameters["divider_delay_s"] * 1e12,
         "refbuf_delay_ps": parameters["refbuf_delay_s"] * 1e12,
         "vco_start_ns": parameters["vco_start_s"] * 1e9,
+        "pump_offset_ps": parameters["pump_offset_s"] * 1e12,
+        "pump_turn_on_ps": parameters["pump_turn_on_s"] * 1e12,
+        "pump_turn_on_tau_ps": parameters["pump_turn_on_tau_s"] * 1e12,
+        "pump_pulse_code": parameters["pulse_code"],
     })
     for band in range(BANDS):
         for vctrl, frequency in parameters["vco"][band]:
@@ -794,6 +943,8 @@ def model_figures(cold, relocks):
         "relock_us": max(changes.values()),
         "bw_mhz": farthest_bandwidth([cold[ratio]["bw_mhz"] for ratio in RATIOS]),
         "pm_deg": min(cold[ratio]["pm_deg"] for ratio in RATIOS),
+        "bw_dc_mhz": farthest_bandwidth([cold[ratio]["bw_dc_mhz"] for ratio in RATIOS]),
+        "pm_dc_deg": min(cold[ratio]["pm_dc_deg"] for ratio in RATIOS),
     }
     for ratio in RATIOS:
         for key in COLD_FIGURES:
@@ -888,27 +1039,34 @@ def settling_compare(folder, vdd, parameters, cycles_total, binary):
     fit = curve_fit(parameters["vco"], band, ratio)
     log(f"model trim: band {band}, code {code}; settling from vctrl {fit['vctrl']:.4f} V")
 
-    # the transistor run and the model's step from the same preset
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        transistor = pool.submit(settling_run, folder / "settling", fit, code, ratio, vdd,
-                                 parameters["divider_delay_s"], parameters["varactor_c_f"],
-                                 cycles_total * REFERENCE_PERIOD)
-        step = pool.submit(run_model, binary, path, "step",
-                           {"scenario": "step", "rate": ratio, "band": band, "code": code,
-                            "vctrl": f"{fit['vctrl']:.6f}", "step_ps": STEP_PS, "cycles": cycles_total}, [])
-        stamps, waves, reference_edges, divider_edges = transistor.result()
-        _, trace = step.result()
+    # the pump's charge under pulses again, where the trim ended elsewhere than expected
+    if code != parameters["pulse_code"] or band != parameters["search"][ratio]:
+        parameters = dict(parameters, pulse_code=code, **pump_pulses(
+            folder / "charge", vdd, code, fit["vctrl"], parameters["refbuf_delay_s"], parameters["icp"][code],
+            parameters["pfd_overlap_s"]))
+        path = write_parameters(folder, parameters, "model_params_trim.txt")
+
+    # the transistor run, then the model's step from the same preset and the same first error
+    stamps, waves, reference_edges, divider_edges = settling_run(
+        folder / "settling", fit, code, ratio, vdd, parameters["divider_delay_s"], parameters["varactor_c_f"],
+        cycles_total * REFERENCE_PERIOD)
+    settling_errors = cycle_errors(reference_edges, divider_edges)
+    _, trace = run_model(binary, path, "step",
+                         {"scenario": "step", "rate": ratio, "band": band, "code": code,
+                          "vctrl": f"{fit['vctrl']:.6f}", "step_ps": f"{settling_errors[0] * 1e12:.3f}",
+                          "cycles": cycles_total}, [])
     if not trace:
         raise measure.MeasurementError("the model's step run printed no phase error")
 
     figures = loop.settling_figures(reference_edges, divider_edges, ratio)
-    settling_errors = cycle_errors(reference_edges, divider_edges)
     model_errors = np.array([value for _, value in trace]) * 1e-12
-    figures["model_error_pct"] = model_error_pct(settling_errors, model_errors, STEP_PS * 1e-12)
+    figures["model_error_pct"] = model_error_pct(settling_errors, model_errors, settling_errors[0])
     figures["settling_vctrl_v"] = float(waves["vctrl"][-1])
     figures["preset_band"] = band
     figures["pump_code"] = code
     figures["kv_mhz_per_v"] = fit["kv_hz_per_v"] / 1e6
+    figures["pump_offset_ps"] = parameters["pump_offset_s"] * 1e12
+    figures["pump_turn_on_ps"] = parameters["pump_turn_on_s"] * 1e12
     (folder / "settling.json").write_text(json.dumps({
         "fit": fit, "code": code, "figures": figures,
         "settling_errors_ps": (settling_errors * 1e12).tolist(),

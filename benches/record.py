@@ -124,6 +124,22 @@ def record_sim(out, bench, corner, log):
     return f"{bench}_{corner}", record
 
 
+def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases"):
+    """The model bench's parameter file at CORNER, as the logic bench's set for that corner."""
+    source = Path(out) / "spec" / "model" / corner / "model" / "model_params.txt"
+    if not source.is_file():
+        raise SystemExit(f"record: {source} is missing; the model bench did not write its parameters")
+    lines = source.read_text().splitlines()
+    if not lines or not lines[0].startswith("# loop model parameters"):
+        raise SystemExit(f"record: {source} does not start as the model bench's parameter file")
+    target = Path(cases) / f"model_params_{corner}.txt"
+    target.write_text(
+        f"# Model parameters, {corner} corner, for the logic bench. Generated: benches/record.py copied them\n"
+        f"# from the parameter file that the model bench (benches/model.py) wrote in the run recorded as {name}.\n"
+        + "\n".join(lines[1:]) + "\n")
+    return target
+
+
 def bench_cpu_seconds(spec_folder):
     """{bench: {run: cpu_s}} from the last cpu_s line that each run of a signoff run printed."""
     table = {}
@@ -213,6 +229,9 @@ def main():
         if arguments.note:
             record["note"] = arguments.note
         name = arguments.name or name
+        if arguments.bench == "model":
+            target = logic_parameters(arguments.out, arguments.corner, name)
+            print(f"record: wrote {target.relative_to(ROOT)}")
     record["commit"] = getattr(arguments, "commit", None) or commit()
     record["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     record["written_by"] = "benches/record.py"

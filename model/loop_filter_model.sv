@@ -83,6 +83,15 @@ module loop_filter_model;
     drive(current, tap_on, tap_target);
   endtask
 
+  // A charge that lands on vctrl at once, such as the pump's net charge at the end of a pulse
+  task inject(input real charge);
+    if (tap_on) return;
+    v2 += charge / c2;
+    if (v2 > v_max) v2 = v_max;
+    if (v2 < v_min) v2 = v_min;
+    drive(current, tap_on, tap_target);
+  endtask
+
   task preset(input real v);
     v1 = v;
     v2 = v;

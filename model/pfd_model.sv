@@ -3,10 +3,14 @@
 module pfd_model;
   real overlap, window;
   bit up_q, dn_q, resetting;
-  real reset_end, pulse_start;
+  real reset_end, pulse_start, up_start, dn_start, last_lag;
   bit wide, slipped, lockwin;
+  int resets;
 
-  initial clear();
+  initial begin
+    resets = 0;
+    clear();
+  end
 
   task configure(input real reset_overlap, input real lock_window);
     overlap = reset_overlap;
@@ -22,6 +26,9 @@ module pfd_model;
     lockwin = 0;
     reset_end = 0.0;
     pulse_start = 0.0;
+    up_start = 0.0;
+    dn_start = 0.0;
+    last_lag = 0.0;
   endtask
 
   // An edge that arrives while the flip-flops are held in reset is lost
@@ -31,12 +38,16 @@ module pfd_model;
     if (!up_q && !dn_q) pulse_start = t;
     if (from_reference) begin
       if (up_q) slipped = 1;
+      else up_start = t;
       up_q = 1;
     end else begin
       if (dn_q) slipped = 1;
+      else dn_start = t;
       dn_q = 1;
     end
     if (up_q && dn_q) begin
+      // lag of the divider behind the reference in this comparison
+      last_lag = dn_start - up_start;
       resetting = 1;
       reset_end = t + overlap;
       if (reset_end - pulse_start > window) wide = 1;
@@ -44,6 +55,7 @@ module pfd_model;
   endtask
 
   task release_reset();
+    resets++;
     up_q = 0;
     dn_q = 0;
     resetting = 0;

@@ -34,6 +34,7 @@ module pll_model (
   // Parameters
   real vdd, fref, resistance, c1_f, c2_f, vctrl_min, vctrl_max, tap_tau, overlap, lockwin_width;
   real divider_delay, refbuf_delay, vco_start, reference_period;
+  real pump_offset, pump_turn_on, pump_turn_on_tau;
   real tap_voltage [0:3];
   string parameter_file;
 
@@ -43,6 +44,7 @@ module pll_model (
   bit running, enabled;
   int band, code, ratio, tap;
   bit loop_closed;
+  int resets_seen;
 
   // Requests from the testbench, applied at the next event
   bit preset_requested, shift_requested;
@@ -73,6 +75,14 @@ module pll_model (
     $display("model: assertion at %0.3f us: %s", t_now * 1e6, message);
   endtask
 
+  function automatic real tanh_of(input real x);
+    real e;
+    if (x > 20.0) return 1.0;
+    if (x < -20.0) return -1.0;
+    e = $exp(2.0 * x);
+    return (e - 1.0) / (e + 1.0);
+  endfunction
+
   // Parameter file
   function automatic string required_item(input int index);
     case (index)
@@ -90,6 +100,9 @@ module pll_model (
       11: return "refbuf_delay_s";
       12: return "vco_start_s";
       13: return "vco";
+      14: return "pump_offset_s";
+      15: return "pump_turn_on_s";
+      16: return "pump_turn_on_tau_s";
       default: return "icp";
     endcase
   endfunction
@@ -98,9 +111,9 @@ module pll_model (
     int handle, fields, band_number, code_number, found;
     string line, key, label;
     real first, second, third;
-    bit seen [0:14];
+    bit seen [0:17];
 
-    for (int i = 0; i < 15; i++) seen[i] = 0;
+    for (int i = 0; i < 18; i++) seen[i] = 0;
 
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "model: no +params=PATH given");
     handle = $fopen(parameter_file, "r");
@@ -109,7 +122,7 @@ module pll_model (
     while ($fgets(line, handle) > 0) begin
       key = "";
       if ($sscanf(line, "%s", key) < 1 || key.len() == 0 || key[0] == "#") continue;
-      for (int i = 0; i < 15; i++) if (required_item(i) == key) seen[i] = 1;
+      for (int i = 0; i < 18; i++) if (required_item(i) == key) seen[i] = 1;
       if (key == "vco") begin
         fields = $sscanf(line, "%s %d %f %f", key, band_number, first, second);
         if (fields != 4) $fatal(1, "model: garbled line '%s'", line);
@@ -141,16 +154,20 @@ module pll_model (
         else if (key == "divider_delay_s") divider_delay = first;
         else if (key == "refbuf_delay_s") refbuf_delay = first;
         else if (key == "vco_start_s") vco_start = first;
+        else if (key == "pump_offset_s") pump_offset = first;
+        else if (key == "pump_turn_on_s") pump_turn_on = first;
+        else if (key == "pump_turn_on_tau_s") pump_turn_on_tau = first;
         else $fatal(1, "model: unknown parameter '%s'", key);
       end
     end
     $fclose(handle);
 
     // check that every item is there
-    for (int i = 0; i < 15; i++)
+    for (int i = 0; i < 18; i++)
       if (!seen[i]) $fatal(1, "model: %s missing from %s", required_item(i), parameter_file);
     for (int i = 1; i < 4; i++) if (tap_voltage[i] < 0.0) $fatal(1, "model: a tap_v line is missing");
     if (!pump.complete()) $fatal(1, "model: icp lines must give codes 0 to 15");
+    if (pump_turn_on_tau <= 0.0) $fatal(1, "model: pump_turn_on_tau_s must be positive");
     vco.complete(vctrl_min, vctrl_max);
     if (vco.table_errors > 0) $fatal(1, "model: the vco table is incomplete");
 
@@ -271,6 +288,7 @@ module pll_model (
     last_code = 0;
     last_ratio = 0;
     last_loop_closed = 0;
+    resets_seen = 0;
     read_controls();
 
     forever begin
@@ -323,6 +341,14 @@ module pll_model (
         -> divider_edge_seen;
       end
       if (pfd.resetting && pfd.reset_end <= t_now + SAME_TIME) pfd.release_reset();
+
+      // the pump's charge beyond its DC currents lands as each comparison ends: a net charge at
+      // zero lag, and the extra current of a pulse's first picoseconds, which saturates
+      while (resets_seen < pfd.resets) begin
+        resets_seen++;
+        if (loop_closed) filter.inject(pump.mean(code) * (pump_offset +
+                                       pump_turn_on * tanh_of(pfd.last_lag / pump_turn_on_tau)));
+      end
       if (pfd.slipped) begin
         cycles_since_slip = 0;
         pfd.slipped = 0;
@@ -397,6 +423,11 @@ module pll_model (
     margin_deg = ($atan(omega * resistance * c1_f) - $atan(omega * resistance * series) -
                   omega * reference_period / 2.0) * 180.0 / PI;
   endtask
+
+  // Charge per second of lag near zero lag, over the DC current: 1 + turn-on charge / its span
+  function automatic real pulse_gain();
+    return 1.0 + pump_turn_on / pump_turn_on_tau;
+  endfunction
 
   task automatic report();
     $display("assertions = %0d", assertions);

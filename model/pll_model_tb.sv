@@ -114,7 +114,7 @@ module pll_model_tb;
     v = dut.filter.v1;
     kv = dut.vco.gain(band & 15, v);
     icp = dut.pump.mean(code & 15);
-    dut.loop_figures(icp, kv, ratio, bandwidth, margin);
+    dut.loop_figures(icp * dut.pulse_gain(), kv, ratio, bandwidth, margin);
     $display("band = %0d", band);
     $display("code = %0d", code);
     $display("kvcount = %0d", (high << 8) | low);
@@ -124,6 +124,11 @@ module pll_model_tb;
     $display("icp_ua = %0.2f", icp * 1e6);
     $display("bw_mhz = %0.4f", bandwidth * 1e-6);
     $display("pm_deg = %0.2f", margin);
+
+    // the same from the pump's DC current alone, printed beside them
+    dut.loop_figures(icp, kv, ratio, bandwidth, margin);
+    $display("bw_dc_mhz = %0.4f", bandwidth * 1e-6);
+    $display("pm_dc_deg = %0.2f", margin);
   endtask
 
   task automatic cold();

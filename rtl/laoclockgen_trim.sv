@@ -13,8 +13,9 @@ module laoclockgen_trim (
   output logic        clipped
 );
 
-  // Sets the bandwidth after trim to 2.0 MHz at typical from the measured pump, filter and Kv
-  localparam int TRIM_K32 = 420;
+  // Sets the bandwidth after trim to 2.0 MHz at typical from the measured pump under pulses,
+  // filter and Kv
+  localparam int TRIM_K32 = 368;
 
   // The quotient is round(K / difference) with K = TRIM_K32 x N/32 x window/1024. Both
   // sides are scaled by 32 so that K stays an integer at N = 31.

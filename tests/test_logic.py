@@ -86,8 +86,11 @@ def test_parameter_sets_read(corner):
     parameters = logic.read_parameters((CASES / f"model_params_{corner}.txt").read_text())
     assert sorted(parameters["vco"]) == list(range(16))
     assert parameters["vctrl_min_v"] < parameters["tap_v"]["lo"] < parameters["tap_v"]["hi"] < parameters["vdd"]
+    # 0.5 Iref x (12 + code): code 6 carries 18 units against code 0's 12, UP and DN alike
     up, down = parameters["icp"][6]
-    assert up == pytest.approx(180e-6, rel=0.05) and down == pytest.approx(180e-6, rel=0.05)
+    assert up == pytest.approx(down, rel=0.02)
+    assert up == pytest.approx(1.5 * parameters["icp"][0][0], rel=0.03)
+    assert 100e-6 < parameters["icp"][0][0] < 160e-6
 
 
 @pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_missing.txt"])

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import loop  # noqa: E402
-from laoclockgen import measure, spice  # noqa: E402
+from laoclockgen import measure, shared_ngspice, spice  # noqa: E402
 
 PERIOD = loop.REFERENCE_PERIOD
 VDD = 1.2
@@ -166,18 +166,19 @@ def curve(kv):
 
 
 def test_trim_code_known_answer():
-    # 25 counts between the taps: round(420 / 25) - 12 = 5
+    # 25 counts between the taps: round(368 / 25) - 12 = 3
     kv = 25 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
-    assert loop.trim_code(curve(kv), 32, VDD) == 5
-    # twice the gain halves K / dcount: round(8.4) - 12 clips to 0
+    assert loop.trim_code(curve(kv), 32, VDD) == 3
+    # twice the gain halves K / dcount: round(7.36) - 12 clips to 0
     assert loop.trim_code(curve(2 * kv), 32, VDD) == 0
 
 
 def test_trim_code_scales_with_n_and_window():
-    kv = 20 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
-    assert loop.trim_code(curve(kv), 32, VDD) == 9
-    assert loop.trim_code(curve(kv), 31, VDD) == 8
-    assert loop.trim_code(curve(kv), 32, VDD, window=2048) == 9
+    # 16 counts: round(368 / 16) - 12 = 11, and round(356.5 / 16) - 12 = 10 at N = 31
+    kv = 16 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
+    assert loop.trim_code(curve(kv), 32, VDD) == 11
+    assert loop.trim_code(curve(kv), 31, VDD) == 10
+    assert loop.trim_code(curve(kv), 32, VDD, window=2048) == 11
 
 
 def test_trim_code_clips_high_and_refuses_a_flat_band():
@@ -190,7 +191,7 @@ def test_trim_code_clips_high_and_refuses_a_flat_band():
 
 # Sources that are altered between runs
 def pwl_points(text):
-    values = [float(word) for word in text.split()]
+    values = [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in text.split()]
     return np.array(values[0::2]), np.array(values[1::2])
 
 
@@ -210,6 +211,16 @@ def test_pwl_refuses_overlap_and_overflow():
         loop.transitions_pwl([(1e-9, 1), (1e-9, 0)], VDD, 4)
     with pytest.raises(spice.SimulationError):
         loop.transitions_pwl([(1e-9, 1), (2e-9, 0)], VDD, 1)
+
+
+def test_an_alter_of_the_longest_stretch_fits_one_command():
+    rises = 1e-9 + np.arange(40) * PERIOD
+    ramps = loop.reference_ramps(rises, rises + PERIOD / 2)
+    # ten cycles after a stop at 0.7 of a period, as the cycles run and each make loop stretch
+    start = 1e-9 + 4.7 * PERIOD
+    initial, ahead = loop.ramps_ahead(ramps, start, start + 10 * PERIOD)
+    command = f"alter @vrefsrc[pwl] = [ {loop.transitions_pwl(ahead, VDD, loop.REFERENCE_RAMPS, initial)} ]"
+    assert len(command) <= shared_ngspice.COMMAND_MAX
 
 
 def test_pwl_starts_at_the_given_level():
@@ -430,6 +441,9 @@ class FakeSession:
                 np.savetxt(command.split()[1], np.column_stack([stamps, np.zeros(400)] * len(loop.WHOLE_COLUMNS)))
         return text
 
+    def relog(self, log_path):
+        self.sent.append(f"relog {Path(log_path).name} in {Path(log_path).parent.name}")
+
     def close(self):
         self.sent.append("quit")
 
@@ -437,7 +451,7 @@ class FakeSession:
 @pytest.fixture
 def whole_loop(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spice, "includes", lambda: "* corner and cells\n")
-    monkeypatch.setattr(loop, "NgspiceSession", FakeSession)
+    monkeypatch.setattr(loop, "SharedNgspice", FakeSession)
     FakeSession.started = []
     return loop.WholeLoop(tmp_path, FIT, 32, 6, VDD, 40 * PERIOD), FakeSession.started
 
@@ -453,7 +467,8 @@ def test_every_stretch_sets_the_hold_release_and_loopen_again(whole_loop):
     run.run("third", 1e-9 + 3.25 * PERIOD)
     third = sessions[0].sent[len(first) + len(second):]
     assert len(sessions) == 1
-    assert first[0] == "source circuit.cir" and any(line.startswith("tran ") for line in first)
+    assert first[0].startswith("source /") and first[0].endswith("/circuit.cir")
+    assert any(line.startswith("tran ") for line in first)
     assert "resume" in second and not any(line.startswith(("tran ", "source")) for line in second)
     assert "alter vhold dc = 0.600000" in first and "alter vhold dc = 0.610000" in second
     assert not any("rhold" in line or "vloopen" in line for line in first + second)
@@ -468,18 +483,19 @@ def test_a_stretch_returns_only_its_own_points(whole_loop):
     assert stamps[0] >= 1e-9 + 1.25 * PERIOD and stamps[-1] == pytest.approx(1e-9 + 2.25 * PERIOD)
 
 
-def test_a_branch_replays_the_stretches_or_takes_over_the_process(whole_loop, tmp_path):
+def test_a_branch_takes_over_the_process_and_logs_in_its_folder(whole_loop, tmp_path):
     run, sessions = whole_loop
     run.run("first", 1e-9 + 1.25 * PERIOD)
     run.run("second", 1e-9 + 2.25 * PERIOD)
-    taken = run.branch(tmp_path / "lead", replay=False)
-    replayed = run.branch(tmp_path / "lag")
+    taken = run.branch(tmp_path / "lead")
     taken.run("lead", 1e-9 + 3.25 * PERIOD)
-    replayed.run("lag", 1e-9 + 3.25 * PERIOD)
-    assert len(sessions) == 2 and taken.session is sessions[0]
-    resumed = [line for line in sessions[1].sent if line.startswith("tran ") or line == "resume"]
-    assert len(resumed) == 3
-    assert sessions[1].sent.count("alter vhold dc = 0.600000") == 3
+    assert len(sessions) == 1 and taken.session is sessions[0] and run.session is None
+    assert "relog ngspice.log in lead" in sessions[0].sent
+    assert sessions[0].sent.count("resume") == 2
+
+    # the parent's stretches ran only in that process, so neither may start ngspice again
+    with pytest.raises(spice.SimulationError):
+        run.branch(tmp_path / "lag").run("lag", 1e-9 + 3.25 * PERIOD)
 
 
 def test_a_run_must_go_forward_inside_the_transient(whole_loop):

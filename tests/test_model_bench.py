@@ -105,6 +105,8 @@ kv_mhz_per_v = 151.20
 icp_ua = 146.80
 bw_mhz = 1.9800
 pm_deg = 59.60
+bw_dc_mhz = 1.7300
+pm_dc_deg = 59.90
 assertions = 0
 """
 
@@ -153,6 +155,7 @@ def parameters():
         "tap_v": {"lo": 0.4, "mid": 0.6, "hi": 0.8}, "tap_tau_s": 52e-9,
         "pfd_overlap_s": 334e-12, "lockwin_s": 0.9e-9, "divider_delay_s": 176e-12,
         "refbuf_delay_s": 92e-12, "vco_start_s": 103e-9,
+        "pump_offset_s": -5e-12, "pump_turn_on_s": 8e-12, "pump_turn_on_tau_s": 40e-12,
     }
 
 
@@ -177,7 +180,8 @@ def test_parameter_file_items():
     assert up == pytest.approx(180e-6) and down == pytest.approx(181.8e-6)
     assert float(items["filter_r_ohm"][0][0]) == pytest.approx(16.5e3)
     assert {row[0]: float(row[1]) for row in items["tap_v"]} == {"lo": 0.4, "mid": 0.6, "hi": 0.8}
-    for name in ("tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s"):
+    for name in ("tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s",
+                 "pump_offset_s", "pump_turn_on_s", "pump_turn_on_tau_s"):
         assert float(items[name][0][0]) == pytest.approx(parameters()[name])
 
 
@@ -190,12 +194,92 @@ def test_parameter_file_items():
     lambda values: values.__setitem__("vctrl_c_f", -1e-12),
     lambda values: values.__setitem__("vctrl_min_v", 1.1),
     lambda values: values["tap_v"].pop("hi"),
+    lambda values: values.pop("pump_offset_s"),
+    lambda values: values.__setitem__("pump_turn_on_s", float("nan")),
+    lambda values: values.__setitem__("pump_offset_s", 3e-9),
+    lambda values: values.__setitem__("pump_turn_on_tau_s", 0.0),
 ])
 def test_parameter_file_refuses_missing_or_bad_items(change):
     values = parameters()
     change(values)
     with pytest.raises(measure.MeasurementError):
         model.format_parameters(values)
+
+
+# Net pump charge at zero phase error
+def charge_waves(lags, charges, width=300e-12, vdd=1.2):
+    """ref and div edges with the given lags, and a current pulse after each reference edge that
+    carries the given charge."""
+    stamps = np.arange(0, (len(lags) + 1) * PERIOD, 1e-12)
+    reference = np.zeros_like(stamps)
+    divider = np.zeros_like(stamps)
+    current = np.zeros_like(stamps)
+    for cycle, (lag, charge) in enumerate(zip(lags, charges)):
+        edge = (cycle + 0.5) * PERIOD
+        reference[(stamps >= edge) & (stamps < edge + PERIOD / 2)] = vdd
+        divider[(stamps >= edge + lag) & (stamps < edge + lag + PERIOD / 2)] = vdd
+        current[(stamps >= edge) & (stamps < edge + width)] = charge / width
+    return stamps, reference, divider, current
+
+
+def test_net_charge_known_answer_and_sign():
+    lags = [0.0, -20e-12, 0.0, 20e-12]
+    charges = [-1e-15, -4e-15, -1e-15, 2e-15]
+    stamps, reference, divider, current = charge_waves(lags, charges)
+    measured, measured_lags = model.net_charge(stamps, reference, divider, current, 1.2, len(lags))
+    assert np.allclose(measured, charges, rtol=0.02)
+    assert np.allclose(measured_lags, lags, atol=1.5e-12)
+
+
+def test_net_charge_needs_every_edge():
+    stamps, reference, divider, current = charge_waves([0.0, 10e-12, -10e-12], [0.0, 1e-15, -1e-15])
+    with pytest.raises(measure.MeasurementError):
+        model.net_charge(stamps, reference, np.zeros_like(divider), current, 1.2, 3)
+    with pytest.raises(measure.MeasurementError):
+        model.net_charge(stamps, reference, divider, current, 1.2, 4)
+
+
+def pulse_charges(lags, offset=2e-15, extra=1.5e-15, tau=30e-12, current=150e-6):
+    lags = np.asarray(lags)
+    return offset + current * lags + extra * np.tanh(lags / tau)
+
+
+LAGS = np.array([-60e-12, -20e-12, 0.5e-12, 20e-12, 60e-12])
+
+
+def test_pulse_charge_fit_known_answer():
+    offset, extra, tau = model.fit_pulse_charge(LAGS, pulse_charges(LAGS), 150e-6)
+    assert offset == pytest.approx(2e-15, abs=0.05e-15)
+    assert extra == pytest.approx(1.5e-15, rel=0.05)
+    assert tau == pytest.approx(30e-12, rel=0.1)
+
+
+def test_pulse_charge_fit_keeps_signs():
+    offset, extra, _ = model.fit_pulse_charge(LAGS, pulse_charges(LAGS, offset=-2e-15, extra=-0.5e-15), 150e-6)
+    assert offset == pytest.approx(-2e-15, abs=0.05e-15) and extra < 0
+
+
+def test_pulse_charge_fit_refuses_bad_runs():
+    charges = pulse_charges(LAGS)
+    with pytest.raises(measure.MeasurementError):
+        model.fit_pulse_charge(LAGS[:3], charges[:3], 150e-6)
+    with pytest.raises(measure.MeasurementError):
+        model.fit_pulse_charge(LAGS + 70e-12, charges, 150e-6)
+    # a charge that falls as the divider lags more is a swapped edge, not a pump
+    with pytest.raises(measure.MeasurementError):
+        model.fit_pulse_charge(LAGS, -charges, 150e-6)
+
+
+def test_pulse_parameters_take_off_the_dc_overlap_term(monkeypatch, tmp_path):
+    lags = np.concatenate([[0.0], LAGS])
+    monkeypatch.setattr(model.spice, "run", lambda *arguments: "")
+    monkeypatch.setattr(model.spice, "read_wrdata", lambda *arguments: (None, {"ref": 0, "div": 0, "current": 0}))
+    monkeypatch.setattr(model, "net_charge", lambda *arguments: (pulse_charges(lags), lags))
+    monkeypatch.setattr(model.spice, "includes", lambda: "")
+    figures = model.pump_pulses(tmp_path, 1.2, 8, 0.6, 100e-12, (151e-6, 149e-6), 400e-12)
+    # 2 fC at zero lag less the 2 uA of mismatch over 400 ps, in seconds of 150 uA
+    assert figures["pump_offset_s"] == pytest.approx((2e-15 - 2e-6 * 400e-12) / 150e-6, rel=0.05)
+    assert figures["pump_turn_on_s"] == pytest.approx(1.5e-15 / 150e-6, rel=0.05)
 
 
 # Measurement helpers

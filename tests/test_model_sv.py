@@ -1,5 +1,6 @@
 """PLL model under Icarus"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -36,12 +37,33 @@ def figure(text, name):
     return float(match.group(1))
 
 
+def loop_figures_by_hand(parameters, icp, kv, n, period=6.4e-9):
+    """Unity-gain frequency and phase margin of the loop equation, from R, C1 and C2 of a file."""
+    values = {}
+    for line in Path(parameters).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and not fields[0].startswith("#"):
+            values[fields[0]] = float(fields[1])
+    resistance, c1, c2 = values["filter_r_ohm"], values["filter_c1_f"], values["vctrl_c_f"]
+    total, series = c1 + c2, c1 * c2 / (c1 + c2)
+    low, high = 2 * math.pi * 1e4, 2 * math.pi * 1e9
+    for _ in range(100):
+        omega = math.sqrt(low * high)
+        gain = icp * kv * math.hypot(1, omega * resistance * c1) / (
+            n * omega ** 2 * total * math.hypot(1, omega * resistance * series))
+        low, high = (omega, high) if gain > 1 else (low, omega)
+    margin = math.atan(omega * resistance * c1) - math.atan(omega * resistance * series) - omega * period / 2
+    return omega / (2 * math.pi) / 1e6, math.degrees(margin)
+
+
 def test_loop_equation_gives_hand_figures(model):
-    print("144 uA x 180 MHz/V at N = 32: 2.0 MHz and 59.7 degrees by hand")
+    bandwidth, margin = loop_figures_by_hand(TYPICAL, 144e-6, 180e6, 32)
+    print(f"144 uA x 180 MHz/V at N = 32 on the typical filter: {bandwidth:.3f} MHz and {margin:.2f} degrees by hand")
     code, text = run(model, TYPICAL, scenario="loop", icp_ua=144, kv_mhz=180, n=32)
     assert code == 0
-    assert figure(text, "bw_mhz") == pytest.approx(2.0, abs=0.03)
-    assert figure(text, "pm_deg") == pytest.approx(59.7, abs=0.2)
+    assert figure(text, "bw_mhz") == pytest.approx(bandwidth, abs=0.01)
+    assert figure(text, "pm_deg") == pytest.approx(margin, abs=0.1)
+    assert 1.5 < bandwidth < 2.5
 
 
 def test_bandwidth_follows_gain_and_ratio(model):
@@ -54,8 +76,8 @@ def test_bandwidth_follows_gain_and_ratio(model):
 
 
 def test_phase_step_starts_at_the_step_and_corrects(model):
-    print("a 200 ps step at N = 32 in band 7: the divider lags by 200 ps and catches up")
-    code, text = run(model, TYPICAL, scenario="step", rate=32, band=7, code=6, step_ps=200, cycles=40)
+    print("a 200 ps step at N = 32 in band 6: the divider lags by 200 ps and catches up")
+    code, text = run(model, TYPICAL, scenario="step", rate=32, band=6, code=2, step_ps=200, cycles=40)
     assert code == 0
     errors = [float(value) for value in re.findall(r"^error \d+ (\S+)$", text, re.MULTILINE)]
     assert len(errors) == 40

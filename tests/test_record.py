@@ -121,3 +121,23 @@ def test_report_without_report_or_cpu_lines_fails(tmp_path):
         record.record_report(whole_run(tmp_path / "a", {("vco", "typical"): "cpu_s = 1\n"}, report=False))
     with pytest.raises(SystemExit):
         record.record_report(whole_run(tmp_path / "b", {("vco", "typical"): "fmin_ghz = 4.4\n"}))
+
+
+def test_model_parameters_become_the_logic_bench_set(tmp_path):
+    folder = tmp_path / "spec" / "model" / "slow" / "model"
+    folder.mkdir(parents=True)
+    (folder / "model_params.txt").write_text("# loop model parameters measured at this corner\nvdd 1.14\n")
+    target = record.logic_parameters(tmp_path, "slow", "model_slow", cases=tmp_path)
+    lines = target.read_text().splitlines()
+    assert target.name == "model_params_slow.txt"
+    assert "model_slow" in lines[1] and lines[-1] == "vdd 1.14"
+
+
+@pytest.mark.parametrize("text", [None, "vdd 1.14\n"])
+def test_model_parameters_missing_or_foreign_fail(tmp_path, text):
+    folder = tmp_path / "spec" / "model" / "slow" / "model"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "model_params.txt").write_text(text)
+    with pytest.raises(SystemExit):
+        record.logic_parameters(tmp_path, "slow", "model_slow", cases=tmp_path)

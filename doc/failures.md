@@ -96,7 +96,11 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **The settling run was too slow for CI.** With a 5 GHz d_osc driving a d_fdiv, 30 reference cycles took 232 s of CPU time, which put a settling run near an hour. Two causes: ngspice drops the transient truncation tolerance to 1 for the whole circuit when XSPICE devices are present, and the 5 GHz events forced time points between the divider edges. Fix: `set xtrtol=7` in the run's .spiceinit and one d_osc tabled at f_vco / N, so only divider edges are events. The same 30 cycles then took 95 s.
 
-**ngspice snapshots brought the loop back wrong at 125 C.** The first cycles run and `make loop` went on from one ngspice run to the next with snsave and snload. At typical a resumed window matched an unbroken run to 0.1 ppm, but at the slow corner the VCO came back 0.57 % fast and drew 8 % less supply current, and at fast 0.33 % fast, so the open loop chased the jumps and never settled in 12 windows (record loop_slow_attempt1). Fix: each whole-loop transient runs in one ngspice process in pipe mode that stops, takes new source values and goes on. A branch (the lag run) runs the shared open loop again in its own process, which gives the same state because the transient is deterministic.
+**ngspice snapshots brought the loop back wrong at 125 C.** The first cycles run and `make loop` went on from one ngspice run to the next with snsave and snload. At typical a resumed window matched an unbroken run to 0.1 ppm, but at the slow corner the VCO came back 0.57 % fast and drew 8 % less supply current, and at fast 0.33 % fast, so the open loop chased the jumps and never settled in 12 windows (record loop_slow_attempt1). Fix: each whole-loop transient runs in one ngspice that stops, takes new source values and goes on. At first that was a process in pipe mode, and the lag run repeated the shared open loop in a process of its own, which cost 4 to 8 reference cycles of CPU at each corner. Now ngspice runs as a library inside the bench, and the bench forks after the open loop, so the lead and lag runs go on from one copied state (the typical run gave the same open-loop frequencies to 0.1 ppm as the pipe version).
+
+**A reference that stopped after the loop closed.** With ngspice as a library, the first closed stretch of the cycles run and of `make loop` at slow kept the reference high, so only DN pulses came and vctrl ran to the rail. ngSpice_Command cuts a command of about 1024 characters short without a message, and the alter of the reference's PWL had grown to 1030 once a stretch held five or more reference cycles. Fix: the PWL times are written in ns with six decimals and padded to fewer ramps, which keeps the longest alter near 700 characters, and the session refuses any command over 1000 characters.
+
+**The settling run's behavioural oscillator moved its own phase.** The XSPICE d_osc integrates its frequency with the value at the end of each time step, so a vctrl that jumps with every pump pulse and relaxes over large steps leaves a phase error of its own. At slow the settled phase error of the settling run was +23 ps with a largest time step of 100 ps and +8 ps with 400 ps. Fix: the oscillator's phase, less that of fref, is integrated on a capacitor from a B-source of the tabled frequency, so the solver's truncation control keeps it, and div is a tanh of the sine of the whole phase with 50 ps edges. With 100 ps steps the settled error is then +12 ps, with a rare single-cycle step of up to 4 ps where the div edge falls between coarse points. 400 ps steps gave such steps every few cycles, so the largest step stays at 100 ps.
 
 **The model disagrees with the transistor loop at slow** (24.7 % of the step against 20 %, record settling_slow_attempt3). The transistor loop settles to a static phase offset of +24 ps at slow, -6 ps at typical and -27 ps at fast, from a net pump charge under pulses. The pump's currents per code at DC match to 0.1 %, and the model takes only those, so it settles at zero. Raising the model's Icp by 10 % lowered the error at typical from 19.0 % to 15.0 %, which shows that the crossing of zero about five cycles early is the other part. Not fixed yet: it needs the pump's charge per cycle in lock measured by a block bench and carried by the model.
 
