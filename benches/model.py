@@ -994,6 +994,9 @@ cdiv div 0 30f
 cvaractor vctrl 0 {capacitance:.4g}
 .ic v(vctrl)={fit['vctrl']:.6f}
 .options method=trap
+* The time step collapsed in refbuf at typical where a div edge met a ref edge; shunts of
+* 1 Tohm and a gmin of 1e-11 S let it through.
+.options rshunt=1e12 gmin=1e-11
 .tran 20p {duration:.4e} 0 {loop.SETTLING_MAX_STEP:g}
 .control
 run

@@ -133,12 +133,15 @@ Findings of the review of the first cut
      - The trim centred the bandwidth low and its code range missed the
        fast corner's lowest band.
      - serious
-     - Pump unit 0.5 Iref (Icp 121 to 273 uA at typical), K = 420 for
-       2.0 MHz at typical, scaled by N and by the trim window.
-     - loop_bandwidth rows at every corner (model bench, 1.83 to
-       2.18 MHz); logic bench cases for the fast corner's lowest band with
-       a count one low and for a 2048-cycle trim window; pump_current and
-       pump_mismatch rows.
+     - Pump unit 0.5 Iref (Icp 121 to 273 uA at typical), K scaled by N and
+       by the trim window. K was 420 for 2.0 MHz at typical from the pump's
+       DC current, and is 368 since the model takes the pump's larger gain
+       under short pulses (1.15 at typical, 1.31 at fast).
+     - loop_bandwidth rows at every corner (model bench, 1.84 to
+       2.39 MHz in records model_typical, model_slow and model_fast);
+       logic bench cases for the fast corner's lowest band with a count one
+       low and for a 2048-cycle trim window; pump_current and pump_mismatch
+       rows.
    * - 15
      - The last neighbour compare could pick the farther band.
      - serious
@@ -176,7 +179,9 @@ Findings of the review of the first cut
      - The whole run did not fit a machine of two cores.
      - serious
      - The zero-offset and N = 31 cycles runs went, the divider bench
-       keeps N = 8 and 31, and every bench prints cpu_s.
+       keeps N = 8 and 31, and every bench prints cpu_s. The lag run goes on
+       in a forked copy of the open loop's process instead of running it
+       again.
      - The CPU figures in the README. The whole run is still over 240
        CPU-minutes and is listed in ``signoff/pending`` (ci_cpu_budget).
    * - 20

@@ -12,6 +12,7 @@ module pll_model (
   localparam real NEVER = 1e30;
   localparam real SAME_TIME = 1e-19;
   localparam real PI = 3.141592653589793;
+  localparam int LOSS_WINDOW_CYCLES = 64;
 
   logic divhalf, lockwin_out;
   logic b0, b1, b2, b3, c0, c1, c2, c3, p0, p1, p2, p3, s0, s1, en, loopen, tap0, tap1;
@@ -52,7 +53,8 @@ module pll_model (
 
   // Assertions
   int assertions;
-  bit vctrl_outside, lock_before;
+  bit lock_before;
+  int cycles_outside;
   int quiet_cycles, cycles_since_slip, cycles_since_ratio_change;
   int last_band, last_code, last_ratio;
   bit last_loop_closed;
@@ -235,11 +237,14 @@ module pll_model (
     cycles_since_slip++;
     cycles_since_ratio_change++;
 
-    // vctrl inside its range while locked
+    // vctrl inside its range while locked, once the lock detector's 64-cycle window has had
+    // time to see a disturbance
     if (lock === 1'b1 && (filter.v2 < 0.25 || filter.v2 > vdd - 0.25)) begin
-      if (!vctrl_outside) fail($sformatf("vctrl %0.3f V outside 0.25 V to vdd - 0.25 V in lock", filter.v2));
-      vctrl_outside = 1;
-    end else vctrl_outside = 0;
+      cycles_outside++;
+      if (cycles_outside == LOSS_WINDOW_CYCLES)
+        fail($sformatf("vctrl %0.3f V outside 0.25 V to vdd - 0.25 V in lock for %0d reference cycles",
+                       filter.v2, LOSS_WINDOW_CYCLES));
+    end else cycles_outside = 0;
   endtask
 
   task automatic apply_requests();
@@ -282,7 +287,7 @@ module pll_model (
     quiet_cycles = 0;
     cycles_since_slip = 0;
     cycles_since_ratio_change = 0;
-    vctrl_outside = 0;
+    cycles_outside = 0;
     lock_before = 0;
     last_band = 0;
     last_code = 0;

@@ -37,35 +37,37 @@ Each figure names the record under `runs/` that holds it and says whether it com
 | Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, signoff_ci |
 | Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0 | every corner | schematic | signoff_ci |
 | Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci |
-| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.03 / 1.83 MHz | typical | model | signoff_ci |
-| | | 2.18 / 1.95 MHz | slow | model | signoff_ci |
-| | | 1.98 / 2.12 MHz | fast | model | signoff_ci |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.7 / 58.7 deg | typical / slow / fast | model | signoff_ci |
-| Lock from enable, calibration included | at most 50 us | 34.6 / 34.4 / 34.7 us | typical / slow / fast | model | signoff_ci |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.6 / 41.3 / 41.7 us | typical / slow / fast | model | signoff_ci |
-| Model against the settling run, largest difference | at most 20 % of the step | 11.5 / 24.3 / 14.0 % | typical / slow / fast | model and schematic | signoff_ci |
-| Settling run, phase error at the first edge | at least 100 ps | 198.7 ps least | slow | schematic | signoff_ci |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 0.31 / 2.25 / 0.26 ps | typical / slow / fast | schematic | signoff_ci |
-| Settling run, VCO frequency error | at most 100 ppm | 1.7 / 3.9 / 1.3 ppm | typical / slow / fast | schematic | signoff_ci |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.05 / 1.84 MHz | typical | model | model_typical |
+| | | 2.21 / 1.98 MHz | slow | model | model_slow |
+| | | 2.21 / 2.39 MHz | fast | model | model_fast |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.6 / 58.8 deg | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Lock from enable, calibration included | at most 50 us | 34.7 / 34.3 / 34.7 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.3 / 41.7 us | typical / slow / fast | model | model_typical, model_slow, model_fast |
+| Model against the settling run, largest difference | at most 20 % of the step | 17.8 / 17.1 / 10.5 % | typical / slow / fast | model and schematic | settling_typical_attempt7, settling_slow_attempt5, settling_fast_attempt5 |
+| Settling run, phase error at the first edge | at least 100 ps | 194.6 ps least | slow | schematic | settling_slow_attempt5 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 0.78 / 0.60 / 1.76 ps | typical / slow / fast | schematic | settling_typical_attempt7, settling_slow_attempt5, settling_fast_attempt5 |
+| Settling run, VCO frequency error | at most 100 ppm | 3.6 / 1.8 / 7.8 ppm | typical / slow / fast | schematic | settling_typical_attempt7, settling_slow_attempt5, settling_fast_attempt5 |
 | Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci |
 | Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci |
 | Total power in lock | at most 36 mW | 12.6 mW | typical | schematic | signoff_ci |
 | Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.83 to 2.18 MHz | every corner | model | signoff_ci |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.84 to 2.39 MHz, 2.39 MHz at fast and N = 31 outside | every corner | model | model_fast |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Record signoff_ci holds the clean-clone run of `.ci/run` at commit fec7beb, which ended SIGNOFF OPEN with 36 of 42 row items met and the six open ones in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.21 to 1.35 MHz, and with the band search keeping the farther neighbour the logic bench counted 20 failed checks.
+Record signoff_ci holds the clean-clone run of `.ci/run` at commit fec7beb, which ended SIGNOFF OPEN with 36 of 42 row items met and the six open ones in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.21 to 1.35 MHz, and with the band search keeping the farther neighbour the logic bench counted 20 failed checks. The model and settling figures above come from the one-corner runs named beside them, made after the model took the pump's charge under pulses. The settling records at slow and fast held 160 reference cycles, and the one at typical 220, as the bench now does.
 
-The whole transistor loop of `make loop` at typical (record loop_typical, 74 CPU-minutes) closed on a settled oscillator with a 200 ps step and met the wander limit after 60 reference cycles, with 3.4 ps of wander, 24 ppm of frequency error and no divider period off N. It settles at a static phase error of -48.7 ps, where the model settles at -32.5 ps, and the model's response stays within 19.7 % of the step of it (record loop_typical_model, from `benches/loop_compare.py`). At fast (record loop_fast) it met the limit after 50 cycles with 2.3 ps of wander at -56.2 ps, and the model stays within 20.9 % (record loop_fast_model). The slow run had not settled when this was written. The model's disagreement at slow is listed in `signoff/pending`. The settling run's transistor loop settles there at a static phase offset of +23 ps, from a net pump charge under pulses that the model's pump, which carries only the DC current of each code, does not have.
+The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.5 to 2.1 fC over tau = 44 to 91 ps (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.31 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.05 MHz at typical. From the DC current alone the bandwidth would read 1.80 / 1.62 MHz at typical (printed as bw_dc_mhz).
+
+The whole transistor loop of `make loop` at typical (record loop_typical, 74 CPU-minutes) closed on a settled oscillator with a 200 ps step and met the wander limit after 60 reference cycles, with 3.4 ps of wander, 24 ppm of frequency error and no divider period off N. It settles at a static phase error of -48.7 ps. At fast (record loop_fast) it met the limit after 50 cycles with 2.3 ps of wander at -56.2 ps. Both runs were made with K = 420 (pump codes 3 and 3) and the earlier model, so the model comparisons of records loop_typical_model and loop_fast_model (19.7 % and 20.9 % of the step) are not of the present model. `make loop` at slow with K = 368 was still running when this was written, and `signoff/pending` lists it.
 
 The trimmed pump code and the bandwidth it gives, from the model bench:
 
-| Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Record |
-|---|---|---|---|---|---|
-| typical | 6 / 9 | 162 / 140 | 4 / 4 | 162 | signoff_ci |
-| slow | 8 / 11 | 190 / 163 | 4 / 4 | 136 | signoff_ci |
-| fast | 2 / 5 | 156 / 153 | 3 / 4 | 180 / 192 | signoff_ci |
+| Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Gain under pulses | Record |
+|---|---|---|---|---|---|---|
+| typical | 6 / 9 | 162 / 140 | 2 / 2 | 142 | 1.15 | model_typical |
+| slow | 8 / 11 | 190 / 163 | 2 / 2 | 119 | 1.16 | model_slow |
+| fast | 2 / 5 | 156 / 153 | 1 / 2 | 156 / 168 | 1.31 | model_fast |
 
 The project adds rows of its own.
 
@@ -109,11 +111,11 @@ Set enable and write start. The logic then runs the steps below, and lock rises 
 | Close the loop | N of the rate, tap off, loopen high | |
 | Lock wait | 256 quiet reference cycles, 8 us timeout with one retry | about 2 us |
 
-The whole sequence takes 34 to 35 us at every corner in the model. K is 420 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.0 MHz at typical from the measured pump, filter and Kv. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.6 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
+The whole sequence takes 34 to 35 us at every corner in the model. K is 368 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.05 MHz at typical from the measured pump under pulses, filter and Kv. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.3 to 41.9 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
 
 ## Getting started
 
-The machine needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5 and Yosys with read_slang, Python 3 with pip, and `signoff`, the project's sign-off command, which judges every row of the specification from the benches here. Only a run whose last line is SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason. Two commands set up and check the project:
+The machine needs ngspice 45 and its library libngspice, with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5 and Yosys with read_slang, Python 3 with pip, and `signoff`, the project's sign-off command, which judges every row of the specification from the benches here. Only a run whose last line is SIGNOFF PASS is signed off. Until then the last line reads SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its reason. Two commands set up and check the project:
 
 ```
 make setup
@@ -128,7 +130,7 @@ The main job runs the whole loop on transistors. It holds vctrl open-loop until 
 make loop CORNER=typical
 ```
 
-A reference cycle of the whole loop takes about 66 CPU-seconds, so start it in the background.
+A reference cycle of the whole loop takes about 55 to 66 CPU-seconds, so start it in the background. ngspice runs as a library inside the bench (`libngspice.so.0`), so that a transient can stop, take new source values and go on in one process.
 
 Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logic` (the logic bench), `make model CORNER=slow` (the model bench at one corner), `make model-verilator` (the model built by Verilator), `make drift` (vctrl over temperature and supply at a fixed band) and `make crossings BENCH=vco` (one bench at every crossing of the corners).
 
@@ -142,13 +144,13 @@ Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logi
 | outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 57 to 60 s |
 | pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 72 to 91 s |
 | pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 224 to 231 s |
-| model | every block measured at the corner, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 375 to 398 s |
-| settling | transistor refbuf, pfd, pump, filter and bias with the VCO and dividers as one phase integrator tabled from the transistor VCO, then the model's response to the same step | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1277 to 1344 s |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run repeating the open loop in its own ngspice | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 2106 s typical, 2516 s slow, 2271 s fast |
-| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 148 s, one run |
+| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 469 to 488 s |
+| settling | transistor refbuf, pfd, pump, filter and bias for 220 reference cycles, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1097 s slow, 1173 s fast at 160 cycles (records settling_slow_attempt5, settling_fast_attempt5) |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1541 s typical (record cycles_typical_fork) |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 198 s, one run (record logic_typical) |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | about 66 s a reference cycle |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run (record signoff_ci). The whole `signoff run` took 276 CPU-minutes and its two faults 25 more, against the 240 that CI on two cores allows, which `signoff/pending` lists. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s, from the clean-clone run (record signoff_ci) where no later record is named. The whole `signoff run` took 276 CPU-minutes and its two faults 25 more in record signoff_ci, against the 240 that CI on two cores allows, which `signoff/pending` lists. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 

@@ -102,7 +102,16 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **The settling run's behavioural oscillator moved its own phase.** The XSPICE d_osc integrates its frequency with the value at the end of each time step, so a vctrl that jumps with every pump pulse and relaxes over large steps leaves a phase error of its own. At slow the settled phase error of the settling run was +23 ps with a largest time step of 100 ps and +8 ps with 400 ps. Fix: the oscillator's phase, less that of fref, is integrated on a capacitor from a B-source of the tabled frequency, so the solver's truncation control keeps it, and div is a tanh of the sine of the whole phase with 50 ps edges. With 100 ps steps the settled error is then +12 ps, with a rare single-cycle step of up to 4 ps where the div edge falls between coarse points. 400 ps steps gave such steps every few cycles, so the largest step stays at 100 ps.
 
-**The model disagrees with the transistor loop at slow** (24.7 % of the step against 20 %, record settling_slow_attempt3). The transistor loop settles to a static phase offset of +24 ps at slow, -6 ps at typical and -27 ps at fast, from a net pump charge under pulses. The pump's currents per code at DC match to 0.1 %, and the model takes only those, so it settles at zero. Raising the model's Icp by 10 % lowered the error at typical from 19.0 % to 15.0 %, which shows that the crossing of zero about five cycles early is the other part. Not fixed yet: it needs the pump's charge per cycle in lock measured by a block bench and carried by the model.
+**The model disagreed with the transistor loop at slow** (24.7 % of the step against 20 %, record settling_slow_attempt3; 24.3 % in record signoff_ci). Three causes were found, each in a run of its own at slow.
+- The settling run's d_osc left a phase error of its own (see above), which set most of the static offset of +23 ps.
+- The pump delivers more charge per picosecond of lag under short pulses than its DC current gives: a detector and pump run with vctrl held, and the divider edge moved by -60 to +60 ps, gave 158 uA per ps near zero lag at code 4 against 136 uA at DC. Fitted as Q0 + I lag + E tanh(lag / tau), the extra charge E is 1.5 to 2.3 fC over 40 to 90 ps at every corner, and the net charge Q0 at zero lag is -1.2 to +1.7 fC (records model_typical, model_slow, model_fast and the settling records below).
+- After the large pulses of the step, the charge at zero lag stays 0.5 to 0.7 fC higher for about ten reference cycles (run at slow, code 4, vctrl held, after lags of 200 to 50 ps). The model does not carry this memory.
+
+Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau from one detector and pump run at the corner, injecting the charge beyond the DC currents as each comparison ends. With both, the model stays within 19.1 % of the step at slow and 10.7 % at fast, and within 17.3 % at typical, where it had been 11.5 % with the d_osc (records settling_slow_attempt4, settling_fast_attempt4, settling_typical_attempt5, all with K = 420). The transistor run still rings back about 20 ps more than the model 20 to 40 cycles after the step, and at slow and typical its phase error moves by 10 to 30 ps again 110 to 140 cycles after the step, which the model does not show.
+
+**The settling run at typical had not settled in 160 cycles.** Cutting the settling run from 220 to 160 reference cycles saved about 4 CPU-minutes a corner, and slow and fast still met the wander limit (0.6 and 1.8 ps). At typical with K = 368 the transistor run held -35 ps for about 100 cycles and then moved to -19 ps in its last 20, so the wander read 15.1 ps and the frequency error 118 ppm (record settling_typical_attempt6). The same late move, by 10 to 30 ps some 110 to 150 cycles after the step, shows at every corner, and comes later where the pump code is lower, which points at a slowly settling node in the pump or its bias. Fix: the settling run holds 220 cycles again. The node is not found yet.
+
+**The bandwidth after trim read low.** The model's loop figures took the pump's DC current, so with the gain under pulses the loop ran 15 % wider at typical and slow and 31 % wider at fast, 2.66 MHz at fast and N = 31 against the 2.5 MHz row. Fix: bw_mhz and pm_deg use the small-signal gain I (1 + E / (I tau)), and K went from 420 to 368 for 2.05 MHz at typical. The figures from the DC current are printed beside them (bw_dc_mhz, pm_dc_deg). The codes now sit at 1 and 2 at every corner, so a count difference above 32 clips the code at 0 where it clipped above 36 before.
 
 ## Prescaler wells
 
