@@ -417,7 +417,7 @@ def pump_charge_deck(vdd, code, vctrl, refbuf_delay):
                    f"{start + 2 * edge + high:.6e} 0"]
     duration = PFD_START + (len(offsets) + 0.5) * REFERENCE_PERIOD
     code_sources = "".join(f"vc{bit} c{bit} 0 {vdd * ((code >> bit) & 1):g}\n" for bit in range(4))
-    deck = f"""net pump charge at zero phase error
+    deck = f"""pump charge under pulses
 {spice.includes()}
 vsupply vdd 0 {vdd:g}
 ven en 0 {vdd:g}

@@ -191,9 +191,9 @@ Findings of the review of the first cut
      - The loop closes only once the open-loop oscillator has settled at
        N times the reference, and the run goes on until the wander limit
        is met.
-     - Records loop_typical and loop_fast, with the model compared in
-       loop_typical_model and loop_fast_model. Slow is still to be recorded
-       and is listed (whole_loop_settled).
+     - Records loop_typical, loop_slow and loop_fast, settled after 60, 70
+       and 50 reference cycles, with the model compared in
+       loop_typical_model, loop_slow_model and loop_fast_model.
    * - 21
      - A 2048-cycle trim window clipped the code.
      - minor

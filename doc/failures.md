@@ -121,7 +121,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Not fixed: the latch nodes carry no wire estimate yet, and a faster latch or a compact placement is needed before layout.
 
-**The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Not fixed yet: the next run keeps the loop open until the VCO has settled (about ten cycles) and runs longer.
+**The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Fix: the loop stays open, with vctrl trimmed through a hold, until the VCO runs at N times the reference within 30 ppm in two windows that agree, and the run goes on until the wander limit is met (records loop_typical, loop_slow and loop_fast settled after 60, 70 and 50 cycles).
 
 ## Sign-off runs
 
