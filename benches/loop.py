@@ -227,6 +227,8 @@ cclklogic clklogic 0 5f
 vloopen loopen 0 {vdd:g}
 xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
 clockwin lockwin 0 5f
+* as in the settling run, where the operating point failed at ss, -40 C, 1.26 V without them
+.options rshunt=1e12 gmin=1e-11
 .tran 10p {1.5 * REFERENCE_PERIOD:.4e}
 .control
 run

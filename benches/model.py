@@ -437,6 +437,9 @@ xbufdiode ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=4u ng=1
 xpump vdd 0 up upb dn dnb vctrl ibias_cp c0 c1 c2 c3 chargepump
 vhold vctrl 0 {vctrl:.6f}
 .options method=trap
+* The operating point failed at ss, -40 C, 1.26 V with the time step collapsing on refin;
+* shunts of 1 Tohm and a gmin of 1e-11 S let it through, as in the settling run.
+.options rshunt=1e12 gmin=1e-11
 .tran 2p {duration:.6e} 0 {CHARGE_MAX_STEP:g}
 .control
 run

@@ -96,7 +96,7 @@ def printed_cpu_seconds(out, bench, corner):
     return round(sum(values), 2) if values else None
 
 
-def record_sim(out, bench, corner, log):
+def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     folder = Path(out) / "spec" / bench / corner
     rows = []
     values = Path(out) / "spec" / "values.csv"
@@ -106,7 +106,7 @@ def record_sim(out, bench, corner, log):
     text = Path(log).read_text()
     points = printed_points(text, bench, corner)
     record = {
-        "command": f"signoff sim signoff/laoclockgen.toml {bench} --corner {corner}",
+        "command": f"signoff sim {config} {bench} --corner {corner}",
         "source": "schematic",
         "figures": next(iter(points.values())),
         "rows": {row["row"]: float(row["value"]) for row in rows if row.get("value")},
@@ -204,6 +204,8 @@ def main():
     sim.add_argument("bench")
     sim.add_argument("corner")
     sim.add_argument("log", help="what signoff sim printed")
+    sim.add_argument("--config", default="signoff/laoclockgen.toml",
+                     help="the configuration signoff sim ran, benches/crossings.toml for a crossing")
     sim.add_argument("--cpu-seconds", type=float, help="default: the sum of the cpu_s lines that the runs printed")
     sim.add_argument("--name", help="record name, when a bench and corner are recorded more than once")
     sim.add_argument("--note", help="what changed for this run")
@@ -220,7 +222,7 @@ def main():
         if arguments.note:
             record["note"] = arguments.note
     else:
-        name, record = record_sim(arguments.out, arguments.bench, arguments.corner, arguments.log)
+        name, record = record_sim(arguments.out, arguments.bench, arguments.corner, arguments.log, arguments.config)
         printed = printed_cpu_seconds(arguments.out, arguments.bench, arguments.corner)
         if arguments.cpu_seconds is not None:
             record["cpu_seconds"] = arguments.cpu_seconds

@@ -93,6 +93,9 @@ def test_cycles_record_keeps_the_phase_errors(tmp_path):
     assert data["figures"]["close_error_ps"] == 0.64
     assert data["phase_errors_ps"] == {"lead": [49.36, 48.85], "lag": [-50.64, -49.32]}
     assert data["preset"]["pump_code"] == 11
+    assert data["command"] == "signoff sim signoff/laoclockgen.toml cycles --corner typical"
+    _, crossing = record.record_sim(tmp_path, "cycles", "typical", log, "benches/crossings.toml")
+    assert crossing["command"].startswith("signoff sim benches/crossings.toml cycles")
 
 
 def whole_run(tmp_path, logs, report=True):

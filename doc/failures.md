@@ -111,6 +111,10 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The settling run at typical had not settled in 160 cycles.** Cutting the settling run from 220 to 160 reference cycles saved about 4 CPU-minutes a corner, and slow and fast still met the wander limit (0.6 and 1.8 ps). At typical with K = 368 the transistor run held -35 ps for about 100 cycles and then moved to -19 ps in its last 20, so the wander read 15.1 ps and the frequency error 118 ppm (record settling_typical_attempt6). The same late move, by 10 to 30 ps some 110 to 150 cycles after the step, shows at every corner, and comes later where the pump code is lower, which points at a slowly settling node in the pump or its bias. Fix: the settling run holds 220 cycles again. The node is not found yet.
 
+**Operating points lost at ss, -40 C, 1.26 V.** The settling bench at this crossing failed twice before its transistor run: first the pump-charge deck, then the first-edge deck, each with the time step collapsing on the reference input at the operating point (record settling_ss_cold_high_attempt2). Fix: both decks take the settling run's 1 Tohm shunts and gmin of 1e-11 S.
+
+**A turn-on fit at the edge of its range.** At ss with low passives the charge against the lag showed no saturation within 60 ps either side, so the fitted tau sat at the top of its 5 ps to 1 ns grid (E 17.2 fC over 1 ns, a gain of about 1.12). The model then carries the extra gain as nearly linear, and its response stayed within 11.5 % of the settling run there (record settling_ss_bcs).
+
 **The bandwidth after trim read low.** The model's loop figures took the pump's DC current, so with the gain under pulses the loop ran 15 % wider at typical and slow and 31 % wider at fast, 2.66 MHz at fast and N = 31 against the 2.5 MHz row. Fix: bw_mhz and pm_deg use the small-signal gain I (1 + E / (I tau)), and K went from 420 to 368 for 2.05 MHz at typical. The figures from the DC current are printed beside them (bw_dc_mhz, pm_dc_deg). The codes now sit at 1 and 2 at every corner, so a count difference above 32 clips the code at 0 where it clipped above 36 before.
 
 ## Prescaler wells
