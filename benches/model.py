@@ -398,6 +398,23 @@ def pump(folder, vdd):
     return {"icp": currents, "vctrl_min_v": low, "vctrl_max_v": high}
 
 
+def detector_inputs(vdd, starts, edge, load):
+    """refbuf on ref, and div from a PWL pulse a reference period that rises at each of STARTS."""
+    high = REFERENCE_PERIOD / 2 - edge
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vdd:g}", f"{start + edge + high:.6e} {vdd:g}",
+                   f"{start + 2 * edge + high:.6e} 0"]
+    return f"""xrefbuf vdd 0 refin ref clklogic refbuf
+cclklogic clklogic 0 5f
+vdiv divsrc 0 pwl({' '.join(points)})
+rdiv divsrc div 200
+cdiv div 0 {load}
+vloopen loopen 0 {vdd:g}
+xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
+"""
+
+
 def pump_charge_deck(vdd, code, vctrl, refbuf_delay):
     """Detector and pump at CODE with vctrl held, the divider edge moved about the reference's.
 
@@ -406,15 +423,12 @@ def pump_charge_deck(vdd, code, vctrl, refbuf_delay):
     """
     edge = 50e-12
     offsets = [0.0] * CHARGE_SETTLE_CYCLES + list(CHARGE_LAGS)
-    high = REFERENCE_PERIOD / 2 - edge
-    points = ["0 0"]
+    starts = []
     for cycle, offset in enumerate(offsets):
         # refin crosses mid-rail half-way up its 100 ps ramp and ref follows by the refbuf delay;
         # div's 50 ps ramp crosses half-way, and the 200 ohm and 30 fF add about 6 ps
         reference = PFD_START + loop.REFERENCE_EDGE / 2 + cycle * REFERENCE_PERIOD + refbuf_delay
-        start = reference + offset - edge / 2 - 6e-12
-        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vdd:g}", f"{start + edge + high:.6e} {vdd:g}",
-                   f"{start + 2 * edge + high:.6e} 0"]
+        starts.append(reference + offset - edge / 2 - 6e-12)
     duration = PFD_START + (len(offsets) + 0.5) * REFERENCE_PERIOD
     code_sources = "".join(f"vc{bit} c{bit} 0 {vdd * ((code >> bit) & 1):g}\n" for bit in range(4))
     deck = f"""pump charge under pulses
@@ -423,14 +437,7 @@ vsupply vdd 0 {vdd:g}
 ven en 0 {vdd:g}
 vtap0 tap0 0 0
 vtap1 tap1 0 0
-{loop.reference_source('refin', PFD_START, vdd)}xrefbuf vdd 0 refin ref clklogic refbuf
-cclklogic clklogic 0 5f
-vdiv divsrc 0 pwl({' '.join(points)})
-rdiv divsrc div 200
-cdiv div 0 30f
-vloopen loopen 0 {vdd:g}
-xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
-clockwin lockwin 0 5f
+{loop.reference_source('refin', PFD_START, vdd)}{detector_inputs(vdd, starts, edge, "30f")}clockwin lockwin 0 5f
 {code_sources}xbias vdd 0 en tap0 tap1 vctrl ibias_cp ibias_vco ibias_buf bias
 xvcodiode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=4u ng=1
 xbufdiode ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=4u ng=1
@@ -573,25 +580,14 @@ def pfd_deck(vdd):
     offsets = list(LOCKWIN_OFFSETS)
     edge = 100e-12
     high = REFERENCE_PERIOD / 2 - edge
-    points = ["0 0"]
-    for cycle, offset in enumerate(offsets):
-        start = PFD_START + cycle * REFERENCE_PERIOD + offset
-        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vdd:g}", f"{start + edge + high:.6e} {vdd:g}",
-                   f"{start + 2 * edge + high:.6e} 0"]
+    starts = [PFD_START + cycle * REFERENCE_PERIOD + offset for cycle, offset in enumerate(offsets)]
     duration = PFD_START + (len(offsets) + 0.2) * REFERENCE_PERIOD
     deck = f"""detector overlap and lock window
 {spice.includes()}
 vsupply vdd 0 pwl(0 0 1n {vdd:g})
 vref refsrc 0 pulse(0 {vdd:g} {PFD_START:.6e} {edge:g} {edge:g} {high:.6e} {REFERENCE_PERIOD:.6e})
 rref refsrc refin 50
-xrefbuf vdd 0 refin ref clklogic refbuf
-cclklogic clklogic 0 5f
-vdiv divsrc 0 pwl({' '.join(points)})
-rdiv divsrc div 200
-cdiv div 0 10f
-vloopen loopen 0 {vdd:g}
-xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
-* pump switch gates as loads, channels held at vctrl
+{detector_inputs(vdd, starts, edge, "10f")}* pump switch gates as loads, channels held at vctrl
 vctrl vctrl 0 {vdd / 2:g}
 xloadup vctrl up vctrl vdd sg13_lv_pmos w=54u l=0.13u ng=27
 xloadupb vctrl upb vctrl vdd sg13_lv_pmos w=54u l=0.13u ng=27
