@@ -271,11 +271,6 @@ def divider_start(vdd, path):
 
 
 # Whole loop on transistors
-def cpu_seconds():
-    """CPU time of this process, with its ngspice library, and of the runs it has waited for."""
-    return spice.cpu_seconds()
-
-
 def trim_code(fit, ratio, vdd, window=1024):
     """Pump code that the logic's trim would pick from the band's fitted curve."""
     low = float(np.interp(vdd / 3, fit["table_v"], fit["table_hz"]))
@@ -552,7 +547,7 @@ def open_loop_windows(loop, fit, ratio, vdd, prefix):
         error_ppm = (frequencies[-1] / target - 1) * 1e6
         drift = (frequencies[-1] / frequencies[-2] - 1) * 1e6 if len(frequencies) > 1 else float("nan")
         log(f"{prefix} open window {window}: {frequencies[-1] / 1e9:.6f} GHz, {error_ppm:+.1f} ppm from N x fref, "
-            f"{drift:+.1f} ppm from the window before, hold {hold:.5f} V, cpu {cpu_seconds():.0f} s")
+            f"{drift:+.1f} ppm from the window before, hold {hold:.5f} V, cpu {spice.cpu_seconds():.0f} s")
         if settled(frequencies, since, SETTLED_PPM) and abs(error_ppm) <= TRIM_PPM:
             break
 
@@ -717,7 +712,6 @@ def cycles(folder, vdd, code=None, ratio=32, offset=CYCLES_OFFSET):
     finally:
         lag = shared_ngspice.wait_forked(child, handover, "lag")
     results = {"lead": lead, "lag": lag}
-    lead, lag = results["lead"], results["lag"]
     figures = {
         "count_error": lead["count_error"] + lag["count_error"],
         "wrong_sign": wrong_signs(lead, lag),
@@ -735,7 +729,7 @@ def cycles(folder, vdd, code=None, ratio=32, offset=CYCLES_OFFSET):
         "fit": fit, "code": code, "hold_v": start["hold_v"],
         "errors_ps": {side: (result["errors"] * 1e12).tolist() for side, result in results.items()},
         "figures": figures}))
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     return figures
 
 
@@ -757,7 +751,7 @@ def whole(folder, vdd, ratio, code, cycles_max):
     def progress(done, errors, waves):
         stamps, levels = waves.parts[-1]
         log(f"cycle {done}: phase error {errors[-1] * 1e12:+.2f} ps, vctrl {levels['vctrl'][-1]:.5f} V, "
-            f"cpu {cpu_seconds() / 60:.1f} min")
+            f"cpu {spice.cpu_seconds() / 60:.1f} min")
 
     try:
         waves, loopen_at, _ = closed_loop(loop, start, SETTLING_STEP, cycles_max, "closed",
@@ -775,14 +769,14 @@ def whole(folder, vdd, ratio, code, cycles_max):
         "open_windows": start["windows"],
         "pump_code": code,
         "wall_minutes": (time.time() - started) / 60,
-        "cpu_minutes": cpu_seconds() / 60,
+        "cpu_minutes": spice.cpu_seconds() / 60,
     })
     (folder / "whole.json").write_text(json.dumps({
         "fit": fit, "start": {"vctrl": start["hold_v"], "open_windows": start["windows"],
                               "open_frequency_hz": start["frequency_hz"]},
         "code": code, "figures": figures, "ratio": ratio, "cycles": int(errors.size), "max_cycles": cycles_max,
         "divider_edges": edges["div"].tolist(), "phase_errors": errors.tolist()}))
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     return figures
 
 

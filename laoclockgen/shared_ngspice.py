@@ -85,16 +85,19 @@ class SharedNgspice:
         if long:
             raise spice.SimulationError(f"a command of {len(long[0])} characters is over the "
                                         f"{COMMAND_MAX} that ngspice takes whole: {long[0][:80]} ...")
+        refused = None
         for command in commands:
             self.log.write(f"> {command[:160]}{' ...' if len(command) > 160 else ''}\n")
             if self.library.ngSpice_Command(command.encode()) != 0:
-                self.printed.append(f"error: ngspice refused '{command}'\n")
+                refused = command
                 break
             if self.exit_status is not None:
                 break
         text = "".join(self.printed)
         self.log.write(text)
         self.log.flush()
+        if refused is not None:
+            raise spice.SimulationError(f"ngspice refused '{refused[:80]}'; see {self.log.name}")
         if self.exit_status is not None:
             raise spice.SimulationError(f"ngspice ended with status {self.exit_status}; see {self.log.name}")
         return text

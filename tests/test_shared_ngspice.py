@@ -75,18 +75,28 @@ def test_one_session_a_process(tmp_path):
     assert shared_ngspice.wait_forked(child, tmp_path / "twice.pickle", "twice") == "refused"
 
 
-def test_a_command_too_long_for_ngspice_is_refused(tmp_path):
-    (tmp_path / "rc.cir").write_text(RC)
+def sent_in_a_copy(folder, commands):
+    """Whether a session in a forked copy sends COMMANDS after sourcing the RC circuit, or raises."""
+    (folder / "rc.cir").write_text(RC)
 
-    def long_alter():
-        session = shared_ngspice.SharedNgspice(tmp_path, tmp_path / "long.log")
-        session.send([f"source {tmp_path / 'rc.cir'}"])
-        points = " ".join(f"{index}n 0" for index in range(300))
+    def send():
+        session = shared_ngspice.SharedNgspice(folder, folder / "session.log")
+        session.send([f"source {folder / 'rc.cir'}"])
         try:
-            session.send([f"alter @vin[pwl] = [ {points} ]"])
+            session.send(commands)
         except spice.SimulationError:
             return "refused"
         return "sent"
 
-    child = shared_ngspice.start_forked(long_alter, tmp_path / "long.pickle")
-    assert shared_ngspice.wait_forked(child, tmp_path / "long.pickle", "long") == "refused"
+    child = shared_ngspice.start_forked(send, folder / "sent.pickle")
+    return shared_ngspice.wait_forked(child, folder / "sent.pickle", "send")
+
+
+def test_a_command_too_long_for_ngspice_is_refused(tmp_path):
+    points = " ".join(f"{index}n 0" for index in range(300))
+    assert sent_in_a_copy(tmp_path, [f"alter @vin[pwl] = [ {points} ]"]) == "refused"
+
+
+def test_a_command_that_ngspice_refuses_raises(tmp_path):
+    assert sent_in_a_copy(tmp_path, ["save v(out)"]) == "sent"
+    assert sent_in_a_copy(tmp_path, [f"source {tmp_path / 'nofile.cir'}"]) == "refused"
