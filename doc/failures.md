@@ -115,6 +115,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **A turn-on fit at the edge of its range.** At ss with low passives the charge against the lag showed no saturation within 60 ps either side, so the fitted tau sat at the top of its 5 ps to 1 ns grid (E 17.2 fC over 1 ns, a gain of about 1.12). The model then carries the extra gain as nearly linear, and its response stayed within 11.5 % of the settling run there (record settling_ss_bcs).
 
+**The logic bench failed 11 checks on the measured parameter sets.** With the model bench's own parameter files in place of the typed interim sets, the model's assertion that vctrl stays within 0.25 V to vdd - 0.25 V in lock fired in the stale-code relock and loss-of-lock cases at every corner. In each, a shift of the VCO table moved vctrl out of range while lock was still high, in the cycles before the lock detector could see the disturbance (its window is 64 reference cycles). Fix: the assertion fires once vctrl has been outside its range with lock high for 64 reference cycles, so a lock held outside the range is still caught (record logic_typical).
+
 **The bandwidth after trim read low.** The model's loop figures took the pump's DC current, so with the gain under pulses the loop ran 15 % wider at typical and slow and 31 % wider at fast, 2.66 MHz at fast and N = 31 against the 2.5 MHz row. Fix: bw_mhz and pm_deg use the small-signal gain I (1 + E / (I tau)), and K went from 420 to 368 for 2.05 MHz at typical. The figures from the DC current are printed beside them (bw_dc_mhz, pm_dc_deg). The codes now sit at 1 and 2 at every corner, so a count difference above 32 clips the code at 0 where it clipped above 36 before.
 
 ## Prescaler wells
