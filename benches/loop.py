@@ -25,15 +25,22 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIOS = {32: (8, 0), 31: (7, 3)}
 PUMP_CODE = 6
 SETTLING_STEP = 200e-12
-SETTLING_MAX_STEP = 100e-12
+# At 100 ps the settling run at typical sat near -35 ps for a hundred cycles and settled only at
+# cycle 176 (record signoff_ci2). At 50 ps it turned at -27 ps, as the model does at -29 ps, and
+# was within 3 ps of its end by cycle 120 at every corner (records settling_*_step50).
+SETTLING_MAX_STEP = 50e-12
 WANDER_CYCLES = 20
-SETTLING_CYCLES = 220
+# The wander over the last 20 cycles at 140 cycles was 0.8 / 2.7 / 0.6 ps (typical / slow / fast)
+# in those records.
+SETTLING_CYCLES = 140
 CYCLES_ENABLED = 10
 CYCLES_OFFSET = 50e-12
 REFERENCE_EDGE = 100e-12
 REFERENCE_START = 1e-9
 SOURCE_OHMS = 50
 TRIM_K32 = 368
+# 50 points a VCO period. At 5 ps the cycles run met every row, but at slow its lag run's phase
+# error moved away from zero (records cycles_typical_step5, cycles_slow_step5, cycles_fast_step5).
 TIME_STEP = 4e-12
 HOLD_OHMS = 50
 RELEASED_OHMS = 1e12
@@ -139,9 +146,11 @@ def divider_delay(folder, ratio, frequency, vdd):
 
     It is taken from the last VCO edge before the div edge, so a delay longer than one VCO period
     reads short by whole periods. The loop sees that only as a constant phase offset.
+    The run holds three div edges: the first still holds the driver's start, the count
+    between the other two is checked, and the delay is taken at the last.
     """
     program, swallow = RATIOS[ratio]
-    periods = 4 * ratio + 16
+    periods = 2 * ratio + 16
     period = 1 / frequency
     deck = f"""divider delay fit
 {spice.includes()}
@@ -167,7 +176,7 @@ wrdata divider.txt v(tank) v(div)
     stamps, waves = spice.read_wrdata(Path(folder) / "divider.txt", ["tank", "div"])
     tank_edges = measure.crossings(stamps, waves["tank"], vdd / 2, "rise")
     div_edges = measure.crossings(stamps, waves["div"], vdd / 2, "rise")
-    if div_edges.size < 4:
+    if div_edges.size < 3:
         raise spice.SimulationError(f"divider made {div_edges.size} edges in {periods} input periods")
     # the first period still holds the driver's start, so it is not judged
     counts = measure.counts_between(tank_edges, div_edges)[0][1:]

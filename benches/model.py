@@ -772,11 +772,12 @@ def vco_start(folder, band, vdd):
 
 
 # Every measurement the model takes
-def measure_blocks(folder, vdd):
+def measure_blocks(folder, vdd, ratios=RATIOS):
+    """Everything the model takes, with tuning curves where the search can end at RATIOS."""
     folder = Path(folder)
     mid = round(vdd / 2, 6)
     controls = curve_controls(vdd)
-    targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
+    targets = [ratio * REFERENCE_HZ for ratio in ratios]
     pool = ThreadPoolExecutor(PARALLEL_RUNS)
     try:
         # one run of the vco bench's bias and vctrl loads serves every band
@@ -1025,7 +1026,9 @@ def cycle_errors(reference_edges, divider_edges):
 
 def settling_bench(folder, vdd, cycles_total):
     binary = build_model(folder)
-    return settling_compare(folder, vdd, measure_blocks(folder / "blocks", vdd), cycles_total, binary)
+    # the settling run is at N = 32, so only the bands the search can end on there get curves
+    return settling_compare(folder, vdd, measure_blocks(folder / "blocks", vdd, ratios=(32,)), cycles_total,
+                            binary)
 
 
 def settling_compare(folder, vdd, parameters, cycles_total, binary):

@@ -71,10 +71,10 @@ set refpower = "$&value"
 let value = 2e-6 / (tclk2 - tclk1)
 set clkfreq = "$&value"
 
-* reference leads by 50 ps
+* reference leads by 50 ps; its widths are read at the fourth edge, near 24 ns
 alterparam tdiv=50p
 reset
-tran 5p 70n 0 20p
+tran 5p 30n 0 20p
 meas tran up_lead trig v(up) val=$half rise=4 targ v(up) val=$half fall=4 > /dev/null
 meas tran dn_lead trig v(dn) val=$half rise=4 targ v(dn) val=$half fall=4 > /dev/null
 let value = up_lead * 1e12

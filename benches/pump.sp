@@ -12,11 +12,12 @@ vref ibias_cp ibias_pump 0
 xvcodiode ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=4u ng=1
 xbufdiode ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=4u ng=1
 
-* Tap code, 00 for the static points, then mid, lo and hi with 50 ps edges
+* Tap code, 00 for the static points, then mid, lo and hi with 50 ps edges, 1.5 us at mid and lo
+* and 2 us at hi; a tap move settled within 0.63 us at slow (record pump_slow)
 * The transient starts at mid, because with the tap off vctrl floats at DC and the operating
 * point gave NaN at ss, -40 C and 1.26 V.
 vtap0 tap0_s 0 pwl(0 0 1.5u 0 1.50005u {vdd})
-vtap1 tap1_s 0 pwl(0 {vdd - static * vdd} 1.5u {vdd} 1.50005u 0 4.5u 0 4.50005u {vdd})
+vtap1 tap1_s 0 pwl(0 {vdd - static * vdd} 1.5u {vdd} 1.50005u 0 3u 0 3.00005u {vdd})
 rtap0 tap0_s tap0 1k
 rtap1 tap1_s tap1 1k
 
@@ -88,13 +89,13 @@ echo "iref_ua = $&iref_ua"
 * Tap moves into the filter, vctrl free
 alterparam static=0
 reset
-tran 1n 8u
+tran 1n 5u
 meas tran tap_mid_v find v(vctrl) at=1.49u
-meas tran tap_lo_v find v(vctrl) at=4.49u
-meas tran tap_hi_v find v(vctrl) at=7.99u
+meas tran tap_lo_v find v(vctrl) at=2.99u
+meas tran tap_hi_v find v(vctrl) at=4.99u
 let tolerance = 0.0025 * abs(tap_hi_v - tap_lo_v)
-let late = (time gt 4.5u) * (abs(v(vctrl) - tap_hi_v) gt tolerance)
-let tap_settle_us = 1e6 * (vecmax(time * late) - 4.5u)
+let late = (time gt 3u) * (abs(v(vctrl) - tap_hi_v) gt tolerance)
+let tap_settle_us = 1e6 * (vecmax(time * late) - 3u)
 echo "tap_settle_us = $&tap_settle_us"
 
 * CPU time of this run
