@@ -365,7 +365,9 @@ rhold_c1 hold xpll.xlf.c1top {HOLD_OHMS}
 .ic v(xpll.vctrl)={fit['vctrl']:.6f} v(xpll.xlf.c1top)={fit['vctrl']:.6f}
 .ic v(xpll.tankp)={vdd / 2 + 0.15:g} v(xpll.tankn)={vdd / 2 - 0.15:g}
 {divider_start(vdd, "xpll.")}
-.options method=trap
+* KLU: the operating point in 5 s against 46 s with the sparse solver, and 5 % off each time point
+* (a probe of this deck at typical, not kept)
+.options method=trap klu
 .end
 """
         (self.folder / "circuit.cir").write_text(text)
@@ -560,9 +562,10 @@ def open_loop_windows(loop, fit, ratio, vdd, prefix):
         if settled(frequencies, since, SETTLED_PPM) and abs(error_ppm) <= TRIM_PPM:
             break
 
-        # move the hold by the error, then wait for two windows that agree
-        # The first window holds the oscillator's start, so it is never trimmed on.
-        if window > 0 and abs(error_ppm) > TRIM_PPM:
+        # move the hold by the error, then wait for two windows after it that agree
+        # The first window still holds the oscillator's start, 30 to 100 ppm from the next one, so a
+        # trim on it is checked by the same two windows; it saves one window at every corner.
+        if abs(error_ppm) > TRIM_PPM:
             gain = hold_gain(trims, hold, frequencies[-1], fit["kv_hz_per_v"])
             trims.append((hold, frequencies[-1]))
             hold += (target - frequencies[-1]) / gain

@@ -82,17 +82,17 @@ set upwidth = "$&value"
 let value = dn_lead * 1e12
 set dnwidth = "$&value"
 
-* 2 ns offset either way sets the lock window
+* 2 ns offset either way sets the lock window; two reference edges follow the gating, to 60 ns
 alterparam tdiv=2n
 reset
-tran 5p 70n 0 20p
+tran 5p 60n 0 20p
 meas tran lockwin_lag min v(lockwin) from=15n to=40n > /dev/null
 wrdata pfd_gate_lag.txt v(up) v(dn) v(loopen)
 let value = lockwin_lag gt $half
 set lagset = "$&value"
 alterparam tdiv=-2n
 reset
-tran 5p 70n 0 20p
+tran 5p 60n 0 20p
 meas tran lockwin_lead min v(lockwin) from=15n to=40n > /dev/null
 wrdata pfd_gate_lead.txt v(up) v(dn) v(loopen)
 let value = (lockwin_lead gt $half) and $lagset

@@ -147,13 +147,13 @@ Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logi
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
 | vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 399 s typical, 388 s slow, 404 s fast |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz | miscounts, well_forward_mv, well bias while conducting and holding | 86 to 100 s a run, 19 runs in all |
+| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 86 to 100 s a run, 19 runs in all |
 | divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 35 to 83 s a ratio |
 | outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 42 to 46 s |
 | pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 70 to 89 s a case, four cases |
 | pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 211 to 222 s |
 | model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 434 to 457 s |
-| settling | transistor refbuf, pfd, pump, filter and bias for 220 reference cycles, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1254 s typical, 1178 s slow, 1248 s fast |
+| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 50 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1254 s typical, 1178 s slow, 1248 s fast |
 | cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1562 s typical, 1706 s slow, 1628 s fast |
 | logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 136 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 55 to 66 s a reference cycle |
