@@ -27,11 +27,11 @@ PUMP_CODE = 6
 SETTLING_STEP = 200e-12
 # At 100 ps the settling run at typical sat near -35 ps for a hundred cycles and settled only at
 # cycle 176 (record signoff_ci2). At 50 ps it turned at -27 ps, as the model does at -29 ps, and
-# was within 3 ps of its end by cycle 120 at every corner (records settling_*_step50).
+# was within 3 ps of its end by cycle 120 at every corner (records settling_*_step50, 160 cycles).
 SETTLING_MAX_STEP = 50e-12
 WANDER_CYCLES = 20
-# The wander over the last 20 cycles at 140 cycles was 0.8 / 2.7 / 0.6 ps (typical / slow / fast)
-# in those records.
+# In record signoff_ci4 the wander over the last 20 of 140 cycles was 0.9 / 2.7 / 1.8 ps
+# (typical / slow / fast); at fast it would have read 8.1 ps after 130.
 SETTLING_CYCLES = 140
 CYCLES_ENABLED = 10
 CYCLES_OFFSET = 50e-12

@@ -36,8 +36,8 @@ cfreq tout 0 8f
 vfreq freq 0 {fin_ghz}
 
 .option method=trap
-* 40 points an input period: at 5.3 GHz, typical and slow, the counts were the same as with 50
-* and the well figures within 1.5 mV, in 14 % less CPU time (record prescaler_slow_step40)
+* 40 points an input period: at slow the counts were the same as with 50 and the well figures
+* within 1.5 mV (record prescaler_slow_step40 against signoff_ci2)
 .tran {1/(40*fin)} {tstop}
 
 .control

@@ -181,9 +181,12 @@ Findings of the review of the first cut
      - The zero-offset and N = 31 cycles runs went, the divider bench
        keeps N = 8 and 31, and every bench prints cpu_s. The lag run goes on
        in a forked copy of the open loop's process instead of running it
-       again.
-     - The CPU figures in the README. The whole run is still over 240
-       CPU-minutes and is listed in ``signoff/pending`` (ci_cpu_budget).
+       again. The settling run takes 140 cycles at a 50 ps step, KLU solves
+       the whole-loop and settling decks, and the block measurements, pfd,
+       pump and prescaler runs are shorter.
+     - The CPU figures in the README (record signoff_ci4). The whole run
+       took 240.03 CPU-minutes, two seconds over 240, and stays listed in
+       ``signoff/pending`` (ci_cpu_budget).
    * - 20
      - ``make loop`` never settled, because the oscillator's warm-up acted
        as a frequency step.

@@ -32,30 +32,30 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 | Row of the specification | Limit | Figure | Corner | Source | Record |
 |---|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, signoff_ci |
-| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, signoff_ci |
-| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, signoff_ci |
-| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0 | every corner | schematic | signoff_ci, signoff_ci2 |
-| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci, signoff_ci2 |
-| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.05 / 1.84 MHz | typical | model | signoff_ci2 |
-| | | 2.21 / 1.98 MHz | slow | model | signoff_ci2 |
-| | | 2.21 / 2.39 MHz | fast | model | signoff_ci2 |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.6 / 58.8 deg | typical / slow / fast | model | signoff_ci2 |
-| Lock from enable, calibration included | at most 50 us | 34.7 / 34.3 / 34.7 us | typical / slow / fast | model | signoff_ci2 |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.3 / 41.7 us | typical / slow / fast | model | signoff_ci2 |
-| Model against the settling run, largest difference | at most 20 % of the step | 17.8 / 17.0 / 10.2 % | typical / slow / fast | model and schematic | signoff_ci2 |
-| Settling run, phase error at the first edge | at least 100 ps | 194.6 ps least | slow | schematic | signoff_ci2 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 0.78 / 3.25 / 1.07 ps | typical / slow / fast | schematic | signoff_ci2 |
-| Settling run, VCO frequency error | at most 100 ppm | 3.6 / 30.5 / 8.5 ppm | typical / slow / fast | schematic | signoff_ci2 |
-| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci2 |
-| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci2 |
-| Total power in lock | at most 36 mW | 12.6 mW | typical | schematic | signoff_ci2 |
-| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci2 |
-| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci2 |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.84 to 2.39 MHz, 2.39 MHz at fast and N = 31 outside | every corner | model | signoff_ci2 |
+| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, signoff_ci4 |
+| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, signoff_ci4 |
+| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, signoff_ci4 |
+| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0; the samples are drawn at typical, and at slow 4 of 10 miscount (listed) | every corner | schematic | signoff_ci4, prescaler_slow_step40 |
+| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci2, signoff_ci4 |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.05 / 1.84 MHz | typical | model | signoff_ci4 |
+| | | 2.21 / 1.98 MHz | slow | model | signoff_ci4 |
+| | | 2.21 / 2.39 MHz | fast | model | signoff_ci4 |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.6 / 58.8 deg | typical / slow / fast | model | signoff_ci4 |
+| Lock from enable, calibration included | at most 50 us | 34.7 / 34.3 / 34.7 us | typical / slow / fast | model | signoff_ci4 |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.3 / 41.7 us | typical / slow / fast | model | signoff_ci4 |
+| Model against the settling run, largest difference | at most 20 % of the step | 9.5 / 8.8 / 8.9 % | typical / slow / fast | model and schematic | signoff_ci4 |
+| Settling run, phase error at the first edge | at least 100 ps | 198.6 ps least | slow | schematic | signoff_ci4 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 0.92 / 2.66 / 1.82 ps | typical / slow / fast | schematic | signoff_ci4 |
+| Settling run, VCO frequency error | at most 100 ppm | 8.2 / 23.0 / 16.6 ppm | typical / slow / fast | schematic | signoff_ci4 |
+| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci4 |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci4 |
+| Total power in lock | at most 36 mW | 12.6 mW | typical | schematic | signoff_ci4 |
+| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci4 |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci4 |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.84 to 2.39 MHz, 2.39 MHz at fast and N = 31 outside | every corner | model | signoff_ci4 |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Record signoff_ci2 holds the clean-clone run of `.ci/run` at commit 9ef8135, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The VCO and prescaler figures come from the earlier clean-clone run of record signoff_ci, and the same benches gave the same figures in signoff_ci2.
+Record signoff_ci4 holds the clean-clone run of `.ci/run` at commit c09fa86, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run there takes a largest time step of 50 ps, where the earlier runs took 100 ps, which had left a slow tail of its own (`doc/failures.md`); the model now stays within 9.5 % of the step against 17.8 % before.
 
 The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.5 to 2.1 fC over tau = 44 to 91 ps (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.31 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.05 MHz at typical. From the DC current alone the bandwidth would read 1.80 / 1.62 MHz at typical (printed as bw_dc_mhz).
 
@@ -82,11 +82,11 @@ The project adds rows of its own.
 | Project row | Limit | Figure | Corner | Record |
 |---|---|---|---|---|
 | VCO range with 1.5 % to spare | at most 4.728 GHz, at least 5.1156 GHz | 4.712 GHz at ss with low passives, 5.139 GHz at fast | worst of every corner and crossing | vco_ss_bcs, vco_fast |
-| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci2 |
+| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci4 |
 | Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
-| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci2 |
-| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.6 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci2 |
+| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci4 |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.7 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci4 |
 | Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
@@ -146,19 +146,19 @@ Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logi
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
-| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 399 s typical, 388 s slow, 404 s fast |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 86 to 100 s a run, 19 runs in all |
-| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 35 to 83 s a ratio |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 42 to 46 s |
-| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 70 to 89 s a case, four cases |
-| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 211 to 222 s |
-| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 434 to 457 s |
-| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 50 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 1254 s typical, 1178 s slow, 1248 s fast |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1562 s typical, 1706 s slow, 1628 s fast |
-| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 136 s, one run |
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 384 s typical, 372 s slow, 387 s fast |
+| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 69 to 80 s a run, 19 runs in all |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 47 to 95 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 60 to 66 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 51 to 67 s a case, four cases |
+| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 164 to 177 s |
+| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 405 to 424 s |
+| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 50 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 983 s typical, 919 s slow, 1008 s fast |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1482 s typical, 1582 s slow, 1592 s fast |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 170 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 55 to 66 s a reference cycle |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci2. The whole `signoff run` took 240.6 CPU-minutes and its two faults 22.7 more (3.7 for the logic fault, 19.0 for the filter fault), 263.3 in all against the 240 that CI on two cores allows, which `signoff/pending` lists. It was 301 in record signoff_ci, before the lag run of the cycles bench stopped repeating the open loop. The clean-clone run took 40 minutes on eight cores. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci4. The whole `signoff run` took 214.8 CPU-minutes and its two faults 25.3 more (4.4 for the logic fault, 20.9 for the filter fault), 240.03 in all against the 240 that CI on two cores allows, two CPU-seconds over, which `signoff/pending` lists. It was 263.3 in record signoff_ci2 and 249.5 in signoff_ci3. Run with little else on the machine, the same benches took 11 to 17 % less CPU time than with eight cores busy (records cycles_slow_klu, settling_typical_klu, pfd_fast_short). The clean-clone run took about 39 minutes on eight cores, 30 of them for the rows and 4.5 for the faults. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 

@@ -111,7 +111,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The settling run at typical had not settled in 160 cycles.** Cutting the settling run from 220 to 160 reference cycles saved about 4 CPU-minutes a corner, and slow and fast still met the wander limit (0.6 and 1.8 ps). At typical with K = 368 the transistor run held -35 ps for about 100 cycles and then moved to -19 ps in its last 20, so the wander read 15.1 ps and the frequency error 118 ppm (record settling_typical_attempt6). The same late move, by 10 to 30 ps some 110 to 150 cycles after the step, shows at every corner, and comes later where the pump code is lower, which points at a slowly settling node in the pump or its bias. Fix: the settling run holds 220 cycles again. The node is not found yet.
 
-**The settling run's largest time step made its own slow tail.** With a largest step of 100 ps the transistor settling run at typical turned at -46 ps, sat near -35 ps from cycle 40 to 140 with C1 still discharging by about 0.04 mV a cycle, and only then moved to -3 ps by cycle 176 (record signoff_ci2). The net charge that C1 and vctrl took in each cycle scattered by about 1 fC from cycle to cycle at the same phase error. A copy of that deck with every node saved showed no pump or bias node moving by more than 1 mV over those cycles. The same deck with a largest step of 50 ps turned at -27 ps, where the model turns at -29 ps. A grid of forced time points every 25 ps around each reference edge, with 100 ps between, still turned at -36 ps, which points at the long steps between the pulses. These three probes ran outside the bench at typical, on the deck of record signoff_ci2, and were not kept. Fix: the settling run takes 50 ps. It was within 3 ps of its end by cycle 120 at every corner, and the model stays within 9.3 / 8.7 / 11.0 % of the step (typical / slow / fast), against 17.8 / 17.0 / 10.2 % before (records settling_typical_step50, settling_slow_step50, settling_fast_step50). A cycle costs about 4.5 CPU-seconds against 3.5, because the coarse steps were often rejected. The run now holds 140 reference cycles instead of 220. The late move that the note above puts down to the pump or its bias was this error, at least in the settling run. At fast the run still settles at -30 ps, where the model settles at -9 ps.
+**The settling run's largest time step made its own slow tail.** With a largest step of 100 ps the transistor settling run at typical turned at -46 ps, sat near -35 ps from cycle 40 to 140 with C1 still discharging by about 0.04 mV a cycle, and only then moved to -3 ps by cycle 176 (record signoff_ci2). The net charge that C1 and vctrl took in each cycle scattered by about 1 fC from cycle to cycle at the same phase error. A copy of that deck with every node saved showed no pump or bias node moving by more than 1 mV over those cycles. The same deck with a largest step of 50 ps turned at -27 ps, where the model turns at -29 ps. A grid of forced time points every 25 ps around each reference edge, with 100 ps between, still turned at -36 ps, which points at the long steps between the pulses. These three probes ran outside the bench at typical, on the deck of record signoff_ci2, and were not kept. Fix: the settling run takes 50 ps. It was within 3 ps of its end by cycle 120 at every corner, and the model stays within 9.3 / 8.7 / 11.0 % of the step (typical / slow / fast), against 17.8 / 17.0 / 10.2 % before (records settling_typical_step50, settling_slow_step50, settling_fast_step50). A cycle costs about 4.5 CPU-seconds against 3.5, because the coarse steps were often rejected. The run now holds 140 reference cycles instead of 220. The late move that the note above puts down to the pump or its bias was this error, at least in the settling run. At fast the run still settles at -30 ps, where the model settles at -9 ps. With KLU in the settling deck as well (record signoff_ci4), the fast run held near -30 ps from cycle 80 to 110 and then moved to -21 ps by cycle 124, the pattern that the 100 ps step gave at typical, so the wander over the last 20 cycles reads 1.8 ps at 140 cycles but 8.1 ps at 130. Not fixed: whether 50 ps is still too coarse at fast has not been run yet.
 
 **A 5 ps step in the cycles run.** To save CPU time, the cycles run was tried with a largest step of 5 ps against 4 ps. At typical every figure stayed within 0.3 % (record cycles_typical_step5). At slow, though, the lag run's phase error moved away from zero, from -50.8 to -53.6 ps, where the 4 ps run had moved from -49.2 to -42.6 ps (records cycles_slow_step5, cycles_slow). The run keeps 4 ps.
 
@@ -130,6 +130,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 **A lower leg switched from clkb put the well half a period late.** At 5.3 GHz the clock is nearly a sine with about 60 ps edges and clkb lags it by about 30 ps, and the coupling kick was absorbed by the hold switch that was still on. The phases came out reversed (59 mV while conducting, 101 mV while holding). Tried: a PMOS gated straight from clk, no hold switch, one well per flip-flop with a coupling capacitor. That version had the right phases at typical and at the cold crossing (225 mV conducting, -17 mV holding) but miscounted at the slow corner at 5.3 GHz, because the added clock load cut the clock swing to 0.17 to 0.94 V. Reverted.
 
 **Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Not fixed: the latch nodes carry no wire estimate yet, and a faster latch or a compact placement is needed before layout.
+
+**Mismatch breaks division at the slow corner.** `signoff sim` at slow drew the ten mismatch samples of the prescaler bench at that corner, where `signoff run` draws them at typical, and 4 of the 10 miscounted at 5.3 GHz, by 13 to 27 periods (record prescaler_slow_step40). The third sample gave the same 27 miscounts with 50 points an input period, in a copy of its deck run outside the bench, so the time step is not the cause. The prescaler_mismatch row is met as signoff judges it, at typical. It is the same lack of margin in the ratioed latches as with the wire loads above. Not fixed yet: the prescaler's repair comes with its layout, and signoff/pending lists it under prescaler_latch_margin.
 
 **The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Fix: the loop stays open, with vctrl trimmed through a hold, until the VCO runs at N times the reference within 30 ppm in two windows that agree, and the run goes on until the wander limit is met (records loop_typical, loop_slow and loop_fast settled after 60, 70 and 50 cycles).
 
