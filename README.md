@@ -55,7 +55,7 @@ Each figure names the record under `runs/` that holds it and says whether it com
 | Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.84 to 2.39 MHz, 2.39 MHz at fast and N = 31 outside | every corner | model | signoff_ci4 |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Record signoff_ci4 holds the clean-clone run of `.ci/run` at commit c09fa86, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run there takes a largest time step of 50 ps, where the earlier runs took 100 ps, which had left a slow tail of its own (`doc/failures.md`); the model now stays within 9.5 % of the step against 17.8 % before.
+Record signoff_ci4 holds the clean-clone run of `.ci/run` at commit c09fa86, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run there takes a largest time step of 50 ps, where the earlier runs took 100 ps, which had left a slow tail of its own (`doc/failures.md`); the model now stays within 9.5 % of the step against 17.8 % before. At fast the 50 ps step still holds the phase error near -30 ps for some 30 cycles, which a 25 ps run does not (record settling_fast_step25), so `signoff/pending` lists it under pump_lock_offset.
 
 The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.5 to 2.1 fC over tau = 44 to 91 ps (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.31 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.05 MHz at typical. From the DC current alone the bandwidth would read 1.80 / 1.62 MHz at typical (printed as bw_dc_mhz).
 
