@@ -563,8 +563,9 @@ def open_loop_windows(loop, fit, ratio, vdd, prefix):
             break
 
         # move the hold by the error, then wait for two windows after it that agree
-        # The first window still holds the oscillator's start, 30 to 100 ppm from the next one, so a
-        # trim on it is checked by the same two windows; it saves one window at every corner.
+        # The first window still holds the oscillator's start, 30 to 110 ppm from the next one, so a
+        # trim on it is checked by the same two windows. It saved one window at typical and two at
+        # slow, and none at fast (records signoff_ci3, signoff_ci4).
         if abs(error_ppm) > TRIM_PPM:
             gain = hold_gain(trims, hold, frequencies[-1], fit["kv_hz_per_v"])
             trims.append((hold, frequencies[-1]))
