@@ -38,7 +38,7 @@ CYCLES_OFFSET = 50e-12
 REFERENCE_EDGE = 100e-12
 REFERENCE_START = 1e-9
 SOURCE_OHMS = 50
-TRIM_K32 = 368
+TRIM_K32 = 491
 # 50 points a VCO period. At 5 ps the cycles run met every row, but at slow its lag run's phase
 # error moved away from zero (records cycles_typical_step5, cycles_slow_step5, cycles_fast_step5).
 TIME_STEP = 4e-12
@@ -280,15 +280,20 @@ def divider_start(vdd, path):
 
 
 # Whole loop on transistors
-def trim_code(fit, ratio, vdd, window=1024):
-    """Pump code that the logic's trim would pick from the band's fitted curve."""
-    low = float(np.interp(vdd / 3, fit["table_v"], fit["table_hz"]))
-    high = float(np.interp(2 * vdd / 3, fit["table_v"], fit["table_hz"]))
+def unclipped_trim_code(fit, ratio, low_v, high_v, window=1024):
+    """round(K / dcount) - 12 from the band's fitted curve at the taps LOW_V and HIGH_V, before the clip."""
+    low = float(np.interp(low_v, fit["table_v"], fit["table_hz"]))
+    high = float(np.interp(high_v, fit["table_v"], fit["table_hz"]))
     dcount = (high - low) * window / (16 * REFERENCE_HZ)
     if dcount <= 0:
         raise spice.SimulationError(f"the band does not tune between the taps ({dcount:.2f} counts)")
     constant = TRIM_K32 * ratio / 32 * window / 1024
-    return int(np.clip(round(constant / dcount) - 12, 0, 15))
+    return round(constant / dcount) - 12
+
+
+def trim_code(fit, ratio, vdd, window=1024):
+    """Pump code that the logic's trim would pick from the band's fitted curve."""
+    return int(np.clip(unclipped_trim_code(fit, ratio, vdd / 3, 2 * vdd / 3, window), 0, 15))
 
 
 def transitions_pwl(levels, vdd, count, initial=0):

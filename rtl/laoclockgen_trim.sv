@@ -15,7 +15,7 @@ module laoclockgen_trim (
 
   // Sets the bandwidth after trim to 2.0 MHz at typical from the measured pump under pulses,
   // filter and Kv
-  localparam int TRIM_K32 = 368;
+  localparam int TRIM_K32 = 491;
 
   // The quotient is round(K / difference) with K = TRIM_K32 x N/32 x window/1024. Both
   // sides are scaled by 32 so that K stays an integer at N = 31.

@@ -166,19 +166,20 @@ def curve(kv):
 
 
 def test_trim_code_known_answer():
-    # 25 counts between the taps: round(368 / 25) - 12 = 3
+    # 25 counts between the taps: round(491 / 25) - 12 = 8
     kv = 25 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
-    assert loop.trim_code(curve(kv), 32, VDD) == 3
-    # twice the gain halves K / dcount: round(7.36) - 12 clips to 0
+    assert loop.trim_code(curve(kv), 32, VDD) == 8
+    # twice the gain halves K / dcount: round(9.82) - 12 = -2 clips to 0
+    assert loop.unclipped_trim_code(curve(2 * kv), 32, VDD / 3, 2 * VDD / 3) == -2
     assert loop.trim_code(curve(2 * kv), 32, VDD) == 0
 
 
 def test_trim_code_scales_with_n_and_window():
-    # 16 counts: round(368 / 16) - 12 = 11, and round(356.5 / 16) - 12 = 10 at N = 31
-    kv = 16 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
-    assert loop.trim_code(curve(kv), 32, VDD) == 11
-    assert loop.trim_code(curve(kv), 31, VDD) == 10
-    assert loop.trim_code(curve(kv), 32, VDD, window=2048) == 11
+    # 20 counts: round(491 / 20) - 12 = 13, and round(475.7 / 20) - 12 = 12 at N = 31
+    kv = 20 * 16 * loop.REFERENCE_HZ / 1024 / 0.4
+    assert loop.trim_code(curve(kv), 32, VDD) == 13
+    assert loop.trim_code(curve(kv), 31, VDD) == 12
+    assert loop.trim_code(curve(kv), 32, VDD, window=2048) == 13
 
 
 def test_trim_code_clips_high_and_refuses_a_flat_band():

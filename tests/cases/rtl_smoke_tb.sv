@@ -5,7 +5,7 @@ module rtl_smoke_tb;
 
   localparam real CLK_HALF_PS = 6400.0;
   localparam real KV_MHZ_PER_V = 180.0;
-  localparam real TRIM_K32 = 368.0;
+  localparam real TRIM_K32 = 491.0;
 
   logic       clk_logic = 1'b0;
   logic       rst_n;

@@ -3,7 +3,7 @@
 
 module rtl_trim_tb;
 
-  localparam real TRIM_K32 = 368.0;
+  localparam real TRIM_K32 = 491.0;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
