@@ -112,6 +112,44 @@ def lock_point(controls, frequencies, target):
     return vctrl, float(slope)
 
 
+# Trim over the reachable bands
+def trim_spread(parameters, bands):
+    """Kv between the measured taps and the trim's code before the clip, in each of BANDS at each N.
+
+    Returns the lowest and highest code and Kv as figures, and {band: (Kv in Hz/V, {N: code})}.
+    """
+    low, high = (parameters["tap_v"].get(tap) for tap in ("lo", "hi"))
+    if low is None or high is None or not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+        raise measure.MeasurementError(f"the taps read lo {low} and hi {high} V, not two rising voltages")
+    if not bands:
+        raise measure.MeasurementError("no bands to trim in")
+    gains = {}
+    for band in bands:
+        points = parameters["vco"].get(band, [])
+        if len(points) < 2:
+            raise measure.MeasurementError(f"band {band} has no curve")
+        controls = np.array([point[0] for point in points], dtype=float)
+        frequencies = np.array([point[1] for point in points], dtype=float)
+        if not np.all(np.isfinite(controls) & np.isfinite(frequencies)) or np.any(np.diff(controls) <= 0):
+            raise measure.MeasurementError(f"band {band} has a garbled curve: {points}")
+
+        # interp would hold the end value beyond the curve, so the taps must lie on it
+        if not (controls[0] <= low and high <= controls[-1]):
+            raise measure.MeasurementError(f"band {band}'s curve from {controls[0]:.3f} to {controls[-1]:.3f} V "
+                                           f"does not span the taps at {low:.3f} and {high:.3f} V")
+        gain = float(np.interp(high, controls, frequencies) - np.interp(low, controls, frequencies)) / (high - low)
+        if gain <= 0:
+            raise measure.MeasurementError(f"band {band} falls by {-gain / 1e6:.1f} MHz/V between the taps")
+        fit = {"table_v": controls.tolist(), "table_hz": frequencies.tolist()}
+        gains[band] = (gain, {ratio: loop.unclipped_trim_code(fit, ratio, low, high) for ratio in RATIOS})
+
+    codes = [code for _, by_ratio in gains.values() for code in by_ratio.values()]
+    slopes = [gain for gain, _ in gains.values()]
+    figures = {"trim_code_min": min(codes), "trim_code_max": max(codes),
+               "trim_kv_min_mhz_per_v": min(slopes) / 1e6, "trim_kv_max_mhz_per_v": max(slopes) / 1e6}
+    return figures, gains
+
+
 # Loop filter from its admittance
 def fit_filter(frequency, admittance):
     """R, C1 and C2 of a shunt C2 beside R in series with C1, from the complex admittance.
@@ -831,7 +869,7 @@ def measure_blocks(folder, vdd, ratios=RATIOS):
     finally:
         pool.shutdown(cancel_futures=True)
 
-    parameters = {"vdd": vdd, "fref_hz": REFERENCE_HZ, "vco": table, "search": search}
+    parameters = {"vdd": vdd, "fref_hz": REFERENCE_HZ, "vco": table, "search": search, "bands": bands}
     for name in ("pump", "detector", "taps", "filter", "start"):
         parameters.update(results[name])
     parameters["divider_delay_s"] = results["divider"]
@@ -958,6 +996,10 @@ def model_figures(cold, relocks):
 def model_bench(folder, vdd):
     binary = build_model(folder)
     parameters = measure_blocks(folder / "blocks", vdd)
+    spread, gains = trim_spread(parameters, parameters["bands"])
+    for band, (gain, codes) in gains.items():
+        log(f"band {band:2d}: {gain / 1e6:.1f} MHz/V between the taps, trim code before the clip "
+            f"{codes[32]} at N = 32 and {codes[31]} at N = 31")
     path = write_parameters(folder, parameters)
     log(f"wrote {path}")
     runs = [(f"cold_n{ratio}", {"scenario": "cold", "rate": ratio}, COLD_FIGURES) for ratio in RATIOS]
@@ -965,7 +1007,13 @@ def model_bench(folder, vdd):
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         results = list(pool.map(lambda run: run_model(binary, path, *run)[0], runs))
     cold = dict(zip(RATIOS, results[:len(RATIOS)]))
-    return measured_figures(parameters), model_figures(cold, results[len(RATIOS):])
+    measured = measured_figures(parameters)
+    model = model_figures(cold, results[len(RATIOS):])
+
+    # the codes come from the trim's formula, the gains from the measured curves
+    model.update((name, spread[name]) for name in ("trim_code_min", "trim_code_max"))
+    measured.update((name, spread[name]) for name in ("trim_kv_min_mhz_per_v", "trim_kv_max_mhz_per_v"))
+    return measured, model
 
 
 # Settling run against the model's step response

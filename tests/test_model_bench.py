@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import model  # noqa: E402
-from laoclockgen import measure  # noqa: E402
+from laoclockgen import measure, spice  # noqa: E402
 
 PERIOD = model.REFERENCE_PERIOD
 STEP = 200e-12
@@ -319,6 +319,98 @@ def test_search_band_and_reachable_bands():
     assert model.search_band(centres, 6e9) == 0
     assert model.search_band(centres, 4e9) == 15
     assert model.reachable_bands(centres, [5.0e9, 4.84375e9]) == [6, 7, 8, 9, 10, 11]
+
+
+# Trim over the reachable bands
+COUNT_HZ = 16 * model.REFERENCE_HZ / 1024
+TAP_LO, TAP_HI = 0.41, 0.79
+
+
+def tap_curve(counts, start=5.0e9):
+    """Curve with COUNTS between the taps at 0.41 and 0.79 V, and half that slope outside them."""
+    slope = counts * COUNT_HZ / (TAP_HI - TAP_LO)
+    return [(0.25, start - slope / 2 * 0.16), (TAP_LO, start), (0.6, start + slope * 0.19),
+            (TAP_HI, start + slope * 0.38), (0.95, start + slope * 0.38 + slope / 2 * 0.16)]
+
+
+def trim_parameters(curves):
+    table = {band: [(0.6, 5.35e9 - band * 50e6)] for band in range(16)}
+    table.update(curves)
+    return {"vdd": 1.2, "tap_v": {"lo": TAP_LO, "mid": 0.6, "hi": TAP_HI}, "vco": table}
+
+
+@pytest.fixture
+def constant(monkeypatch):
+    # hold K at 491 so that the codes worked out below do not follow the constant in loop.py
+    monkeypatch.setattr(model.loop, "TRIM_K32", 491)
+
+
+def test_trim_spread_known_answer(constant):
+    # K is 491 at N = 32 and 475.66 at N = 31; the code before the clip is round(K / dcount) - 12
+    #   28 counts: round(17.54) - 12 = 6 and round(16.99) - 12 = 5
+    #   20 counts: round(24.55) - 12 = 13 and round(23.78) - 12 = 12
+    #   44 counts: round(11.16) - 12 = -1 and round(10.81) - 12 = -1
+    # Kv between the taps is counts x 2.4414 MHz / 0.38 V: 179.89, 128.49 and 282.69 MHz/V.
+    # Ideal taps at 0.4 and 0.8 V would read 2.5 % lower, and half or twice the slope moves every code.
+    parameters = trim_parameters({5: tap_curve(28), 6: tap_curve(20), 7: tap_curve(44)})
+    figures, gains = model.trim_spread(parameters, [5, 6, 7])
+    assert gains[5][0] == pytest.approx(179.893e6, rel=1e-5)
+    assert gains[6][0] == pytest.approx(128.495e6, rel=1e-5)
+    assert gains[7][0] == pytest.approx(282.689e6, rel=1e-5)
+    assert {band: codes for band, (_, codes) in gains.items()} == {
+        5: {32: 6, 31: 5}, 6: {32: 13, 31: 12}, 7: {32: -1, 31: -1}}
+    assert figures == pytest.approx({"trim_code_min": -1, "trim_code_max": 13,
+                                     "trim_kv_min_mhz_per_v": 128.495, "trim_kv_max_mhz_per_v": 282.689},
+                                    rel=1e-5)
+
+
+@pytest.mark.parametrize("counts, bands", [((20, 28), [5, 6]), ((28, 20), [5, 6]), ((20, 28), [6, 5])])
+def test_trim_spread_takes_the_extremes_in_either_order(constant, counts, bands):
+    # the highest code is 13 from 20 counts at N = 32, the lowest 5 from 28 counts at N = 31
+    parameters = trim_parameters({5: tap_curve(counts[0]), 6: tap_curve(counts[1])})
+    figures, gains = model.trim_spread(parameters, bands)
+    assert list(gains) == bands
+    assert figures["trim_code_min"] == 5
+    assert figures["trim_code_max"] == 13
+    assert figures["trim_kv_min_mhz_per_v"] == pytest.approx(128.495, rel=1e-5)
+    assert figures["trim_kv_max_mhz_per_v"] == pytest.approx(179.893, rel=1e-5)
+
+
+@pytest.mark.parametrize("change, bands", [
+    (lambda values: None, [5, 8]),
+    (lambda values: values["vco"].pop(6), [5, 6]),
+    (lambda values: None, []),
+    (lambda values: values["vco"].__setitem__(6, tap_curve(-20)), [5, 6]),
+    (lambda values: values["vco"].__setitem__(6, tap_curve(0)), [5, 6]),
+    (lambda values: values["vco"].__setitem__(6, tap_curve(20)[2:]), [5, 6]),
+    (lambda values: values["vco"].__setitem__(6, tap_curve(20)[::-1]), [5, 6]),
+    (lambda values: values["vco"][6].__setitem__(2, (0.6, float("nan"))), [5, 6]),
+    (lambda values: values["tap_v"].update(lo=TAP_HI, hi=TAP_LO), [5, 6]),
+    (lambda values: values["tap_v"].pop("hi"), [5, 6]),
+])
+def test_trim_spread_refuses_missing_or_garbled_bands(constant, change, bands):
+    values = trim_parameters({5: tap_curve(28), 6: tap_curve(20)})
+    change(values)
+    with pytest.raises((measure.MeasurementError, spice.SimulationError)):
+        model.trim_spread(values, bands)
+
+
+def test_model_bench_prints_the_codes_with_the_model(constant, monkeypatch, tmp_path):
+    parameters = trim_parameters({5: tap_curve(28), 6: tap_curve(20)})
+    parameters["bands"] = [5, 6]
+    cold = {name: 0.0 for name in model.COLD_FIGURES}
+    monkeypatch.setattr(model, "build_model", lambda folder: tmp_path / "pll_model.vvp")
+    monkeypatch.setattr(model, "measure_blocks", lambda folder, vdd: parameters)
+    monkeypatch.setattr(model, "write_parameters", lambda folder, values: tmp_path / "model_params.txt")
+    monkeypatch.setattr(model, "run_model", lambda binary, path, name, *rest: (
+        dict(cold) if name.startswith("cold") else {"relock_us": 2.0}, []))
+    monkeypatch.setattr(model, "measured_figures", lambda values: {"tap_lo_v": values["tap_v"]["lo"]})
+    measured, figures = model.model_bench(tmp_path, 1.2)
+    assert (figures["trim_code_min"], figures["trim_code_max"]) == (5, 13)
+    assert "trim_kv_min_mhz_per_v" not in figures
+    assert measured["trim_kv_min_mhz_per_v"] == pytest.approx(128.495, rel=1e-5)
+    assert measured["trim_kv_max_mhz_per_v"] == pytest.approx(179.893, rel=1e-5)
+    assert "trim_code_max" not in measured
 
 
 def test_lock_point_known_answer():
