@@ -38,6 +38,7 @@ model:
 
 # Model under Verilator, for the bring-up code
 model-verilator:
+	mkdir -p build/model/verilator
 	verilator --binary --timing --top-module pll_model_tb -Mdir build/model/verilator model/*.sv rtl/*.sv
 
 # Self-checking logic bench around the model, with the reset test

@@ -81,6 +81,14 @@ def record_whole(corner, folder=None):
     }
 
 
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def printed_lines(path):
+    """{name: value} of the 'name = value' lines that a bench printed into PATH."""
+    return {name: float(value) for name, value in FIGURE_LINE.findall(Path(path).read_text(errors="replace"))}
+
+
 CPU_LINE = re.compile(r"^cpu_s = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
@@ -105,11 +113,16 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
             rows = list(csv.DictReader(handle))
     text = Path(log).read_text()
     points = printed_points(text, bench, corner)
+    figures = dict(next(iter(points.values())))
+
+    # the summary line stops after some thirty figures, so a one-point run takes every line the bench printed
+    if len(points) == 1 and (folder / "command.log").is_file():
+        figures.update(printed_lines(folder / "command.log"))
     record = {
         "command": f"signoff sim {config} {bench} --corner {corner}",
         "source": "schematic",
-        "figures": next(iter(points.values())),
-        "rows": {row["row"]: float(row["value"]) for row in rows if row.get("value")},
+        "figures": figures,
+        "rows": {row["row"]: float(row["value"]) for row in rows if row.get("value") and row.get("where") == corner},
         "cells_sha256": cells_hash(folder) if folder.is_dir() else None,
     }
     if len(points) > 1:
@@ -164,9 +177,9 @@ def record_report(out):
     totals = {bench: round(sum(runs.values()), 1) for bench, runs in cpu.items()}
     printed = {}
     for log in sorted(Path(out).glob("spec/*/*/command.log")):
-        lines = re.findall(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+        lines = printed_lines(log)
         if lines:
-            printed.setdefault(log.parent.parent.name, {})[log.parent.name] = {name: float(value) for name, value in lines}
+            printed.setdefault(log.parent.parent.name, {})[log.parent.name] = lines
     faults = {}
     for log in sorted(Path(out).glob("faults/*/**/command.log")):
         values = cpu_lines(log)

@@ -135,8 +135,9 @@ Findings of the review of the first cut
      - serious
      - Pump unit 0.5 Iref (Icp 121 to 273 uA at typical), K scaled by N and
        by the trim window. K was 420 for 2.0 MHz at typical from the pump's
-       DC current, and is 368 since the model takes the pump's larger gain
-       under short pulses (1.15 at typical, 1.31 at fast).
+       DC current, and was 368 once the model took the pump's larger gain
+       under short pulses (1.15 at typical, 1.31 at fast). It is 491 with
+       the filter of finding 22.
      - loop_bandwidth rows at every corner (model bench, 1.84 to
        2.39 MHz in records model_typical, model_slow and model_fast);
        logic bench cases for the fast corner's lowest band with a count one
@@ -202,6 +203,80 @@ Findings of the review of the first cut
      - minor
      - K is scaled by the trim window too.
      - Logic bench case with a 2048-cycle trim window.
+
+Findings of the review of the logic, model and corners
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With K = 368 every corner trimmed to code 1 or 2, so a count
+       difference above 32 clipped the code at 0 and set cal_fail on a good
+       part.
+     - serious
+     - The zero resistor at 12.4 kohm, C1 at 25.7 pF and vctrl at 1.71 pF
+       (C1 and C2 raised by 4/3, so R x Icp and the time constants hold at a
+       code near 6), and K = 491.
+     - Project rows trim_code_low and trim_code_high on the model bench,
+       which takes Kv between the measured taps in every band the search
+       can pick at N = 32 and 31 and applies the trim's formula before the
+       clip, at every corner and crossing.
+   * - 23
+     - Three of five slips planted in the logic passed the logic bench.
+     - serious
+     - Not done yet. The bench is to check the code against the formula from
+       its own counts, the stored band and code after a change of N, and a
+       loss of lock seen only in the divhalf count.
+     - Listed in ``signoff/pending`` (logic_bench_checks).
+   * - 24
+     - The whole loop settles 45 ps away from the settling run.
+     - serious
+     - Not done yet. The cause is to be isolated by a run of its own.
+     - Listed in ``signoff/pending`` (pump_lock_offset).
+   * - 25
+     - Halving the settling run's 50 ps step moved the fast corner's
+       settled error from -21.4 to -14.8 ps.
+     - moderate
+     - Not done yet. The step is to be chosen so that halving it moves the
+       settled error and wander by less than 1 ps.
+     - Listed in ``signoff/pending`` (pump_lock_offset).
+   * - 26
+     - A temperature move after calibration can take vctrl out of range,
+       and the VCO follows the supply.
+     - serious
+     - Not done yet. A lock point nearer mid, Kv held over a wider vctrl
+       range and a VCO current that does not follow vdd.
+     - ``make drift``, listed in ``signoff/pending``
+       (drift_after_calibration).
+   * - 27
+     - ``make model-verilator`` failed on a clean clone, because its build
+       folder's parent did not exist.
+     - minor
+     - Every target makes its own folders.
+     - Each target of the README run once from a clean clone, with its exit
+       code (record readme_targets).
+   * - 28
+     - The prescaler holds two ideal ammeters, which LVS cannot match.
+     - serious
+     - With the prescaler's layout.
+     - Listed in ``signoff/pending`` (prescaler_layout).
+   * - 29
+     - The parts still to build do not fit the CPU budget.
+     - serious
+     - With the flow, noise and spur work.
+     - Listed in ``signoff/pending`` (ci_cpu_budget).
+   * - 30
+     - The README is a run log as much as a user guide.
+     - minor
+     - Not done yet. The verification narrative moves to a page of its own.
+     - Listed in ``signoff/pending`` (readme_user_guide).
 
 Cases of the second reading
 ---------------------------

@@ -77,7 +77,7 @@ def test_bandwidth_follows_gain_and_ratio(model):
 
 def test_phase_step_starts_at_the_step_and_corrects(model):
     print("a 200 ps step at N = 32 in band 6: the divider lags by 200 ps and catches up")
-    code, text = run(model, TYPICAL, scenario="step", rate=32, band=6, code=2, step_ps=200, cycles=40)
+    code, text = run(model, TYPICAL, scenario="step", rate=32, band=6, code=6, step_ps=200, cycles=40)
     assert code == 0
     errors = [float(value) for value in re.findall(r"^error \d+ (\S+)$", text, re.MULTILINE)]
     assert len(errors) == 40

@@ -121,7 +121,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The logic bench failed 11 checks on the measured parameter sets.** With the model bench's own parameter files in place of the typed interim sets, the model's assertion that vctrl stays within 0.25 V to vdd - 0.25 V in lock fired in the stale-code relock and loss-of-lock cases at every corner. In each, a shift of the VCO table moved vctrl out of range while lock was still high, in the cycles before the lock detector could see the disturbance (its window is 64 reference cycles). Fix: the assertion fires once vctrl has been outside its range with lock high for 64 reference cycles, so a lock held outside the range is still caught (record logic_typical).
 
-**The bandwidth after trim read low.** The model's loop figures took the pump's DC current, so with the gain under pulses the loop ran 15 % wider at typical and slow and 31 % wider at fast, 2.66 MHz at fast and N = 31 against the 2.5 MHz row. Fix: bw_mhz and pm_deg use the small-signal gain I (1 + E / (I tau)), and K went from 420 to 368 for 2.05 MHz at typical. The figures from the DC current are printed beside them (bw_dc_mhz, pm_dc_deg). The codes now sit at 1 and 2 at every corner, so a count difference above 32 clips the code at 0 where it clipped above 36 before. Tried since, in the model bench only: the zero resistor at 12.4 kohm with C1 and C2 raised by 4/3 and K = 491, which keeps R x Icp and the time constants at a code near 6. The trim then ended on codes 6 and 7, the bandwidth stayed within 1.80 to 2.29 MHz with at least 58.9 deg, and the code would clip only above 42 counts (records trim_headroom_typical, trim_headroom_slow, trim_headroom_fast). At typical the settling and cycles runs on transistors met their rows with it (records trim_headroom_settling_typical, trim_headroom_cycles_typical). Not taken yet, because it changes the filter under every loop record.
+**The bandwidth after trim read low.** The model's loop figures took the pump's DC current, so with the gain under pulses the loop ran 15 % wider at typical and slow and 31 % wider at fast, 2.66 MHz at fast and N = 31 against the 2.5 MHz row. Fix: bw_mhz and pm_deg use the small-signal gain I (1 + E / (I tau)), and K went from 420 to 368 for 2.05 MHz at typical. The figures from the DC current are printed beside them (bw_dc_mhz, pm_dc_deg). The codes now sit at 1 and 2 at every corner, so a count difference above 32 clips the code at 0 where it clipped above 36 before. Tried since, in the model bench only: the zero resistor at 12.4 kohm with C1 and C2 raised by 4/3 and K = 491, which keeps R x Icp and the time constants at a code near 6. The trim then ended on codes 6 and 7, the bandwidth stayed within 1.80 to 2.29 MHz with at least 58.9 deg, and the code would clip only above 42 counts (records trim_headroom_typical, trim_headroom_slow, trim_headroom_fast). At typical the settling and cycles runs on transistors met their rows with it (records trim_headroom_settling_typical, trim_headroom_cycles_typical). It is taken now, and the model bench holds the trim code before the clip inside 0 to 15 over every band the search can pick (project rows trim_code_low and trim_code_high).
 
 ## Prescaler wells
 
