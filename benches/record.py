@@ -244,7 +244,8 @@ def main():
         if arguments.note:
             record["note"] = arguments.note
         name = arguments.name or name
-        if arguments.bench == "model":
+        # the logic bench takes the parameter sets of the three corners, never a crossing's
+        if arguments.bench == "model" and arguments.config == "signoff/laoclockgen.toml":
             target = logic_parameters(arguments.out, arguments.corner, name)
             print(f"record: wrote {target.relative_to(ROOT)}")
     record["commit"] = getattr(arguments, "commit", None) or commit()
