@@ -25,13 +25,13 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIOS = {32: (8, 0), 31: (7, 3)}
 PUMP_CODE = 6
 SETTLING_STEP = 200e-12
-# At 100 ps the settling run at typical sat near -35 ps for a hundred cycles and settled only at
-# cycle 176 (record signoff_ci2). At 50 ps it turned at -27 ps, as the model does at -29 ps, and
-# was within 3 ps of its end by cycle 120 at every corner (records settling_*_step50, 160 cycles).
-SETTLING_MAX_STEP = 50e-12
+# A coarse step leaves a slow tail of its own. At 50 ps the fast corner held near -30 ps for some
+# 35 cycles and read 9.3 ps of wander (record settling_fast_centred). At 25 ps and at 12.5 ps its
+# settled error was -10.7 and -9.8 ps and its wander 1.4 and 1.6 ps (records settling_fast_step25c,
+# settling_fast_step12c).
+SETTLING_MAX_STEP = 25e-12
 WANDER_CYCLES = 20
-# In record signoff_ci4 the wander over the last 20 of 140 cycles was 0.9 / 2.7 / 1.8 ps
-# (typical / slow / fast); at fast it would have read 8.1 ps after 130.
+# At 25 ps the wander over the last 20 of 140 cycles was 2.6 / 1.7 / 1.4 ps (typical / slow / fast)
 SETTLING_CYCLES = 140
 CYCLES_ENABLED = 10
 CYCLES_OFFSET = 50e-12
