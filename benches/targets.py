@@ -25,7 +25,7 @@ def run_target(clone, words, log_folder):
     print(f"targets: make {' '.join(words)}", flush=True)
     started = time.time()
     with open(log, "w") as handle:
-        result = subprocess.run(["make"] + words, cwd=clone, stdout=handle, stderr=subprocess.STDOUT,
+        result = subprocess.run(["make", "--no-print-directory"] + words, cwd=clone, stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
     minutes = (time.time() - started) / 60
     line = last_line(log.read_text(errors="replace"))
