@@ -244,9 +244,11 @@ Findings of the review of the logic, model and corners
      - Halving the settling run's 50 ps step moved the fast corner's
        settled error from -21.4 to -14.8 ps.
      - moderate
-     - Not done yet. The step is to be chosen so that halving it moves the
-       settled error and wander by less than 1 ps.
-     - Listed in ``signoff/pending`` (pump_lock_offset).
+     - The settling run takes a largest step of 25 ps. At fast, halving it
+       to 12.5 ps moved the settled error from -10.7 to -9.8 ps and the
+       wander from 1.4 to 1.6 ps.
+     - Records settling_fast_step25c and settling_fast_step12c, with the
+       loop filter of finding 22.
    * - 26
      - A temperature move after calibration can take vctrl out of range,
        and the VCO follows the supply.

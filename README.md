@@ -57,25 +57,28 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 Record signoff_ci4 holds the clean-clone run of `.ci/run` at commit c09fa86, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run there takes a largest time step of 50 ps, where the earlier runs took 100 ps, which had left a slow tail of its own (`doc/failures.md`); the model now stays within 9.5 % of the step against 17.8 % before. At fast the 50 ps step still holds the phase error near -30 ps for some 30 cycles, which a 25 ps run does not (record settling_fast_step25), so `signoff/pending` lists it under pump_lock_offset.
 
-The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.5 to 2.1 fC over tau = 44 to 91 ps (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.31 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.05 MHz at typical. From the DC current alone the bandwidth would read 1.80 / 1.62 MHz at typical (printed as bw_dc_mhz).
+The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.8 to 2.5 fC over tau = 43 to 72 ps at the trimmed code (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.26 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.0 MHz at typical. From the DC current alone the bandwidth would read 1.77 / 1.60 MHz at typical (printed as bw_dc_mhz).
 
 The whole transistor loop of `make loop` closes on a settled oscillator with a 200 ps step and runs until the wander limit is met.
 
-| Corner | Cycles to the wander limit | Wander (ps) | Static phase error (ps) | Frequency error (ppm) | Pump code, K | CPU-minutes | Model within, of the step | Record |
+| Corner | Cycles to the wander limit | Wander (ps) | Static phase error (ps) | Frequency error (ppm) | Pump code | CPU-minutes | Model within, of the step | Record |
 |---|---|---|---|---|---|---|---|---|
-| typical | 60 | 3.4 | -48.7 | 24 | 3, K = 420 | 74 | 17.9 % | loop_typical, loop_typical_model |
-| slow | 70 | 1.1 | -55.4 | 3.0 | 2, K = 368 | 74 | 24.9 % | loop_slow, loop_slow_model |
-| fast | 50 | 2.3 | -56.2 | 8.6 | 3, K = 420 | 63 | 11.1 % | loop_fast, loop_fast_model |
+| typical | 50 | 4.2 | -51.7 | 6.5 | 6 | 36 | 19.7 % | loop_typical, loop_typical_model |
+| slow | 60 | 2.4 | -50.5 | 11.9 | 6 | 42 | 31.0 % | loop_slow, loop_slow_model |
+| fast | 50 | 4.3 | -53.5 | 27.2 | 6 | 38 | 14.6 % | loop_fast, loop_fast_model |
 
-No divider period was off N in any of them. The model's response is that of the present model from each record's own band, code and vctrl (`benches/loop_compare.py`). Its largest difference at slow comes from the static phase error, which the model puts at -25 ps.
+The three runs ran side by side on commit 3459781, with K = 491.
+No divider period was off N in any of them. The model's response is that of the present model from each record's own band, code and vctrl (`benches/loop_compare.py`). Its largest difference comes from the static phase error, which the model puts at -23 to -38 ps against about -51 ps on transistors. The design review lists that offset as open, and `signoff/pending` carries it under pump_lock_offset.
 
 The trimmed pump code and the bandwidth it gives, from the model bench:
 
-| Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Gain under pulses | Record |
-|---|---|---|---|---|---|---|
-| typical | 6 / 9 | 162 / 140 | 2 / 2 | 142 | 1.15 | model_typical |
-| slow | 8 / 11 | 190 / 163 | 2 / 2 | 119 | 1.16 | model_slow |
-| fast | 2 / 5 | 156 / 153 | 1 / 2 | 156 / 168 | 1.31 | model_fast |
+| Corner | Band N = 32 / 31 | Kv at the lock point (MHz/V) | Code N = 32 / 31 | Icp (uA) | Gain under pulses | Codes over every band the search can pick | Record |
+|---|---|---|---|---|---|---|---|
+| typical | 6 / 9 | 162 / 140 | 6 / 6 | 182 | 1.15 | 5 to 8 | model_typical |
+| slow | 8 / 11 | 190 / 163 | 7 / 7 | 161 | 1.16 | 5 to 8 | model_slow |
+| fast | 2 / 5 | 156 / 153 | 6 / 6 | 216 | 1.26 | 5 to 7 | model_fast |
+
+The last column applies the trim's formula, before the clip, to Kv between the measured taps of each band the search can end on at N = 32 and 31 (with its neighbours), so it shows how far the code is from clipping. At the crossings it reads 6 to 9 (ss, -40 C, 1.26 V), 5 to 7 (ff, 125 C, 1.14 V), 6 to 8 (ss with low passives) and 5 to 7 (ff with high passives) (records model_ss_cold_high, model_ff_hot_low, model_ss_bcs, model_ff_wcs). At ss, -40 C, 1.14 V the model bench stops at the divider-delay fit, because the prescaler miscounts there (record model_ss_cold_low, listed under crossings_divider).
 
 The project adds rows of its own.
 
@@ -119,7 +122,7 @@ Set enable and write start. The logic then runs the steps below, and lock rises 
 | Close the loop | N of the rate, tap off, loopen high | |
 | Lock wait | 256 quiet reference cycles, 8 us timeout with one retry | about 2 us |
 
-The whole sequence takes 34 to 35 us at every corner in the model. K is 368 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.05 MHz at typical from the measured pump under pulses, filter and Kv. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.3 to 41.9 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
+The whole sequence takes 34 to 35 us at every corner in the model. K is 491 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.01 MHz at typical from the measured pump under pulses, filter and Kv. The typical lock point trims to code 6, so Kv can move 30 % either way before the code clips. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.3 to 41.9 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
 
 ## Getting started
 

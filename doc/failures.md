@@ -113,6 +113,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The settling run's largest time step made its own slow tail.** With a largest step of 100 ps the transistor settling run at typical turned at -46 ps, sat near -35 ps from cycle 40 to 140 with C1 still discharging by about 0.04 mV a cycle, and only then moved to -3 ps by cycle 176 (record signoff_ci2). The net charge that C1 and vctrl took in each cycle scattered by about 1 fC from cycle to cycle at the same phase error. A copy of that deck with every node saved showed no pump or bias node moving by more than 1 mV over those cycles. The same deck with a largest step of 50 ps turned at -27 ps, where the model turns at -29 ps. A grid of forced time points every 25 ps around each reference edge, with 100 ps between, still turned at -36 ps, which points at the long steps between the pulses. These three probes ran outside the bench at typical, on the deck of record signoff_ci2, and were not kept. Fix: the settling run takes 50 ps. It was within 3 ps of its end by cycle 120 at every corner, and the model stays within 9.3 / 8.7 / 11.0 % of the step (typical / slow / fast), against 17.8 / 17.0 / 10.2 % before (records settling_typical_step50, settling_slow_step50, settling_fast_step50). A cycle costs about 4.5 CPU-seconds against 3.5, because the coarse steps were often rejected. The run now holds 140 reference cycles instead of 220. The late move that the note above puts down to the pump or its bias was this error, at least in the settling run. At fast the run still settles at -30 ps, where the model settles at -9 ps. With KLU in the settling deck as well (record signoff_ci4), the fast run held near -30 ps from cycle 80 to 110 and then moved to -21 ps by cycle 124, the pattern that the 100 ps step gave at typical, so the wander over the last 20 cycles reads 1.8 ps at 140 cycles but 8.1 ps at 130. The same run at fast with a 25 ps step fell smoothly from -47 ps at cycle 40 to -14.4 ps at cycle 136, with no hold, ended at -14.8 ps, and put the model within 5.5 % of the step (record settling_fast_step25), so 50 ps is still too coarse at fast. Not fixed: 25 ps at every corner would add about 4 CPU-minutes a corner to a run that is at its budget.
 
+**The settling run at fast missed its wander limit once the trim was centred.** With the new loop filter and code 6, the 50 ps run at fast held near -30 ps from cycle 60 to 95 and then moved to -9 ps, so the wander over the last 20 cycles read 9.3 ps against 5 (record settling_fast_centred). Fix: the settling run takes a largest step of 25 ps. At fast it then read 1.4 ps of wander and a settled error of -10.7 ps, and at 12.5 ps 1.6 ps and -9.8 ps, so halving the step moves both by less than 1 ps (records settling_fast_step25c, settling_fast_step12c). At typical and slow it read 2.6 and 1.7 ps (records settling_typical_step25c, settling_slow_step25c). A corner took 666 to 738 CPU-seconds at 25 ps against 623 to 642 at 50 ps in the same session.
+
 **A 5 ps step in the cycles run.** To save CPU time, the cycles run was tried with a largest step of 5 ps against 4 ps. At typical every figure stayed within 0.3 % (record cycles_typical_step5). At slow, though, the lag run's phase error moved away from zero, from -50.8 to -53.6 ps, where the 4 ps run had moved from -49.2 to -42.6 ps (records cycles_slow_step5, cycles_slow). The run keeps 4 ps.
 
 **Operating points lost at ss, -40 C, 1.26 V.** The settling bench at this crossing failed twice before its transistor run: first the pump-charge deck, then the first-edge deck, each with the time step collapsing on the reference input at the operating point (record settling_ss_cold_high_attempt2). Fix: both decks take the settling run's 1 Tohm shunts and gmin of 1e-11 S.
