@@ -58,12 +58,13 @@ crossings:
 
 plots: vco-plot settling-plot
 
-# The plot runs the sweep again on the header and cells that signoff sim wrote
+# The plot runs the sweep again on the header and cells that signoff sim wrote. Their paths must be
+# absolute, because ngspice runs in the plot's own folder.
 VCO_RUN := build/signoff/laoclockgen.sim.vco/spec/vco/typical
 
 vco-plot:
 	signoff sim $(CONFIG) vco --corner typical --samples 0
-	SIGNOFF_HEADER=$(VCO_RUN)/header.spice SIGNOFF_NETLIST=$(VCO_RUN)/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_CORNER=typical \
+	SIGNOFF_HEADER=$(CURDIR)/$(VCO_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(VCO_RUN)/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_CORNER=typical \
 	SIGNOFF_DIR=build/work/vco-plot $(PYTHON) benches/vco.py --plot doc/vco_tuning.png
 
 settling-plot:

@@ -168,4 +168,4 @@ The CPU figures are each bench's own cpu_s in the clean-clone run of record sign
 - `doc/design_review.rst` keeps the review of the plan and of the first cut, and the run that covers each finding.
 - `doc/failures.md` keeps each design failure with its cause and fix.
 - `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made on the first cut's VCO. `make vco-plot` makes it again.
-- `doc/settling.png` shows the lock transient of the settling run at typical beside the model's response, from `benches/plot_settling.py` (record settling_typical_plot, 140 cycles at a 50 ps step; `make settling-plot` makes it again).
+- `doc/settling.png` shows the lock transient of the settling run at typical beside the model's response, from `benches/plot_settling.py`, made by `make settling-plot` in record readme_targets (140 cycles at a 25 ps step).
