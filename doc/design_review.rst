@@ -113,7 +113,8 @@ Findings of the review of the first cut
      - serious
      - The VCO bench drives vctrl through the loop filter block. The
        varactors sit behind 1.35 kohm and 0.25 pF inside the VCO, and C2 is
-       0.28 pF so that vctrl carries 1.28 pF.
+       0.28 pF so that vctrl carries 1.28 pF (0.71 pF and 1.71 pF since
+       finding 22).
      - vco bench figure vctrl_ripple_mv (2.2 to 3.6 mV); the model bench
        measures the capacitance on vctrl.
    * - 12
@@ -182,12 +183,12 @@ Findings of the review of the first cut
      - The zero-offset and N = 31 cycles runs went, the divider bench
        keeps N = 8 and 31, and every bench prints cpu_s. The lag run goes on
        in a forked copy of the open loop's process instead of running it
-       again. The settling run takes 140 cycles at a 50 ps step, KLU solves
-       the whole-loop and settling decks, and the block measurements, pfd,
-       pump and prescaler runs are shorter.
-     - The CPU figures in the README (record signoff_ci4). The whole run
-       took 240.03 CPU-minutes, two seconds over 240, and stays listed in
-       ``signoff/pending`` (ci_cpu_budget).
+       again. The settling run takes 140 cycles, KLU solves the whole-loop
+       and settling decks, and the block measurements, pfd, pump and
+       prescaler runs are shorter.
+     - The CPU figures in the README. The whole run took 167.7
+       CPU-minutes, faults included (record signoff_ci5), against 240.03
+       in record signoff_ci4.
    * - 20
      - ``make loop`` never settled, because the oscillator's warm-up acted
        as a frequency step.
@@ -195,7 +196,7 @@ Findings of the review of the first cut
      - The loop closes only once the open-loop oscillator has settled at
        N times the reference, and the run goes on until the wander limit
        is met.
-     - Records loop_typical, loop_slow and loop_fast, settled after 60, 70
+     - Records loop_typical, loop_slow and loop_fast, settled after 50, 60
        and 50 reference cycles, with the model compared in
        loop_typical_model, loop_slow_model and loop_fast_model.
    * - 21
@@ -272,8 +273,9 @@ Findings of the review of the logic, model and corners
    * - 29
      - The parts still to build do not fit the CPU budget.
      - serious
-     - With the flow, noise and spur work.
-     - Listed in ``signoff/pending`` (ci_cpu_budget).
+     - With the flow, noise and spur work. The whole run now takes 167.7
+       CPU-minutes (record signoff_ci5), which leaves about 70 for them.
+     - The CPU figures of the README.
    * - 30
      - The README is a run log as much as a user guide.
      - minor

@@ -32,30 +32,30 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 | Row of the specification | Limit | Figure | Corner | Source | Record |
 |---|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | vco_typical, signoff_ci4 |
-| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | vco_typical, signoff_ci4 |
-| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | vco_typical, signoff_ci4 |
-| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0; the samples are drawn at typical, and at slow 4 of 10 miscount (listed) | every corner | schematic | signoff_ci4, prescaler_slow_step40 |
-| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci2, signoff_ci4 |
-| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.05 / 1.84 MHz | typical | model | signoff_ci4 |
-| | | 2.21 / 1.98 MHz | slow | model | signoff_ci4 |
-| | | 2.21 / 2.39 MHz | fast | model | signoff_ci4 |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.6 / 58.8 deg | typical / slow / fast | model | signoff_ci4 |
-| Lock from enable, calibration included | at most 50 us | 34.7 / 34.3 / 34.7 us | typical / slow / fast | model | signoff_ci4 |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.3 / 41.7 us | typical / slow / fast | model | signoff_ci4 |
-| Model against the settling run, largest difference | at most 20 % of the step | 9.5 / 8.8 / 8.9 % | typical / slow / fast | model and schematic | signoff_ci4 |
-| Settling run, phase error at the first edge | at least 100 ps | 198.6 ps least | slow | schematic | signoff_ci4 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 0.92 / 2.66 / 1.82 ps | typical / slow / fast | schematic | signoff_ci4 |
-| Settling run, VCO frequency error | at most 100 ppm | 8.2 / 23.0 / 16.6 ppm | typical / slow / fast | schematic | signoff_ci4 |
-| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci4 |
-| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci4 |
-| Total power in lock | at most 36 mW | 12.6 mW | typical | schematic | signoff_ci4 |
-| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci4 |
-| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci4 |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.84 to 2.39 MHz, 2.39 MHz at fast and N = 31 outside | every corner | model | signoff_ci4 |
+| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | signoff_ci5 |
+| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | signoff_ci5 |
+| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | signoff_ci5 |
+| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0; the samples are drawn at typical, and at slow 4 of 10 miscount (listed) | every corner | schematic | signoff_ci5, prescaler_slow_step40 |
+| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci5 |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.01 / 1.80 MHz | typical | model | signoff_ci5 |
+| | | 2.27 / 2.03 MHz | slow | model | signoff_ci5 |
+| | | 2.26 / 2.29 MHz | fast | model | signoff_ci5 |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.0 / 59.1 deg | typical / slow / fast | model | signoff_ci5 |
+| Lock from enable, calibration included | at most 50 us | 34.7 / 34.5 / 34.7 us | typical / slow / fast | model | signoff_ci5 |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.4 / 41.8 us | typical / slow / fast | model | signoff_ci5 |
+| Model against the settling run, largest difference | at most 20 % of the step | 11.2 / 16.5 / 7.2 % | typical / slow / fast | model and schematic | signoff_ci5 |
+| Settling run, phase error at the first edge | at least 100 ps | 200.1 ps least | typical | schematic | signoff_ci5 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 2.58 / 1.66 / 1.37 ps | typical / slow / fast | schematic | signoff_ci5 |
+| Settling run, VCO frequency error | at most 100 ppm | 22.0 / 13.6 / 11.4 ppm | typical / slow / fast | schematic | signoff_ci5 |
+| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci5 |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci5 |
+| Total power in lock | at most 36 mW | 12.7 mW | typical | schematic | signoff_ci5 |
+| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci5 |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci5 |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.80 to 2.29 MHz | every corner | model | signoff_ci5 |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Record signoff_ci4 holds the clean-clone run of `.ci/run` at commit c09fa86, which ended SIGNOFF OPEN with 37 of 42 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there: with the zero resistor at half its length the bandwidth after trim fell to 1.22 / 1.25 / 1.48 MHz and the phase margin to 46.6 / 51.8 / 45.3 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run there takes a largest time step of 50 ps, where the earlier runs took 100 ps, which had left a slow tail of its own (`doc/failures.md`); the model now stays within 9.5 % of the step against 17.8 % before. At fast the 50 ps step still holds the phase error near -30 ps for some 30 cycles, which a 25 ps run does not (record settling_fast_step25), so `signoff/pending` lists it under pump_lock_offset.
+Record signoff_ci5 holds the clean-clone run of `.ci/run` at commit 285f163, which ended SIGNOFF OPEN with 39 of 44 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there. With the zero resistor at half its length the bandwidth after trim fell to 1.20 / 1.29 / 1.51 MHz and the phase margin to 47.2 / 53.0 / 46.7 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run takes a largest time step of 25 ps, because at 50 ps it left a slow tail of its own at the fast corner (`doc/failures.md`). Halving the step again moved the fast corner's settled error and wander by less than 1 ps (records settling_fast_step25c, settling_fast_step12c).
 
 The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.8 to 2.5 fC over tau = 43 to 72 ps at the trimmed code (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.26 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.0 MHz at typical. From the DC current alone the bandwidth would read 1.77 / 1.60 MHz at typical (printed as bw_dc_mhz).
 
@@ -85,14 +85,15 @@ The project adds rows of its own.
 | Project row | Limit | Figure | Corner | Record |
 |---|---|---|---|---|
 | VCO range with 1.5 % to spare | at most 4.728 GHz, at least 5.1156 GHz | 4.712 GHz at ss with low passives, 5.139 GHz at fast | worst of every corner and crossing | vco_ss_bcs, vco_fast |
-| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci4 |
-| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci |
+| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci5 |
+| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci5 |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
-| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci4 |
-| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.7 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci4 |
+| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci5 |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.7 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci5 |
 | Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
+| Trim code before the clip, every band the search can pick | 0 to 15 | 5 to 8 | every corner | signoff_ci5 |
 
 ## Registers
 
@@ -141,31 +142,33 @@ The main job runs the whole loop on transistors. It holds vctrl open-loop until 
 make loop CORNER=typical
 ```
 
-A reference cycle of the whole loop takes about 55 to 66 CPU-seconds, so start it in the background. ngspice runs as a library inside the bench (`libngspice.so.0`), so that a transient can stop, take new source values and go on in one process.
+A reference cycle of the whole loop takes about 40 CPU-seconds, and a run 36 to 42 CPU-minutes (records loop_typical, loop_slow, loop_fast), so start it in the background. ngspice runs as a library inside the bench (`libngspice.so.0`), so that a transient can stop, take new source values and go on in one process.
 
 Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logic` (the logic bench), `make model CORNER=slow` (the model bench at one corner), `make model-verilator` (the model built by Verilator), `make drift` (vctrl over temperature and supply at a fixed band) and `make crossings BENCH=vco` (one bench at every crossing of the corners).
+
+Record readme_targets holds one run of each target from a fresh clone, with `build/` removed before each, and its exit code. Every built target exited 0 there except `make vco-plot`, which failed on relative paths to its header and cells and passed once they were absolute (record readme_targets_vco_plot). `make check` ran as the clean-clone run of record signoff_ci5, and `make loop` as records loop_typical, loop_slow and loop_fast. The targets still to build (prescaler-gds, prescaler-lvs, bringup, budget, datasheet) exit with an error that points at `signoff/pending`.
 
 ## Benches
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
-| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 384 s typical, 372 s slow, 387 s fast |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 69 to 80 s a run, 19 runs in all |
-| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 47 to 95 s a ratio |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 60 to 66 s |
-| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 51 to 67 s a case, four cases |
-| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 164 to 177 s |
-| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes | 405 to 424 s |
-| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 50 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 983 s typical, 919 s slow, 1008 s fast |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1482 s typical, 1582 s slow, 1592 s fast |
-| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 170 s, one run |
-| loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 55 to 66 s a reference cycle |
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 292 to 310 s |
+| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 49 to 59 s a run, 19 runs in all |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 29 to 56 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 36 to 44 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 32 to 43 s a case, four cases |
+| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 96 to 104 s |
+| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick | 286 to 294 s |
+| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 25 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 781 to 812 s |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1022 to 1071 s |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 102 s, one run |
+| loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 36 to 42 CPU-minutes for 50 to 60 cycles, the open loop included |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci4. The whole `signoff run` took 214.8 CPU-minutes and its two faults 25.3 more (4.4 for the logic fault, 20.9 for the filter fault), 240.03 in all against the 240 that CI on two cores allows, two CPU-seconds over, which `signoff/pending` lists. It was 263.3 in record signoff_ci2 and 249.5 in signoff_ci3. Run with little else on the machine, the same benches took 11 to 17 % less CPU time than with eight cores busy (records cycles_slow_klu, settling_typical_klu, pfd_fast_short). The clean-clone run took about 39 minutes on eight cores, 30 of them for the rows and 4.5 for the faults. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci5. The whole `signoff run` took 154.0 CPU-minutes and its two faults 13.7 more (1.8 for the logic fault, 11.9 for the filter fault), 167.7 in all against the 240 that CI on two cores allows. The run took 25.4 minutes on eight cores, and `time` gave 168.6 CPU-minutes of user and system time for the whole of `.ci/run`. The benches that this work did not change (vco, prescaler, pfd, divider, outbuf) took 21 to 42 % less CPU time than in the previous clean-clone run (record signoff_ci4, 240.03 CPU-minutes), so part of the drop comes from the machine, and you should expect the total to move by tens of minutes from one machine to another. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the review of the plan and of the first cut, and the run that covers each finding.
 - `doc/failures.md` keeps each design failure with its cause and fix.
-- `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made on the first cut's VCO. `make vco-plot` makes it again.
+- `doc/vco_tuning.png` shows the tuning curves at typical from `benches/vco.py --plot`, made by `make vco-plot` in record readme_targets_vco_plot.
 - `doc/settling.png` shows the lock transient of the settling run at typical beside the model's response, from `benches/plot_settling.py`, made by `make settling-plot` in record readme_targets (140 cycles at a 25 ps step).
