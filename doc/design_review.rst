@@ -264,7 +264,9 @@ Findings of the review of the logic, model and corners
      - minor
      - Every target makes its own folders.
      - Each target of the README run once from a clean clone, with its exit
-       code (record readme_targets).
+       code (record readme_targets). ``make vco-plot`` failed there on
+       relative include paths and passed once they were absolute (record
+       readme_targets_vco_plot).
    * - 28
      - The prescaler holds two ideal ammeters, which LVS cannot match.
      - serious
