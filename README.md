@@ -164,7 +164,7 @@ Record readme_targets holds one run of each target from a fresh clone, with `bui
 | logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 102 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 36 to 42 CPU-minutes for 50 to 60 cycles, the open loop included |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci5. The whole `signoff run` took 154.0 CPU-minutes and its two faults 13.7 more (1.8 for the logic fault, 11.9 for the filter fault), 167.7 in all against the 240 that CI on two cores allows. The run took 25.4 minutes on eight cores, and `time` gave 168.6 CPU-minutes of user and system time for the whole of `.ci/run`. The benches that this work did not change (vco, prescaler, pfd, divider, outbuf) took 21 to 42 % less CPU time than in the previous clean-clone run (record signoff_ci4, 240.03 CPU-minutes), so part of the drop comes from the machine, and you should expect the total to move by tens of minutes from one machine to another. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci5. The whole `signoff run` took 154.0 CPU-minutes and its two faults 13.7 more (1.8 for the logic fault, 11.9 for the filter fault), 167.7 in all against the 240 that CI on two cores allows. The run took 25.4 minutes on eight cores, and `time` gave 168.6 CPU-minutes of user and system time for the whole of `.ci/run`. The benches that this work did not change (vco, prescaler, pfd, divider, outbuf) took 21 to 42 % less CPU time than in the previous clean-clone run (record signoff_ci4, 240.03 CPU-minutes), so part of the drop comes from the machine, and you should expect the total to move by tens of minutes from one machine to another. A second clean-clone run on commit 81aefac, with nothing else on the machine, gave the same figures in 128.0 CPU-minutes and 17.8 minutes (record signoff_ci6). The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
