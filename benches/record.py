@@ -122,7 +122,8 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
         "command": f"signoff sim {config} {bench} --corner {corner}",
         "source": "schematic",
         "figures": figures,
-        "rows": {row["row"]: float(row["value"]) for row in rows if row.get("value") and row.get("where") == corner},
+        "rows": {row["row"]: float(row["value"]) for row in rows
+                 if row.get("value") and (row.get("where") or "").split(" ")[0] == corner},
         "cells_sha256": cells_hash(folder) if folder.is_dir() else None,
     }
     if len(points) > 1:

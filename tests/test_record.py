@@ -107,13 +107,14 @@ def test_sim_record_takes_every_printed_figure_and_its_own_corner(tmp_path, orde
     values = {"typical": "2.0068", "slow": "2.2707"}
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
-        + "".join(f"loop_bandwidth,{corner},{values[corner]},MHz,schematic\n" for corner in order))
+        + "".join(f"loop_bandwidth,{corner},{values[corner]},MHz,schematic\n" for corner in order)
+        + "".join(f"hot_low,{corner} temp=125 vdd=1.14,{values[corner]},MHz,schematic\n" for corner in order))
     log = tmp_path / "sim.log"
     log.write_text("model typical: cpu_s=290.5, bw_mhz=2.0068, relock_us_31_to_32=1.696 and 88 more\n")
     _, data = record.record_sim(tmp_path, "model", "typical", log)
     assert data["figures"]["trim_code_max"] == 8
     assert data["figures"]["relock_us_31_to_32"] == "1.696 and 88 more"
-    assert data["rows"] == {"loop_bandwidth": 2.0068}
+    assert data["rows"] == {"loop_bandwidth": 2.0068, "hot_low": 2.0068}
 
 
 def whole_run(tmp_path, logs, report=True):
