@@ -18,8 +18,9 @@ cbufp tankp 0 20f
 cbufn tankn 0 20f
 
 * chain
-xdrv vdd 0 tankp clk psdrv
-xps vdd 0 clk mc pout prescaler
+xdrv vdd 0 tankn clk psdrv
+xdrvb vdd 0 tankp clkb psdrv
+xps vdd 0 clk clkb mc pout prescaler
 xcnt vdd 0 pout p0 p1 p2 p3 s0 s1 mc div counters
 xtog vdd 0 div tout toggle
 

@@ -157,8 +157,11 @@ def divider_delay(folder, ratio, frequency, vdd):
 vsupply vdd 0 {vdd:g}
 vtank tank_src 0 sin({vdd / 2:g} 0.4 {frequency:.6e})
 rtank tank_src tank 100
-xdrv vdd 0 tank prescaler_clk psdrv
-xpre vdd 0 prescaler_clk mc prescaler_out prescaler
+vtankn tankn_src 0 sin({vdd / 2:g} -0.4 {frequency:.6e})
+rtankn tankn_src tankn 100
+xdrv vdd 0 tankn prescaler_clk psdrv
+xdrvb vdd 0 tank prescaler_clkb psdrv
+xpre vdd 0 prescaler_clk prescaler_clkb mc prescaler_out prescaler
 xcnt vdd 0 prescaler_out p0 p1 p2 p3 s0 s1 mc div counters
 xtog vdd 0 div divhalf toggle
 cdiv div 0 30f
@@ -813,19 +816,20 @@ def varactor_capacitance(folder, fit, vdd, loads=None):
     twins = ""
     for name, final in (("step", lock + step), ("flat", lock)):
         if loads is None:
-            supplies = f"""xps_{name} vdd 0 clkps_{name} 0 prescaler_out_{name} prescaler
+            supplies = f"""xps_{name} vdd 0 clkps_{name} clkpsb_{name} 0 prescaler_out_{name} prescaler
 cps_{name} prescaler_out_{name} 0 10f
 xbias_{name} vdd 0 vdd 0 0 vctrl_bias_{name} ibias_cp_{name} ibias_vco_{name} ibias_buf_{name} bias
 rcp_{name} ibias_cp_{name} 0 25k
 """
         else:
-            supplies = (f"cps_{name} clkps_{name} 0 25f\n"
+            supplies = (f"cps_{name} clkps_{name} 0 30f\ncpsb_{name} clkpsb_{name} 0 10f\n"
                         + vco.feed_resistors(loads, "vdd", f"ibias_vco_{name}", f"ibias_buf_{name}", f"_{name}"))
         twins += f"""vctl_{name} vctrl_{name} 0 pwl(0 {lock:.6f} {start:g} {lock:.6f} {start + rise:g} {final:.6f})
 xvco_{name} vdd 0 tankp_{name} tankn_{name} vctrl_{name} b0 b1 b2 b3 ibias_vco_{name} vco
 xcoil_{name} tankp_{name} tankn_{name} coil
 xbuf_{name} vdd 0 tankp_{name} tankn_{name} clkp_{name} clkn_{name} ibias_buf_{name} outbuf
-xdrv_{name} vdd 0 tankp_{name} clkps_{name} psdrv
+xdrv_{name} vdd 0 tankn_{name} clkps_{name} psdrv
+xdrvb_{name} vdd 0 tankp_{name} clkpsb_{name} psdrv
 {supplies}cclkp_{name} clkp_{name} 0 50f
 cclkn_{name} clkn_{name} 0 50f
 """

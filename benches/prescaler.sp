@@ -16,8 +16,9 @@ cbufp tankp 0 20f
 cbufn tankn 0 20f
 
 * divider chain at P = 7, S = 3, so that both moduli occur
-xdrv vdd 0 tankp clk psdrv
-xps vdd 0 clk mc pout prescaler
+xdrv vdd 0 tankn clk psdrv
+xdrvb vdd 0 tankp clkb psdrv
+xps vdd 0 clk clkb mc pout prescaler
 xcnt vdd 0 pout hi hi hi lo hi hi mc div counters
 xtog vdd 0 div tout toggle
 vhi hi 0 {vdd}
@@ -42,7 +43,7 @@ vfreq freq 0 {fin_ghz}
 
 .control
 run
-wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave) i(v.xps.vamm) i(v.xps.vams)
+wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave)
 * CPU time of this run
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -13,8 +13,7 @@ from laoclockgen.spice import post_main, read_wrdata  # noqa: E402
 
 WAVES = "prescaler_waves.txt"
 WELLS = ("well_master", "well_slave")
-COLUMNS = ["freq", "vdd", "tankp", "tankn", "clk", "pout", "mc", "div", "tout", *WELLS,
-           *(f"{well}_current" for well in WELLS)]
+COLUMNS = ["freq", "vdd", "tankp", "tankn", "clk", "pout", "mc", "div", "tout", *WELLS]
 PROGRAM, SWALLOW = 7, 3
 SETTLE = 1e-9
 
@@ -63,20 +62,6 @@ def phase_means(time, forward, clock, level):
             float(np.sum(middle[~low] * step[~low]) / np.sum(step[~low])))
 
 
-def mean_current(time, current, start, stop):
-    """Average of CURRENT from START to STOP, with the ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.size < 3 or current.shape != time.shape or not np.all(np.isfinite(current)):
-        raise MeasurementError("the current needs a finite waveform of three points or more")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(f"averaging window {start:.3g} to {stop:.3g} s lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
-
-
 def figures(folder):
     time, waves = read_wrdata(Path(folder) / WAVES, COLUMNS)
     vdd = float(np.median(waves["vdd"]))
@@ -112,16 +97,13 @@ def figures(folder):
         conducting.append(low)
         holding.append(high)
 
-    # average the junction current of each well over whole divider periods
-    currents = [abs(mean_current(time, waves[f"{well}_current"], divider[0], divider[-1])) for well in WELLS]
-
     return {
         "miscounts": wrong_modulus + wrong_ratio,
+        "modulus_errors": wrong_modulus,
         "out_period_ps": float(np.mean(np.diff(output))) * 1e12,
         "well_forward_mv": peak * 1e3,
         "well_conducting_mv": min(conducting) * 1e3,
         "well_holding_mv": max(holding) * 1e3,
-        "well_current_ua": max(currents) * 1e6,
     }
 
 

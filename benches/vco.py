@@ -81,10 +81,12 @@ cwoutn outn 0 12f
 xbuf vdd_aux 0 outp outn clkp clkn ibias_buf outbuf
 cclkp clkp 0 50f
 cclkn clkn 0 50f
-xdrv vdd_aux 0 outp clkps psdrv
-* prescaler clock input as its capacitance
+xdrv vdd_aux 0 outn clkps psdrv
+xdrvb vdd_aux 0 outp clkpsb psdrv
+* prescaler clock inputs as their capacitance
 * The prescaler itself took 40 % of every time point and moved the frequency by 0.003 %.
-cpsclk clkps 0 25f
+cpsclk clkps 0 30f
+cpsclkb clkpsb 0 10f
 
 * loop filter, with the idle pump and tap buffer as their measured capacitance
 xlf vctrl 0 loopfilter

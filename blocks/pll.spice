@@ -8,8 +8,9 @@ xvco vdd vss tankp tankn vctrl b0 b1 b2 b3 ibias_vco vco
 xbuf vdd vss tankp tankn clk_p clk_n ibias_buf outbuf
 
 * divider chain
-xdrv vdd vss tankp prescaler_clk psdrv
-xpre vdd vss prescaler_clk mc prescaler_out prescaler
+xdrv vdd vss tankn prescaler_clk psdrv
+xdrvb vdd vss tankp prescaler_clkb psdrv
+xpre vdd vss prescaler_clk prescaler_clkb mc prescaler_out prescaler
 xcnt vdd vss prescaler_out p0 p1 p2 p3 s0 s1 mc div counters
 xtog vdd vss div divhalf toggle
 

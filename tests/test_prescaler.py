@@ -84,25 +84,7 @@ def test_input_edges_check_the_frequency():
         post.input_edges(time, wave, -wave, 2.5e9)
 
 
-def test_mean_current_keeps_the_dc_part():
-    # a 2 uA junction current under a large clock-rate displacement current, over whole periods
-    time = np.linspace(0, 10e-9, 5001)
-    current = -2e-6 + 300e-6 * np.sin(2 * np.pi * 1e9 * time)
-    assert post.mean_current(time, current, 1e-9, 9e-9) == pytest.approx(-2e-6, abs=0.05e-6)
-    assert post.mean_current(time, 4e-6 + 0 * time, 0.5e-9, 3.3e-9) == pytest.approx(4e-6, rel=1e-6)
-
-
-def test_mean_current_fails_outside_or_garbled():
-    time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(MeasurementError):
-        post.mean_current(time, np.zeros(11), 0.5e-9, 2e-9)
-    with pytest.raises(MeasurementError):
-        post.mean_current(time, np.full(11, np.nan), 0.1e-9, 0.9e-9)
-    with pytest.raises(MeasurementError):
-        post.mean_current(time, np.zeros(10), 0.1e-9, 0.9e-9)
-
-
-def worst_case_waves(folder, master_low, slave_low, master_current=-1e-6, slave_current=-3e-6):
+def worst_case_waves(folder, master_low, slave_low, master_hold=0.0, slave_hold=0.0, swallow_slip=False):
     # four whole divider periods of ideal waveforms in the deck's column order
     period = 1 / 5e9
     time = np.arange(0, 40e-9, period / 50)
@@ -112,30 +94,30 @@ def worst_case_waves(folder, master_low, slave_low, master_current=-1e-6, slave_
     mc_high = (time / period) % 31 < 15
     phase = (time / period) % 31
     out = np.zeros(time.size)
-    for start in (0, 5, 10, 15, 19, 23, 27):
+    starts = (0, 5, 10, 15, 19, 23, 27) if not swallow_slip else (0, 4, 10, 15, 19, 23, 27)
+    for start in starts:
         out = np.where((phase >= start + 0.7) & (phase < start + 2.7), 1.2, out)
     div = np.where(phase < 2, 1.2, 0.0)
-    master = np.where(clock < 0.6, 1.2 - master_low, 1.2)
-    slave = np.where(clock < 0.6, 1.2 - slave_low, 1.2)
+    master = np.where(clock < 0.6, 1.2 - master_low, 1.2 - master_hold)
+    slave = np.where(clock < 0.6, 1.2 - slave_low, 1.2 - slave_hold)
     mc = np.where(mc_high, 1.2, 0.0)
-    ripple = 200e-6 * np.sin(2 * np.pi * time / period)
     columns = [np.full(time.size, 5.0), vdd, 0.6 + tank, 0.6 - tank, clock, out, mc, div,
-               div, master, slave, master_current + ripple, slave_current + ripple]
+               div, master, slave]
     data = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(Path(folder) / post.WAVES, data)
 
 
 def test_figures_pick_the_worst_well_either_way(tmp_path):
-    worst_case_waves(tmp_path, 0.30, 0.25, -1e-6, -3e-6)
+    worst_case_waves(tmp_path, 0.30, 0.25, 0.01, 0.04)
     first = post.figures(tmp_path)
-    worst_case_waves(tmp_path, 0.25, 0.30, -3e-6, -1e-6)
+    worst_case_waves(tmp_path, 0.25, 0.30, 0.04, 0.01)
     second = post.figures(tmp_path)
     for values in (first, second):
         assert values["well_forward_mv"] == pytest.approx(300, abs=1)
         assert values["well_conducting_mv"] == pytest.approx(250, abs=5)
-        assert values["well_holding_mv"] == pytest.approx(0, abs=15)
-        assert values["well_current_ua"] == pytest.approx(3, abs=0.1)
+        assert values["well_holding_mv"] == pytest.approx(40, abs=10)
         assert values["miscounts"] == 0
+        assert values["modulus_errors"] == 0
         assert values["out_period_ps"] == pytest.approx(31 / 7 * 200, rel=0.05)
 
 
@@ -148,3 +130,11 @@ def test_figures_fail_on_garbled_waves(tmp_path):
     (tmp_path / post.WAVES).write_text("0 1 2\n3 4 nonsense\n")
     with pytest.raises(ValueError):
         post.figures(tmp_path)
+
+
+def test_figures_count_a_slip_of_the_modulus(tmp_path):
+    # one prescaler period of 4 where mc asked for 5, with the divider still counting 31
+    worst_case_waves(tmp_path, 0.30, 0.25, swallow_slip=True)
+    values = post.figures(tmp_path)
+    assert values["modulus_errors"] >= 1
+    assert values["miscounts"] >= values["modulus_errors"]
