@@ -104,6 +104,16 @@ def printed_cpu_seconds(out, bench, corner):
     return round(sum(values), 2) if values else None
 
 
+def corner_rows(rows, corner):
+    """Each row's value at CORNER, or its value at each point where the row has several there."""
+    found = {}
+    for row in rows:
+        where = row.get("where") or ""
+        if row.get("value") and where.split(" ")[0] == corner:
+            found.setdefault(row["row"], {})[where] = float(row["value"])
+    return {name: next(iter(points.values())) if len(points) == 1 else points for name, points in found.items()}
+
+
 def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     folder = Path(out) / "spec" / bench / corner
     rows = []
@@ -122,8 +132,7 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
         "command": f"signoff sim {config} {bench} --corner {corner}",
         "source": "schematic",
         "figures": figures,
-        "rows": {row["row"]: float(row["value"]) for row in rows
-                 if row.get("value") and (row.get("where") or "").split(" ")[0] == corner},
+        "rows": corner_rows(rows, corner),
         "cells_sha256": cells_hash(folder) if folder.is_dir() else None,
     }
     if len(points) > 1:

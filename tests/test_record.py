@@ -117,6 +117,22 @@ def test_sim_record_takes_every_printed_figure_and_its_own_corner(tmp_path, orde
     assert data["rows"] == {"loop_bandwidth": 2.0068, "hot_low": 2.0068}
 
 
+@pytest.mark.parametrize("order", [(288.0, 280.7), (280.7, 288.0)])
+def test_sim_record_keeps_every_point_of_a_row(tmp_path, order):
+    folder = tmp_path / "spec" / "prescaler" / "slow_fin_ghz_4.5"
+    folder.mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"prescaler_well_peak,slow fin_ghz=4.5,{order[0]},mV,schematic\n"
+        f"prescaler_well_peak,slow fin_ghz=5.3,{order[1]},mV,schematic\n"
+        "prescaler_well_peak,typical fin_ghz=4.5,300.0,mV,schematic\n")
+    log = tmp_path / "sim.log"
+    log.write_text("prescaler slow fin_ghz=4.5: cpu_s=38.7, well_forward_mv=288.0\n"
+                   "prescaler slow fin_ghz=5.3: cpu_s=37.9, well_forward_mv=280.7\n")
+    _, data = record.record_sim(tmp_path, "prescaler", "slow", log)
+    assert data["rows"] == {"prescaler_well_peak": {"slow fin_ghz=4.5": order[0], "slow fin_ghz=5.3": order[1]}}
+
+
 def whole_run(tmp_path, logs, report=True):
     for (bench, run), text in logs.items():
         folder = tmp_path / "spec" / bench / run
