@@ -127,13 +127,15 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 ## Prescaler wells
 
-**Holding-phase forward bias near 200 mV.** The lower rppd of each well's bias pair stays connected while the PMOS hold, so the hold switch (about 0.7 kohm) fights the 3.7 kohm leg, and the well sits at 200 to 230 mV of forward bias in both phases (230 to 260 mV while conducting). Tried: switching the lower leg off during the hold phase. Not fixed yet; the first cut stays in place.
+**Holding-phase forward bias near 200 mV.** The lower rppd of each well's bias pair stays connected while the PMOS hold, so the hold switch (about 0.7 kohm) fights the 3.7 kohm leg, and the well sits at 200 to 230 mV of forward bias in both phases (230 to 260 mV while conducting). Fix: an NMOS foot switch under each lower leg that conducts only while clk is low, with its gate on the complement of the clock (next entries).
 
-**A lower leg switched from clkb put the well half a period late.** At 5.3 GHz the clock is nearly a sine with about 60 ps edges and clkb lags it by about 30 ps, and the coupling kick was absorbed by the hold switch that was still on. The phases came out reversed (59 mV while conducting, 101 mV while holding). Tried: a PMOS gated straight from clk, no hold switch, one well per flip-flop with a coupling capacitor. That version had the right phases at typical and at the cold crossing (225 mV conducting, -17 mV holding) but miscounted at the slow corner at 5.3 GHz, because the added clock load cut the clock swing to 0.17 to 0.94 V. Reverted.
+**A lower leg switched from clkb put the well half a period late.** At 5.3 GHz the clock is nearly a sine with about 60 ps edges and clkb lags it by about 30 ps, and the coupling kick was absorbed by the hold switch that was still on. The phases came out reversed (59 mV while conducting, 101 mV while holding). Tried: a PMOS gated straight from clk, no hold switch, one well per flip-flop with a coupling capacitor. That version had the right phases at typical and at the cold crossing (225 mV conducting, -17 mV holding) but miscounted at the slow corner at 5.3 GHz, because the added clock load cut the clock swing to 0.17 to 0.94 V. Reverted. Tried next, with the foot switch: the inverse of clk from an inverter inside the prescaler, which lagged clk by about 40 ps at typical and again gave the phases reversed (64 mV conducting, 104 mV holding at slow), and the inverted node between the driver's two stages, which leads clk but swings only 0.2 to 1.0 V, so the foot switch left the well short of its level (108 mV conducting at typical). Fix: clkb comes from a second driver on the other tank node, so the two clocks are complementary and the switches turn with the clock edge. In a copy of the prescaler bench outside signoff this gave 169 to 246 mV conducting and 2 to 8 mV holding at 5.3 GHz over the three corners at once, and balances the tank's load.
 
-**Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Not fixed: the latch nodes carry no wire estimate yet, and a faster latch or a compact placement is needed before layout.
+**Wire loads on the latch nodes break division at the slow corner.** Adding 2 to 3 fF (10 to 15 um) on x1 to x3 made the first cut miscount at slow, 5.3 GHz (23 to 26 miscounts). The ratioed latches have no margin for it. Looked at: each node group alone in a copy of the bench showed that the x nodes break it. Each x rises through its clocked PMOS load only while clk is below vdd - |Vtp|, and with a near-sine clock that window closed before x reached the next stage's threshold. Making the flip-flops 1.5 or 2 times wider, or the driver's output stage wider, did not help alone, because the clock swing fell with the load. Fix: the driver gets a third stage, so the clock is square, and with the flip-flops 1.5 times wider and clocked loads of 2.4 um the prescaler divides at 6.0 GHz at slow with 2 fF on every latch and output node (record prescaler_slow_wired). With 3 fF it still miscounts there, so a compact layout matters.
 
-**Mismatch breaks division at the slow corner.** `signoff sim` at slow drew the ten mismatch samples of the prescaler bench at that corner, where `signoff run` draws them at typical, and 4 of the 10 miscounted at 5.3 GHz, by 13 to 27 periods (record prescaler_slow_step40). The third sample gave the same 27 miscounts with 50 points an input period, in a copy of its deck run outside the bench, so the time step is not the cause. The prescaler_mismatch row is met as signoff judges it, at typical. It is the same lack of margin in the ratioed latches as with the wire loads above. Not fixed yet: the prescaler's repair comes with its layout, and signoff/pending lists it under prescaler_latch_margin.
+**The mc path raced at fast, 4.5 GHz.** With the faster flip-flops the prescaler took a period of 5 where mc had already fallen, three times in the run, because the swallow counter's mc fell 0.95 VCO periods after the prescaler's output edge, at the early end of the window in which the third flip-flop samples it. At the slow corner the same path takes 2.1 periods at 5.3 GHz and still divides at 5.7 GHz. Fix: the first inverter of the output buffer is halved (0.6 and 0.3 um), which loads x2 less and moves the output edge a few picoseconds later; the run then divides at every corner (records prescaler_fast_wired, prescaler_slow_wired). The margin at the early end is small, so the crossings of the extracted prescaler hold the case.
+
+**Mismatch breaks division at the slow corner.** `signoff sim` at slow drew the ten mismatch samples of the prescaler bench at that corner, where `signoff run` draws them at typical, and 4 of the 10 miscounted at 5.3 GHz, by 13 to 27 periods (record prescaler_slow_step40). The third sample gave the same 27 miscounts with 50 points an input period, in a copy of its deck run outside the bench, so the time step is not the cause. The prescaler_mismatch row is met as signoff judges it, at typical. It is the same lack of margin in the ratioed latches as with the wire loads above. Fixed with the repair for the wire loads: at slow, 5.3 GHz, all ten samples divide with the wire estimates, and the holding bias spreads from 20 to 39 mV over them (record prescaler_slow_mismatch_wired).
 
 **The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Fix: the loop stays open, with vctrl trimmed through a hold, until the VCO runs at N times the reference within 30 ppm in two windows that agree, and the run goes on until the wander limit is met (records loop_typical, loop_slow and loop_fast settled after 60, 70 and 50 cycles).
 
