@@ -3,10 +3,12 @@
 PYTHON ?= python3
 CORNER ?= typical
 CONFIG := signoff/laoclockgen.toml
+PRESCALER := signoff/prescaler.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t sg13g2
 
 .PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
         rtl-check model model-verilator logic drift crossings \
-        prescaler-gds prescaler-lvs bringup budget datasheet
+        prescaler-gds prescaler-lvs prescaler-plot bringup budget datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,8 +16,9 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run, and the target fails if either does
+signoff: prescaler-gds
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(PRESCALER) || status=1; exit $$status
 
 pending:
 	@echo "Unmet rows and parts not built yet (signoff/pending):"
@@ -71,6 +74,20 @@ settling-plot:
 	signoff sim $(CONFIG) settling --corner typical --samples 0
 	$(PYTHON) benches/plot_settling.py build/signoff/laoclockgen.sim.settling/spec/settling/typical doc/settling.png
 
-prescaler-gds prescaler-lvs bringup budget datasheet:
+# Prescaler layout from the kit's device generators; the GDS is never committed
+prescaler-gds:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/prescaler.py -rd gds=build/layout/prescaler.gds
+
+prescaler-plot:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/prescaler.py -rd gds=build/layout/prescaler.gds -rd png=doc/prescaler_layout.png
+
+# DRC, LVS and the capacitance-extracted netlist that the loop's benches simulate
+prescaler-lvs: prescaler-gds
+	signoff run $(PRESCALER) --only drc,lvs,pex -v
+	signoff extract $(PRESCALER) prescaler
+
+bringup budget datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
