@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIG := signoff/laoclockgen.toml
 PRESCALER := signoff/prescaler.toml
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t sg13g2
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
         rtl-check model model-verilator logic drift crossings \

@@ -1,9 +1,11 @@
-Prescaler through its clock driver, loaded by the counters
+Prescaler through its clock drivers, loaded by the counters
 .param fin = {fin_ghz*1e9}
 .param tstop = {2n + 5*31/fin}
 
-* supply
+* supplies, with the drivers and the prescaler on their own for their power
 vdd vdd 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vpre vdd_pre 0 {vdd}
 
 * tank-like differential drive, 150 ohm per side as the tank at Q = 10
 vinp srcp 0 sin({vdd/2} 0.4 {fin})
@@ -16,9 +18,9 @@ cbufp tankp 0 20f
 cbufn tankn 0 20f
 
 * divider chain at P = 7, S = 3, so that both moduli occur
-xdrv vdd 0 tankn clk psdrv
-xdrvb vdd 0 tankp clkb psdrv
-xps vdd 0 clk clkb mc pout prescaler
+xdrv vdd_drv 0 tankn clk psdrv
+xdrvb vdd_drv 0 tankp clkb psdrv
+xps vdd_pre 0 clk clkb mc pout prescaler
 xcnt vdd 0 pout hi hi hi lo hi hi mc div counters
 xtog vdd 0 div tout toggle
 vhi hi 0 {vdd}
@@ -43,7 +45,7 @@ vfreq freq 0 {fin_ghz}
 
 .control
 run
-wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave)
+wrdata prescaler_waves.txt v(freq) v(vdd) v(tankp) v(tankn) v(clk) v(pout) v(mc) v(div) v(tout) v(xps.well_master) v(xps.well_slave) i(vdrv) i(vpre)
 * CPU time of this run
 shell python3 $ROOT/benches/cpu_time.py
 .endc

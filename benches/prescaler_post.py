@@ -13,7 +13,7 @@ from laoclockgen.spice import post_main, read_wrdata  # noqa: E402
 
 WAVES = "prescaler_waves.txt"
 WELLS = ("well_master", "well_slave")
-COLUMNS = ["freq", "vdd", "tankp", "tankn", "clk", "pout", "mc", "div", "tout", *WELLS]
+COLUMNS = ["freq", "vdd", "tankp", "tankn", "clk", "pout", "mc", "div", "tout", *WELLS, "driver_current", "prescaler_current"]
 PROGRAM, SWALLOW = 7, 3
 SETTLE = 1e-9
 
@@ -62,6 +62,20 @@ def phase_means(time, forward, clock, level):
             float(np.sum(middle[~low] * step[~low]) / np.sum(step[~low])))
 
 
+def mean_over(time, values, start, stop):
+    """Average of VALUES from START to STOP, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 3 or values.shape != time.shape or not np.all(np.isfinite(values)):
+        raise MeasurementError("the average needs a finite waveform of three points or more")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"averaging window {start:.3g} to {stop:.3g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 def figures(folder):
     time, waves = read_wrdata(Path(folder) / WAVES, COLUMNS)
     vdd = float(np.median(waves["vdd"]))
@@ -97,6 +111,10 @@ def figures(folder):
         conducting.append(low)
         holding.append(high)
 
+    # supply power over whole divider periods; a source delivering current reads negative
+    driver_power = -mean_over(time, waves["driver_current"], divider[0], divider[-1]) * vdd
+    prescaler_power = -mean_over(time, waves["prescaler_current"], divider[0], divider[-1]) * vdd
+
     return {
         "miscounts": wrong_modulus + wrong_ratio,
         "modulus_errors": wrong_modulus,
@@ -104,6 +122,8 @@ def figures(folder):
         "well_forward_mv": peak * 1e3,
         "well_conducting_mv": min(conducting) * 1e3,
         "well_holding_mv": max(holding) * 1e3,
+        "driver_power_mw": driver_power * 1e3,
+        "prescaler_power_mw": prescaler_power * 1e3,
     }
 
 

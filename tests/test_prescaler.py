@@ -84,7 +84,8 @@ def test_input_edges_check_the_frequency():
         post.input_edges(time, wave, -wave, 2.5e9)
 
 
-def worst_case_waves(folder, master_low, slave_low, master_hold=0.0, slave_hold=0.0, swallow_slip=False):
+def worst_case_waves(folder, master_low, slave_low, master_hold=0.0, slave_hold=0.0, swallow_slip=False,
+                     driver_ma=2.5, prescaler_ma=1.0):
     # four whole divider periods of ideal waveforms in the deck's column order
     period = 1 / 5e9
     time = np.arange(0, 40e-9, period / 50)
@@ -101,8 +102,9 @@ def worst_case_waves(folder, master_low, slave_low, master_hold=0.0, slave_hold=
     master = np.where(clock < 0.6, 1.2 - master_low, 1.2 - master_hold)
     slave = np.where(clock < 0.6, 1.2 - slave_low, 1.2 - slave_hold)
     mc = np.where(mc_high, 1.2, 0.0)
+    ripple = 1e-3 * np.sin(2 * np.pi * time / period)
     columns = [np.full(time.size, 5.0), vdd, 0.6 + tank, 0.6 - tank, clock, out, mc, div,
-               div, master, slave]
+               div, master, slave, -driver_ma * 1e-3 + ripple, -prescaler_ma * 1e-3 + ripple]
     data = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(Path(folder) / post.WAVES, data)
 
@@ -138,3 +140,26 @@ def test_figures_count_a_slip_of_the_modulus(tmp_path):
     values = post.figures(tmp_path)
     assert values["modulus_errors"] >= 1
     assert values["miscounts"] >= values["modulus_errors"]
+
+
+def test_figures_give_each_supply_its_own_power(tmp_path):
+    # 2.5 mA into the drivers and 1.0 mA into the prescaler at 1.2 V, under a clock-rate ripple
+    worst_case_waves(tmp_path, 0.30, 0.25)
+    values = post.figures(tmp_path)
+    assert values["driver_power_mw"] == pytest.approx(3.0, rel=0.02)
+    assert values["prescaler_power_mw"] == pytest.approx(1.2, rel=0.02)
+    worst_case_waves(tmp_path, 0.30, 0.25, driver_ma=1.0, prescaler_ma=2.5)
+    values = post.figures(tmp_path)
+    assert values["driver_power_mw"] == pytest.approx(1.2, rel=0.02)
+    assert values["prescaler_power_mw"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_mean_over_fails_outside_or_garbled():
+    time = np.linspace(0, 1e-9, 11)
+    assert post.mean_over(time, 4e-6 + 0 * time, 0.15e-9, 0.85e-9) == pytest.approx(4e-6, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        post.mean_over(time, np.zeros(11), 0.5e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        post.mean_over(time, np.full(11, np.nan), 0.1e-9, 0.9e-9)
+    with pytest.raises(MeasurementError):
+        post.mean_over(time, np.zeros(10), 0.1e-9, 0.9e-9)
