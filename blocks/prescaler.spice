@@ -46,36 +46,19 @@ xmpo2 out o1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ drives the counters cloc
 xmno2 out o1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the counters clock, about 30 fF
 
 * master well bias
-xrmup vdd well_master vss rppd w=1.0u l=3.6u $ about 1.1 kohm, sets vdd - 0.27 V with the lower resistor and foot
+xmmtop topm vss vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=4 $ always on; weaker at slow, so the bias deepens there and eases at fast
+xrmup topm well_master vss rppd w=1.0u l=2.5u $ with the PMOS above, sets vdd - 0.29 V at typical
 xrmdn well_master footm vss rppd w=1.0u l=10u $ about 2.8 kohm
-xmmft footm clkb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
-xmmsw well_master clkb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2 $ returns the well to within 30 mV of vdd while clk is high
-xcmk clk well_master cap_cmim w=2.4u l=2.4u $ moves the well with the clock edge, before the switches settle it
+xmmft footm clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
+xmmsw well_master clkb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=4 $ returns the well to vdd while clk is high
+xcmk clk well_master cap_cmim w=2.8u l=2.8u $ moves the well with the clock edge, before the switches settle it
 
 * slave well bias
-xrsup vdd well_slave vss rppd w=1.0u l=3.6u $ about 1.1 kohm, sets vdd - 0.27 V with the lower resistor and foot
+xmstop tops vss vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=4 $ always on; weaker at slow, so the bias deepens there and eases at fast
+xrsup tops well_slave vss rppd w=1.0u l=2.5u $ with the PMOS above, sets vdd - 0.29 V at typical
 xrsdn well_slave foots vss rppd w=1.0u l=10u $ about 2.8 kohm
-xmsft foots clkb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
-xmssw well_slave clkb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2 $ returns the well to within 30 mV of vdd while clk is high
-xcsk clk well_slave cap_cmim w=2.0u l=2.0u $ moves the well with the clock edge, before the switches settle it
-
-* wire estimates before layout
-cwclk clk vss 8f $ clock spine to the three flip-flops, 40 um
-cwclkb clkb vss 4f $ 20 um to the four well switches
-cwmc mc vss 4f $ 20 um from the counters
-cwout out vss 4f $ 20 um to the counters clock
-cwa1 a1 vss 2f
-cwa2 a2 vss 2f
-cwa3 a3 vss 2f
-cwb1 b1 vss 2f
-cwb2 b2 vss 2f
-cwb3 b3 vss 2f
-cwx1 x1 vss 2f
-cwx2 x2 vss 2f
-cwx3 x3 vss 2f
-cwnx1 nx1 vss 2f
-cwo1 o1 vss 2f
-cwwm well_master vss 10f $ n-well junction to substrate
-cwws well_slave vss 6f $ n-well junction to substrate
+xmsft foots clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
+xmssw well_slave clkb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=4 $ returns the well to vdd while clk is high
+xcsk clk well_slave cap_cmim w=2.0u l=2.0u $ smaller than the master's, since the slave well carries less capacitance
 
 .ends prescaler

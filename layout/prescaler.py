@@ -11,54 +11,54 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "blocks" / "prescaler.spice
 
 # Device sizes and nets as in the schematic (MOS: d g s b; rppd: ends and substrate; cmim: top and bottom plate)
 DEVICES = [
-    ("mp1a", "pmos", 0.8, 0.13, 1, "a1 x2 vdd well_master"),
-    ("mn1a", "nmos", 0.5, 0.13, 1, "a1 clk vss vss"),
-    ("mp1b", "pmos", 0.6, 0.13, 1, "b1 a1 vdd well_master"),
-    ("mn1b", "nmos", 1.2, 0.13, 1, "b1 clk vss vss"),
-    ("mp1q", "pmos", 0.8, 0.13, 1, "x1 clk vdd well_slave"),
-    ("mn1q", "nmos", 2.0, 0.13, 2, "x1 b1 vss vss"),
-    ("mp2a", "pmos", 0.8, 0.13, 1, "a2 x3 vdd well_master"),
-    ("mp2c", "pmos", 0.8, 0.13, 1, "a2 nx1 vdd well_master"),
-    ("mn2a", "nmos", 0.7, 0.13, 1, "a2 clk vss vss"),
-    ("mp2b", "pmos", 0.6, 0.13, 1, "b2 a2 vdd well_master"),
-    ("mn2b", "nmos", 1.2, 0.13, 1, "b2 clk vss vss"),
-    ("mp2q", "pmos", 0.8, 0.13, 1, "x2 clk vdd well_slave"),
-    ("mn2q", "nmos", 2.0, 0.13, 2, "x2 b2 vss vss"),
-    ("mp3a", "pmos", 0.8, 0.13, 1, "a3 mc vdd well_master"),
-    ("mp3c", "pmos", 0.8, 0.13, 1, "a3 x1 vdd well_master"),
-    ("mn3a", "nmos", 0.7, 0.13, 1, "a3 clk vss vss"),
-    ("mp3b", "pmos", 0.6, 0.13, 1, "b3 a3 vdd well_master"),
-    ("mn3b", "nmos", 1.2, 0.13, 1, "b3 clk vss vss"),
-    ("mp3q", "pmos", 0.8, 0.13, 1, "x3 clk vdd well_slave"),
-    ("mn3q", "nmos", 2.0, 0.13, 2, "x3 b3 vss vss"),
-    ("mpn1", "pmos", 0.8, 0.13, 1, "nx1 x1 vdd vdd"),
-    ("mnn1", "nmos", 0.4, 0.13, 1, "nx1 x1 vss vss"),
-    ("mpo1", "pmos", 0.8, 0.13, 1, "o1 x2 vdd vdd"),
-    ("mno1", "nmos", 0.4, 0.13, 1, "o1 x2 vss vss"),
+    ("mp1a", "pmos", 1.2, 0.13, 1, "a1 x2 vdd well_master"),
+    ("mn1a", "nmos", 0.75, 0.13, 1, "a1 clk vss vss"),
+    ("mp1b", "pmos", 0.9, 0.13, 1, "b1 a1 vdd well_master"),
+    ("mn1b", "nmos", 1.8, 0.13, 1, "b1 clk vss vss"),
+    ("mp1q", "pmos", 2.4, 0.13, 2, "x1 clk vdd well_slave"),
+    ("mn1q", "nmos", 3.0, 0.13, 2, "x1 b1 vss vss"),
+    ("mp2a", "pmos", 1.2, 0.13, 1, "a2 x3 vdd well_master"),
+    ("mp2c", "pmos", 1.2, 0.13, 1, "a2 nx1 vdd well_master"),
+    ("mn2a", "nmos", 1.05, 0.13, 1, "a2 clk vss vss"),
+    ("mp2b", "pmos", 0.9, 0.13, 1, "b2 a2 vdd well_master"),
+    ("mn2b", "nmos", 1.8, 0.13, 1, "b2 clk vss vss"),
+    ("mp2q", "pmos", 2.4, 0.13, 2, "x2 clk vdd well_slave"),
+    ("mn2q", "nmos", 3.0, 0.13, 2, "x2 b2 vss vss"),
+    ("mp3a", "pmos", 1.2, 0.13, 1, "a3 mc vdd well_master"),
+    ("mp3c", "pmos", 1.2, 0.13, 1, "a3 x1 vdd well_master"),
+    ("mn3a", "nmos", 1.05, 0.13, 1, "a3 clk vss vss"),
+    ("mp3b", "pmos", 0.9, 0.13, 1, "b3 a3 vdd well_master"),
+    ("mn3b", "nmos", 1.8, 0.13, 1, "b3 clk vss vss"),
+    ("mp3q", "pmos", 2.4, 0.13, 2, "x3 clk vdd well_slave"),
+    ("mn3q", "nmos", 3.0, 0.13, 2, "x3 b3 vss vss"),
+    ("mpn1", "pmos", 1.2, 0.13, 1, "nx1 x1 vdd vdd"),
+    ("mnn1", "nmos", 0.6, 0.13, 1, "nx1 x1 vss vss"),
+    ("mpo1", "pmos", 0.6, 0.13, 1, "o1 x2 vdd vdd"),
+    ("mno1", "nmos", 0.3, 0.13, 1, "o1 x2 vss vss"),
     ("mpo2", "pmos", 2.4, 0.13, 2, "out o1 vdd vdd"),
     ("mno2", "nmos", 1.2, 0.13, 1, "out o1 vss vss"),
-    ("mpck", "pmos", 2.4, 0.13, 2, "clkb clk vdd vdd"),
-    ("mnck", "nmos", 1.2, 0.13, 1, "clkb clk vss vss"),
-    ("rmup", "rppd", 1.0, 4.0, 1, "vdd well_master vss"),
-    ("rmdn", "rppd", 1.0, 14.0, 1, "well_master footm vss"),
-    ("mmft", "nmos", 1.0, 0.13, 1, "footm clkb vss vss"),
-    ("mmsw", "pmos", 1.5, 0.13, 1, "well_master clkb vdd vdd"),
-    ("cmk", "cmim", 2.4, 2.4, 1, "clk well_master"),
-    ("rsup", "rppd", 1.0, 4.0, 1, "vdd well_slave vss"),
-    ("rsdn", "rppd", 1.0, 14.0, 1, "well_slave foots vss"),
-    ("msft", "nmos", 1.0, 0.13, 1, "foots clkb vss vss"),
-    ("mssw", "pmos", 1.5, 0.13, 1, "well_slave clkb vdd vdd"),
+    ("mmtop", "pmos", 6.0, 0.13, 4, "topm vss vdd vdd"),
+    ("rmup", "rppd", 1.0, 2.5, 1, "topm well_master vss"),
+    ("rmdn", "rppd", 1.0, 10.0, 1, "well_master footm vss"),
+    ("mmft", "nmos", 1.5, 0.13, 2, "footm clkb vss vss"),
+    ("mmsw", "pmos", 5.0, 0.13, 4, "well_master clkb vdd vdd"),
+    ("cmk", "cmim", 2.8, 2.8, 1, "clk well_master"),
+    ("mstop", "pmos", 6.0, 0.13, 4, "tops vss vdd vdd"),
+    ("rsup", "rppd", 1.0, 2.5, 1, "tops well_slave vss"),
+    ("rsdn", "rppd", 1.0, 10.0, 1, "well_slave foots vss"),
+    ("msft", "nmos", 1.5, 0.13, 2, "foots clkb vss vss"),
+    ("mssw", "pmos", 5.0, 0.13, 4, "well_slave clkb vdd vdd"),
     ("csk", "cmim", 2.0, 2.0, 1, "clk well_slave"),
 ]
 
 # Floorplan, rows from left to right. The top row holds the vdd and master wells, and an NMOS may
 # start under a named PMOS of it. Each slave PMOS sits under the NMOS named, in the row below the NMOS.
-TOP_ROW = {
-    "vdd": "tap mssw mmsw mpo2 mpck mpo1 mpn1".split(),
-    "well_master": "mp1a mp1b mp2a mp2c mp3c mp2b mp3a mp3b tap".split(),
-}
-NMOS_ROW = "msft mmft mno2 mnck mno1 mnn1 mn1a mn1b mn1q mn2q mn2a mn2b mn3q mn3a mn3b".split()
-UNDER = {"mno2": "mpo2", "mnck": "mpck", "mno1": "mpo1", "mnn1": "mpn1", "mn1a": "mp1a", "mn2q": "mp2a", "mn3q": "mp3c"}
+TOP_ROW = [
+    ("vdd", "tap mstop mmtop mssw mmsw mpo2 mpo1 mpn1".split()),
+    ("well_master", "mp1a mp1b mp2a mp2c mp3c mp2b mp3a mp3b tap".split()),
+]
+NMOS_ROW = "msft mmft mno2 mno1 mnn1 mn1a mn1b mn1q mn2q mn2a mn2b mn3q mn3a mn3b".split()
+UNDER = {"mno2": "mpo2", "mno1": "mpo1", "mnn1": "mpn1", "mn1a": "mp1a", "mn2q": "mp2a", "mn3q": "mp3c"}
 SLAVE_ROW = {"mp1q": "mn1q", "mp2q": "mn2q", "mp3q": "mn3q"}
 
 # Metal3 tracks, one a net, by level from the bottom of the channel over the NMOS (A) and under them (B)
@@ -67,6 +67,7 @@ CHANNEL_A = {
     "footm": 1, "out": 1, "b1": 1, "mc": 1, "b3": 1,
     "foots": 2, "b2": 2,
     "x2": 3,
+    "vss": 4,
     "nx1": 5, "clkb": 5,
     "a1": 6, "a2": 6,
     "a3": 7,
@@ -76,16 +77,19 @@ CHANNEL_B = {"clk": 0, "x1": 1, "x2": 1, "x3": 1, "well_slave": 2}
 
 # NMOS terminals that reach both channels, and nets whose other NMOS terminals reach only channel B.
 # A slave drain right under an NMOS drain of its net shares that NMOS's strap and needs no track.
-BOTH = {("mn1q", "drain"), ("mn2q", "drain"), ("mn3q", "drain"), ("mnck", "gate")}
+BOTH = {("mn1q", "drain"), ("mn2q", "drain"), ("mn3q", "drain")}
+
+# An NMOS whose last source column also rises to channel A, for the gates of the bias PMOS tied to vss
+TIES = {"mmft"}
 BELOW = {"clk"}
 
 # Resistor chains over the vdd rail, from left to right with the net at each head, and the Metal3
 # tracks over them (chain, level)
 CHAINS = [
-    ["footm", "rmdn", "well_master", "rmup", "vdd"],
-    ["foots", "rsdn", "well_slave", "rsup", "vdd"],
+    ["footm", "rmdn", "well_master", "rmup", "topm"],
+    ["foots", "rsdn", "well_slave", "rsup", "tops"],
 ]
-CHAIN_TRACKS = {"well_master": (0, 0), "footm": (0, 1), "well_slave": (1, 0), "foots": (1, 1)}
+CHAIN_TRACKS = {"well_master": (0, 0), "footm": (0, 1), "topm": (0, 2), "well_slave": (1, 0), "foots": (1, 1), "tops": (1, 2)}
 
 # Metal4 lanes at the left edge from the chains down to the channels, and the MIMs in the corner under them.
 # The first MIM's bottom plate rises on its lane; the others reach channel B.
@@ -223,6 +227,11 @@ class Mos:
             self.terminals.append((self.drain, self.gx(centre), self.gy(h - 0.245), "drain"))
         for column in self.columns[0::2]:
             rect("m1", self.gx(column.left), self.gy(0), self.gx(column.right), rail)
+        if self.name in TIES:
+            centre = self.columns[-1].center().x
+            self.rect("m1", centre - 0.105, max(h - 0.55, -0.2), centre + 0.105, h - 0.10)
+            self.rect("v1", centre - VIA / 2, h - 0.34, centre + VIA / 2, h - 0.15)
+            self.terminals.append((self.source, self.gx(centre), self.gy(h - 0.245), "source"))
 
 
 class Tap:
@@ -253,7 +262,7 @@ if wrong := sorted(set(found) ^ set(drawn)) + sorted(name for name in set(found)
     raise RuntimeError(f"the device table differs from {SCHEMATIC.name} in {', '.join(wrong)}")
 devices = {name: Mos(name, kind, w, l, ng, nets) for name, kind, w, l, ng, nets in DEVICES if kind in ("nmos", "pmos")}
 passives = {name: (kind, w, l, nets.split()) for name, kind, w, l, ng, nets in DEVICES if kind not in ("nmos", "pmos")}
-rows = [*NMOS_ROW, *SLAVE_ROW, *(name for row in TOP_ROW.values() for name in row)]
+rows = [*NMOS_ROW, *SLAVE_ROW, *(name for net, row in TOP_ROW for name in row)]
 if unplaced := set(devices) - set(rows):
     raise RuntimeError(f"no row holds {', '.join(sorted(unplaced))}")
 print(f"prescaler: {len(devices)} transistors and {len(passives)} passives as in {SCHEMATIC.name}")
@@ -261,7 +270,7 @@ print(f"prescaler: {len(devices)} transistors and {len(passives)} passives as in
 # Stack the rows in y from the tallest fingers
 slave_height = max(devices[name].height for name in SLAVE_ROW)
 nmos_height = max(devices[name].height for name in NMOS_ROW)
-top_height = max(devices[name].height for row in TOP_ROW.values() for name in row if name in devices)
+top_height = max(devices[name].height for net, row in TOP_ROW for name in row if name in devices)
 rail_b = (0.0, 0.6)
 slave_y = rail_b[1] + 0.35
 slave_well_top = slave_y + max(slave_height + 0.31, 1.24)
@@ -277,8 +286,8 @@ track_chain = {net: chain_y[chain] + 0.45 + 0.5 * level for net, (chain, level) 
 lane_x = {net: 0.4 + PITCH * n for n, net in enumerate(LANES)}
 
 # Place the top row, each well in turn, its PMOS hanging from the rail side with their gates toward channel A
-wells, taps, cursor, previous = {}, {}, 0.6, None
-for net, row in TOP_ROW.items():
+wells, taps, cursor, previous = [], [], 0.6, None
+for net, row in TOP_ROW:
     if previous:
         cursor += 0.62 + (TAP_WELL_GAP if "tap" in (previous, row[0]) else WELL_GAP)
     left = cursor
@@ -286,13 +295,14 @@ for net, row in TOP_ROW.items():
         if previous:
             cursor += TAP_GAP if "tap" in (previous, name) else ROW_GAP
         if name == "tap":
-            taps[net] = item = Tap("ntap1", 1.0, 1.0)
+            item = Tap("ntap1", 1.0, 1.0)
             item.place(cursor, pmos_top - item.height)
+            taps.append((net, item))
         else:
             item = devices[name]
             item.place(cursor, pmos_top - top_height + item.height, flip=True)
         cursor += item.width
-    wells[net] = (left - 0.31, min(pmos_top - top_height - 0.31, pmos_top - 1.24), cursor + 0.31, pmos_top + 0.31)
+    wells.append((net, (left - 0.31, min(pmos_top - top_height - 0.31, pmos_top - 1.24), cursor + 0.31, pmos_top + 0.31)))
     previous = row[-1]
 
 # Place the NMOS row over its substrate tie, tops aligned
@@ -307,22 +317,25 @@ Tap("ptap1", round(nmos_right - 0.6, 3), 0.78).place(0.6, ptap_y)
 
 # Place the slave row, its tie first, tops aligned
 first = devices[next(iter(SLAVE_ROW.values()))]
-taps["well_slave"] = tap = Tap("ntap1", 1.0, 1.0)
+tap = Tap("ntap1", 1.0, 1.0)
+taps.append(("well_slave", tap))
 tap.place(first.left() - TAP_GAP - tap.width, slave_y)
 cursor = tap.x + tap.width
 for name, partner in SLAVE_ROW.items():
     cursor = max(cursor + ROW_GAP, devices[partner].left())
     devices[name].place(cursor, slave_y + slave_height - devices[name].height)
     cursor += devices[name].width
-wells["well_slave"] = (tap.x - 0.31, slave_y - 0.31, cursor + 0.31, slave_well_top)
-for box in wells.values():
+top_right = max(box[2] for net, box in wells) - 0.31
+slave_well = (tap.x - 0.31, slave_y - 0.31, cursor + 0.31, slave_well_top)
+wells.append(("well_slave", slave_well))
+for net, box in wells:
     rect("nwell", *box)
-print(f"prescaler: rows placed, NMOS to x = {nmos_right:.2f} um, top row to x = {wells['well_master'][2]:.2f} um")
+print(f"prescaler: rows placed, NMOS to x = {nmos_right:.2f} um, top row to x = {top_right:.2f} um")
 
 # Draw the rails, and join the two vdd rails on Metal4 at the right edge
-right = max(nmos_right, max(box[2] for box in wells.values())) + 0.4
+right = max(nmos_right, max(box[2] for net, box in wells)) + 0.4
 rect("m1", 0.6, vss_rail[0], nmos_right, vss_rail[1])
-rect("m1", wells["well_slave"][0], rail_b[0], right + 0.3, rail_b[1])
+rect("m1", slave_well[0], rail_b[0], right + 0.3, rail_b[1])
 rect("m1", 0.6, rail_a[0], right + 0.3, rail_a[1])
 for y in (sum(rail_b) / 2, sum(rail_a) / 2):
     square("v1", right, y)
@@ -336,17 +349,19 @@ for name in NMOS_ROW:
     devices[name].draw(vss_rail[1] - 0.1)
 for name in SLAVE_ROW:
     devices[name].draw(rail_b[1] - 0.1)
-for row in TOP_ROW.values():
+for net, row in TOP_ROW:
     for name in row:
         if name in devices:
             devices[name].draw(rail_a[0] + 0.1)
 
-# Tie the vdd well to its rail, and carry the master and slave ties up on Metal4
+# Tie the vdd wells to their rail, and carry the master and slave ties up on Metal4
 points_a, points_b, points_chain = {}, {}, {}
-tap = taps["vdd"]
-rect("m1", tap.metal.left, tap.metal.top - 0.1, tap.metal.right, rail_a[0] + 0.1)
+for net, tap in taps:
+    if net == "vdd":
+        rect("m1", tap.metal.left, tap.metal.top - 0.1, tap.metal.right, rail_a[0] + 0.1)
+ties = {net: tap for net, tap in taps if net != "vdd"}
 for net, target, points in (("well_master", track_chain, points_chain), ("well_slave", track_b, points_b)):
-    x, y = taps[net].metal.center().x, taps[net].metal.center().y
+    x, y = ties[net].metal.center().x, ties[net].metal.center().y
     square("v1", x, y)
     stack(x, y, 1)
     strap("m4", x, y, target[net], "v3")
@@ -364,7 +379,12 @@ for name in NMOS_ROW:
             points_a.setdefault(net, []).append(x)
         if (name, kind) in BOTH or net in BELOW or net not in CHANNEL_A:
             if (net, round(x, 3)) in slave_drains:
-                ends.append(slave_drains[net, round(x, 3)])
+                # Land the slave strap on the foot of the drain column, so no Metal2 runs over the device
+                device = devices[name]
+                foot = device.gy(0.245)
+                device.rect("m1", x - device.x - 0.105, 0.10, x - device.x + 0.105, 0.55)
+                square("v1", x, foot)
+                strap("m2", x, slave_drains[net, round(x, 3)], foot)
                 shared.add((net, round(x, 3)))
             else:
                 ends.append(track_b[net])
@@ -418,6 +438,9 @@ for row, chain in enumerate(CHAINS):
         if net == "vdd":
             rect("m1", head.left, rail_a[1] - 0.1, head.right, head.bottom + 0.1)
             continue
+        if track_chain[net] + 0.15 > head.top:
+            # Reach a track above the head on Metal1
+            rect("m1", head.left, head.top - 0.1, head.right, track_chain[net] + 0.15)
         square("v1", x, track_chain[net])
         rect("m2", x - 0.1, track_chain[net] - PAD / 2, x + 0.1, track_chain[net] + PAD / 2)
         square("v2", x, track_chain[net])
@@ -453,6 +476,7 @@ for number, (plate, metal, net) in enumerate(plates):
 # Join the top plates on TopMetal1 and land it past the last plate, then drop to the clock in channel B
 first = plates[0][1]
 island_x, island_y = x + 0.1, first.center().y
+print(f"DBG mim plates {[(round(p.left,2), round(p.right,2)) for p, m, n in plates]} island {island_x:.2f}") if globals().get("debug") else None
 rect("m5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
 square("tv1", island_x, island_y, 0.42)
 square("v4", island_x, island_y)
@@ -505,7 +529,7 @@ draw_tracks(points_chain, track_chain)
 print(f"prescaler: {len(points_a)} nets on channel A, {len(points_b)} on channel B, {len(points_chain)} over the chains")
 
 # Label the ports and the probed nets on their tracks
-for net in ("clk", "mc", "out", "x1", "x2", "x3", "well_master", "well_slave"):
+for net in ("clk", "clkb", "mc", "out", "x1", "x2", "x3", "well_master", "well_slave"):
     x1, x2, y = tracks[net]
     label("m3", net, (x1 + x2) / 2, y)
 
@@ -540,3 +564,12 @@ if PNG:
     view.set_config("background-color", "#ffffff")
     view.save_image(PNG, 1600, int(1600 * box.height() / box.width()) + 40)
     print(f"prescaler: plot written to {PNG}")
+# DEBUG
+if globals().get("debug"):
+    for name, pts, hts in (("A", points_a, track_a), ("B", points_b, track_b), ("C", points_chain, track_chain)):
+        for net, xs in sorted(pts.items(), key=lambda kv: hts[kv[0]]):
+            print(f"DBG {name} {net:12s} y={hts[net]:6.2f} x={min(xs):6.2f}..{max(xs):6.2f} n={len(xs)} " + " ".join(f"{x:.2f}" for x in sorted(xs)))
+    for name in NMOS_ROW + list(SLAVE_ROW) + [n for net, r in TOP_ROW for n in r if n != "tap"]:
+        d = devices[name]
+        print(f"DBG dev {name:5s} left={d.left():6.2f} w={d.width:4.2f} y={d.y:6.2f} h={d.height:4.2f} " + " ".join(f"{k}:{n}@{x:.2f},{y:.2f}" for n, x, y, k in d.terminals))
+    print("DBG rows", rail_b, slave_y, ptap_y, vss_rail, nmos_y, nmos_height, min(track_a.values()), max(track_a.values()), pmos_top, rail_a)

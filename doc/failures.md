@@ -139,6 +139,14 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The whole transistor loop had not settled in 120 reference cycles.** `make loop` at typical started from the preset band and a trimmed vctrl with the 200 ps step, closed the loop after two cycles, and ran 120 more. The VCO's start-up drift of about 0.4 % over its first 50 ns acted as a frequency step of about 20 MHz, so the phase error ran out to -455 ps and was closing at about 6 ps a cycle, at -118 ps, when the run ended. Fix: the loop stays open, with vctrl trimmed through a hold, until the VCO runs at N times the reference within 30 ppm in two windows that agree, and the run goes on until the wander limit is met (records loop_typical, loop_slow and loop_fast settled after 60, 70 and 50 cycles).
 
+## Prescaler layout
+
+**Latch nodes carried 13 fF in the first floorplan.** With the three wells side by side in one PMOS row, x1 and x2 ran 17 to 21 um and the gate and drain straps crossed the whole channel, so x1 carried 13.2 fF, x2 13.5 fF and clk 16.7 fF, and the extracted prescaler miscounted at typical. Removing only x1's wire capacitance from that netlist made it divide. Fix: the slave-well PMOS sit in their own row under their output NMOS and share its drain strap, the inverters sit next to the first flip-flop, and the long latch tracks are set apart by hand, which brought x1 to about 5 fF.
+
+**DRC slips of the generated devices.** The first drawings broke Metal1 area on the Via1 pads of 0.4 um drains (M1.d), Metal2 area on short straps (M2.d), pSD spacing between a slave PMOS and the ptap strip once the fingers grew (pSD.b), pSD notches between PMOS 0.5 um apart, Metal1 space from a drain pad to the vdd rail (M1.b), and TopMetal1 width on the 2 um MIM's top plate, which the PCell draws 1.26 um wide (TM1.a). Fix: pads and straps are drawn to the minimum areas, the ptap is placed from the PMOS implant as well as from the well edge, PMOS gaps are 0.3 um so the implants merge, drain pads stop 0.07 um past the active, and the script widens the MIM's top plate. KLayout's `convert_cell_to_static` also left the instances on the kit's PCells, so the GDS had sixteen extra top cells; the instances are pointed at the static copies and the layout is cleaned up.
+
+**The extracted wells overshot 350 mV at fast.** On the first extraction of the repaired prescaler, with each well biased by an rppd divider alone, the peak forward bias read 365 mV at fast, 4.5 GHz, and 393 mV with fast transistors and high passives, while the conducting bias read 203 mV with slow transistors and low passives, because the foot switch's share of the lower leg moves the level by some 25 % between those corners and the coupling capacitor adds a transient on top. A diode-connected PMOS clamp on each well took only 10 to 20 mV off the peak, and smaller coupling capacitors traded the peak for holding bias at slow. Fix: an always-on PMOS in series with each upper resistor. It is weaker at slow and stronger at fast, so it deepens the bias where the foot switch makes it shallow. In a copy of the extracted netlist with the new sizes, the peak read 274 to 311 mV and the conducting bias 200 to 265 mV over the corners and crossings at 4.5 and 5.3 GHz.
+
 ## Sign-off runs
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
