@@ -29,6 +29,30 @@ def cells_hash(folder):
     return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
+def netlist_source(folders):
+    """'schematic', or the cells that the runs in FOLDERS simulated from an extracted layout."""
+    extracted, read = set(), 0
+    for folder in folders:
+        path = Path(folder) / "cells.spice"
+        if not path.is_file():
+            continue
+        read += 1
+        cell = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"] and len(words) > 1:
+                cell = words[1]
+            elif words[:1] == [".ends"]:
+                cell = None
+            elif cell and "pre_layout=0" in words:
+                extracted.add(cell)
+    if not read:
+        raise SystemExit("record: no cells.spice in the run folders, so the netlist is not known")
+    if not extracted:
+        return "schematic"
+    return f"extracted layout of {', '.join(sorted(extracted))}, the other blocks from their schematics"
+
+
 def parse_figures(text):
     figures = {}
     for item in text.split(", "):
@@ -69,7 +93,7 @@ def record_whole(corner, folder=None):
         raise SystemExit(f"record: {result} lacks {', '.join(missing)}")
     return f"loop_{corner}", {
         "command": f"make loop CORNER={corner}",
-        "source": "schematic, every block on transistors",
+        "source": netlist_source([folder]) + ", every block on transistors",
         "ratio": data["ratio"],
         "reference_cycles": data["cycles"],
         "max_cycles": data.get("max_cycles"),
@@ -130,7 +154,7 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
         figures.update(printed_lines(folder / "command.log"))
     record = {
         "command": f"signoff sim {config} {bench} --corner {corner}",
-        "source": "schematic",
+        "source": netlist_source(sorted((Path(out) / "spec" / bench).glob(f"{corner}*"))),
         "figures": figures,
         "rows": corner_rows(rows, corner),
         "cells_sha256": cells_hash(folder) if folder.is_dir() else None,

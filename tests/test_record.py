@@ -121,6 +121,7 @@ def test_sim_record_takes_every_printed_figure_and_its_own_corner(tmp_path, orde
 def test_sim_record_keeps_every_point_of_a_row(tmp_path, order):
     folder = tmp_path / "spec" / "prescaler" / "slow_fin_ghz_4.5"
     folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* cells\n")
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
         f"prescaler_well_peak,slow fin_ghz=4.5,{order[0]},mV,schematic\n"
@@ -179,3 +180,17 @@ def test_model_parameters_missing_or_foreign_fail(tmp_path, text):
         (folder / "model_params.txt").write_text(text)
     with pytest.raises(SystemExit):
         record.logic_parameters(tmp_path, "slow", "model_slow", cases=tmp_path)
+
+
+def test_sim_record_names_the_extracted_cells(tmp_path):
+    extracted = ".subckt prescaler vdd vss clk\nX0 a clk vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends prescaler\n"
+    drawn = ".subckt psdrv vdd vss in out\nxm out in vss vss sg13_lv_nmos w=1u l=0.13u\n.ends psdrv\n"
+    for name, text in (("slow_fin_ghz_4.5", drawn + extracted), ("typical_fin_ghz_4.5", drawn)):
+        folder = tmp_path / "spec" / "prescaler" / name
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+    assert record.netlist_source([tmp_path / "spec" / "prescaler" / "slow_fin_ghz_4.5"]).startswith(
+        "extracted layout of prescaler,")
+    assert record.netlist_source([tmp_path / "spec" / "prescaler" / "typical_fin_ghz_4.5"]) == "schematic"
+    with pytest.raises(SystemExit):
+        record.netlist_source([tmp_path / "missing"])
