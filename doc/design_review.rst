@@ -66,9 +66,14 @@ Findings of the first review
      - The well bias aimed at vdd - 0.4 V, and switching transients would
        pass 400 mV.
      - serious
-     - Static forward bias 0.25 to 0.3 V and a clamp at 0.35 V.
-     - prescaler_well_bias row at every corner (schematic until the layout
-       is drawn).
+     - Forward bias of 0.25 to 0.3 V while the PMOS conduct, held at or
+       below 0.35 V by the divider's ratio and the PMOS over its upper
+       resistor, with no clamp device (a diode-connected PMOS clamp took
+       only 10 to 20 mV off the peak).
+     - The prescaler_well_bias row (at most 400 mV) and the project row
+       prescaler_well_peak (at most 350 mV) at every corner on the
+       extracted layout, 300 to 330 mV, and 286 to 347 mV at the crossings
+       (records prescaler_fast_extracted, prescaler_ff_wcs_extracted).
    * - 8
      - The whole transistor loop takes about 46 minutes a corner, over the
        30 minutes that CI allows.
@@ -120,16 +125,29 @@ Findings of the review of the first cut
    * - 12
      - The prescaler's wells stay forward biased while their PMOS hold.
      - serious
-     - An NMOS switch at the foot of each well divider, with the layout.
-     - Not built yet: listed in ``signoff/pending``
-       (prescaler_well_phases).
+     - An NMOS switch at the foot of each well divider, driven with the
+       hold switch from clkb, the complement of clk from a second driver on
+       the other tank node. An always-on PMOS over each upper resistor
+       deepens the bias at slow and eases it at fast.
+     - The project rows prescaler_well_holding (at most 30 mV) and
+       prescaler_well_conducting (at least 200 mV) at every corner on the
+       extracted layout: 14.6 to 22.9 mV holding and 214 to 278 mV
+       conducting, and at the crossings 13.4 to 23.3 mV and 201 to 288 mV
+       (records prescaler_slow_extracted, prescaler_typical_extracted,
+       prescaler_fast_extracted and the five crossing records
+       prescaler_*_extracted).
    * - 13
      - The latches have no room for their wiring.
      - serious
-     - Wire estimates on the latch nodes and 6.0 GHz at slow, with the
-       layout.
-     - Not built yet: listed in ``signoff/pending``
-       (prescaler_latch_margin).
+     - Wire estimates of 2 fF on every latch and output node, a third
+       driver stage for a square clock, wider clocked loads, then the
+       extracted layout in every bench that holds the prescaler.
+     - Before layout the prescaler divided at 6.0 GHz at slow with the
+       estimates (record prescaler_slow_wired). The extracted prescaler
+       divides at 4.5 to 5.3 GHz at every corner and crossing and up to
+       5.7 GHz at slow (record prescaler_slow_extracted_top). The project
+       row prescaler_top_speed at 6.0 GHz is listed in
+       ``signoff/pending``.
    * - 14
      - The trim centred the bandwidth low and its code range missed the
        fast corner's lowest band.
@@ -270,8 +288,12 @@ Findings of the review of the logic, model and corners
    * - 28
      - The prescaler holds two ideal ammeters, which LVS cannot match.
      - serious
-     - With the prescaler's layout.
-     - Listed in ``signoff/pending`` (prescaler_layout).
+     - The ammeters and the stand-in capacitors are gone from the
+       schematic; the bench gives the drivers and the prescaler their own
+       supplies and prints their power, and the wells are judged by their
+       voltage.
+     - The prescaler's LVS in ``signoff/prescaler.toml`` (38 devices and 6
+       ports match).
    * - 29
      - The parts still to build do not fit the CPU budget.
      - serious

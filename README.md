@@ -1,8 +1,8 @@
 # laoclockgen
 
-laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is meant only for the phase in which the PMOS conduct. The wells still hold about 0.2 V through the rest of the cycle, and `signoff/pending` lists it.
+laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is applied only while the PMOS conduct: each well's rppd divider has an NMOS foot switch driven by the complement of the clock, and an always-on PMOS over its upper resistor deepens the bias at slow and eases it at fast, so the wells sit 0.2 to 0.35 V below vdd while clk is low and within 30 mV of vdd while it is high.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. A SystemVerilog controller in `rtl/` searches the VCO band, trims the pump current to the measured VCO gain and watches lock. A real-number SystemVerilog model in `model/` runs that controller unchanged around the blocks, with parameters measured from the transistor blocks at each corner in the same run. The prescaler layout, the logic's OpenROAD flow, the jitter and spur estimates, the bring-up code and the datasheet are not built yet, and `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. A SystemVerilog controller in `rtl/` searches the VCO band, trims the pump current to the measured VCO gain and watches lock. A real-number SystemVerilog model in `model/` runs that controller unchanged around the blocks, with parameters measured from the transistor blocks at each corner in the same run. The prescaler is drawn from the kit's device generators by `layout/prescaler.py`, and every bench that holds it simulates its extracted netlist. The logic's OpenROAD flow, the jitter and spur estimates, the bring-up code and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -14,8 +14,9 @@ ref_in ----->| refbuf |----->| pfd |------->| chargepump |----+--->| vco |<=====
             clk_logic           |  |              |        | loopfilter | +---> outbuf ---> clk_p, clk_n
                  |              | div             |        +------------+ |
  +---------+   +----------+   +-----------+   +--------+                  |
- | toggle  |<--| counters |<--| prescaler |<--| psdrv  |<-----------------+
- +---------+   +----------+   +-----------+   +--------+
+ | toggle  |<--| counters |<--| prescaler |<==| psdrv  |<=================+
+ +---------+   +----------+   +-----------+   | x2     |  clk, clkb from
+                                              +--------+  tankn, tankp
    | divhalf      ^ p0..p3, s0, s1              +------+  ibias_cp, ibias_vco, ibias_buf
    |              |                             | bias |  taps vdd/3, vdd/2, 2vdd/3 onto vctrl
    v              |                             +------+  while the loop is open (tap0, tap1)
@@ -35,8 +36,9 @@ Each figure names the record under `runs/` that holds it and says whether it com
 | Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | signoff_ci5 |
 | Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | signoff_ci5 |
 | Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | signoff_ci5 |
-| Prescaler miscounts, 4.5 to 5.3 GHz and 10 mismatch samples | 0 | 0; the samples are drawn at typical, and at slow 4 of 10 miscount (listed) | every corner | schematic | signoff_ci5, prescaler_slow_step40 |
-| Greatest well forward bias | at most 400 mV | 337 mV | slow | schematic | signoff_ci5 |
+| Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0, and 0 at the five crossings | every corner | extracted prescaler | prescaler_slow_extracted, prescaler_typical_extracted, prescaler_fast_extracted, prescaler_*_extracted |
+| Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | see the clean-clone run below |
+| Greatest well forward bias | at most 400 mV | 330 mV (347 mV at ff with high passives) | fast | extracted prescaler | prescaler_fast_extracted, prescaler_ff_wcs_extracted |
 | Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.01 / 1.80 MHz | typical | model | signoff_ci5 |
 | | | 2.27 / 2.03 MHz | slow | model | signoff_ci5 |
 | | | 2.26 / 2.29 MHz | fast | model | signoff_ci5 |
@@ -95,6 +97,31 @@ The project adds rows of its own.
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
 | Trim code before the clip, every band the search can pick | 0 to 15 | 5 to 8 | every corner | signoff_ci5 |
 
+## Prescaler layout
+
+![Prescaler layout](doc/prescaler_layout.png)
+
+The prescaler is drawn by `layout/prescaler.py`, which places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ntap1, ptap1) and draws the wires and vias at coordinates chosen for this block. From the bottom up, it holds the vdd rail, the slave-well PMOS under their output NMOS, the vss rail on a substrate tie, the NMOS row, a channel of Metal3 tracks, the vdd and master wells, the top vdd rail and the two bias dividers. The MIMs sit in the lower left corner. The three n-wells (well_master, well_slave and vdd) are drawn apart, each with its own tie, and every port and probed net is labelled on metal in the top cell. `make prescaler-gds` writes `build/layout/prescaler.gds`, `make prescaler-lvs` runs the kit's DRC, LVS and the capacitance extraction through `signoff`, and `make prescaler-plot` draws the plot above.
+
+| Figure | Value |
+|---|---|
+| Area | 520 um2 (30.7 x 16.9 um) |
+| Wiring capacitance | 71.9 fF in all, of which x1 5.0, x2 5.1, x3 3.9 and clk 9.2 fF |
+| DRC | no violation in the kit's KLayout deck |
+| LVS | 38 devices and 6 ports match |
+
+The figures below compare the schematic with 2 fF wire estimates on every latch and output node (before the bias divider got its PMOS) with the extracted layout. Each cell gives the range over 4.5 to 5.3 GHz.
+
+| Figure at 4.5 to 5.3 GHz | Schematic with estimates, slow / typical / fast | Extracted, slow / typical / fast | Extracted, five crossings |
+|---|---|---|---|
+| Miscounts | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
+| Forward bias while conducting | 209 to 227 / 252 to 262 / 274 to 286 mV | 214 to 226 / 251 to 266 / 274 to 278 mV | 201 to 288 mV |
+| Forward bias while holding | 21 to 25 / 20 to 25 / 20 to 26 mV | 15 to 23 / 17 to 18 / 18 to 19 mV | 13 to 23 mV |
+| Peak forward bias | 281 to 288 / 312 to 316 / 333 mV | 290 to 301 / 316 to 321 / 329 to 330 mV | 286 to 347 mV |
+| Highest frequency that divides at slow | 6.0 GHz or more | 5.7 GHz | |
+
+The schematic figures are from records prescaler_slow_wired, prescaler_typical_wired and prescaler_fast_wired, and the extracted ones from records prescaler_slow_extracted, prescaler_typical_extracted, prescaler_fast_extracted, prescaler_slow_extracted_top and the five crossing records prescaler_ss_cold_low_extracted, prescaler_ss_cold_high_extracted, prescaler_ff_hot_low_extracted, prescaler_ss_bcs_extracted and prescaler_ff_wcs_extracted. The extracted prescaler misses the plan's 6.0 GHz at slow, and `signoff/pending` lists it. The two clock drivers draw 1.4 to 1.6 mW and the prescaler 1.17 mW at typical, 4.5 to 5.3 GHz.
+
 ## Registers
 
 The register port is sampled on the rising edge of clk_logic, which leaves the IP as a port, and every register resets to 0.
@@ -134,7 +161,7 @@ make setup
 make check
 ```
 
-`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/laoclockgen.toml` on every corner.
+`make setup` installs the Python packages of `requirements.txt`. `make check` runs the tests, prints `signoff/pending`, draws the prescaler and runs `signoff run` on `signoff/laoclockgen.toml` (every row, every corner) and on `signoff/prescaler.toml` (the drawn prescaler's DRC, LVS and its row on the extracted netlist). The prescaler's drawing and extraction need KLayout, Magic and netgen, which `signoff` calls.
 
 The main job runs the whole loop on transistors. It holds vctrl open-loop until the oscillator runs at N times the reference, closes the loop with a 200 ps phase step, prints a line every ten reference cycles, and stops once the wander over the last 20 cycles is at most 5 ps (200 cycles at most). It records its figures under `runs/`:
 
@@ -144,16 +171,16 @@ make loop CORNER=typical
 
 A reference cycle of the whole loop takes about 40 CPU-seconds, and a run 36 to 42 CPU-minutes (records loop_typical, loop_slow, loop_fast), so start it in the background. ngspice runs as a library inside the bench (`libngspice.so.0`), so that a transient can stop, take new source values and go on in one process.
 
-Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logic` (the logic bench), `make model CORNER=slow` (the model bench at one corner), `make model-verilator` (the model built by Verilator), `make drift` (vctrl over temperature and supply at a fixed band) and `make crossings BENCH=vco` (one bench at every crossing of the corners).
+Other targets: `make rtl-check` (lint, synthesis and the reset test), `make logic` (the logic bench), `make model CORNER=slow` (the model bench at one corner), `make model-verilator` (the model built by Verilator), `make drift` (vctrl over temperature and supply at a fixed band) `make crossings BENCH=vco` (one bench at every crossing of the corners), and `make prescaler-gds`, `make prescaler-lvs` and `make prescaler-plot` (the prescaler's layout, its checks and extraction, and its plot).
 
-Record readme_targets holds one run of each target from a fresh clone, with `build/` removed before each, and its exit code. Every built target exited 0 there except `make vco-plot`, which failed on relative paths to its header and cells and passed once they were absolute (record readme_targets_vco_plot). `make check` ran as the clean-clone run of record signoff_ci5, and `make loop` as records loop_typical, loop_slow and loop_fast. The targets still to build (prescaler-gds, prescaler-lvs, bringup, budget, datasheet) exit with an error that points at `signoff/pending`.
+Record readme_targets holds one run of each target from a fresh clone, with `build/` removed before each, and its exit code. Every built target exited 0 there except `make vco-plot`, which failed on relative paths to its header and cells and passed once they were absolute (record readme_targets_vco_plot). `make check` ran as the clean-clone run of record signoff_ci5, and `make loop` as records loop_typical, loop_slow and loop_fast. The targets still to build (bringup, budget, datasheet) exit with an error that points at `signoff/pending`. The prescaler targets came later and are not in record readme_targets.
 
 ## Benches
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
 | vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 292 to 310 s |
-| prescaler | psdrv, prescaler and counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, well_forward_mv, well bias while conducting and holding | 49 to 59 s a run, 19 runs in all |
+| prescaler | two psdrv, the extracted prescaler and the counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, modulus_errors, well_forward_mv, well bias while conducting and holding, driver and prescaler power | 27 to 39 s a run, 20 runs in all, and 9 more in `signoff/prescaler.toml` |
 | divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 29 to 56 s a ratio |
 | outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 36 to 44 s |
 | pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 32 to 43 s a case, four cases |

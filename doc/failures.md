@@ -147,6 +147,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The extracted wells overshot 350 mV at fast.** On the first extraction of the repaired prescaler, with each well biased by an rppd divider alone, the peak forward bias read 365 mV at fast, 4.5 GHz, and 393 mV with fast transistors and high passives, while the conducting bias read 203 mV with slow transistors and low passives, because the foot switch's share of the lower leg moves the level by some 25 % between those corners and the coupling capacitor adds a transient on top. A diode-connected PMOS clamp on each well took only 10 to 20 mV off the peak, and smaller coupling capacitors traded the peak for holding bias at slow. Fix: an always-on PMOS in series with each upper resistor. It is weaker at slow and stronger at fast, so it deepens the bias where the foot switch makes it shallow. In a copy of the extracted netlist with the new sizes, the peak read 274 to 311 mV and the conducting bias 200 to 265 mV over the corners and crossings at 4.5 and 5.3 GHz.
 
+**The extracted prescaler tops out at 5.7 GHz at slow.** Before layout, with 2 fF on every latch and output node, the prescaler divided at 6.0 GHz at slow (record prescaler_slow_wired). Extracted, x1 and x2 carry 5.0 and 5.1 fF and clk 9.2 fF, and the prescaler divides up to 5.7 GHz there and misses the modulus at 5.8 GHz (record prescaler_slow_extracted_top). Tried on the estimated wiring of an earlier extraction, in copies of the bench outside signoff: clocked loads of 3.2 um with pull-downs of 3.0 or 4.0 um, the b stages 1.33 times wider, and the driver's last stage 1.5 times wider with or without a wider middle stage. None divided at 6.0 GHz, because each added clock load as fast as it added drive. Not fixed: the 5.3 GHz rows hold at every corner and crossing with 0.4 GHz to spare at slow, and `signoff/pending` lists the 6.0 GHz row.
+
 ## Sign-off runs
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
