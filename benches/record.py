@@ -76,6 +76,12 @@ def printed_points(log_text, bench, corner):
     return points
 
 
+def failed_points(log_text, bench, corner):
+    """{point: message} of the runs that signoff sim reports as failed at CORNER."""
+    pattern = rf"^{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (the (?:command|post|deck) of bench .*)$"
+    return {(match.group(1) or "").strip(): match.group(2) for match in re.finditer(pattern, log_text, re.MULTILINE)}
+
+
 def printed_figures(log_text, bench, corner):
     """Figures of the first point that signoff sim printed."""
     return next(iter(printed_points(log_text, bench, corner).values()))
@@ -161,6 +167,9 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     }
     if len(points) > 1:
         record["points"] = points
+    failed = failed_points(text, bench, corner)
+    if failed:
+        record["failed"] = failed
     cycles = folder / "cycles" / "cycles.json"
     if bench == "cycles" and cycles.is_file():
         data = json.loads(cycles.read_text())

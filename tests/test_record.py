@@ -194,3 +194,15 @@ def test_sim_record_names_the_extracted_cells(tmp_path):
     assert record.netlist_source([tmp_path / "spec" / "prescaler" / "typical_fin_ghz_4.5"]) == "schematic"
     with pytest.raises(SystemExit):
         record.netlist_source([tmp_path / "missing"])
+
+
+def test_sim_record_keeps_the_failure_of_a_run(tmp_path):
+    folder = tmp_path / "spec" / "model" / "ss_cold_low"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* cells\n")
+    log = tmp_path / "sim.log"
+    log.write_text("model ss_cold_low: the command of bench model exited with 1: model: the curve covers "
+                   "4.9110 to 4.9989 GHz, not 5.00000 GHz; see command.log\n")
+    _, data = record.record_sim(tmp_path, "model", "ss_cold_low", log)
+    assert data["failed"][""].startswith("the command of bench model exited with 1")
+    assert data["figures"] == {}

@@ -80,7 +80,7 @@ The trimmed pump code and the bandwidth it gives, from the model bench:
 | slow | 8 / 11 | 190 / 163 | 7 / 7 | 161 | 1.16 | 5 to 8 | model_slow |
 | fast | 2 / 5 | 156 / 153 | 6 / 6 | 216 | 1.26 | 5 to 7 | model_fast |
 
-The last column applies the trim's formula, before the clip, to Kv between the measured taps of each band the search can end on at N = 32 and 31 (with its neighbours), so it shows how far the code is from clipping. At the crossings it reads 6 to 9 (ss, -40 C, 1.26 V), 5 to 7 (ff, 125 C, 1.14 V), 6 to 8 (ss with low passives) and 5 to 7 (ff with high passives) (records model_ss_cold_high, model_ff_hot_low, model_ss_bcs, model_ff_wcs). At ss, -40 C, 1.14 V the model bench stops at the divider-delay fit, because the prescaler miscounts there (record model_ss_cold_low, listed under crossings_divider).
+The last column applies the trim's formula, before the clip, to Kv between the measured taps of each band the search can end on at N = 32 and 31 (with its neighbours), so it shows how far the code is from clipping. At the crossings it reads 6 to 9 (ss, -40 C, 1.26 V), 5 to 7 (ff, 125 C, 1.14 V), 6 to 8 (ss with low passives) and 5 to 7 (ff with high passives) (records model_ss_cold_high, model_ff_hot_low, model_ss_bcs, model_ff_wcs). At ss, -40 C, 1.14 V the model bench now passes the divider-delay fit, but the search ends on band 9 at N = 32, whose curve reaches only 4.9989 GHz, so the bench stops there (record model_ss_cold_low_extracted, listed under crossings_model).
 
 The project adds rows of its own.
 
