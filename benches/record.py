@@ -230,7 +230,7 @@ def record_report(out):
             fault = log.relative_to(Path(out) / "faults").parts[0]
             faults[fault] = round(faults.get(fault, 0.0) + values[-1], 1)
     return {
-        "command": "signoff run signoff/laoclockgen.toml",
+        "command": f"signoff run signoff/{report.get('name') or Path(out).name}.toml",
         "verdict": report["verdict"],
         "figures": report["figures"],
         "printed_by_run": printed,
