@@ -33,31 +33,31 @@ Each figure names the record under `runs/` that holds it and says whether it com
 
 | Row of the specification | Limit | Figure | Corner | Source | Record |
 |---|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.489 GHz (worst 4.572 GHz at slow) | typical | schematic | signoff_ci5 |
-| Highest VCO frequency | at least 5.04 GHz | 5.422 GHz (worst 5.139 GHz at fast) | typical | schematic | signoff_ci5 |
-| Band overlap, smallest transition | at least 30 % | 79.3 % (worst 45.6 % at slow) | typical | schematic | signoff_ci5 |
-| Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0, and 0 at the five crossings | every corner | extracted prescaler | prescaler_slow_extracted, prescaler_typical_extracted, prescaler_fast_extracted, prescaler_*_extracted |
-| Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | see the clean-clone run below |
+| Lowest VCO frequency | at most 4.80 GHz | 4.482 GHz (worst 4.567 GHz at slow) | typical | schematic | signoff_ci7 |
+| Highest VCO frequency | at least 5.04 GHz | 5.411 GHz (worst 5.129 GHz at fast) | typical | schematic | signoff_ci7 |
+| Band overlap, smallest transition | at least 30 % | 80.1 % (worst 45.7 % at slow) | typical | schematic | signoff_ci7 |
+| Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0, and 0 at the five crossings | every corner | extracted prescaler | signoff_ci7, signoff_ci7_prescaler, prescaler_*_extracted |
+| Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | signoff_ci7 |
 | Greatest well forward bias | at most 400 mV | 330 mV (347 mV at ff with high passives) | fast | extracted prescaler | prescaler_fast_extracted, prescaler_ff_wcs_extracted |
-| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 2.01 / 1.80 MHz | typical | model | signoff_ci5 |
-| | | 2.27 / 2.03 MHz | slow | model | signoff_ci5 |
-| | | 2.26 / 2.29 MHz | fast | model | signoff_ci5 |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.0 / 59.1 deg | typical / slow / fast | model | signoff_ci5 |
-| Lock from enable, calibration included | at most 50 us | 34.7 / 34.5 / 34.7 us | typical / slow / fast | model | signoff_ci5 |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.4 / 41.8 us | typical / slow / fast | model | signoff_ci5 |
-| Model against the settling run, largest difference | at most 20 % of the step | 11.2 / 16.5 / 7.2 % | typical / slow / fast | model and schematic | signoff_ci5 |
-| Settling run, phase error at the first edge | at least 100 ps | 200.1 ps least | typical | schematic | signoff_ci5 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 2.58 / 1.66 / 1.37 ps | typical / slow / fast | schematic | signoff_ci5 |
-| Settling run, VCO frequency error | at most 100 ppm | 22.0 / 13.6 / 11.4 ppm | typical / slow / fast | schematic | signoff_ci5 |
-| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci5 |
-| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci5 |
-| Total power in lock | at most 36 mW | 12.7 mW | typical | schematic | signoff_ci5 |
-| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci5 |
-| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci5 |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.80 to 2.29 MHz | every corner | model | signoff_ci5 |
+| Loop bandwidth after trim, N = 32 / 31 | 1.5 to 2.5 MHz | 1.85 / 2.23 MHz | typical | model | signoff_ci7 |
+| | | 2.13 / 1.92 MHz | slow | model | signoff_ci7 |
+| | | 2.30 / 2.23 MHz | fast | model | signoff_ci7 |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.1 / 59.6 / 58.5 deg | typical / slow / fast | model | signoff_ci7 |
+| Lock from enable, calibration included | at most 50 us | 34.9 / 34.3 / 34.9 us | typical / slow / fast | model | signoff_ci7 |
+| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.3 / 41.8 us | typical / slow / fast | model | signoff_ci7 |
+| Model against the settling run, largest difference | at most 20 % of the step | 11.3 / 14.7 / 4.8 % | typical / slow / fast | model and schematic | signoff_ci7 |
+| Settling run, phase error at the first edge | at least 100 ps | 200.1 ps least | typical | schematic | signoff_ci7 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 3.31 / 1.65 / 1.49 ps | typical / slow / fast | schematic | signoff_ci7 |
+| Settling run, VCO frequency error | at most 100 ppm | 28.2 / 13.5 / 12.5 ppm | typical / slow / fast | schematic | signoff_ci7 |
+| Cycles run, periods that miss N = 32 | 0 | 0 | every corner | schematic | signoff_ci7 |
+| Cycles run, lead and lag runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci7 |
+| Total power in lock | at most 36 mW | 13.6 mW | typical | schematic | signoff_ci7 |
+| Logic bench failures | 0 | 0 | one run, every corner's parameters | model | signoff_ci7 |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic | signoff_ci7 |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.85 to 2.30 MHz | every corner | model | signoff_ci7 |
 | Jitter, reference spur, logic flow | see `signoff/pending` | not built | | | |
 
-Record signoff_ci5 holds the clean-clone run of `.ci/run` at commit 285f163, which ended SIGNOFF OPEN with 39 of 44 row items met and the five open ones (jitter, reference spur and the three rows of the logic flow, none built yet) in `signoff/pending`. Both planted faults were caught there. With the zero resistor at half its length the bandwidth after trim fell to 1.20 / 1.29 / 1.51 MHz and the phase margin to 47.2 / 53.0 / 46.7 deg (typical / slow / fast), and with the band search keeping the farther neighbour the logic bench counted 22 failed checks. The settling run takes a largest time step of 25 ps, because at 50 ps it left a slow tail of its own at the fast corner (`doc/failures.md`). Halving the step again moved the fast corner's settled error and wander by less than 1 ps (records settling_fast_step25c, settling_fast_step12c).
+Record signoff_ci7 holds the clean-clone run of `.ci/run` at commit 394ff9d, which ended SIGNOFF OPEN on `signoff/laoclockgen.toml` with 42 of 48 row items met and the six open ones (jitter, reference spur, the three rows of the logic flow and the prescaler at 6.0 GHz at slow) in `signoff/pending`, and SIGNOFF PASS on `signoff/prescaler.toml` (record signoff_ci7_prescaler). All three planted faults were caught there. With the zero resistor at half its length the bandwidth after trim fell to 1.23 to 1.49 MHz over the three corners, with the band search keeping the farther neighbour the logic bench counted 22 failed checks, and with the two wells drawn as one n-well the prescaler's LVS failed. The settling run takes a largest time step of 25 ps, because at 50 ps it left a slow tail of its own at the fast corner (`doc/failures.md`). Halving the step again moved the fast corner's settled error and wander by less than 1 ps (records settling_fast_step25c, settling_fast_step12c).
 
 The model's bandwidth and phase margin use the pump's small-signal gain under short pulses. A detector and pump run at the corner, with vctrl held at the lock point and the divider edge moved from 60 ps ahead to 60 ps behind the reference, gives the charge per comparison as Q0 + I lag + E tanh(lag / tau), where I is the pump's DC current. The extra charge E at the start of a pulse is 1.8 to 2.5 fC over tau = 43 to 72 ps at the trimmed code (records model_typical, model_slow, model_fast), so near zero lag the pump delivers 1.15 (typical), 1.16 (slow) and 1.26 (fast) times its DC current. The model injects Q0 and the tanh term as each comparison ends, and K is set so that this gain gives 2.0 MHz at typical. From the DC current alone the bandwidth would read 1.77 / 1.60 MHz at typical (printed as bw_dc_mhz).
 
@@ -87,15 +87,15 @@ The project adds rows of its own.
 | Project row | Limit | Figure | Corner | Record |
 |---|---|---|---|---|
 | VCO range with 1.5 % to spare | at most 4.728 GHz, at least 5.1156 GHz | 4.712 GHz at ss with low passives, 5.139 GHz at fast | worst of every corner and crossing | vco_ss_bcs, vco_fast |
-| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner | signoff_ci5 |
-| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci5 |
+| Divider count at N = 8 and 31 from 5.3 GHz | 0 | 0 | every corner, and three crossings | signoff_ci7, divider_ss_cold_low_extracted, divider_ss_cold_high_extracted, divider_ss_bcs_extracted |
+| Output swing at clk_p, clk_n into 50 fF | at least 250 mV | 435 mV (407 mV least) | typical | outbuf_typical, signoff_ci7 |
 | Output duty cycle | 45 to 55 % | 50.0 % | typical | outbuf_typical |
-| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci5 |
-| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.7 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci5 |
+| Output swing in the loop (cycles run) | at least 250 mV | 426 mV least | slow | signoff_ci7 |
+| Phase error at the cycle the loop closes against 50 ps | at most 10 ps | 0.7 / 0.8 / 0.5 ps | typical / slow / fast | signoff_ci7 |
 | Pump UP-DN mismatch | at most 2 % | 0.29 % (1.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | Pump current against 0.5 Iref x (12 + code) | within 5 % | 1.19 % (2.46 % fast, 125 C, 1.14 V) | typical | pump_typical, pump_ff_hot_low |
 | PFD pulses while the loop is open, lock window | 0, quiet in lock, set at 2 ns | 0, 0, 1 | typical | pfd_typical |
-| Trim code before the clip, every band the search can pick | 0 to 15 | 5 to 8 | every corner | signoff_ci5 |
+| Trim code before the clip, every band the search can pick | 0 to 15 | 5 to 8 | every corner | signoff_ci7 |
 
 ## Prescaler layout
 
@@ -179,19 +179,19 @@ Record readme_targets holds one run of each target from a fresh clone, with `bui
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
-| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 292 to 310 s |
-| prescaler | two psdrv, the extracted prescaler and the counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, modulus_errors, well_forward_mv, well bias while conducting and holding, driver and prescaler power | 27 to 39 s a run, 20 runs in all, and 9 more in `signoff/prescaler.toml` |
-| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 29 to 56 s a ratio |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 36 to 44 s |
-| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 32 to 43 s a case, four cases |
-| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 96 to 104 s |
-| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick | 286 to 294 s |
-| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 25 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 781 to 812 s |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 1022 to 1071 s |
-| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 102 s, one run |
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 173 to 183 s |
+| prescaler | two psdrv, the extracted prescaler and the counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, modulus_errors, well_forward_mv, well bias while conducting and holding, driver and prescaler power | 26 to 32 s a run, 20 runs in all, and 9 more in `signoff/prescaler.toml` |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 20 to 42 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 26 to 27 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 17 to 25 s a case, four cases |
+| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 54 to 55 s |
+| model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick | 159 to 167 s |
+| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 25 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 447 to 459 s |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it, the lag run in a forked copy of the open loop's process | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 623 to 700 s |
+| logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 64 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 36 to 42 CPU-minutes for 50 to 60 cycles, the open loop included |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci5. The whole `signoff run` took 154.0 CPU-minutes and its two faults 13.7 more (1.8 for the logic fault, 11.9 for the filter fault), 167.7 in all against the 240 that CI on two cores allows. The run took 25.4 minutes on eight cores, and `time` gave 168.6 CPU-minutes of user and system time for the whole of `.ci/run`. The benches that this work did not change (vco, prescaler, pfd, divider, outbuf) took 21 to 42 % less CPU time than in the previous clean-clone run (record signoff_ci4, 240.03 CPU-minutes), so part of the drop comes from the machine, and you should expect the total to move by tens of minutes from one machine to another. A second clean-clone run on commit 81aefac, with nothing else on the machine, gave the same figures in 128.0 CPU-minutes and 17.8 minutes (record signoff_ci6). The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci7. The whole `signoff run` of `signoff/laoclockgen.toml` took 91.9 CPU-minutes and its two faults 10.7 more (1.5 for the logic fault, 9.2 for the filter fault), and `signoff/prescaler.toml` 4.9 CPU-minutes with its fault, 107.5 in all against the 240 that CI on two cores allows. The run took 18.1 minutes on eight cores, and `time` gave 108.4 CPU-minutes of user and system time for the whole of `.ci/run`. Earlier clean-clone runs on the same benches took 128.0 (record signoff_ci6) and 167.7 CPU-minutes (record signoff_ci5), so you should expect the total to move by tens of minutes from one machine to another. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 

@@ -147,7 +147,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The extracted wells overshot 350 mV at fast.** On the first extraction of the repaired prescaler, with each well biased by an rppd divider alone, the peak forward bias read 365 mV at fast, 4.5 GHz, and 393 mV with fast transistors and high passives, while the conducting bias read 203 mV with slow transistors and low passives, because the foot switch's share of the lower leg moves the level by some 25 % between those corners and the coupling capacitor adds a transient on top. A diode-connected PMOS clamp on each well took only 10 to 20 mV off the peak, and smaller coupling capacitors traded the peak for holding bias at slow. Fix: an always-on PMOS in series with each upper resistor. It is weaker at slow and stronger at fast, so it deepens the bias where the foot switch makes it shallow. In a copy of the extracted netlist with the new sizes, the peak read 274 to 311 mV and the conducting bias 200 to 265 mV over the corners and crossings at 4.5 and 5.3 GHz.
 
-**The extracted prescaler tops out at 5.7 GHz at slow.** Before layout, with 2 fF on every latch and output node, the prescaler divided at 6.0 GHz at slow (record prescaler_slow_wired). Extracted, x1 and x2 carry 5.0 and 5.1 fF and clk 9.2 fF, and the prescaler divides up to 5.7 GHz there and misses the modulus at 5.8 GHz (record prescaler_slow_extracted_top). Tried on the estimated wiring of an earlier extraction, in copies of the bench outside signoff: clocked loads of 3.2 um with pull-downs of 3.0 or 4.0 um, the b stages 1.33 times wider, and the driver's last stage 1.5 times wider with or without a wider middle stage. None divided at 6.0 GHz, because each added clock load as fast as it added drive. Not fixed: the 5.3 GHz rows hold at every corner and crossing with 0.4 GHz to spare at slow, and `signoff/pending` lists the 6.0 GHz row.
+**The extracted prescaler tops out at 5.7 GHz at slow.** Before layout, with 2 fF on every latch and output node, the prescaler divided at 6.0 GHz at slow (record prescaler_slow_wired). Extracted, x1 and x2 carry 5.0 and 5.1 fF and clk 9.2 fF, and the prescaler divides up to 5.7 GHz there and misses the modulus at 5.8 GHz (record prescaler_slow_extracted_top). Tried on the estimated wiring of an earlier extraction, in copies of the bench outside signoff: clocked loads of 3.2 um with pull-downs of 3.0 or 4.0 um, the b stages 1.33 times wider, and the driver's last stage 1.5 times wider with or without a wider middle stage. None divided at 6.0 GHz, because each added clock load as fast as it added drive. Tried next: a tighter floorplan, with a second vdd well for the output buffer, the master tie inside the first flip-flop, empty track levels between the long latch tracks and nx1 on Metal5, which brought x1 to 3.4 fF, x2 to 3.3 fF and x3 to 2.4 fF. With it the prescaler kept the modulus at 6.0 GHz at slow, but at fast, 4.5 GHz, it took a period of 5 three times where mc had fallen, the race of the mc path above at its early end; a weaker output driver or a weaker first output inverter did not move it. These were `signoff sim` runs on a copy of the drawing that was not kept. Not fixed: the drawing in use holds the 5.3 GHz rows at every corner and crossing with 0.4 GHz to spare at slow, and `signoff/pending` lists the 6.0 GHz row.
 
 ## Sign-off runs
 
