@@ -191,7 +191,7 @@ Record readme_targets holds one run of each target from a fresh clone, with `bui
 | logic | the logic around the model on the typical, slow and fast parameter sets, and the reset test | failures, reset_unknowns | 64 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 36 to 42 CPU-minutes for 50 to 60 cycles, the open loop included |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci7. The whole `signoff run` of `signoff/laoclockgen.toml` took 91.9 CPU-minutes and its two faults 10.7 more (1.5 for the logic fault, 9.2 for the filter fault), and `signoff/prescaler.toml` 4.9 CPU-minutes with its fault, 107.5 in all against the 240 that CI on two cores allows. The run took 18.1 minutes on eight cores, and `time` gave 108.4 CPU-minutes of user and system time for the whole of `.ci/run`. Earlier clean-clone runs on the same benches took 128.0 (record signoff_ci6) and 167.7 CPU-minutes (record signoff_ci5), so you should expect the total to move by tens of minutes from one machine to another. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci7. The whole `signoff run` of `signoff/laoclockgen.toml` took 91.9 CPU-minutes and its two faults 10.7 more (1.5 for the logic fault, 9.2 for the filter fault), and `signoff/prescaler.toml` 4.9 CPU-minutes with its fault, 107.5 in all against the 240 that CI on two cores allows. The run took 18.1 minutes on eight cores, and `time` gave 108.4 CPU-minutes of user and system time for the whole of `.ci/run`. A second clean-clone run on commit cddfeb2, after only the README, the failures and the records had changed, gave the same verdicts in 107.2 CPU-minutes and 16.2 minutes (records signoff_ci8, signoff_ci8_prescaler). Earlier clean-clone runs on the same benches took 128.0 (record signoff_ci6) and 167.7 CPU-minutes (record signoff_ci5), so you should expect the total to move by tens of minutes from one machine to another. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
