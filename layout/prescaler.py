@@ -78,10 +78,10 @@ CHANNEL_B = {"clk": 0, "x1": 1, "x2": 1, "x3": 1, "well_slave": 2}
 # NMOS terminals that reach both channels, and nets whose other NMOS terminals reach only channel B.
 # A slave drain right under an NMOS drain of its net shares that NMOS's strap and needs no track.
 BOTH = {("mn1q", "drain"), ("mn2q", "drain"), ("mn3q", "drain")}
+BELOW = {"clk"}
 
 # An NMOS whose last source column also rises to channel A, for the gates of the bias PMOS tied to vss
 TIES = {"mmft"}
-BELOW = {"clk"}
 
 # Resistor chains over the vdd rail, from left to right with the net at each head, and the Metal3
 # tracks over them (chain, level)
@@ -220,18 +220,16 @@ class Mos:
         self.rect("v1", anchor - VIA / 2, h + 0.19, anchor + VIA / 2, h + 0.38)
         self.terminals = [(self.gate, self.gx(anchor), self.gy(h + 0.285), "gate")]
         # A short drain column needs a longer pad for Metal1 area; an NMOS pad may pass the active toward the rail.
-        for column in self.columns[1::2]:
+        pads = [(column, self.drain, "drain") for column in self.columns[1::2]]
+        if self.name in TIES:
+            pads.append((self.columns[-1], self.source, "source"))
+        for column, net, kind in pads:
             centre = column.center().x
             self.rect("m1", centre - 0.105, max(h - 0.55, -0.2 if self.kind == "nmos" else -0.07), centre + 0.105, h - 0.10)
             self.rect("v1", centre - VIA / 2, h - 0.34, centre + VIA / 2, h - 0.15)
-            self.terminals.append((self.drain, self.gx(centre), self.gy(h - 0.245), "drain"))
+            self.terminals.append((net, self.gx(centre), self.gy(h - 0.245), kind))
         for column in self.columns[0::2]:
             rect("m1", self.gx(column.left), self.gy(0), self.gx(column.right), rail)
-        if self.name in TIES:
-            centre = self.columns[-1].center().x
-            self.rect("m1", centre - 0.105, max(h - 0.55, -0.2), centre + 0.105, h - 0.10)
-            self.rect("v1", centre - VIA / 2, h - 0.34, centre + VIA / 2, h - 0.15)
-            self.terminals.append((self.source, self.gx(centre), self.gy(h - 0.245), "source"))
 
 
 class Tap:
@@ -476,7 +474,6 @@ for number, (plate, metal, net) in enumerate(plates):
 # Join the top plates on TopMetal1 and land it past the last plate, then drop to the clock in channel B
 first = plates[0][1]
 island_x, island_y = x + 0.1, first.center().y
-print(f"DBG mim plates {[(round(p.left,2), round(p.right,2)) for p, m, n in plates]} island {island_x:.2f}") if globals().get("debug") else None
 rect("m5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
 square("tv1", island_x, island_y, 0.42)
 square("v4", island_x, island_y)
@@ -564,12 +561,3 @@ if PNG:
     view.set_config("background-color", "#ffffff")
     view.save_image(PNG, 1600, int(1600 * box.height() / box.width()) + 40)
     print(f"prescaler: plot written to {PNG}")
-# DEBUG
-if globals().get("debug"):
-    for name, pts, hts in (("A", points_a, track_a), ("B", points_b, track_b), ("C", points_chain, track_chain)):
-        for net, xs in sorted(pts.items(), key=lambda kv: hts[kv[0]]):
-            print(f"DBG {name} {net:12s} y={hts[net]:6.2f} x={min(xs):6.2f}..{max(xs):6.2f} n={len(xs)} " + " ".join(f"{x:.2f}" for x in sorted(xs)))
-    for name in NMOS_ROW + list(SLAVE_ROW) + [n for net, r in TOP_ROW for n in r if n != "tap"]:
-        d = devices[name]
-        print(f"DBG dev {name:5s} left={d.left():6.2f} w={d.width:4.2f} y={d.y:6.2f} h={d.height:4.2f} " + " ".join(f"{k}:{n}@{x:.2f},{y:.2f}" for n, x, y, k in d.terminals))
-    print("DBG rows", rail_b, slave_y, ptap_y, vss_rail, nmos_y, nmos_height, min(track_a.values()), max(track_a.values()), pmos_top, rail_a)
