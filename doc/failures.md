@@ -143,7 +143,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **Latch nodes carried 13 fF in the first floorplan.** With the three wells side by side in one PMOS row, x1 and x2 ran 17 to 21 um and the gate and drain straps crossed the whole channel, so x1 carried 13.2 fF, x2 13.5 fF and clk 16.7 fF, and the extracted prescaler miscounted at typical. Removing only x1's wire capacitance from that netlist made it divide. Fix: the slave-well PMOS sit in their own row under their output NMOS and share its drain strap, the inverters sit next to the first flip-flop, and the long latch tracks are set apart by hand, which brought x1 to about 5 fF.
 
-**DRC slips of the generated devices.** The first drawings broke Metal1 area on the Via1 pads of 0.4 um drains (M1.d), Metal2 area on short straps (M2.d), pSD spacing between a slave PMOS and the ptap strip once the fingers grew (pSD.b), pSD notches between PMOS 0.5 um apart, Metal1 space from a drain pad to the vdd rail (M1.b), and TopMetal1 width on the 2 um MIM's top plate, which the PCell draws 1.26 um wide (TM1.a). Fix: pads and straps are drawn to the minimum areas, the ptap is placed from the PMOS implant as well as from the well edge, PMOS gaps are 0.3 um so the implants merge, drain pads stop 0.07 um past the active, and the script widens the MIM's top plate. KLayout's `convert_cell_to_static` also left the instances on the kit's PCells, so the GDS had sixteen extra top cells; the instances are pointed at the static copies and the layout is cleaned up.
+**DRC slips of the generated devices.** The first drawings broke Metal1 area on the Via1 pads of 0.4 um drains (M1.d), Metal2 area on short straps (M2.d), pSD spacing between a slave PMOS and the ptap strip once the fingers grew (pSD.b), pSD notches between PMOS 0.5 um apart, Metal1 space from a drain pad to the vdd rail (M1.b), and TopMetal1 width on the 2 um MIM's top plate, which the PCell draws 1.26 um wide (TM1.a). Fix: pads and straps are drawn to the minimum areas, the ptap is placed from the PMOS implant as well as from the well edge, PMOS gaps are 0.3 um so the implants merge, drain pads stop 0.07 um past the active, and the script widens the MIM's top plate. With the bias PMOS added to the vdd well, fingers of 2.0 and 2.5 um made that well taller than 3 um, so the kit's deck generated a buried n-layer inside it that met the tie's nBuLay in a strip under 1 um (NBL.a). Fix: the hold switches and the bias PMOS take four fingers, at most 1.5 um each. KLayout's `convert_cell_to_static` also left the instances on the kit's PCells, so the GDS had sixteen extra top cells; the instances are pointed at the static copies and the layout is cleaned up.
 
 **The extracted wells overshot 350 mV at fast.** On the first extraction of the repaired prescaler, with each well biased by an rppd divider alone, the peak forward bias read 365 mV at fast, 4.5 GHz, and 393 mV with fast transistors and high passives, while the conducting bias read 203 mV with slow transistors and low passives, because the foot switch's share of the lower leg moves the level by some 25 % between those corners and the coupling capacitor adds a transient on top. A diode-connected PMOS clamp on each well took only 10 to 20 mV off the peak, and smaller coupling capacitors traded the peak for holding bias at slow. Fix: an always-on PMOS in series with each upper resistor. It is weaker at slow and stronger at fast, so it deepens the bias where the foot switch makes it shallow. In a copy of the extracted netlist with the new sizes, the peak read 274 to 311 mV and the conducting bias 200 to 265 mV over the corners and crossings at 4.5 and 5.3 GHz.
 
