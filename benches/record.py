@@ -7,6 +7,7 @@ import hashlib
 import json
 import re
 import subprocess
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -208,21 +209,132 @@ def bench_cpu_seconds(spec_folder):
     return table
 
 
-def record_report(out):
-    """The verdict, row figures and each bench's CPU time of a whole signoff run in OUT."""
+def read_configuration(path):
+    """Corners and [[spec]] rows of the configuration at PATH and of the files it includes."""
+    path = Path(path)
+    root = path.resolve().parents[1]
+    corners, rows = [], []
+
+    def gather(file):
+        if not file.is_file():
+            raise SystemExit(f"record: the configuration {file} is missing")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SystemExit(f"record: {file} is not TOML: {error}")
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            gather(root / include)
+        corners.extend(data.get("corner", []))
+        name = file.resolve().relative_to(root).as_posix()
+        rows.extend(dict(row, file=name) for row in data.get("spec", []))
+
+    gather(path)
+    return corners, rows
+
+
+def row_values(path):
+    """{row: [{where, value, netlist}, ...]} of the spec/values.csv that a signoff run leaves."""
+    if not Path(path).is_file():
+        raise SystemExit(f"record: {path} is missing")
+    values = {}
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value"} <= set(reader.fieldnames or []):
+            raise SystemExit(f"record: {path} lacks the columns row, where and value")
+        for line in reader:
+            if not line["value"]:
+                continue
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise SystemExit(f"record: {path} holds {line['value']!r} for {line['row']}")
+            values.setdefault(line["row"], []).append(
+                {"where": line["where"], "value": value, "netlist": line.get("netlist") or ""})
+    return values
+
+
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (.*)$")
+
+
+def judged_rows(report, report_path, configuration_rows, values):
+    """Each row of the configuration with its limits, its values by corner and the report's verdict."""
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise SystemExit(f"record: {report_path} has no spec check with items")
+    items = {item.get("name"): item for item in spec["items"]}
+    stretch_notes = {match.group(1): match.group(2)
+                     for match in map(STRETCH_NOTE.match, spec.get("notes", [])) if match}
+    keys = ("name", "file", "figure", "about", "unit", "min", "max", "stretch", "corners", "at", "samples", "reason")
+    rows = []
+    for row in configuration_rows:
+        entry = {key: row[key] for key in keys if key in row}
+        entry["values"] = values.get(row["name"], [])
+        if row.get("stretch"):
+            if row["name"] not in stretch_notes:
+                raise SystemExit(f"record: stretch row {row['name']} has no note in {report_path}")
+            entry["status"], entry["text"] = "stretch", stretch_notes[row["name"]]
+        elif row["name"] in items:
+            item = items[row["name"]]
+            entry["status"], entry["text"] = item.get("status"), item.get("text", "")
+            if item.get("pending"):
+                entry["pending"] = item["pending"]
+        else:
+            raise SystemExit(f"record: row {row['name']} is not in {report_path}")
+        rows.append(entry)
+    return rows
+
+
+def check_summary(report):
+    """Status, items and notes of each check other than the rows, which the record keeps apart."""
+    summary = {}
+    for name, check in report.get("checks", {}).items():
+        if name == "spec":
+            summary[name] = {"status": check.get("status")}
+        else:
+            summary[name] = {key: check.get(key) for key in ("status", "items", "notes")}
+    return summary
+
+
+def printed_by_run(spec_folder):
+    """{bench: {run: figures}} of every 'name = value' line that each run printed, the last of a name kept."""
+    printed = {}
+    for folder in sorted(path for path in Path(spec_folder).glob("*/*") if path.is_dir()):
+        lines = {}
+        for log in ("command.log", "run.log", "post.log"):
+            if (folder / log).is_file():
+                lines.update(printed_lines(folder / log))
+        if lines:
+            printed.setdefault(folder.parent.name, {})[folder.name] = lines
+    return printed
+
+
+def record_report(out, configuration=None):
+    """The verdict, rows by corner, printed figures and each bench's CPU time of a whole signoff run in OUT."""
     report_path = Path(out) / "report.json"
     if not report_path.is_file():
         raise SystemExit(f"record: {report_path} is missing")
-    report = json.loads(report_path.read_text())
-    if "verdict" not in report or "figures" not in report:
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"record: {report_path} is not JSON: {error}")
+    if not isinstance(report, dict) or "verdict" not in report or "figures" not in report:
         raise SystemExit(f"record: {report_path} has no verdict or figures")
+    name = report.get("name") or Path(out).name
+
+    # the configuration as it stood in the run's own tree, three levels above build/signoff/NAME
+    corners, rows = None, None
+    if "checks" in report:
+        if not configuration:
+            configuration = Path(out).resolve().parents[2] / "signoff" / f"{name}.toml"
+        corners, configuration_rows = read_configuration(configuration)
+        rows = judged_rows(report, report_path, configuration_rows, row_values(Path(out) / "spec" / "values.csv"))
+    else:
+        print(f"record: {report_path} holds no checks, so the record keeps no rows")
+
     cpu = bench_cpu_seconds(Path(out) / "spec")
     totals = {bench: round(sum(runs.values()), 1) for bench, runs in cpu.items()}
-    printed = {}
-    for log in sorted(Path(out).glob("spec/*/*/command.log")):
-        lines = printed_lines(log)
-        if lines:
-            printed.setdefault(log.parent.parent.name, {})[log.parent.name] = lines
+    printed = printed_by_run(Path(out) / "spec")
     faults = {}
     for log in sorted(Path(out).glob("faults/*/**/command.log")):
         values = cpu_lines(log)
@@ -230,9 +342,10 @@ def record_report(out):
             fault = log.relative_to(Path(out) / "faults").parts[0]
             faults[fault] = round(faults.get(fault, 0.0) + values[-1], 1)
     return {
-        "command": f"signoff run signoff/{report.get('name') or Path(out).name}.toml",
+        "command": f"signoff run signoff/{name}.toml",
         "verdict": report["verdict"],
         "figures": report["figures"],
+        **({"corners": corners, "rows": rows, "checks": check_summary(report)} if rows is not None else {}),
         "printed_by_run": printed,
         "cpu_seconds_by_bench": totals,
         "cpu_seconds_by_run": cpu,
@@ -255,6 +368,9 @@ def main():
     whole_run.add_argument("name", help="record name, for example signoff_ci")
     whole_run.add_argument("--note", help="where and how it ran")
     whole_run.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
+    whole_run.add_argument("--finished", help="when the run finished, as YYYY-MM-DD HH:MM UTC, where it is not now")
+    whole_run.add_argument("--config", help="the configuration of the run, where it is not signoff/NAME.toml in the "
+                                            "tree that holds OUT")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")
@@ -269,7 +385,7 @@ def main():
     arguments = parser.parse_args()
 
     if arguments.kind == "report":
-        name, record = arguments.name, record_report(arguments.out)
+        name, record = arguments.name, record_report(arguments.out, arguments.config)
         if arguments.note:
             record["note"] = arguments.note
     elif arguments.kind == "loop":
@@ -292,7 +408,8 @@ def main():
             target = logic_parameters(arguments.out, arguments.corner, name)
             print(f"record: wrote {target.relative_to(ROOT)}")
     record["commit"] = getattr(arguments, "commit", None) or commit()
-    record["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    record["finished"] = getattr(arguments, "finished", None) or now
     record["written_by"] = "benches/record.py"
     target = ROOT / "runs" / f"{name}.json"
     target.parent.mkdir(exist_ok=True)

@@ -206,3 +206,92 @@ def test_sim_record_keeps_the_failure_of_a_run(tmp_path):
     _, data = record.record_sim(tmp_path, "model", "ss_cold_low", log)
     assert data["failed"][""].startswith("the command of bench model exited with 1")
     assert data["figures"] == {}
+
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+TREE = Path(__file__).resolve().parent / "cases" / "datasheet_tree"
+
+
+def signoff_tree(tmp_path, logs=None):
+    """A project tree with the trimmed report and values of record signoff_ci9 in build/signoff/laoclockgen."""
+    (tmp_path / "signoff").mkdir(parents=True)
+    for path in (TREE / "signoff").iterdir():
+        (tmp_path / "signoff" / path.name).write_text(path.read_text())
+    out = tmp_path / "build" / "signoff" / "laoclockgen"
+    (out / "spec").mkdir(parents=True)
+    (out / "report.json").write_text((FIXTURES / "signoff_ci9_report.json").read_text())
+    (out / "spec" / "values.csv").write_text((FIXTURES / "signoff_ci9_values.csv").read_text())
+    for (bench, run, log), text in (logs or {("vco", "typical", "command.log"): "cpu_s = 197.38\n"}).items():
+        (out / "spec" / bench / run).mkdir(parents=True, exist_ok=True)
+        (out / "spec" / bench / run / log).write_text(text)
+    return out
+
+
+def test_report_keeps_rows_by_corner_with_limits_and_verdicts(tmp_path):
+    print("rows of the trimmed signoff_ci9 report")
+    result = record.record_report(signoff_tree(tmp_path))
+    rows = {row["name"]: row for row in result["rows"]}
+    assert list(rows)[:2] == ["vco_low_end", "vco_high_end"] and len(rows) == 10
+    assert rows["vco_low_end"]["max"] == 4.8 and "min" not in rows["vco_low_end"]
+    assert rows["vco_low_end"]["file"] == "signoff/laoclockgen.limits.toml"
+    assert [(point["where"], point["value"]) for point in rows["vco_low_end"]["values"]] == [
+        ("typical", 4.4822), ("slow", 4.5665), ("fast", 4.3635)]
+    assert rows["vco_high_end"]["min"] == 5.04 and rows["vco_high_end"]["status"] == "pass"
+    assert rows["loop_bandwidth"]["min"] == 1.5 and rows["loop_bandwidth"]["max"] == 2.5
+    assert len(rows["output_swing"]["values"]) == 6
+    assert rows["output_swing"]["file"] == "signoff/laoclockgen.toml"
+    assert rows["prescaler_top_speed"]["status"] == "fail"
+    assert rows["prescaler_top_speed"]["pending"].startswith("the extracted prescaler divides up to 5.7 GHz")
+    assert rows["jitter"]["status"] == "fail" and rows["jitter"]["values"] == []
+    assert rows["loop_bandwidth_stretch"]["status"] == "stretch"
+    assert rows["loop_bandwidth_stretch"]["text"].startswith("met on the schematic")
+    assert rows["jitter_stretch"]["text"].startswith("not measured")
+    assert [corner["name"] for corner in result["corners"]] == ["typical", "slow", "fast"]
+    assert result["checks"]["faults"]["status"] == "pass"
+
+
+def test_report_keeps_what_deck_benches_print(tmp_path):
+    out = signoff_tree(tmp_path, {
+        ("outbuf", "typical", "run.log"): "swing_mv = 435.48\noutbuf_power_mw = 3.29292\ncpu_s = 24.83\n",
+        ("prescaler", "typical_fin_ghz_5.3", "run.log"): "cpu_s = 28.75\n",
+        ("prescaler", "typical_fin_ghz_5.3", "post.log"): "miscounts = 0\nprescaler_power_mw = 1.16244\n"})
+    printed = record.record_report(out)["printed_by_run"]
+    assert printed["outbuf"]["typical"]["outbuf_power_mw"] == 3.29292
+    assert printed["prescaler"]["typical_fin_ghz_5.3"] == {"cpu_s": 28.75, "miscounts": 0.0,
+                                                           "prescaler_power_mw": 1.16244}
+
+
+def test_report_without_values_or_configuration_fails(tmp_path):
+    out = signoff_tree(tmp_path / "a")
+    (out / "spec" / "values.csv").unlink()
+    with pytest.raises(SystemExit):
+        record.record_report(out)
+    out = signoff_tree(tmp_path / "b")
+    (tmp_path / "b" / "signoff" / "laoclockgen.limits.toml").unlink()
+    with pytest.raises(SystemExit):
+        record.record_report(out)
+
+
+def test_report_with_a_row_it_did_not_judge_fails(tmp_path):
+    out = signoff_tree(tmp_path)
+    report = json.loads((out / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "total_power"]
+    (out / "report.json").write_text(json.dumps(report))
+    with pytest.raises(SystemExit):
+        record.record_report(out)
+
+
+@pytest.mark.parametrize("text", ['{"verdict": "OPEN", "figures": {', "[1, 2]"])
+def test_report_garbled_fails(tmp_path, text):
+    out = signoff_tree(tmp_path)
+    (out / "report.json").write_text(text)
+    with pytest.raises(SystemExit):
+        record.record_report(out)
+
+
+def test_report_with_a_value_that_is_not_a_number_fails(tmp_path):
+    out = signoff_tree(tmp_path)
+    (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nvco_low_end,typical,4.48 GHz,GHz,x\n")
+    with pytest.raises(SystemExit):
+        record.record_report(out)
