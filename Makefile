@@ -74,6 +74,10 @@ settling-plot:
 	signoff sim $(CONFIG) settling --corner typical --samples 0
 	$(PYTHON) benches/plot_settling.py build/signoff/laoclockgen.sim.settling/spec/settling/typical doc/settling.png
 
+# Datasheet from the last whole signoff run, or from the newest sign-off records under runs/
+datasheet:
+	$(PYTHON) -m laoclockgen.datasheet
+
 # Prescaler layout from the kit's device generators; the GDS is never committed
 prescaler-gds:
 	mkdir -p build/layout
@@ -88,6 +92,6 @@ prescaler-lvs: prescaler-gds
 	signoff run $(PRESCALER) --only drc,lvs,pex -v
 	signoff extract $(PRESCALER) prescaler
 
-bringup budget datasheet:
+bringup budget:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
