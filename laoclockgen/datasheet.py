@@ -778,8 +778,9 @@ def render(root, runs):
     lines += ["## Power", "",
               f"Each figure is the supply power that a bench prints, from {main['label']}. The prescaler and its "
               f"drivers are given over {number(PRESCALER_RANGE_GHZ[0])} to {number(PRESCALER_RANGE_GHZ[1])} GHz, "
-              "the range of its division row. The last line is the whole analog part on transistors in lock (cycles "
-              "run), which holds the blocks above but not the logic.", "",
+              "the range of its division row. Where a run prints a figure more than once, the last is kept, so the "
+              "output buffer's figure is that of the bench's second rate (4.84375 GHz). The last line is the whole "
+              "analog part on transistors in lock (cycles run), which holds the blocks above but not the logic.", "",
               *power_lines(record.get("printed_by_run", {}), corner_names), "",
               "## Plots", "", *plots]
     return "\n".join(lines).rstrip() + "\n"

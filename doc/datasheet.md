@@ -271,7 +271,7 @@ What these checks leave out, as `signoff` notes it: density rules run only on ce
 
 ## Power
 
-Each figure is the supply power that a bench prints, from record signoff_ci9. The prescaler and its drivers are given over 4.5 to 5.3 GHz, the range of its division row. The last line is the whole analog part on transistors in lock (cycles run), which holds the blocks above but not the logic.
+Each figure is the supply power that a bench prints, from record signoff_ci9. The prescaler and its drivers are given over 4.5 to 5.3 GHz, the range of its division row. Where a run prints a figure more than once, the last is kept, so the output buffer's figure is that of the bench's second rate (4.84375 GHz). The last line is the whole analog part on transistors in lock (cycles run), which holds the blocks above but not the logic.
 
 | Block | Bench | Source | typical (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|---|---|
