@@ -180,8 +180,8 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     return f"{bench}_{corner}", record
 
 
-def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases"):
-    """The model bench's parameter file at CORNER, as the logic bench's set for that corner."""
+def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases", user="the logic bench"):
+    """The model bench's parameter file at CORNER, as USER's set for that corner, in folder CASES."""
     source = Path(out) / "spec" / "model" / corner / "model" / "model_params.txt"
     if not source.is_file():
         raise SystemExit(f"record: {source} is missing; the model bench did not write its parameters")
@@ -190,7 +190,7 @@ def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases"):
         raise SystemExit(f"record: {source} does not start as the model bench's parameter file")
     target = Path(cases) / f"model_params_{corner}.txt"
     target.write_text(
-        f"# Model parameters, {corner} corner, for the logic bench. Generated: benches/record.py copied them\n"
+        f"# Model parameters, {corner} corner, for {user}. Generated: benches/record.py copied them\n"
         f"# from the parameter file that the model bench (benches/model.py) wrote in the run recorded as {name}.\n"
         + "\n".join(lines[1:]) + "\n")
     return target
@@ -266,6 +266,8 @@ def main():
     sim.add_argument("--name", help="record name, when a bench and corner are recorded more than once")
     sim.add_argument("--note", help="what changed for this run")
     sim.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
+    sim.add_argument("--bringup", action="store_true",
+                     help="write a model run's parameters to sw/ for the bring-up, not to tests/cases/")
     arguments = parser.parse_args()
 
     if arguments.kind == "report":
@@ -289,8 +291,13 @@ def main():
         name = arguments.name or name
         # the logic bench takes the parameter sets of the three corners, never a crossing's
         if arguments.bench == "model" and arguments.config == "signoff/laoclockgen.toml":
-            target = logic_parameters(arguments.out, arguments.corner, name)
+            if arguments.bringup:
+                target = logic_parameters(arguments.out, arguments.corner, name, ROOT / "sw", "the bring-up")
+            else:
+                target = logic_parameters(arguments.out, arguments.corner, name)
             print(f"record: wrote {target.relative_to(ROOT)}")
+        elif arguments.bringup:
+            raise SystemExit("record: --bringup takes a model run of signoff/laoclockgen.toml")
     record["commit"] = getattr(arguments, "commit", None) or commit()
     record["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     record["written_by"] = "benches/record.py"

@@ -172,6 +172,18 @@ def test_model_parameters_become_the_logic_bench_set(tmp_path):
     assert "model_slow" in lines[1] and lines[-1] == "vdd 1.14"
 
 
+def test_model_parameters_for_the_bringup_name_it(tmp_path):
+    folder = tmp_path / "spec" / "model" / "typical" / "model"
+    folder.mkdir(parents=True)
+    (folder / "model_params.txt").write_text("# loop model parameters measured at this corner\nvdd 1.2\n")
+    target = record.logic_parameters(tmp_path, "typical", "model_typical_bringup", tmp_path, "the bring-up")
+    lines = target.read_text().splitlines()
+    print("bring-up parameters:", lines[0])
+    assert target == tmp_path / "model_params_typical.txt"
+    assert lines[0].startswith("# Model parameters, typical corner, for the bring-up. Generated: benches/record.py")
+    assert "model_typical_bringup" in lines[1] and lines[2:] == ["vdd 1.2"]
+
+
 @pytest.mark.parametrize("text", [None, "vdd 1.14\n"])
 def test_model_parameters_missing_or_foreign_fail(tmp_path, text):
     folder = tmp_path / "spec" / "model" / "slow" / "model"
