@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
         rtl-check model model-verilator logic drift crossings \
-        prescaler-gds prescaler-lvs prescaler-plot bringup budget datasheet
+        prescaler-gds prescaler-lvs prescaler-plot bringup bringup-rates budget datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,7 +24,7 @@ pending:
 	@echo "Unmet rows and parts not built yet (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending signoff
+check: test pending bringup-rates signoff
 
 # Whole transistor loop, recorded under runs/
 loop:
@@ -39,10 +39,14 @@ rtl-check:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# Model under Verilator, for the bring-up code
+# Model under Verilator
+# The model's C++ is compiled at -O1 in place of Verilator's -Os, two files at a time, to keep
+# the build's CPU time down. A whole bring-up still runs in about 0.1 CPU-seconds.
+VERILATOR_OPT := -j 2 -MAKEFLAGS "OPT_FAST=-O1 OPT_GLOBAL=-O1"
+
 model-verilator:
 	mkdir -p build/model/verilator
-	verilator --binary --timing --top-module pll_model_tb -Mdir build/model/verilator model/*.sv rtl/*.sv
+	verilator --binary --timing $(VERILATOR_OPT) --top-module pll_model_tb -Mdir build/model/verilator model/*.sv rtl/*.sv
 
 # Self-checking logic bench around the model, with the reset test
 logic:
@@ -88,6 +92,32 @@ prescaler-lvs: prescaler-gds
 	signoff run $(PRESCALER) --only drc,lvs,pex -v
 	signoff extract $(PRESCALER) prescaler
 
-bringup budget datasheet:
+# Bring-up code in sw/ under Verilator against the model at typical, one build for both rates
+RATE ?= 10
+BRINGUP := build/bringup
+BRINGUP_PROGRAM := $(BRINGUP)/model/Vbringup_top
+BRINGUP_PARAMS := sw/model_params_typical.txt
+MODEL_SOURCES := $(wildcard model/*.sv rtl/*.sv)
+
+$(BRINGUP)/bringup.o: sw/bringup.c sw/bringup.h sw/laoclockgen_regs.h
+	mkdir -p $(BRINGUP)
+	$(CC) -std=c11 -O1 -Wall -Wextra -Werror -Isw -c $< -o $@
+
+# Verilator's own make does not relink for a new object of the C code, so the old program is
+# removed first.
+$(BRINGUP_PROGRAM): $(BRINGUP)/bringup.o sw/harness.cpp sw/bringup.h sw/bringup_top.sv $(MODEL_SOURCES)
+	mkdir -p $(BRINGUP)/model
+	rm -f $@
+	verilator --cc --exe --build --timing $(VERILATOR_OPT) -CFLAGS -I$(CURDIR)/sw --top-module bringup_top \
+	    -Mdir $(BRINGUP)/model sw/bringup_top.sv $(MODEL_SOURCES) sw/harness.cpp $(CURDIR)/$(BRINGUP)/bringup.o
+
+bringup: $(BRINGUP_PROGRAM)
+	$(BRINGUP_PROGRAM) +params=$(BRINGUP_PARAMS) $(RATE)
+
+# Both rates on one build, as CI runs them
+bringup-rates: $(BRINGUP_PROGRAM)
+	status=0; for rate in 9p6875 10; do $(BRINGUP_PROGRAM) +params=$(BRINGUP_PARAMS) $$rate || status=1; done; exit $$status
+
+budget datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
