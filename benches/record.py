@@ -112,6 +112,32 @@ def record_whole(corner, folder=None):
 
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+BRINGUP_FIGURES = ("lock_us", "model_assertions", "cpu_s")
+BRINGUP_PARAMETERS = re.compile(r"^model: parameters from (\S+)$", re.MULTILINE)
+BRINGUP_VERDICT = re.compile(r"^bringup: (PASS|FAIL)$", re.MULTILINE)
+
+
+def record_bringup(log, rate):
+    """The figures and verdict that make bringup RATE=... printed into LOG; a run that stopped early fails."""
+    text = Path(log).read_text(errors="replace")
+    verdict = BRINGUP_VERDICT.findall(text)
+    parameters = BRINGUP_PARAMETERS.findall(text)
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(text)}
+    if len(verdict) != 1 or len(parameters) != 1:
+        raise SystemExit(f"record: {log} does not hold one whole bring-up run")
+    missing = [name for name in BRINGUP_FIGURES if name not in figures]
+    if verdict[0] == "PASS" and missing:
+        raise SystemExit(f"record: {log} lacks {', '.join(missing)}")
+    record = {
+        "command": f"make bringup RATE={rate}",
+        "source": f"model, parameters from {parameters[0]}",
+        "verdict": verdict[0],
+        "figures": figures,
+        "steps": re.findall(r"^bringup: +[-0-9.]+ us  .*$", text, re.MULTILINE),
+    }
+    if "cpu_s" in figures:
+        record["cpu_seconds"] = figures["cpu_s"]
+    return f"bringup_{rate}", record
 
 
 def printed_lines(path):
@@ -255,6 +281,12 @@ def main():
     whole_run.add_argument("name", help="record name, for example signoff_ci")
     whole_run.add_argument("--note", help="where and how it ran")
     whole_run.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
+    bringup = sub.add_parser("bringup")
+    bringup.add_argument("log", help="what make bringup printed")
+    bringup.add_argument("rate", choices=("10", "9p6875"))
+    bringup.add_argument("--name", help="record name, for a run other than the plain make bringup")
+    bringup.add_argument("--note", help="what was run and why")
+    bringup.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")
@@ -272,6 +304,11 @@ def main():
 
     if arguments.kind == "report":
         name, record = arguments.name, record_report(arguments.out)
+        if arguments.note:
+            record["note"] = arguments.note
+    elif arguments.kind == "bringup":
+        name, record = record_bringup(arguments.log, arguments.rate)
+        name = arguments.name or name
         if arguments.note:
             record["note"] = arguments.note
     elif arguments.kind == "loop":

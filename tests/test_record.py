@@ -218,3 +218,44 @@ def test_sim_record_keeps_the_failure_of_a_run(tmp_path):
     _, data = record.record_sim(tmp_path, "model", "ss_cold_low", log)
     assert data["failed"][""].startswith("the command of bench model exited with 1")
     assert data["figures"] == {}
+
+
+BRINGUP_LOG = """model: parameters from sw/model_params_typical.txt
+bringup:     0.302 us  enable and start
+lock_us = 34.688
+bringup:    35.042 us  locked at N = 32 after 34.69 us: band 6, pump code 6
+relock_us_32_to_31_uncalibrated = 33.9328
+model_assertions = 0
+cpu_s = 0.075
+bringup: PASS
+"""
+
+
+def test_bringup_record_keeps_figures_steps_and_verdict(tmp_path):
+    log = tmp_path / "bringup.log"
+    log.write_text(BRINGUP_LOG)
+    name, data = record.record_bringup(log, "10")
+    print("bring-up record:", name, data["verdict"], data["figures"])
+    assert name == "bringup_10" and data["verdict"] == "PASS"
+    assert data["figures"]["lock_us"] == 34.688 and data["figures"]["relock_us_32_to_31_uncalibrated"] == 33.9328
+    assert data["cpu_seconds"] == 0.075 and len(data["steps"]) == 2
+    assert data["source"] == "model, parameters from sw/model_params_typical.txt"
+
+
+def test_bringup_record_of_a_failed_run_says_so(tmp_path):
+    log = tmp_path / "bringup.log"
+    log.write_text(BRINGUP_LOG.split("lock_us")[0] + "bringup:    17.518 us  FAIL lock from enable: cal_fail set\n"
+                   "model_assertions = 0\ncpu_s = 0.014\nbringup: FAIL\n")
+    assert record.record_bringup(log, "9p6875")[1]["verdict"] == "FAIL"
+
+
+@pytest.mark.parametrize("text", [
+    BRINGUP_LOG.replace("bringup: PASS\n", ""),
+    BRINGUP_LOG.replace("lock_us = 34.688\n", ""),
+    BRINGUP_LOG.replace("model: parameters from sw/model_params_typical.txt\n", ""),
+])
+def test_bringup_record_of_a_cut_log_fails(tmp_path, text):
+    log = tmp_path / "bringup.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        record.record_bringup(log, "10")
