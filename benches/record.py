@@ -117,7 +117,7 @@ BRINGUP_PARAMETERS = re.compile(r"^model: parameters from (\S+)$", re.MULTILINE)
 BRINGUP_VERDICT = re.compile(r"^bringup: (PASS|FAIL)$", re.MULTILINE)
 
 
-def record_bringup(log, rate):
+def record_bringup(log, rate, command=None):
     """The figures and verdict that make bringup RATE=... printed into LOG; a run that stopped early fails."""
     text = Path(log).read_text(errors="replace")
     verdict = BRINGUP_VERDICT.findall(text)
@@ -129,7 +129,7 @@ def record_bringup(log, rate):
     if verdict[0] == "PASS" and missing:
         raise SystemExit(f"record: {log} lacks {', '.join(missing)}")
     record = {
-        "command": f"make bringup RATE={rate}",
+        "command": command or f"make bringup RATE={rate}",
         "source": f"model, parameters from {parameters[0]}",
         "verdict": verdict[0],
         "figures": figures,
@@ -285,6 +285,7 @@ def main():
     bringup.add_argument("log", help="what make bringup printed")
     bringup.add_argument("rate", choices=("10", "9p6875"))
     bringup.add_argument("--name", help="record name, for a run other than the plain make bringup")
+    bringup.add_argument("--command", help="the command that was run, where it was not make bringup")
     bringup.add_argument("--note", help="what was run and why")
     bringup.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
@@ -307,7 +308,7 @@ def main():
         if arguments.note:
             record["note"] = arguments.note
     elif arguments.kind == "bringup":
-        name, record = record_bringup(arguments.log, arguments.rate)
+        name, record = record_bringup(arguments.log, arguments.rate, arguments.command)
         name = arguments.name or name
         if arguments.note:
             record["note"] = arguments.note
