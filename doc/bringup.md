@@ -47,6 +47,6 @@ Both runs use the model at typical and the parameter set of record model_typical
 
 Every lock and relock meets the specification's 50 us. Note that N = 31 trims to code 6 when it is calibrated after a lock at N = 32 and to code 7 from a cold start, because its count difference is 26 against 25. The model bench's cold starts at the same parameters gave 34.68 us at N = 32 and 34.89 us at N = 31 with the same bands and codes (record model_typical_bringup).
 
-The same program was also run by hand on the logic bench's slow and fast parameter sets, outside CI. Lock from enable took 34.37 and 34.50 us at slow and 34.69 and 34.75 us at fast (RATE=9p6875 and RATE=10), the change of N with calibration 33.42 to 33.80 us and with stored codes 1.75 us, on bands 8 and 11 at slow and 2 and 5 at fast (N = 32 and 31) with codes 6 and 7 (records bringup_9p6875_slow, bringup_10_slow, bringup_9p6875_fast, bringup_10_fast).
+The same program was also run by hand on the logic bench's slow and fast parameter sets, outside CI. Lock from enable took 34.37 and 34.50 us at slow and 34.69 and 34.75 us at fast (RATE=9p6875 and RATE=10), the change of N with calibration 33.42 to 33.80 us and with stored codes 1.75 us, on bands 8 and 11 at slow and 2 and 5 at fast (N = 32 and 31), with pump code 7 at slow and 6 at fast (records bringup_9p6875_slow, bringup_10_slow, bringup_9p6875_fast, bringup_10_fast).
 
 The build took 20.7 CPU-seconds of user and system time and each run under 0.1 CPU-seconds (records bringup_9p6875 and bringup_10). Verilator compiles the model's C++ at -O1 (OPT_FAST and OPT_GLOBAL) with two compiler processes, and `make model-verilator` does the same.
