@@ -113,6 +113,32 @@ def record_whole(corner, folder=None):
 
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+BRINGUP_FIGURES = ("lock_us", "model_assertions", "cpu_s")
+BRINGUP_PARAMETERS = re.compile(r"^model: parameters from (\S+)$", re.MULTILINE)
+BRINGUP_VERDICT = re.compile(r"^bringup: (PASS|FAIL)$", re.MULTILINE)
+
+
+def record_bringup(log, rate, command=None):
+    """The figures and verdict that make bringup RATE=... printed into LOG; a run that stopped early fails."""
+    text = Path(log).read_text(errors="replace")
+    verdict = BRINGUP_VERDICT.findall(text)
+    parameters = BRINGUP_PARAMETERS.findall(text)
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(text)}
+    if len(verdict) != 1 or len(parameters) != 1:
+        raise SystemExit(f"record: {log} does not hold one whole bring-up run")
+    missing = [name for name in BRINGUP_FIGURES if name not in figures]
+    if verdict[0] == "PASS" and missing:
+        raise SystemExit(f"record: {log} lacks {', '.join(missing)}")
+    record = {
+        "command": command or f"make bringup RATE={rate}",
+        "source": f"model, parameters from {parameters[0]}",
+        "verdict": verdict[0],
+        "figures": figures,
+        "steps": re.findall(r"^bringup: +[-0-9.]+ us  .*$", text, re.MULTILINE),
+    }
+    if "cpu_s" in figures:
+        record["cpu_seconds"] = figures["cpu_s"]
+    return f"bringup_{rate}", record
 
 
 def printed_lines(path):
@@ -181,8 +207,8 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     return f"{bench}_{corner}", record
 
 
-def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases"):
-    """The model bench's parameter file at CORNER, as the logic bench's set for that corner."""
+def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases", user="the logic bench"):
+    """The model bench's parameter file at CORNER, as USER's set for that corner, in folder CASES."""
     source = Path(out) / "spec" / "model" / corner / "model" / "model_params.txt"
     if not source.is_file():
         raise SystemExit(f"record: {source} is missing; the model bench did not write its parameters")
@@ -191,7 +217,7 @@ def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases"):
         raise SystemExit(f"record: {source} does not start as the model bench's parameter file")
     target = Path(cases) / f"model_params_{corner}.txt"
     target.write_text(
-        f"# Model parameters, {corner} corner, for the logic bench. Generated: benches/record.py copied them\n"
+        f"# Model parameters, {corner} corner, for {user}. Generated: benches/record.py copied them\n"
         f"# from the parameter file that the model bench (benches/model.py) wrote in the run recorded as {name}.\n"
         + "\n".join(lines[1:]) + "\n")
     return target
@@ -371,6 +397,13 @@ def main():
     whole_run.add_argument("--finished", help="when the run finished, as YYYY-MM-DD HH:MM UTC, where it is not now")
     whole_run.add_argument("--config", help="the configuration of the run, where it is not signoff/NAME.toml in the "
                                             "tree that holds OUT")
+    bringup = sub.add_parser("bringup")
+    bringup.add_argument("log", help="what make bringup printed")
+    bringup.add_argument("rate", choices=("10", "9p6875"))
+    bringup.add_argument("--name", help="record name, for a run other than the plain make bringup")
+    bringup.add_argument("--command", help="the command that was run, where it was not make bringup")
+    bringup.add_argument("--note", help="what was run and why")
+    bringup.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
     sim = sub.add_parser("sim")
     sim.add_argument("out", help="the --out folder of signoff sim")
     sim.add_argument("bench")
@@ -382,10 +415,17 @@ def main():
     sim.add_argument("--name", help="record name, when a bench and corner are recorded more than once")
     sim.add_argument("--note", help="what changed for this run")
     sim.add_argument("--commit", help="the commit the run was made on, where it is not the current one")
+    sim.add_argument("--bringup", action="store_true",
+                     help="write a model run's parameters to sw/ for the bring-up, not to tests/cases/")
     arguments = parser.parse_args()
 
     if arguments.kind == "report":
         name, record = arguments.name, record_report(arguments.out, arguments.config)
+        if arguments.note:
+            record["note"] = arguments.note
+    elif arguments.kind == "bringup":
+        name, record = record_bringup(arguments.log, arguments.rate, arguments.command)
+        name = arguments.name or name
         if arguments.note:
             record["note"] = arguments.note
     elif arguments.kind == "loop":
@@ -405,8 +445,13 @@ def main():
         name = arguments.name or name
         # the logic bench takes the parameter sets of the three corners, never a crossing's
         if arguments.bench == "model" and arguments.config == "signoff/laoclockgen.toml":
-            target = logic_parameters(arguments.out, arguments.corner, name)
+            if arguments.bringup:
+                target = logic_parameters(arguments.out, arguments.corner, name, ROOT / "sw", "the bring-up")
+            else:
+                target = logic_parameters(arguments.out, arguments.corner, name)
             print(f"record: wrote {target.relative_to(ROOT)}")
+        elif arguments.bringup:
+            raise SystemExit("record: --bringup takes a model run of signoff/laoclockgen.toml")
     record["commit"] = getattr(arguments, "commit", None) or commit()
     now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     record["finished"] = getattr(arguments, "finished", None) or now

@@ -172,6 +172,18 @@ def test_model_parameters_become_the_logic_bench_set(tmp_path):
     assert "model_slow" in lines[1] and lines[-1] == "vdd 1.14"
 
 
+def test_model_parameters_for_the_bringup_name_it(tmp_path):
+    folder = tmp_path / "spec" / "model" / "typical" / "model"
+    folder.mkdir(parents=True)
+    (folder / "model_params.txt").write_text("# loop model parameters measured at this corner\nvdd 1.2\n")
+    target = record.logic_parameters(tmp_path, "typical", "model_typical_bringup", tmp_path, "the bring-up")
+    lines = target.read_text().splitlines()
+    print("bring-up parameters:", lines[0])
+    assert target == tmp_path / "model_params_typical.txt"
+    assert lines[0].startswith("# Model parameters, typical corner, for the bring-up. Generated: benches/record.py")
+    assert "model_typical_bringup" in lines[1] and lines[2:] == ["vdd 1.2"]
+
+
 @pytest.mark.parametrize("text", [None, "vdd 1.14\n"])
 def test_model_parameters_missing_or_foreign_fail(tmp_path, text):
     folder = tmp_path / "spec" / "model" / "slow" / "model"
@@ -295,3 +307,44 @@ def test_report_with_a_value_that_is_not_a_number_fails(tmp_path):
     (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nvco_low_end,typical,4.48 GHz,GHz,x\n")
     with pytest.raises(SystemExit):
         record.record_report(out)
+
+
+BRINGUP_LOG = """model: parameters from sw/model_params_typical.txt
+bringup:     0.302 us  enable and start
+lock_us = 34.688
+bringup:    35.042 us  locked at N = 32 after 34.69 us: band 6, pump code 6
+relock_us_32_to_31_uncalibrated = 33.9328
+model_assertions = 0
+cpu_s = 0.075
+bringup: PASS
+"""
+
+
+def test_bringup_record_keeps_figures_steps_and_verdict(tmp_path):
+    log = tmp_path / "bringup.log"
+    log.write_text(BRINGUP_LOG)
+    name, data = record.record_bringup(log, "10")
+    print("bring-up record:", name, data["verdict"], data["figures"])
+    assert name == "bringup_10" and data["verdict"] == "PASS"
+    assert data["figures"]["lock_us"] == 34.688 and data["figures"]["relock_us_32_to_31_uncalibrated"] == 33.9328
+    assert data["cpu_seconds"] == 0.075 and len(data["steps"]) == 2
+    assert data["source"] == "model, parameters from sw/model_params_typical.txt"
+
+
+def test_bringup_record_of_a_failed_run_says_so(tmp_path):
+    log = tmp_path / "bringup.log"
+    log.write_text(BRINGUP_LOG.split("lock_us")[0] + "bringup:    17.518 us  FAIL lock from enable: cal_fail set\n"
+                   "model_assertions = 0\ncpu_s = 0.014\nbringup: FAIL\n")
+    assert record.record_bringup(log, "9p6875")[1]["verdict"] == "FAIL"
+
+
+@pytest.mark.parametrize("text", [
+    BRINGUP_LOG.replace("bringup: PASS\n", ""),
+    BRINGUP_LOG.replace("lock_us = 34.688\n", ""),
+    BRINGUP_LOG.replace("model: parameters from sw/model_params_typical.txt\n", ""),
+])
+def test_bringup_record_of_a_cut_log_fails(tmp_path, text):
+    log = tmp_path / "bringup.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        record.record_bringup(log, "10")
