@@ -412,9 +412,11 @@ module laoclockgen_sequencer (
             state       <= LOCK_WAIT;
           end
 
+          // The detector clears a cycle after a loss, and until then quiet still holds from
+          // before it, so quiet is taken only once detect_clear has fallen.
           LOCK_WAIT: begin
             detect_clear <= 1'b0;
-            if (quiet) begin
+            if (quiet && !detect_clear) begin
               lock      <= 1'b1;
               probation <= attempt_open ? 2'd2 : 2'd0;
               phase     <= SETTLE;

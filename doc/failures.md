@@ -152,3 +152,7 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 ## Sign-off runs
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
+
+## Logic
+
+**Lock rose again one cycle after a loss seen only in the count.** When a 256-cycle window of divhalf read more than one count away from 128 while lockwin stayed low, the sequencer went back to waiting for lock, but the lock detector cleared its quiet flag only on the next cycle. The sequencer read the old flag in that cycle and declared lock 12.8 ns after it fell, with no new quiet time. A loss from lockwin hits never showed it, because each hit had already cleared the flag. It was found by the logic bench's count_loss case, which holds the pump and lockwin low and moves the VCO by 1.7 counts a window. Fix: the sequencer takes the quiet flag only once detect_clear has fallen, and the case requires lock to stay low for 64 logic cycles after such a loss.
