@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +33,19 @@ BEYOND_REACH_HZ = 5e6
 LOSS_PCT = 3.0
 END_STEPS = 1.5
 LOWEST_BAND_GAIN = 118e6
+CODE_OFFSET = 12
+# K of the trim at N = 32 and a 1024-cycle window, as the RTL holds it
+TRIM_K32 = 491
+# Two counts each off by under one can differ from the table by under two
+COUNT_TOLERANCE = 2.0
+# At N = 31 a count difference of 21, 22 or 23 leaves K / dcount a fraction above one half
+ROUNDING_COUNTS = 22
+LOCK_COUNT = 128
+NEAR_COUNTS = 0.6
+FAR_COUNTS = 1.7
+EARLY_CYCLES = 64
+# The logic's arithmetic and state do not follow the corner, so these run on the typical set alone
+TYPICAL_CASES = ("trim_rounding", "relock_codes_differ", "count_loss")
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SCALARS = ("vdd", "fref_hz", "filter_r_ohm", "filter_c1_f", "vctrl_c_f", "vctrl_min_v", "vctrl_max_v",
@@ -278,6 +292,7 @@ class Bench:
         self.folder = folder
         self.failures = 0
         self.results = {}
+        self.ran = set()
 
     def report(self, corner, case, problems, summary):
         if problems:
@@ -317,11 +332,119 @@ def lock_problems(values, limit=LOCK_LIMIT_US):
     return problems
 
 
+def trim_code(difference, ratio=32, window=TRIM_WINDOW):
+    """clip(round(K / DIFFERENCE) - 12, 0, 15), K scaled by N and by the window; None below one count.
+
+    A half rounds up, as the divider of the trim does, and the fraction is kept exact.
+    """
+    if difference < 1:
+        return None
+    constant = Fraction(TRIM_K32 * ratio * window, 32 * TRIM_WINDOW)
+    rounded = math.floor(constant / Fraction(int(difference)) + Fraction(1, 2))
+    return min(max(rounded - CODE_OFFSET, 0), CODES - 1)
+
+
+def table_difference(parameters, band, window=TRIM_WINDOW):
+    """Count difference between the trim taps that the table of BAND feeds the counter."""
+    taps = parameters["tap_v"]
+    return (count(parameters, frequency(parameters, band, taps["hi"]), window)
+            - count(parameters, frequency(parameters, band, taps["lo"]), window))
+
+
+def trim_problems(parameters, band, code, kvcount, ratio=32, window=TRIM_WINDOW, stage=""):
+    """The code against the trim's formula from KVCOUNT, and KVCOUNT against the table's counts."""
+    where = f" at {stage}" if stage else ""
+    problems = []
+    expected = trim_code(kvcount, ratio, window)
+    if expected is None:
+        problems.append(f"trim_code: kvcount {kvcount:g}{where} is not a count difference")
+    elif code != expected:
+        constant = TRIM_K32 * ratio / 32 * window / TRIM_WINDOW
+        problems.append(f"trim_code: code {code:g}{where}, expected {expected} = clip(round({constant:.2f} / "
+                        f"{kvcount:g}) - {CODE_OFFSET}, 0, {CODES - 1})")
+    fed = table_difference(parameters, int(band), window)
+    if abs(kvcount - fed) >= COUNT_TOLERANCE:
+        problems.append(f"trim_counts: kvcount {kvcount:g}{where}, band {int(band)} of the table gives {fed:.2f} "
+                        f"within {COUNT_TOLERANCE:g}")
+    return problems
+
+
+def stored_problems(values):
+    """Band and code after each change of N with stored codes, against that rate's calibration."""
+    problems = []
+    for ratio in (32, 31):
+        change, calibration = f"{63 - ratio}_to_{ratio}", f"cal_n{ratio}"
+        now = (values[f"band_{change}"], values[f"code_{change}"])
+        stored = (values[f"band_{calibration}"], values[f"code_{calibration}"])
+        if now != stored:
+            problems.append(f"stored_codes: band {now[0]:g}, code {now[1]:g} after the change of N to {ratio}, "
+                            f"band {stored[0]:g}, code {stored[1]:g} at its calibration")
+    return problems
+
+
+def calibration_problems(parameters, values):
+    problems = []
+    for ratio in (32, 31):
+        name = f"cal_n{ratio}"
+        problems += trim_problems(parameters, values[f"band_{name}"], values[f"code_{name}"],
+                                  values[f"kvcount_{name}"], ratio, stage=f"the calibration at N = {ratio}")
+    return problems
+
+
+def trim_rounding_table(parameters, bands, difference=ROUNDING_COUNTS):
+    """BANDS scaled in gain about their mid so that the trim counts sit half way between counts.
+
+    The counts at the two taps lie DIFFERENCE apart, so the trim reads DIFFERENCE within one.
+    """
+    result = copy(parameters)
+    taps = result["tap_v"]
+    hertz_per_count = CALIBRATION_DIVIDE * result["fref_hz"] / TRIM_WINDOW
+    for band in bands:
+        centre = mid_frequency(result, band)
+        gain = difference / table_difference(result, band)
+        points = [(v, centre + gain * (f - centre)) for v, f in result["vco"][band]]
+        low = count(result, interpolate(points, taps["lo"]))
+        offset = (math.floor(low) + 0.5 - low) * hertz_per_count
+        result["vco"][band] = [(v, f + offset) for v, f in points]
+    return result
+
+
+def count_loss_problems(values):
+    """A loss seen only in the divhalf count: held within one count, lost beyond it, not declared early."""
+    problems = []
+    if values["loss_of_lock"] != 1:
+        problems.append("count_loss: loss_of_lock not set")
+    for side, sense in (("high", "above"), ("low", "below")):
+        if values[f"count_{side}_near_held"] != 1:
+            problems.append(f"count_loss: lock lost with the count {NEAR_COUNTS:g} {sense} {LOCK_COUNT}")
+        if values[f"count_{side}_far_lost"] != 1:
+            problems.append(f"count_loss: lock held with the count {FAR_COUNTS:g} {sense} {LOCK_COUNT} "
+                            f"and lockwin quiet")
+        elif f"count_{side}_early_lock" not in values:
+            problems.append(f"count_loss: no count_{side}_early_lock line")
+        elif values[f"count_{side}_early_lock"] != 0:
+            problems.append(f"count_loss: lock declared again within {EARLY_CYCLES} logic cycles of the "
+                            f"loss {sense} {LOCK_COUNT}")
+        if values[f"count_{side}_relocked"] != 1:
+            problems.append(f"count_loss: no new lock after the count {sense} {LOCK_COUNT}")
+    return problems
+
+
 COLD = ("lock_us", "band", "code", "kvcount", "cal_fail", "lock_vctrl_v", "bw_mhz", "pm_deg", "lock_error_ppm")
 FAILED = ("band", "cal_fail")
+RELOCK = ("relock_us_32_to_31", "relock_us_31_to_32", "relock_us_31_to_32_stale", "relock_us", "band", "code",
+          "kvcount", "lock_error_ppm") + tuple(f"{item}_{stage}" for stage in ("cal_n32", "cal_n31")
+                                               for item in ("band", "code", "kvcount")) \
+    + tuple(f"{item}_{change}" for change in ("31_to_32", "32_to_31") for item in ("band", "code"))
+COUNT_LOSS = ("lock_us", "loss_of_lock") + tuple(f"count_{side}_{item}" for side in ("high", "low")
+                                                 for item in ("near_held", "far_lost", "relocked"))
+CASES = ("cold_n32", "cold_n31", "relock_stale", "relock_just_beyond", "target_0p3_step", "target_0p5_step",
+         "lowest_band_count_low", "trim_window_2048", "beyond_band_0", "below_band_15", "reset_in_calibration",
+         "loss_of_lock", "loss_of_lock_auto_relock", "registers", "counter_window") + TYPICAL_CASES
+NEEDS = {"trim_window_2048": ("cold_n32",)}
 
 
-def run_set(bench, corner, model, cases, pool):
+def run_set(bench, corner, model, cases, pool, selected=None):
     base_path = Path(PARAMETERS.format(corner))
     base = read_parameters(base_path.read_text())
     folder = bench.folder / corner
@@ -338,17 +461,19 @@ def run_set(bench, corner, model, cases, pool):
 
     taps = base["tap_v"]
     band = nearest_bands(base, target(base))[0]
+    bands_n31 = nearest_bands(base, 31 * base["fref_hz"])
 
     # table variants, then every case of the set
     near, near_shift = between_bands(base, band, 0.3), between_bands(base, band, 0.5)
     lowest, lowest_count = lowest_band_count_low(base)
     window, expected_count = counter_window(base, band)
+    rounding = trim_rounding_table(base, bands_n31)
+    just_beyond_pct = stale_just_beyond(base, band)
     jobs = {
         "cold_n32": (model, base_path, {"scenario": "cold", "rate": 32}),
         "cold_n31": (model, base_path, {"scenario": "cold", "rate": 31}),
         "relock_stale": (model, base_path, {"scenario": "relock", "stale_pct": STALE_PCT}),
-        "relock_just_beyond": (model, base_path,
-                               {"scenario": "relock", "stale_pct": f"{stale_just_beyond(base, band):.4f}"}),
+        "relock_just_beyond": (model, base_path, {"scenario": "relock", "stale_pct": f"{just_beyond_pct:.4f}"}),
         "target_0p3_step": (model, variant("target_0p3_step", near, "target 0.3 step from the band"),
                             {"scenario": "cold"}),
         "target_0p5_step": (model, variant("target_0p5_step", near_shift, "target 0.5 step from the band"),
@@ -368,7 +493,22 @@ def run_set(bench, corner, model, cases, pool):
         "counter_window": (model, variant("counter_window", window, "band with counts half way"),
                            {"scenario": "cold"}),
     }
+    if corner == "typical":
+        rounding_path = variant("trim_rounding", rounding, f"N = 31 bands with trim counts {ROUNDING_COUNTS} apart")
+        jobs.update({
+            "trim_rounding": (model, rounding_path, {"scenario": "cold", "rate": 31}),
+            "relock_codes_differ": (model, rounding_path, {"scenario": "relock", "stale_pct": 0}),
+            "count_loss": (cases, base_path, {"scenario": "count_loss", "near_counts": NEAR_COUNTS,
+                                              "far_counts": FAR_COUNTS, "early_cycles": EARLY_CYCLES}),
+        })
+    if selected is not None:
+        wanted = set(selected) | {need for name in selected for need in NEEDS.get(name, ())}
+        jobs = {name: job for name, job in jobs.items() if name in wanted}
     texts = dict(zip(jobs, pool.map(lambda name: run(jobs[name][0], name, jobs[name][1], **jobs[name][2]), jobs)))
+    bench.ran.update(texts)
+
+    def judge(case, required, rule):
+        return bench.check(corner, case, texts[case], required, rule) if case in texts else None
 
     def centred(values, limit=LOCK_LIMIT_US):
         """Lock, and a lock point between the trim taps, where the search must leave it."""
@@ -378,8 +518,11 @@ def run_set(bench, corner, model, cases, pool):
                             f"{taps['lo']:.3f} to {taps['hi']:.3f} V")
         return problems
 
+    def trimmed(values, parameters, ratio=32, window=TRIM_WINDOW):
+        return trim_problems(parameters, values["band"], values["code"], values["kvcount"], ratio, window)
+
     def searched(values, ratio):
-        problems = centred(values)
+        problems = centred(values) + trimmed(values, base, ratio)
         allowed = nearest_bands(base, ratio * base["fref_hz"])
         if int(values["band"]) not in allowed:
             problems.append(f"band {int(values['band'])}, expected {' or '.join(map(str, allowed))}")
@@ -387,12 +530,11 @@ def run_set(bench, corner, model, cases, pool):
 
     results = {}
     for ratio in (32, 31):
-        results[ratio] = bench.check(corner, f"cold_n{ratio}", texts[f"cold_n{ratio}"], COLD,
-                                     lambda values: searched(values, ratio))
+        results[ratio] = judge(f"cold_n{ratio}", COLD, lambda values: searched(values, ratio))
 
     cold_code, cold_count = (results[32]["code"], results[32]["kvcount"]) if results[32] else (None, None)
 
-    def relock(values, stale_name):
+    def relock(values, stale_name, shifted):
         problems = []
         for change in ("32_to_31", "31_to_32"):
             took = values.get(f"relock_us_{change}")
@@ -410,32 +552,35 @@ def run_set(bench, corner, model, cases, pool):
             problems.append("cal_fail set")
         if abs(values["lock_error_ppm"]) > LOCK_ERROR_PPM:
             problems.append(f"locked {values['lock_error_ppm']:.1f} ppm off")
+
+        # codes of each calibration, the stored ones, and the new calibration after the stale attempt
+        problems += calibration_problems(base, values) + stored_problems(values)
+        problems += trim_problems(shifted, values["band"], values["code"], values["kvcount"],
+                                  stage="the calibration after the stale attempt")
         return problems
 
-    relock_figures = ("relock_us_32_to_31", "relock_us_31_to_32", "relock_us_31_to_32_stale", "relock_us",
-                      "band", "lock_error_ppm")
-    bench.check(corner, "relock_stale", texts["relock_stale"], relock_figures,
-                lambda values: relock(values, "codes made stale"))
-    bench.check(corner, "relock_just_beyond", texts["relock_just_beyond"], relock_figures,
-                lambda values: relock(values, f"the band {BEYOND_REACH_HZ / 1e6:.0f} MHz short"))
+    judge("relock_stale", RELOCK,
+          lambda values: relock(values, "codes made stale", scaled(base, 1 + STALE_PCT / 100)))
+    judge("relock_just_beyond", RELOCK,
+          lambda values: relock(values, f"the band {BEYOND_REACH_HZ / 1e6:.0f} MHz short",
+                                scaled(base, 1 + float(f"{just_beyond_pct:.4f}") / 100)))
 
-    def nearer(values, allowed):
-        problems = centred(values)
+    def nearer(values, allowed, parameters):
+        problems = centred(values) + trimmed(values, parameters)
         if int(values["band"]) not in allowed:
             problems.append(f"band {int(values['band'])}, expected {' or '.join(map(str, allowed))}")
         return problems
 
     neighbour = band + 1 if band < BANDS - 1 else band - 1
-    bench.check(corner, "target_0p3_step", texts["target_0p3_step"], COLD, lambda values: nearer(values, [band]))
-    bench.check(corner, "target_0p5_step", texts["target_0p5_step"], COLD,
-                lambda values: nearer(values, [band, neighbour]))
-    bench.check(corner, "lowest_band_count_low", texts["lowest_band_count_low"], COLD,
-                lambda values: nearer(values, [BANDS - 1]) +
-                ([f"kvcount {values['kvcount']:g}, expected {lowest_count:.1f} within one"]
-                 if abs(values["kvcount"] - lowest_count) > 1 else []))
+    judge("target_0p3_step", COLD, lambda values: nearer(values, [band], near))
+    judge("target_0p5_step", COLD, lambda values: nearer(values, [band, neighbour], near_shift))
+    judge("lowest_band_count_low", COLD,
+          lambda values: nearer(values, [BANDS - 1], lowest) +
+          ([f"kvcount {values['kvcount']:g}, expected {lowest_count:.1f} within one"]
+           if abs(values["kvcount"] - lowest_count) > 1 else []))
 
     def long_trim(values):
-        problems = centred(values, None)
+        problems = centred(values, None) + trimmed(values, base, window=2 * TRIM_WINDOW)
         if cold_code is None:
             return problems + ["no cold start at 1024 cycles to compare with"]
         if abs(values["code"] - cold_code) > 1:
@@ -444,7 +589,7 @@ def run_set(bench, corner, model, cases, pool):
             problems.append(f"kvcount {values['kvcount']:g} against 2 x {cold_count:g}")
         return problems
 
-    bench.check(corner, "trim_window_2048", texts["trim_window_2048"], COLD, long_trim)
+    judge("trim_window_2048", COLD, long_trim)
 
     def unreachable(values):
         problems = []
@@ -454,8 +599,8 @@ def run_set(bench, corner, model, cases, pool):
             problems.append(f"lock declared after {values['lock_us']:.1f} us")
         return problems
 
-    bench.check(corner, "beyond_band_0", texts["beyond_band_0"], FAILED, unreachable)
-    bench.check(corner, "below_band_15", texts["below_band_15"], FAILED, unreachable)
+    judge("beyond_band_0", FAILED, unreachable)
+    judge("below_band_15", FAILED, unreachable)
 
     def after_reset(values):
         problems = lock_problems(values)
@@ -465,8 +610,7 @@ def run_set(bench, corner, model, cases, pool):
             problems.append(f"{values['reset_register_mismatches']:g} registers not cleared")
         return problems
 
-    bench.check(corner, "reset_in_calibration", texts["reset_in_calibration"],
-                ("reset_outputs_clear", "reset_register_mismatches", "lock_us"), after_reset)
+    judge("reset_in_calibration", ("reset_outputs_clear", "reset_register_mismatches", "lock_us"), after_reset)
 
     def loss(values, auto_relock):
         problems = []
@@ -479,22 +623,50 @@ def run_set(bench, corner, model, cases, pool):
         return problems
 
     loss_figures = ("lock_us", "lock_fell_us", "loss_of_lock", "relocked", "busy_after", "band_before", "band_after")
-    bench.check(corner, "loss_of_lock", texts["loss_of_lock"], loss_figures, lambda values: loss(values, False))
-    bench.check(corner, "loss_of_lock_auto_relock", texts["loss_of_lock_auto_relock"], loss_figures,
-                lambda values: loss(values, True))
-    bench.check(corner, "registers", texts["registers"], ("register_mismatches",),
-                lambda values: [f"{values['register_mismatches']:g} registers wrong"]
-                if values["register_mismatches"] != 0 else [])
+    judge("loss_of_lock", loss_figures, lambda values: loss(values, False))
+    judge("loss_of_lock_auto_relock", loss_figures, lambda values: loss(values, True))
+    judge("registers", ("register_mismatches",),
+          lambda values: [f"{values['register_mismatches']:g} registers wrong"]
+          if values["register_mismatches"] != 0 else [])
 
     def counted(values):
-        problems = lock_problems(values, None)
+        problems = lock_problems(values, None) + trimmed(values, window)
         if int(values["band"]) != band:
             problems.append(f"band {int(values['band'])}, expected {band}")
         if abs(values["kvcount"] - expected_count) > 1:
             problems.append(f"kvcount {values['kvcount']:g}, expected {expected_count:g} within one")
         return problems
 
-    bench.check(corner, "counter_window", texts["counter_window"], COLD, counted)
+    judge("counter_window", COLD, counted)
+
+    # cases on the typical set alone
+    def rounded(values):
+        problems = centred(values) + trimmed(values, rounding, 31)
+        if int(values["band"]) not in bands_n31:
+            problems.append(f"band {int(values['band'])}, expected {' or '.join(map(str, bands_n31))}")
+        if abs(values["kvcount"] - ROUNDING_COUNTS) > 1:
+            problems.append(f"trim_code: kvcount {values['kvcount']:g}, expected {ROUNDING_COUNTS} within one, "
+                            f"where the fraction of K / kvcount is above one half")
+        return problems
+
+    judge("trim_rounding", COLD, rounded)
+
+    def codes_differ(values):
+        problems = []
+        for change in ("32_to_31", "31_to_32", "31_to_32_stale"):
+            took = values[f"relock_us_{change}"]
+            if took >= TIMEOUT_US:
+                problems.append(f"relock {change} with stored codes took {took:.1f} us")
+        if values.get("cal_fail", 0) != 0:
+            problems.append("cal_fail set")
+        if values["code_cal_n32"] == values["code_cal_n31"]:
+            problems.append(f"stored_codes: both rates trimmed to code {values['code_cal_n32']:g}, so the case "
+                            f"cannot tell them apart")
+        return problems + calibration_problems(rounding, values) + stored_problems(values)
+
+    judge("relock_codes_differ", RELOCK, codes_differ)
+
+    judge("count_loss", COUNT_LOSS, count_loss_problems)
 
 
 def reset_test(folder):
@@ -530,6 +702,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sets", nargs="+", choices=SETS, default=list(SETS),
                         help="parameter sets to run, all three by default")
+    parser.add_argument("--cases", nargs="+", choices=CASES, metavar="CASE",
+                        help="cases to run, every case by default (the fast path of the slip tests)")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -547,9 +721,12 @@ def main():
         with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             for corner in options.sets:
                 try:
-                    run_set(bench, corner, model, cases, pool)
+                    run_set(bench, corner, model, cases, pool, options.cases)
                 except ValueError as error:
                     bench.report(corner, "parameter set", [str(error)], "not run")
+        for case in options.cases or ():
+            if case not in bench.ran:
+                bench.report(" ".join(options.sets), case, ["the case ran on none of these sets"], "not run")
         print(f"failures = {bench.failures}", flush=True)
         unknowns = reset_test(folder)
     except ToolError as error:

@@ -194,6 +194,106 @@ module logic_tb;
     $display("band_after = %0d", band_after);
   endtask
 
+  // Loss of lock seen only in the divhalf count
+  // The pump is held and lockwin kept low, so the VCO runs on at a frequency the bench sets, and
+  // only the 256-cycle count of divhalf (128 at lock) can show the loss.
+  localparam int LOCK_COUNT = 128;
+  // A 128-cycle monitor window with its settle and read cycles
+  localparam real MONITOR_US = 134 * 0.0128;
+
+  real table_factor;
+  int early_cycles;
+
+  task automatic move_table(input real counts);
+    real factor;
+    factor = 1.0 + counts / LOCK_COUNT;
+    dut.shift_table(factor / table_factor - 1.0);
+    table_factor = factor;
+  endtask
+
+  task automatic watch_lock(input real limit_us, output bit fell, output real fell_us);
+    real from;
+    from = now_us();
+    while (lock === 1'b1 && now_us() - from < limit_us) @(negedge clk_logic);
+    fell = lock !== 1'b1;
+    fell_us = now_us() - from;
+  endtask
+
+  // Table back, pump and lockwin released, and lock declared again on the real lockwin
+  // The loop takes a few microseconds to pull the phase back, and lockwin may end a lock that
+  // held, so the wait for lock starts after that.
+  task automatic free_loop(output bit locked);
+    real took;
+    move_table(0.0);
+    dut.hold_pump(0);
+    dut.hold_lockwin(0);
+    wait_us(4.0);
+    write_time = $realtime;
+    wait_lock(30.0, locked, took);
+  endtask
+
+  task automatic count_side(input string side, input real sign, input real near, input real far,
+                            input int hold_windows, input int loss_windows);
+    bit fell, locked, early;
+    real fell_us;
+
+    // within one count, held for HOLD_WINDOWS
+    dut.hold_pump(1);
+    dut.hold_lockwin(1);
+    move_table(sign * near);
+    watch_lock(hold_windows * MONITOR_US, fell, fell_us);
+    $display("count_%s_near_held = %0d", side, !fell);
+    if (fell) begin
+      free_loop(locked);
+      dut.hold_pump(1);
+      dut.hold_lockwin(1);
+    end
+
+    // beyond one count, lost within LOSS_WINDOWS and not declared again while the fault stays
+    move_table(sign * far);
+    watch_lock(loss_windows * MONITOR_US, fell, fell_us);
+    $display("count_%s_far_lost = %0d", side, fell);
+    if (fell) begin
+      $display("count_%s_far_lost_us = %0.3f", side, fell_us);
+      early = 0;
+      repeat (early_cycles) begin
+        @(negedge clk_logic);
+        if (lock === 1'b1) early = 1;
+      end
+      $display("count_%s_early_lock = %0d", side, early);
+    end
+    free_loop(locked);
+    $display("count_%s_relocked = %0d", side, locked);
+  endtask
+
+  task automatic count_loss();
+    bit locked;
+    real took, near, far;
+    int status, hold_windows, loss_windows;
+    if (!$value$plusargs("near_counts=%f", near)) $fatal(1, "logic_tb: count_loss needs +near_counts");
+    if (!$value$plusargs("far_counts=%f", far)) $fatal(1, "logic_tb: count_loss needs +far_counts");
+    if (!$value$plusargs("early_cycles=%d", early_cycles)) $fatal(1, "logic_tb: count_loss needs +early_cycles");
+    if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 6;
+    if (!$value$plusargs("loss_windows=%d", loss_windows)) loss_windows = 4;
+    table_factor = 1.0;
+    reset_logic();
+    write_register(CTRL, ENABLE | START);
+    wait_lock(150.0, locked, took);
+    if (!locked) begin
+      $display("logic_tb: no lock within %0.1f us of enable", took);
+      return;
+    end
+    $display("lock_us = %0.3f", took);
+
+    // past two lock windows, so a loss is not a failed attempt
+    wait_us(6.0);
+    count_side("high", 1.0, near, far, hold_windows, loss_windows);
+    read_register(STATUS, status);
+    $display("loss_of_lock = %0d", (status & LOSS_OF_LOCK) != 0);
+    wait_us(2.0);
+    count_side("low", -1.0, near, far, hold_windows, loss_windows);
+  endtask
+
   initial begin
     rst_n = 0;
     reg_write = 0;
@@ -203,6 +303,7 @@ module logic_tb;
     if (scenario == "registers") registers();
     else if (scenario == "reset") reset_mid();
     else if (scenario == "loss") loss();
+    else if (scenario == "count_loss") count_loss();
     else $fatal(1, "logic_tb: unknown scenario '%s'", scenario);
     dut.report();
     $finish;

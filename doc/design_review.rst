@@ -250,10 +250,18 @@ Findings of the review of the logic, model and corners
    * - 23
      - Three of five slips planted in the logic passed the logic bench.
      - serious
-     - Not done yet. The bench is to check the code against the formula from
-       its own counts, the stored band and code after a change of N, and a
-       loss of lock seen only in the divhalf count.
-     - Listed in ``signoff/pending`` (logic_bench_checks).
+     - Every trim's code is checked against clip(round(K / kvcount) - 12, 0,
+       15), with K = 491 scaled by N and by the window, and kvcount against
+       the counts that the case's table feeds, within two. After each change
+       of N with stored codes, band and code must equal those of that rate's
+       calibration. With the pump held and lockwin low, a VCO moved by 0.6
+       counts a window must keep lock and one moved by 1.7 counts must lose
+       it. That case found lock declared again one cycle after such a loss,
+       which the sequencer no longer does.
+     - Logic bench cases trim_rounding, relock_codes_differ and count_loss,
+       and the trim_code, trim_counts and stored_codes checks on every case
+       that trims. The three slips are patches under ``tests/cases``, and
+       ``tests/test_logic_slips.py`` shows each caught by its check.
    * - 24
      - The whole loop settles 45 ps away from the settling run.
      - serious

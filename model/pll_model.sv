@@ -51,6 +51,9 @@ module pll_model (
   bit preset_requested, shift_requested;
   real preset_vctrl, preset_step, shift_share;
 
+  // Faults that the testbench can set: a pump that delivers no charge, a lock window held low
+  bit pump_held, lockwin_held;
+
   // Assertions
   int assertions;
   bit lock_before;
@@ -69,7 +72,7 @@ module pll_model (
     /* verilator lint_off ZERODLY */
     #(lockwin_width * 1e12);
     /* verilator lint_on ZERODLY */
-    lockwin_out = lockwin_next;
+    lockwin_out = lockwin_next && !lockwin_held;
   end
 
   task automatic fail(input string message);
@@ -199,7 +202,8 @@ module pll_model (
   endtask
 
   task automatic drive_filter();
-    filter.drive(loop_closed ? pump.current(pfd.up_q, pfd.dn_q, code) : 0.0, tap != 0, tap_voltage[tap]);
+    filter.drive(loop_closed && !pump_held ? pump.current(pfd.up_q, pfd.dn_q, code) : 0.0, tap != 0,
+                 tap_voltage[tap]);
   endtask
 
   task automatic check_controls();
@@ -276,6 +280,8 @@ module pll_model (
     assertions = 0;
     preset_requested = 0;
     shift_requested = 0;
+    pump_held = 0;
+    lockwin_held = 0;
     read_parameters();
     t_now = 0.0;
     t_ref = 0.25 * reference_period + refbuf_delay;
@@ -351,7 +357,7 @@ module pll_model (
       // zero lag, and the extra current of a pulse's first picoseconds, which saturates
       while (resets_seen < pfd.resets) begin
         resets_seen++;
-        if (loop_closed) filter.inject(pump.mean(code) * (pump_offset +
+        if (loop_closed && !pump_held) filter.inject(pump.mean(code) * (pump_offset +
                                        pump_turn_on * tanh_of(pfd.last_lag / pump_turn_on_tau)));
       end
       if (pfd.slipped) begin
@@ -384,6 +390,15 @@ module pll_model (
   task automatic shift_table(input real share);
     shift_share = share;
     shift_requested = 1;
+  endtask
+
+  task automatic hold_pump(input bit on);
+    pump_held = on;
+  endtask
+
+  task automatic hold_lockwin(input bit on);
+    lockwin_held = on;
+    if (on) lockwin_out = 0;
   endtask
 
   function automatic real vctrl();

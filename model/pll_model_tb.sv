@@ -131,6 +131,18 @@ module pll_model_tb;
     $display("pm_dc_deg = %0.2f", margin);
   endtask
 
+  // Band, code and trim count in use, as NAME
+  task automatic print_codes(input string name);
+    int band, code, low, high;
+    read_register(BAND, band);
+    read_register(PUMP, code);
+    read_register(KVCOUNT_LO, low);
+    read_register(KVCOUNT_HI, high);
+    $display("band_%s = %0d", name, band);
+    $display("code_%s = %0d", name, code);
+    $display("kvcount_%s = %0d", name, (high << 8) | low);
+  endtask
+
   task automatic cold();
     bit locked;
     real took;
@@ -178,11 +190,15 @@ module pll_model_tb;
     end
     $display("lock_us = %0.3f", took);
     wait_us(1.0);
+    print_codes($sformatf("cal_n%0d", rate));
 
     // first change calibrates the other rate, then stored codes both ways
     change_rate(other, $sformatf("%0d_to_%0d_uncalibrated", rate, other), first);
+    print_codes($sformatf("cal_n%0d", other));
     change_rate(rate, $sformatf("%0d_to_%0d", other, rate), back);
+    print_codes($sformatf("%0d_to_%0d", other, rate));
     change_rate(other, $sformatf("%0d_to_%0d", rate, other), again);
+    print_codes($sformatf("%0d_to_%0d", rate, other));
 
     // stored codes made stale by a shift of the whole table
     dut.shift_table(stale_pct / 100.0);

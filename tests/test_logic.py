@@ -168,3 +168,109 @@ def test_nearest_band_and_its_tie():
     assert logic.nearest_bands(parameters, centre - 0.2 * 50e6) == [7]
     assert logic.nearest_bands(parameters, centre - 0.45 * 50e6) == [7, 8]
     assert logic.nearest_bands(parameters, centre - 0.55 * 50e6) == [8, 7]
+
+
+# exact checks
+
+@pytest.mark.parametrize("difference, ratio, window, code", [
+    (27, 32, 1024, 6),     # 491 / 27 = 18.19
+    (26, 32, 1024, 7),     # 18.88 rounds up, where truncation gives 6
+    (25, 32, 1024, 8),
+    (25, 31, 1024, 7),     # 475.66 / 25 = 19.03
+    (22, 31, 1024, 10),    # 21.62
+    (54, 32, 2048, 6),     # 982 / 54 = 18.19
+    (27, 32, 2048, 15),    # 36.4 clips high
+    (60, 32, 1024, 0),     # 8.2 clips low
+])
+def test_trim_code_known_answers(difference, ratio, window, code):
+    print(f"code from {difference} counts at N = {ratio}, {window} cycles")
+    assert logic.trim_code(difference, ratio, window) == code
+
+
+def test_trim_code_rounds_a_half_up(monkeypatch):
+    print("K = 490 and 20 counts give 24.5, which rounds to 25 as the trim's divider does")
+    monkeypatch.setattr(logic, "TRIM_K32", 490)
+    assert logic.trim_code(20) == 13
+
+
+@pytest.mark.parametrize("difference", [0, -3])
+def test_trim_code_of_no_difference_is_none(difference):
+    print(f"{difference} counts is not a count difference")
+    assert logic.trim_code(difference) is None
+
+
+def test_trim_problems_name_the_check():
+    print("band 7 tunes 60 MHz between the taps, 24.58 counts")
+    parameters = linear_set()
+    assert logic.table_difference(parameters, 7) == pytest.approx(24.576, abs=1e-3)
+    assert logic.trim_problems(parameters, 7, 8, 25) == []
+    assert logic.trim_problems(parameters, 7, 9, 23) == []
+    code_low = logic.trim_problems(parameters, 7, 7, 25)
+    assert len(code_low) == 1 and code_low[0].startswith("trim_code: code 7, expected 8")
+    for kvcount in (27, 22):
+        problems = logic.trim_problems(parameters, 7, logic.trim_code(kvcount), kvcount)
+        assert len(problems) == 1 and problems[0].startswith("trim_counts:")
+    assert logic.trim_problems(parameters, 7, 0, 0)[0].startswith("trim_code: kvcount 0")
+
+
+def stored_values(**changes):
+    values = {"band_cal_n32": 6, "code_cal_n32": 6, "band_cal_n31": 9, "code_cal_n31": 10,
+              "band_31_to_32": 6, "code_31_to_32": 6, "band_32_to_31": 9, "code_32_to_31": 10}
+    values.update(changes)
+    return values
+
+
+def test_stored_codes_against_each_calibration():
+    print("a change of N must preset the band and code of that rate's calibration")
+    assert logic.stored_problems(stored_values()) == []
+    for change in ({"code_31_to_32": 0}, {"code_32_to_31": 6}, {"band_31_to_32": 9}, {"band_32_to_31": 6}):
+        problems = logic.stored_problems(stored_values(**change))
+        assert len(problems) == 1 and problems[0].startswith("stored_codes:")
+
+
+def count_values(**changes):
+    values = {"loss_of_lock": 1}
+    for side in ("high", "low"):
+        values.update({f"count_{side}_near_held": 1, f"count_{side}_far_lost": 1,
+                       f"count_{side}_early_lock": 0, f"count_{side}_relocked": 1})
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"count_high_far_lost": 0}, "lock held with the count 1.7 above"),
+    ({"count_low_far_lost": 0}, "lock held with the count 1.7 below"),
+    ({"count_high_near_held": 0}, "lock lost with the count 0.6 above"),
+    ({"count_low_early_lock": 1}, "declared again"),
+    ({"count_high_relocked": 0}, "no new lock"),
+    ({"loss_of_lock": 0}, "loss_of_lock not set"),
+])
+def test_count_loss_problems(change, message):
+    print(f"{change} fails the count_loss check")
+    assert logic.count_loss_problems(count_values()) == []
+    problems = logic.count_loss_problems(count_values(**change))
+    assert len(problems) == 1 and problems[0].startswith("count_loss:") and message in problems[0]
+
+
+def test_count_loss_without_its_early_line_fails():
+    print("a loss without the early-lock line")
+    values = count_values()
+    del values["count_low_early_lock"]
+    assert logic.count_loss_problems(values) == ["count_loss: no count_low_early_lock line"]
+
+
+def test_trim_rounding_table_counts_half_way():
+    print("bands 9 and 10 with counts half way and 22 apart, each difference above one half in K / dcount")
+    parameters = linear_set()
+    table = logic.trim_rounding_table(parameters, [9, 10])
+    for band in (9, 10):
+        low, high = (logic.count(table, logic.frequency(table, band, table["tap_v"][tap])) for tap in ("lo", "hi"))
+        assert low - math.floor(low) == pytest.approx(0.5, abs=1e-6)
+        assert high - low == pytest.approx(logic.ROUNDING_COUNTS, abs=1e-6)
+        assert logic.count(table, logic.mid_frequency(table, band)) == pytest.approx(
+            logic.count(parameters, logic.mid_frequency(parameters, band)), abs=0.5)
+    assert table["vco"][8] == parameters["vco"][8]
+    constant = logic.TRIM_K32 * 31 / 32
+    for difference in range(logic.ROUNDING_COUNTS - 1, logic.ROUNDING_COUNTS + 2):
+        assert constant / difference % 1 > 0.5
+        assert logic.trim_code(difference, 31) == math.floor(constant / difference) + 1 - logic.CODE_OFFSET
