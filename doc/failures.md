@@ -156,3 +156,5 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 ## Logic
 
 **Lock rose again one cycle after a loss seen only in the count.** When a 256-cycle window of divhalf read more than one count away from 128 while lockwin stayed low, the sequencer went back to waiting for lock, but the lock detector cleared its quiet flag only on the next cycle. The sequencer read the old flag in that cycle and declared lock 12.8 ns after it fell, with no new quiet time. A loss from lockwin hits never showed it, because each hit had already cleared the flag. It was found by the logic bench's count_loss case, which holds the pump and lockwin low and moves the VCO by 1.7 counts a window. Fix: the sequencer takes the quiet flag only once detect_clear has fallen, and the case requires lock to stay low for 64 logic cycles after such a loss.
+
+**The band search ends on a band that cannot reach 5 GHz at ss, -40 C, 1.14 V.** At mid, band 8 sits 6.6 counts above the target and band 9 6.0 counts below it in a 512-cycle window, so the neighbour compare keeps band 9. Its curve rises only 28.6 MHz above mid, under half a step, and stops 1.1 MHz short of 5.000 GHz, while band 8 reaches the target at 0.40 V, inside the trim taps. The tuning curves are concave (Kv falls towards the top of the range), and the compare at mid cannot see how far a band reaches. On that VCO table, with the slow set's pump, filter and detector, the logic in the model failed its calibration, locked only after a retry at 74 us, or declared lock with vctrl past the range, as the table moved by 100 to 400 ppm (record search_ss_cold_low). Tried in copies of the logic, not kept: a compare that counts the distance of the band below the target 1.25 or 1.5 times. The first still ended on band 9 at the end of its range with the table 400 ppm higher. The second moved the fast corner's N = 32 lock point to the other side of mid and further from it, and put the trim_rounding case's lock point outside the taps. Not fixed: the search needs to know whether the band below the target reaches it, for example from its count at the hi tap before the band is taken, or a VCO whose bands reach half a step either side of mid at this crossing.
