@@ -553,7 +553,7 @@ def run_set(bench, corner, model, cases, pool, selected=None):
         if abs(values["lock_error_ppm"]) > LOCK_ERROR_PPM:
             problems.append(f"locked {values['lock_error_ppm']:.1f} ppm off")
 
-        # codes of each calibration, the stored ones, and the new calibration after the stale attempt
+        # check each calibration's code, the stored codes, and the calibration after the stale attempt
         problems += calibration_problems(base, values) + stored_problems(values)
         problems += trim_problems(shifted, values["band"], values["code"], values["kvcount"],
                                   stage="the calibration after the stale attempt")

@@ -237,7 +237,7 @@ module logic_tb;
     bit fell, locked, early;
     real fell_us;
 
-    // within one count, held for HOLD_WINDOWS
+    // Hold lock within one count for HOLD_WINDOWS
     dut.hold_pump(1);
     dut.hold_lockwin(1);
     move_table(sign * near);
@@ -249,7 +249,7 @@ module logic_tb;
       dut.hold_lockwin(1);
     end
 
-    // beyond one count, lost within LOSS_WINDOWS and not declared again while the fault stays
+    // Lose lock beyond one count within LOSS_WINDOWS, and keep it low while the fault stays
     move_table(sign * far);
     watch_lock(loss_windows * MONITOR_US, fell, fell_us);
     $display("count_%s_far_lost = %0d", side, fell);
