@@ -7,7 +7,7 @@ PRESCALER := signoff/prescaler.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: setup test check signoff pending loop plots vco-plot settling-plot \
-        rtl-check model model-verilator logic drift crossings \
+        rtl-check model model-verilator logic flow drift crossings \
         prescaler-gds prescaler-lvs prescaler-plot bringup budget datasheet
 
 setup:
@@ -47,6 +47,10 @@ model-verilator:
 # Self-checking logic bench around the model, with the reset test
 logic:
 	signoff sim $(CONFIG) logic
+
+# Logic through the stock OpenROAD flow at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # vctrl at a fixed band over temperature and supply, from the lock point the search can leave
 drift:
