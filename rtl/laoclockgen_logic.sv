@@ -94,7 +94,7 @@ module laoclockgen_logic (
   );
 
   // The count is static for the four cycles before it is read, so it crosses without a
-  // synchroniser. The flow must treat count as a false path.
+  // synchroniser. The flow's SDC bounds its path to one logic period and drops its hold check.
   laoclockgen_freq_counter u_counter (
     .divhalf (divhalf),
     .rst_n   (rst_n),
