@@ -41,7 +41,8 @@ set_false_path -hold -from [get_clocks divhalf] -to [get_clocks clk_logic]
 
 # rst_n is asserted asynchronously and released through a synchroniser in each domain, and
 # lockwin comes from the reference's flip-flop into a synchroniser. Both are held to one count
-# period, the shorter of the two clocks.
+# period, the shorter of the two clocks. Their input delay only gives them a clock for the checks,
+# and the bound replaces the relation between the two clocks.
 set asynchronous_inputs [get_ports {rst_n lockwin}]
 set_input_delay {*}$logic_edge 0 $asynchronous_inputs
 set_max_delay $count_period -ignore_clock_latency -from $asynchronous_inputs
