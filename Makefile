@@ -88,6 +88,19 @@ prescaler-lvs: prescaler-gds
 	signoff run $(PRESCALER) --only drc,lvs,pex -v
 	signoff extract $(PRESCALER) prescaler
 
-bringup budget datasheet:
+# Random-jitter budget from the noise bench at one corner; the bench fails the target
+budget:
+	signoff sim $(CONFIG) noise --corner $(CORNER) --out build/budget
+	$(PYTHON) benches/budget.py build/budget $(CORNER)
+
+# Phase noise by source from the last make budget, titled with the record that holds that run
+NOISE_RECORD ?= noise_typical
+
+.PHONY: noise-plot
+noise-plot:
+	$(PYTHON) benches/plot_noise.py build/budget/spec/noise/$(CORNER)/noise/noise.json doc/phase_noise.png \
+	    --run $(NOISE_RECORD)
+
+bringup datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
