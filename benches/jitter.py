@@ -36,6 +36,11 @@ FIRST_KICK = 10e-9
 TIME_STEP = PERIOD / 200
 VCTRL_SOURCE_OHMS = 50
 
+# steady currents into outp and the tail, as a check of the kicks' DC
+STEADY_CURRENT = 10e-6
+STEADY_RUN = 8e-9
+STEADY_FROM = 5e-9
+
 # bias points and .noise sweeps
 BIAS_POINTS = 12
 SWEEP = "dec 5 1e4 1e8"
@@ -211,11 +216,6 @@ def sensitivities(folder, fit, loads, vdd):
 
 
 # ISF at DC against a steady current
-STEADY_CURRENT = 10e-6
-STEADY_RUN = 8e-9
-STEADY_FROM = 5e-9
-
-
 def steady_deck(fit, loads, vdd):
     bits = "".join(f"vb{index} b{index} 0 {vdd * bit:g}\n" for index, bit in enumerate(loop.bits(fit["band"], 4)))
     copies = ""
