@@ -47,6 +47,9 @@ SWEEP = "dec 5 1e4 1e8"
 SWEEP_POINTS = 21
 # two points, because ngspice makes no integrated-noise plot of one and the plots then shift
 CARRIER_SWEEP = f"lin 2 {CARRIER_HZ:.6e} {1.001 * CARRIER_HZ:.6e}"
+# one point at 1 MHz with each device's part, and how many of the largest parts are figures
+SUMMARY_SWEEP = "dec 1 1e6 1e6 1"
+CONTRIBUTORS = 5
 
 NODE_NETS = {"p": "outp", "n": "outn", "t": "xvco.tail"}
 LEFT_OUT = (
@@ -277,11 +280,13 @@ NODE_OUTPUTS = {"p": "v(sense_p)", "n": "v(sense_n)", "t": "v(sense_t)",
                 "pn": "v(sense_p, sense_n)", "pt": "v(sense_p, sense_t)", "nt": "v(sense_n, sense_t)"}
 
 
-def bias_point_deck(fit, vdd, voltages):
+def bias_point_deck(fit, vdd, voltages, summary=False):
     bits = "".join(f"vb{index} b{index} 0 {vdd * bit:g}\n" for index, bit in enumerate(loop.bits(fit["band"], 4)))
     clamps = "".join(f"vclamp_{node} {NODE_NETS[node]} 0 {voltages[node]:.6f}\n"
                      f"hsense_{node} sense_{node} 0 vclamp_{node} 1\n" for node in NODE_NETS)
     outputs = dict(NODE_OUTPUTS, control="v(xvco.vvar)")
+    devices = (f"noise v(sense_t) vdummy {SUMMARY_SWEEP}\nsetplot noise1\nprint all > tail_devices.txt"
+               if summary else "")
     return f"""oscillator noise at a bias point
 {spice.includes()}
 vsupply vdd 0 {vdd:g}
@@ -308,6 +313,7 @@ rdummy dummy 0 1k
 .control
 op
 {spectrum_runs(outputs)}
+{devices}
 quit
 .endc
 .end
@@ -367,10 +373,13 @@ def vco_noise(folder, fit, vdd, bias, sensitivity, coil, pool):
     """Free-running phase noise of the oscillator (rad^2/Hz) at the sweep's offsets, by part."""
     def one(index):
         point = folder / f"bias_{index:02d}"
-        spice.run(bias_point_deck(fit, vdd, bias[index]), point, "noise")
+        spice.run(bias_point_deck(fit, vdd, bias[index], summary=index == 0), point, "noise")
         return node_spectra(point)
 
     results = list(pool.map(one, range(len(bias))))
+    shares = noise.device_shares((folder / "bias_00" / "tail_devices.txt").read_text())
+    log("tail noise at 1 MHz at the cycle's first bias point, largest parts: "
+        + ", ".join(f"{name} {share:.1f} %" for name, share in shares[:CONTRIBUTORS]))
     frequency = results[0][0]
     spectra = np.stack([result[1] for result in results])
     white = np.stack([result[2] for result in results]) + coil
@@ -378,7 +387,7 @@ def vco_noise(folder, fit, vdd, bias, sensitivity, coil, pool):
     phases = np.arange(len(bias)) / len(bias)
     white_part, low_part = noise.vco_phase_noise(frequency, sensitivity, phases, white, spectra)
     control_part = noise.control_phase_noise(frequency, fit["kv_hz_per_v"], control)
-    return frequency, {"tank": white_part, "upconverted": low_part, "control": control_part}
+    return frequency, {"tank": white_part, "upconverted": low_part, "control": control_part}, shares[:CONTRIBUTORS]
 
 
 # Pump and filter
@@ -390,6 +399,8 @@ def pump_deck(vdd, code, vctrl):
                    f"alter vdn dc = {vdd * on:g}", f"alter vdnb dc = {vdd * (1 - on):g}",
                    f"noise v(sense) vdummy {SWEEP}", "setplot noise1",
                    f"wrdata pump_{state}.txt onoise_spectrum", "destroy all"]
+    states += [f"alter vup dc = {vdd:g}", "alter vupb dc = 0", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
+               f"noise v(sense) vdummy {SUMMARY_SWEEP}", "setplot noise1", "print all > pump_devices.txt"]
     newline = "\n"
     return f"""pump output noise at lock
 {spice.includes()}
@@ -421,12 +432,15 @@ quit
 def pump_noise(folder, vdd, code, vctrl, overlap):
     """Current noise (A^2/Hz) into vctrl, both sources on for the overlap of each reference cycle."""
     spice.run(pump_deck(vdd, code, vctrl), folder, "pump")
+    shares = noise.device_shares((folder / "pump_devices.txt").read_text())
+    log("pump noise at 1 MHz with both sources on, largest parts: "
+        + ", ".join(f"{name} {share:.1f} %" for name, share in shares[:CONTRIBUTORS]))
     frequency, on = read_spectrum(folder / "pump_on.txt", SWEEP_POINTS)
     _, off = read_spectrum(folder / "pump_off.txt", SWEEP_POINTS)
     duty = overlap * loop.REFERENCE_HZ
     log(f"pump current noise at 1 MHz: {np.interp(1e6, frequency, on):.3e} A^2/Hz on, "
         f"{np.interp(1e6, frequency, off):.3e} off, duty {duty:.4f}")
-    return frequency, noise.duty_scaled(on, off, duty), duty
+    return frequency, noise.duty_scaled(on, off, duty), duty, shares[:CONTRIBUTORS]
 
 
 def filter_deck(extra):
@@ -518,10 +532,11 @@ def main():
         state = trimmed_loop(folder, vdd, fit, loads, jobs, pool)
         pump_job = pool.submit(pump_noise, folder / "pump_noise", vdd, state["code"], fit["vctrl"], state["overlap"])
         filter_job = pool.submit(filter_noise, folder / "filter_noise", state["c2"] - state["filter_c2"])
-        pump_frequency, pump_psd, duty = pump_job.result()
+        pump_frequency, pump_psd, duty, pump_shares = pump_job.result()
         filter_frequency, filter_psd = filter_job.result()
         sensitivity, bias, free_hz = isf_job.result()
-        frequency, vco_parts = vco_noise(folder / "vco_noise", fit, vdd, bias, sensitivity, coil_job.result(), pool)
+        frequency, vco_parts, tail_shares = vco_noise(folder / "vco_noise", fit, vdd, bias, sensitivity,
+                                                      coil_job.result(), pool)
         steady = steady_job.result()
     finally:
         pool.shutdown(cancel_futures=True)
@@ -541,6 +556,10 @@ def main():
     # the kicks' DC beside a steady current's frequency shift, as a check of the kick run
     for node, value in steady.items():
         figures[f"isf_{node}_dc_steady_rad_per_pc"] = value * 1e-12
+    # largest noise contributors, by instance
+    for prefix, shares in (("pump", pump_shares), ("tail", tail_shares)):
+        for name, share in shares:
+            figures[f"{prefix}_share_{name.replace('.', '_')}_pct"] = share
     figures["cpu_s"] = spice.cpu_seconds()
 
     # spectra for the plot

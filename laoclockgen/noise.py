@@ -365,6 +365,41 @@ def root_sum_square(parts):
     return math.sqrt(sum(part ** 2 for part in parts))
 
 
+# Noise contributors
+DEVICE_LINE = re.compile(r"^\s*onoise_(.+?)\s*=\s*(\S+)\s*$")
+
+
+def device_shares(text):
+    """(instance, % of the output noise power) of each device, largest first, from ngspice's printout
+    of a noise summary, one 'onoise_NAME = density' line a vector."""
+    values = {}
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2)) ** 2
+        except ValueError:
+            raise MeasurementError(f"garbled noise line: {line!r}") from None
+    total = values.pop("spectrum", None)
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise MeasurementError("the noise summary holds no positive onoise_spectrum")
+    if not values or not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError("the noise summary holds no device, or a value that is not finite")
+
+    # a device's own vector is the one that no other name extends with its parts
+    shares = {}
+    for name in values:
+        if any(character == "_" and name[:index] in values for index, character in enumerate(name)):
+            continue
+        parts = name.split(".")
+        if len(parts[0]) == 1:
+            parts = parts[1:]
+        instance = ".".join(parts[:-1] if len(parts) > 2 else parts)
+        shares[instance] = shares.get(instance, 0.0) + 100 * values[name] / total
+    return sorted(shares.items(), key=lambda item: item[1], reverse=True)
+
+
 # Budget table
 def read_figures(text):
     """Figures of 'name = value' lines; a garbled value on such a line fails."""

@@ -393,3 +393,33 @@ def test_spectrum_files_of_the_wrong_length_fail(tmp_path):
         jitter.read_spectrum(path, 2)
     with pytest.raises(spice.SimulationError):
         jitter.read_spectrum(tmp_path / "missing.txt", 21)
+
+
+# noise contributors
+
+def summary_text(first, second):
+    """A noise summary of two devices with their sub-vectors, densities in V/sqrt(Hz)."""
+    total = math.sqrt(first ** 2 + second ** 2)
+    return "\n".join([
+        "frequency = 1.0e+06", f"onoise_spectrum = {total:.10e}", "inoise_spectrum = 1.0e+02",
+        f"onoise_n.xpump.xmru.nsg13_lv_pmos = {first:.10e}",
+        f"onoise_n.xpump.xmru.nsg13_lv_pmos_flicker = {first / 2:.10e}",
+        f"onoise_n.xbias.xrl1.nr1 = {second:.10e}",
+        f"onoise_n.xbias.xrl1.nr1_body thermal noise = {second:.10e}",
+    ])
+
+
+@pytest.mark.parametrize("first, second, largest", [(3e-11, 1e-11, "xpump.xmru"), (1e-11, 3e-11, "xbias.xrl1")])
+def test_device_shares_rank_devices_without_their_parts(first, second, largest):
+    shares = noise.device_shares(summary_text(first, second))
+    assert [name for name, _ in shares] == sorted(["xpump.xmru", "xbias.xrl1"], key=lambda name: name != largest)
+    assert shares[0][1] == pytest.approx(90.0)
+    assert sum(share for _, share in shares) == pytest.approx(100.0)
+
+
+def test_device_shares_refuse_a_summary_without_its_total_or_with_a_garbled_value():
+    text = summary_text(3e-11, 1e-11)
+    with pytest.raises(MeasurementError):
+        noise.device_shares("\n".join(line for line in text.splitlines() if "spectrum" not in line))
+    with pytest.raises(MeasurementError):
+        noise.device_shares(text.replace("nr1 = ", "nr1 = x"))

@@ -155,8 +155,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 ## Random-jitter estimate
 
-**The VCO's phase noise comes from its bias chain.** The noise bench puts the free-running VCO at -96.2 dBc/Hz at 1 MHz against the plan's -100, and its part of the jitter at 0.66 ps against 0.6 ps (record noise_typical). The tank's own white noise gives only -114.5 dBc/Hz there. The rest is low-frequency current noise in the tail, which moves the frequency by 23 kHz per uA: the tail's 4.9 mA is mirrored 245 times from 20 uA, and at 1 MHz 69 % of the tail's noise came from the VCO's own mirror front end (xmbias, xmcopy, xmpdiode) and 22 % from the bias block (a .noise device summary of the bench's bias-point deck, run outside the bench and not kept). Tried in a copy of the tree: 23 kohm of rppd and 8 pF of cap_cmim between the tail diode and the tail device's gate, a pole near 0.86 MHz, which put the VCO at -101.0 dBc/Hz and 0.29 ps (record noise_typical_tail_rc). With it the band search ended on band 5 instead of 6, because the gate no longer follows the swing within the VCO bench's 6 ns, so the bench's frequency table would need a longer settle with such a filter. Not fixed here: a filter pole below the loop bandwidth, or a mirror with a smaller gain from a larger reference current, is the design change; the filter also lengthens the bias start by a few of its time constants.
+**The VCO's phase noise comes from its bias chain.** The noise bench puts the free-running VCO at -96.2 dBc/Hz at 1 MHz against the plan's -100, and its part of the jitter at 0.66 ps against 0.6 ps (record noise_typical). The tank's own white noise gives only -114.5 dBc/Hz there. The rest is low-frequency current noise in the tail, which moves the frequency by 23 kHz per uA: the tail's 4.9 mA is mirrored 245 times from 20 uA, and at 1 MHz 69 % of the tail's noise comes from the VCO's own mirror front end (xmbias, xmcopy, xmpdiode) and 22 % from the bias block (the bench's device summary). Tried in a copy of the tree: 23 kohm of rppd and 8 pF of cap_cmim between the tail diode and the tail device's gate, a pole near 0.86 MHz, which put the VCO at -101.0 dBc/Hz and 0.29 ps (record noise_typical_tail_rc). With it the band search ended on band 5 instead of 6, because the gate no longer follows the swing within the VCO bench's 6 ns, so the bench's frequency table would need a longer settle with such a filter. Not fixed here: a filter pole below the loop bandwidth, or a mirror with a smaller gain from a larger reference current, is the design change; the filter also lengthens the bias start by a few of its time constants.
 
-**The pump's in-band noise comes from its UP replica.** In-band the pump and filter sit at -100.0 dBc/Hz at 100 kHz against the plan's floor of -105, and the pump takes 0.68 ps against the 0.6 ps of the in-band share (record noise_typical). The UP replica's two fingers (xmru, xmrn2) set vgp for UP legs that carry nine times their current, so their noise reaches vctrl 81 times larger in power and does not cancel against DN; they gave 79 % of the pump's current noise at 1 MHz and 89 % at 10 kHz (the same kind of probe of the pump deck). Tried in a copy of the tree: the UP replica four times wider (eight fingers each), which put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps, for about 60 uA more current (record noise_typical_up_replica_x4). Not fixed here; the replica loop's stability with the wider devices was not checked.
+**The pump's in-band noise comes from its UP replica.** In-band the pump and filter sit at -100.0 dBc/Hz at 100 kHz against the plan's floor of -105, and the pump takes 0.68 ps against the 0.6 ps of the in-band share (record noise_typical). The UP replica's two fingers (xmru, xmrn2) set vgp for UP legs that carry nine times their current, so their noise reaches vctrl 81 times larger in power and does not cancel against DN; they give 79 % of the pump's current noise at 1 MHz (the bench's device summary). Tried in a copy of the tree: the UP replica four times wider (eight fingers each), which put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps, for about 60 uA more current (record noise_typical_up_replica_x4). Not fixed here; the replica loop's stability with the wider devices was not checked.
 
 **The first kick run read each shift before the oscillator had settled.** With kicks 16 periods apart and each shift read from 2 ns after its kick, the kicked copy's phase was still creeping by up to 0.3 mrad some 3 ns later, and part of each kick's shift landed on the next one. Fix: kicks 24 periods apart, read from 3.6 ns on. The tank nodes' rms ISF rose by 6 and 9 %, the tail's ISF at DC moved by less than 1 % and the jitter by 0.002 ps (records noise_typical_spacing16, noise_typical). The source of the slow creep is not found. The kicks' DC now agrees within 5 % with the frequency shift of a steady current of 10 uA into outp and into the tail, which the bench runs as its own check.

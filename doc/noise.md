@@ -83,9 +83,9 @@ The bench prints these at the end of every run.
 
 ## Why the VCO and the pump miss their share
 
-The VCO's phase noise near 1 MHz is set by its bias, not by its tank. The tail's 4.9 mA is mirrored from the bias block's 20 uA, 245 times larger, so the low-frequency current noise of the mirror's first devices reaches the tail with that gain, and the VCO's frequency moves by 23 kHz for each uA into its tail. In a probe of the bench's bias-point deck with .noise's device summary (run outside the bench at typical and not kept), 69 % of the tail's current noise at 1 MHz came from the VCO's own mirror front end (xmbias, xmcopy, xmpdiode) and 22 % from the bias block's reference and output devices.
+The VCO's phase noise near 1 MHz is set by its bias, not by its tank. The tail's 4.9 mA is mirrored from the bias block's 20 uA, 245 times larger, so the low-frequency current noise of the mirror's first devices reaches the tail with that gain, and the VCO's frequency moves by 23 kHz for each uA into its tail. The bench prints the largest devices' parts of the tail's current noise at 1 MHz, at the first bias point: 69 % comes from the VCO's own mirror front end (xmpdiode, xmcopy, xmbias) and 22 % from the bias block's reference and output devices (xmref, xmovco).
 
-The pump's in-band noise comes from its UP replica. The replica's two fingers (xmru and xmrn2) set vgp for all UP legs, which carry nine times their current, so their noise reaches vctrl 81 times larger in power, and it does not cancel against DN. In the same kind of probe of the pump deck, they gave 79 % of the pump's current noise at 1 MHz and 89 % at 10 kHz.
+The pump's in-band noise comes from its UP replica. The replica's two fingers (xmru and xmrn2) set vgp for all UP legs, which carry nine times their current, so their noise reaches vctrl 81 times larger in power, and it does not cancel against DN. They give 79 % of the pump's current noise at 1 MHz with both sources on.
 
 Two changes were each tried once in a copy of the tree and are not in the design. A low-pass of 23 kohm and 8 pF between the tail diode and the tail device's gate put the VCO at -101.0 dBc/Hz at 1 MHz and 0.29 ps (record noise_typical_tail_rc). An UP replica four times wider put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps (record noise_typical_up_replica_x4). `doc/failures.md` keeps what each would still need.
 
