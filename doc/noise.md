@@ -24,7 +24,7 @@ The noise bench (`benches/jitter.py`, bench noise in `signoff/laoclockgen.toml`)
 | Band, vctrl, Kv at the lock point | 6, 0.733 V, 149.2 MHz/V | |
 | Trim code, pump current, gain under pulses | 6, 182.0 uA, 1.136 | |
 | Detector overlap, pump duty | 334 ps, 5.2 % | |
-| Bench CPU time | 479 s | |
+| Bench CPU time | 499 s | |
 
 The row and its stretch goal are met. The plan's split is not: the VCO takes 0.66 ps against its 0.6 ps and misses -100 dBc/Hz at 1 MHz by 3.8 dB, and the in-band sources take 0.68 ps against 0.6 ps with a floor 5 dB above the plan's. The total stays under the plan's 1.0 ps. `doc/phase_noise.png` shows each source through the loop, their total and the free-running VCO.
 
