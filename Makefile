@@ -126,6 +126,15 @@ bringup: $(BRINGUP_PROGRAM)
 bringup-rates: $(BRINGUP_PROGRAM)
 	status=0; for rate in 9p6875 10; do $(BRINGUP_PROGRAM) +params=$(BRINGUP_PARAMS) $$rate || status=1; done; exit $$status
 
+# Random-jitter budget from the noise bench at one corner; the bench fails the target
 budget:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	signoff sim $(CONFIG) noise --corner $(CORNER) --out build/budget
+	$(PYTHON) benches/budget.py build/budget $(CORNER)
+
+# Phase noise by source from the last make budget, titled with the record that holds that run
+NOISE_RECORD ?= noise_typical
+
+.PHONY: noise-plot
+noise-plot:
+	$(PYTHON) benches/plot_noise.py build/budget/spec/noise/$(CORNER)/noise/noise.json doc/phase_noise.png \
+	    --run $(NOISE_RECORD)

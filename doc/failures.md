@@ -162,3 +162,11 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 **Lock rose again one cycle after a loss seen only in the count.** When a 256-cycle window of divhalf read more than one count away from 128 while lockwin stayed low, the sequencer went back to waiting for lock, but the lock detector cleared its quiet flag only on the next cycle. The sequencer read the old flag in that cycle and declared lock 12.8 ns after it fell, with no new quiet time. A loss from lockwin hits never showed it, because each hit had already cleared the flag. It was found by the logic bench's count_loss case, which holds the pump and lockwin low and moves the VCO by 1.7 counts a window. Fix: the sequencer takes the quiet flag only once detect_clear has fallen, and the case requires lock to stay low for 64 logic cycles after such a loss.
 
 **The band search ends on a band that cannot reach 5 GHz at ss, -40 C, 1.14 V.** At mid, band 8 sits 6.6 counts above the target and band 9 6.0 counts below it in a 512-cycle window, so the neighbour compare keeps band 9. Its curve rises only 28.6 MHz above mid, under half a step, and stops 1.1 MHz short of 5.000 GHz, while band 8 reaches the target at 0.40 V, inside the trim taps. The tuning curves are concave (Kv falls towards the top of the range), and the compare at mid cannot see how far a band reaches. On that VCO table, with the slow set's pump, filter and detector, the logic in the model failed its calibration, locked only after a retry at 74 us, or declared lock with vctrl past the range, as the table moved by 100 to 400 ppm (record search_ss_cold_low). Tried in copies of the logic, not kept: a compare that counts the distance of the band below the target 1.25 or 1.5 times. The first still ended on band 9 at the end of its range with the table 400 ppm higher. The second moved the fast corner's N = 32 lock point to the other side of mid and further from it, and put the trim_rounding case's lock point outside the taps. Not fixed: the search needs to know whether the band below the target reaches it, for example from its count at the hi tap before the band is taken, or a VCO whose bands reach half a step either side of mid at this crossing.
+
+## Random-jitter estimate
+
+**The VCO's phase noise comes from its bias chain.** The noise bench puts the free-running VCO at -96.2 dBc/Hz at 1 MHz against the plan's -100, and its part of the jitter at 0.66 ps against 0.6 ps (record noise_typical). The tank's own white noise gives only -114.5 dBc/Hz there. The rest is low-frequency current noise in the tail, which moves the frequency by 23 kHz per uA: the tail's 4.9 mA is mirrored 245 times from 20 uA, and at 1 MHz 69 % of the tail's noise comes from the VCO's own mirror front end (xmbias, xmcopy, xmpdiode) and 22 % from the bias block (the bench's device summary). Tried in a copy of the tree: 23 kohm of rppd and 8 pF of cap_cmim between the tail diode and the tail device's gate, a pole near 0.86 MHz, which put the VCO at -101.0 dBc/Hz and 0.29 ps (record noise_typical_tail_rc). With it the band search ended on band 5 instead of 6, because the gate no longer follows the swing within the VCO bench's 6 ns, so the bench's frequency table would need a longer settle with such a filter. Not fixed here: a filter pole below the loop bandwidth, or a mirror with a smaller gain from a larger reference current, is the design change; the filter also lengthens the bias start by a few of its time constants.
+
+**The pump's in-band noise comes from its UP replica.** In-band the pump and filter sit at -100.0 dBc/Hz at 100 kHz against the plan's floor of -105, and the pump takes 0.68 ps against the 0.6 ps of the in-band share (record noise_typical). The UP replica's two fingers (xmru, xmrn2) set vgp for UP legs that carry nine times their current, so their noise reaches vctrl 81 times larger in power and does not cancel against DN; they give 79 % of the pump's current noise at 1 MHz (the bench's device summary). Tried in a copy of the tree: the UP replica four times wider (eight fingers each), which put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps, for about 60 uA more current (record noise_typical_up_replica_x4). Not fixed here; the replica loop's stability with the wider devices was not checked.
+
+**The first kick run read each shift before the oscillator had settled.** With kicks 16 periods apart and each shift read from 2 ns after its kick, the kicked copy's phase was still creeping by up to 0.3 mrad some 3 ns later, and part of each kick's shift landed on the next one. Fix: kicks 24 periods apart, read from 3.6 ns on. The tank nodes' rms ISF rose by 6 and 9 %, the tail's ISF at DC moved by less than 1 % and the jitter by 0.002 ps (records noise_typical_spacing16, noise_typical). The source of the slow creep is not found. The kicks' DC now agrees within 5 % with the frequency shift of a steady current of 10 uA into outp and into the tail, which the bench runs as its own check.
