@@ -134,6 +134,15 @@ def printed_cpu_seconds(out, bench, corner):
     return round(sum(values), 2) if values else None
 
 
+def sample_figures(out, bench, corner):
+    """{sample: figures} of every mismatch sample of BENCH at CORNER, from the lines each run printed."""
+    folders = (Path(out) / "spec" / bench).glob(f"{corner}_sample_*")
+    numbered = sorted((int(folder.name.rsplit("_", 1)[1]), folder) for folder in folders
+                      if folder.name.rsplit("_", 1)[1].isdigit())
+    return {str(number): printed_lines(folder / "command.log") for number, folder in numbered
+            if (folder / "command.log").is_file()}
+
+
 def corner_rows(rows, corner):
     """Each row's value at CORNER, or its value at each point where the row has several there."""
     found = {}
@@ -170,6 +179,9 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
     failed = failed_points(text, bench, corner)
     if failed:
         record["failed"] = failed
+    samples = sample_figures(out, bench, corner)
+    if samples:
+        record["samples"] = samples
     cycles = folder / "cycles" / "cycles.json"
     if bench == "cycles" and cycles.is_file():
         data = json.loads(cycles.read_text())

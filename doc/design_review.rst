@@ -258,7 +258,9 @@ Findings of the review of the logic, model and corners
      - The whole loop settles 45 ps away from the settling run.
      - serious
      - Not done yet. The cause is to be isolated by a run of its own.
-     - Listed in ``signoff/pending`` (pump_lock_offset).
+     - Listed in ``signoff/pending`` (pump_lock_offset). The spur bench
+       takes the whole loop's net charge a cycle into its ripple (record
+       spur_slow).
    * - 25
      - Halving the settling run's 50 ps step moved the fast corner's
        settled error from -21.4 to -14.8 ps.

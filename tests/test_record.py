@@ -206,3 +206,15 @@ def test_sim_record_keeps_the_failure_of_a_run(tmp_path):
     _, data = record.record_sim(tmp_path, "model", "ss_cold_low", log)
     assert data["failed"][""].startswith("the command of bench model exited with 1")
     assert data["figures"] == {}
+
+
+def test_samples_keep_every_printed_figure_in_order(tmp_path):
+    for number, value in ((10, -61.5), (2, -57.5), (1, -60.0)):
+        folder = tmp_path / f"spec/spur/slow_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"spur: a progress line\nspur_dbc = {value}\ncpu_s = 100\n")
+    (tmp_path / "spec/spur/typical_sample_1").mkdir(parents=True)
+    samples = record.sample_figures(tmp_path, "spur", "slow")
+    assert list(samples) == ["1", "2", "10"]
+    assert samples["2"] == {"spur_dbc": -57.5, "cpu_s": 100.0}
+    assert record.sample_figures(tmp_path, "spur", "fast") == {}

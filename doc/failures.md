@@ -152,3 +152,11 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 ## Sign-off runs
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
+
+## Reference spur
+
+**The whole loop's net charge sets the spur, and six of ten samples miss the -60 dBc aim.** At the slow corner the charge that the pump moves and takes back within a cycle gives -78 to -90 dBc over ten mismatch samples, but at the whole loop's static phase error of -50.46 ps the pump delivers 2.1 to 16.1 fC of net DN charge a cycle, which the bench current takes away as the unknown load of finding 24 would. Its sawtooth on vctrl gives -55.3 to -72.2 dBc, and -58.5 dBc without mismatch (records spur_slow, spur_slow_nominal). The specification's -40 dBc is met in every sample. Not fixed: the cause of the whole loop's offset is still to be found, and with it removed the spur would fall to the zero-charge figures.
+
+**The held charge depended on the lags before it.** In the spur bench's search, with vctrl held, a pair of cycles at one lag gave a charge up to 0.2 fC away from the line through its neighbours, so a search that stepped until the charge was within 0.2 fC could not finish, and two points 0.2 ps apart gave charges that fell with the lag (typical corner, two of ten samples, runs not recorded). It is the memory of the pump after its pulses change that the closed-loop notes describe. Fix: the held search stops within 0.5 fC, and once vctrl is free the lag is trimmed on the filter's return current until the net charge is within 0.1 fC.
+
+**A stop at 'time = X' hung ngspice.** With a largest step of 10 ps the spur bench's session never returned from a stretch whose stop fell after the first detector pulse, in the shared library and in batch alike, while the same transient without the stop ran through. Fix: the stretch stops at 'time > X' and deletes the stop of the stretch before, which stays true.
