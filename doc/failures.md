@@ -170,3 +170,11 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 **The pump's in-band noise comes from its UP replica.** In-band the pump and filter sit at -100.0 dBc/Hz at 100 kHz against the plan's floor of -105, and the pump takes 0.68 ps against the 0.6 ps of the in-band share (record noise_typical). The UP replica's two fingers (xmru, xmrn2) set vgp for UP legs that carry nine times their current, so their noise reaches vctrl 81 times larger in power and does not cancel against DN; they give 79 % of the pump's current noise at 1 MHz (the bench's device summary). Tried in a copy of the tree: the UP replica four times wider (eight fingers each), which put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps, for about 60 uA more current (record noise_typical_up_replica_x4). Not fixed here; the replica loop's stability with the wider devices was not checked.
 
 **The first kick run read each shift before the oscillator had settled.** With kicks 16 periods apart and each shift read from 2 ns after its kick, the kicked copy's phase was still creeping by up to 0.3 mrad some 3 ns later, and part of each kick's shift landed on the next one. Fix: kicks 24 periods apart, read from 3.6 ns on. The tank nodes' rms ISF rose by 6 and 9 %, the tail's ISF at DC moved by less than 1 % and the jitter by 0.002 ps (records noise_typical_spacing16, noise_typical). The source of the slow creep is not found. The kicks' DC now agrees within 5 % with the frequency shift of a steady current of 10 uA into outp and into the tail, which the bench runs as its own check.
+
+## Reference spur
+
+**The whole loop's net charge sets the spur, and six of ten samples miss the -60 dBc aim.** At the slow corner the charge that the pump moves and takes back within a cycle gives -78 to -90 dBc over ten mismatch samples, but at the whole loop's static phase error of -50.46 ps the pump delivers 2.1 to 16.1 fC of net DN charge a cycle, which the bench current takes away as the unknown load of finding 24 would. Its sawtooth on vctrl gives -55.3 to -72.2 dBc, and -58.5 dBc without mismatch (records spur_slow, spur_slow_nominal). The specification's -40 dBc is met in every sample. Not fixed: the cause of the whole loop's offset is still to be found, and with it removed the spur would fall to the zero-charge figures.
+
+**The held charge depended on the lags before it.** In the spur bench's search, with vctrl held, a pair of cycles at one lag gave a charge up to 0.2 fC away from the line through its neighbours, so a search that stepped until the charge was within 0.2 fC could not finish, and two points 0.2 ps apart gave charges that fell with the lag (typical corner, two of ten samples, runs not recorded). It is the memory of the pump after its pulses change that the closed-loop notes describe. Fix: the held search stops within 0.5 fC, and once vctrl is free the lag is trimmed on the filter's return current until the net charge is within 0.1 fC.
+
+**A stop at 'time = X' hung ngspice.** With a largest step of 10 ps the spur bench's session never returned from a stretch whose stop fell after the first detector pulse, in the shared library and in batch alike, while the same transient without the stop ran through. Fix: the stretch stops at 'time > X' and deletes the stop of the stretch before, which stays true.
