@@ -34,17 +34,18 @@ cdiv div 0 30f
 * Detector, pump, bias and filter
 xpfd vdd 0 ref div loopen up upb dn dnb lockwin pfd
 clockwin lockwin 0 5f
-xpump vdd 0 up upb dn dnb vpump ibias_cp c0 c1 c2 c3 chargepump
-xbias vdd 0 en tap0 tap1 vpump ibias_cp ibias_vco ibias_buf bias
+xpump vdd 0 up upb dn dnb vctrl ibias_cp c0 c1 c2 c3 chargepump
+xbias vdd 0 en tap0 tap1 vctrl ibias_cp ibias_vco ibias_buf bias
 rvcobias ibias_vco 0 25k
 rbufbias ibias_buf 0 25k
 
-* Ammeter for the net current into the filter
-vmeter vpump vctrl 0
-xfilter vctrl 0 loopfilter
-cvaractor vctrl 0 0.56p
+* Filter and varactor load return to ground through the ammeter, so the net current into
+* them is measured without a source between the pump and the filter
+xfilter vctrl filter_return loopfilter
+cvaractor vctrl filter_return 0.56p
+vmeter filter_return 0 0
 
-.ic v(vctrl)=0.53 v(vpump)=0.53
+.ic v(vctrl)=0.53
 .options method=trap
 .tran 20p {tstop} 0 50p
 
