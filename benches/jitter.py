@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from laoclockgen import measure, noise, spice  # noqa: E402
+import edges  # noqa: E402
 import loop  # noqa: E402
 import model  # noqa: E402
 import vco  # noqa: E402
@@ -54,11 +55,11 @@ CONTRIBUTORS = 5
 NODE_NETS = {"p": "outp", "n": "outn", "t": "xvco.tail"}
 LEFT_OUT = (
     "the reference source's own phase noise (a crystal or a clock tree outside the IP)",
-    "the reference path (refbuf and the PFD's flip-flops) and the divider (psdrv, prescaler, counters): "
-    "switching logic whose noise acts only at its edges, which .noise at a fixed bias point cannot place "
-    "at a flip-flop's decision, and an edge sensitivity of every stage would need kicked twins of each "
-    "clock path beyond this bench's CPU time; edge_100fs_ps gives what 100 fs rms a reference cycle "
-    "at the detector would add",
+    "the clocked stages inside the PFD's kit flip-flops and the prescaler's ratioed latches, whose decision "
+    "has no static threshold to hold for .noise",
+    "the prescaler's output stages and the counters' clock buffer, output register and div buffer, whose "
+    "operating point at the threshold did not converge with the counters' latches held at DC; divider_ps "
+    "holds the prescaler's clock driver alone",
     "supply and substrate noise",
     "the output buffer, which follows the loop",
     "the pump's switching transients and charge injection, whose noise is not in .noise at a bias point",
@@ -476,8 +477,9 @@ def offsets_grid():
     return np.geomspace(BAND_LOW, BAND_HIGH, 20 * 4 + 13)
 
 
-def closed_loop(state, fit, frequency, vco_parts, pump_psd, filter_psd):
-    """Output phase noise (rad^2/Hz) of each source through the trimmed loop, on the integration grid."""
+def closed_loop(state, fit, frequency, vco_parts, pump_psd, filter_psd, edge_psd):
+    """Output phase noise (rad^2/Hz) of each source through the trimmed loop, on the integration grid.
+    EDGE_PSD maps the reference path and the divider to their phase noise at the PFD on that grid."""
     grid = offsets_grid()
     shaped = noise.Loop(state["icp"] * state["pulse_gain"], fit["kv_hz_per_v"], RATIO, state["resistance"],
                         state["c1"], state["c2"], delay=loop.REFERENCE_PERIOD / 2)
@@ -491,10 +493,12 @@ def closed_loop(state, fit, frequency, vco_parts, pump_psd, filter_psd):
         "pump": on_grid(pump_psd) * np.abs(shaped.pump(grid)) ** 2,
         "filter": on_grid(filter_psd) * np.abs(shaped.control(grid)) ** 2,
     }
+    for name, values in edge_psd.items():
+        parts[name] = values * np.abs(shaped.in_band(grid)) ** 2
     return grid, shaped, free, parts
 
 
-def figures_from(grid, shaped, free, parts, vco_parts, frequency):
+def figures_from(grid, shaped, free, parts, vco_parts, frequency, edge_psd, stages):
     jitter = {name: noise.jitter_seconds(grid, psd, CARRIER_HZ, BAND_LOW, BAND_HIGH) * 1e12
               for name, psd in parts.items()}
     figures = {"jitter_ps": noise.root_sum_square(jitter.values())}
@@ -502,16 +506,25 @@ def figures_from(grid, shaped, free, parts, vco_parts, frequency):
     figures["vco_pn_1mhz_dbc"] = float(noise.ssb_dbc(noise.interpolate_loglog(grid, free, [1e6]))[0])
     for name, values in vco_parts.items():
         figures[f"vco_{name}_1mhz_dbc"] = float(noise.ssb_dbc(noise.interpolate_loglog(frequency, values, [1e6]))[0])
-    in_band = parts["pump"] + parts["filter"]
+    in_band = parts["pump"] + parts["filter"] + parts["reference"] + parts["divider"]
     figures["in_band_100khz_dbc"] = float(noise.ssb_dbc(noise.interpolate_loglog(grid, in_band, [1e5]))[0])
     total = sum(parts.values())
     figures["total_1mhz_dbc"] = float(noise.ssb_dbc(noise.interpolate_loglog(grid, total, [1e6]))[0])
 
     # what 100 fs rms of edge jitter at the detector, once a reference cycle, would add
     edge = (2 * np.pi * loop.REFERENCE_HZ * 100e-15) ** 2 * 2 / loop.REFERENCE_HZ
-    edge_psd = np.full_like(grid, edge) * np.abs(shaped.in_band(grid)) ** 2
-    figures["edge_100fs_ps"] = noise.jitter_seconds(grid, edge_psd, CARRIER_HZ, BAND_LOW, BAND_HIGH) * 1e12
+    hundred = np.full_like(grid, edge) * np.abs(shaped.in_band(grid)) ** 2
+    figures["edge_100fs_ps"] = noise.jitter_seconds(grid, hundred, CARRIER_HZ, BAND_LOW, BAND_HIGH) * 1e12
     figures["bw_mhz"] = shaped.bandwidth() / 1e6
+
+    # edge noise at the PFD referred to the output, in band, and each stage's jitter
+    for name, values in edge_psd.items():
+        level = noise.interpolate_loglog(grid, values * RATIO ** 2, [1e5])
+        figures[f"{name}_pn_100khz_dbc"] = float(noise.ssb_dbc(level)[0])
+    for name, stage in stages.items():
+        figures[f"edge_{name}_fs"] = stage["sigma_t"] * 1e15
+        figures[f"edge_{name}_mv"] = stage["sigma_v"] * 1e3
+        figures[f"edge_{name}_v_per_ns"] = stage["slew"] * 1e-9
     return figures
 
 
@@ -532,6 +545,7 @@ def main():
         state = trimmed_loop(folder, vdd, fit, loads, jobs, pool)
         pump_job = pool.submit(pump_noise, folder / "pump_noise", vdd, state["code"], fit["vctrl"], state["overlap"])
         filter_job = pool.submit(filter_noise, folder / "filter_noise", state["c2"] - state["filter_c2"])
+        edge_psd, stages = edges.edge_noise(folder / "edges", vdd, offsets_grid(), pool)
         pump_frequency, pump_psd, duty, pump_shares = pump_job.result()
         filter_frequency, filter_psd = filter_job.result()
         sensitivity, bias, free_hz = isf_job.result()
@@ -543,8 +557,8 @@ def main():
 
     if not (np.allclose(pump_frequency, frequency) and np.allclose(filter_frequency, frequency)):
         raise measure.MeasurementError("the pump, filter and oscillator noise sweeps differ in frequency")
-    grid, shaped, free, parts = closed_loop(state, fit, frequency, vco_parts, pump_psd, filter_psd)
-    figures = figures_from(grid, shaped, free, parts, vco_parts, frequency)
+    grid, shaped, free, parts = closed_loop(state, fit, frequency, vco_parts, pump_psd, filter_psd, edge_psd)
+    figures = figures_from(grid, shaped, free, parts, vco_parts, frequency, edge_psd, stages)
     figures.update({
         "band": fit["band"], "vctrl_v": fit["vctrl"], "kv_mhz_per_v": fit["kv_hz_per_v"] / 1e6,
         "trim_code": state["code"], "icp_ua": state["icp"] * 1e6, "pulse_gain": state["pulse_gain"],

@@ -9,7 +9,7 @@ from laoclockgen.measure import MeasurementError
 
 NODES = ("p", "n", "t")
 FINE_POINTS = 720
-SOURCES = ("vco", "pump", "filter")
+SOURCES = ("vco", "pump", "filter", "reference", "divider")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -241,6 +241,84 @@ def duty_scaled(on, off, duty):
     if not 0 < duty < 1:
         raise MeasurementError(f"a duty of {duty} is not between 0 and 1")
     return duty * on + (1 - duty) * off
+
+
+# Edge jitter of switching stages
+def edge_jitter(sigma_v, slew):
+    """RMS edge jitter (s) of a node with SIGMA_V (V rms) of noise, crossing its threshold at SLEW (V/s, magnitude)."""
+    for name, value in (("noise voltage", sigma_v), ("slew", slew)):
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"the {name} is missing or not finite ({value})")
+    if sigma_v < 0 or slew <= 0:
+        raise MeasurementError(f"an edge needs a noise voltage that is not negative and a positive slew, "
+                               f"not {sigma_v} V and {slew} V/s")
+    return sigma_v / slew
+
+
+def sampled_phase_noise(sigma_t, reference_hz):
+    """Single-sided phase noise (rad^2/Hz, up to REFERENCE_HZ / 2) of an edge sampled once a cycle with
+    SIGMA_T (s rms) of white jitter, so that it integrates to (2 pi fref sigma_t)^2 over that band."""
+    if sigma_t is None or not math.isfinite(sigma_t) or sigma_t < 0:
+        raise MeasurementError(f"edge jitter {sigma_t} is not an rms time")
+    if reference_hz is None or not math.isfinite(reference_hz) or reference_hz <= 0:
+        raise MeasurementError(f"reference frequency {reference_hz} is not positive")
+    return 2 * (2 * math.pi * reference_hz * sigma_t) ** 2 / reference_hz
+
+
+def windowed_noise(frequency, voltage_psd, impedance, window):
+    """Node voltage noise (V^2/Hz) as an edge of duration WINDOW (s) sees it.
+
+    A node held at its threshold turns a slow current noise into voltage on its whole output
+    resistance, while an edge integrates it only over its window. Below 1 / (2 pi WINDOW) the
+    noise is therefore scaled by |Z(f_window) / Z(f)|^2, Z being the node's impedance (ohm, magnitude).
+    """
+    frequency = _finite("frequency", frequency)
+    voltage_psd = _finite("voltage noise", voltage_psd)
+    impedance = _finite("node impedance", impedance)
+    if frequency.shape != voltage_psd.shape or frequency.shape != impedance.shape or frequency.size < 2:
+        raise MeasurementError("the node noise and impedance need one value at each of two or more frequencies")
+    if np.any(impedance <= 0) or np.any(voltage_psd < 0):
+        raise MeasurementError("a node impedance must be positive and a noise PSD not negative")
+    if window is None or not math.isfinite(window) or window <= 0:
+        raise MeasurementError(f"edge window {window} is not a positive time")
+    corner = 1 / (2 * math.pi * window)
+    if not frequency[0] < corner < frequency[-1]:
+        raise MeasurementError(f"the edge window's {corner:g} Hz lies outside the node noise sweep")
+    limit = interpolate_loglog(frequency, impedance, [corner])[0]
+    scale = np.where(frequency < corner, np.minimum(1.0, (limit / impedance) ** 2), 1.0)
+    return voltage_psd * scale
+
+
+def edge_phase_noise(frequency, voltage_psd, slew, reference_hz, offsets):
+    """Phase noise (rad^2/Hz) at OFFSETS of an edge sampled once a reference cycle, from the node's
+    voltage noise VOLTAGE_PSD (V^2/Hz, single-sided, at FREQUENCY) at its threshold and its SLEW (V/s).
+
+    Noise below half the reference frequency (flicker included) keeps its own spectrum, and the rest,
+    up past the node's pole, folds into a white floor across that band. Returns (phase noise, jitter
+    of the whole spectrum in s rms).
+    """
+    frequency = _finite("frequency", frequency)
+    voltage_psd = _finite("voltage noise", voltage_psd)
+    offsets = _finite("offsets", offsets)
+    if frequency.shape != voltage_psd.shape or frequency.size < 2:
+        raise MeasurementError("the node noise needs one value at each of two or more frequencies")
+    if np.any(voltage_psd < 0):
+        raise MeasurementError("a voltage noise PSD cannot be negative")
+    nyquist = reference_hz / 2 if reference_hz and math.isfinite(reference_hz) and reference_hz > 0 else None
+    if nyquist is None:
+        raise MeasurementError(f"reference frequency {reference_hz} is not positive")
+    if not frequency[0] < nyquist < frequency[-1]:
+        raise MeasurementError(f"the node noise covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                               f"not both sides of {nyquist:g} Hz")
+    if offsets.max() > nyquist or offsets.min() < frequency[0]:
+        raise MeasurementError(f"offsets from {offsets.min():g} to {offsets.max():g} Hz lie outside "
+                               f"{frequency[0]:g} to {nyquist:g} Hz")
+    total = integrate_powerlaw(frequency, voltage_psd, frequency[0], frequency[-1])
+    above = integrate_powerlaw(frequency, voltage_psd, nyquist, frequency[-1])
+    sigma_t = edge_jitter(math.sqrt(total), slew)
+    below = interpolate_loglog(frequency, np.clip(voltage_psd, 1e-300, None), offsets)
+    timing = (below + 2 * above / reference_hz) / slew ** 2
+    return (2 * math.pi * reference_hz) ** 2 * timing, sigma_t
 
 
 # Loop transfer functions

@@ -307,11 +307,122 @@ def test_loop_refuses_missing_or_negative_parameters():
         noise.Loop(144e-6, 180e6, 32, 16.5e3, 19.3e-12, 1.28e-12, delay=-1e-9)
 
 
+# edge jitter of switching stages
+
+def test_edge_jitter_is_noise_voltage_over_slew():
+    print("1 mV rms over 10 V/ns")
+    assert noise.edge_jitter(1e-3, 10e9) == pytest.approx(100e-15, rel=1e-9)
+    assert noise.edge_jitter(2e-3, 10e9) == pytest.approx(200e-15, rel=1e-9)
+    assert noise.edge_jitter(1e-3, 5e9) == pytest.approx(200e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("sigma_v, slew", [(None, 10e9), (1e-3, None), (float("nan"), 10e9), (1e-3, 0.0),
+                                           (1e-3, -10e9), (-1e-3, 10e9)])
+def test_edge_jitter_refuses_missing_or_garbled_inputs(sigma_v, slew):
+    with pytest.raises(MeasurementError):
+        noise.edge_jitter(sigma_v, slew)
+
+
+def test_sampled_edge_gives_known_phase_noise_and_jitter():
+    print("100 fs rms sampled at 156.25 MHz")
+    reference = 156.25e6
+    level = noise.sampled_phase_noise(100e-15, reference)
+    # (2 pi 156.25 MHz 100 fs)^2 = 9.638e-9 rad^2, spread single-sided over 78.125 MHz
+    assert level == pytest.approx(1.2337e-16, rel=1e-3)
+    grid = np.geomspace(1e3, reference / 2, 41)
+    whole = noise.jitter_seconds(grid, np.full_like(grid, level) * 32 ** 2, 32 * reference, 1e3, reference / 2)
+    assert whole == pytest.approx(100e-15, rel=1e-4)
+
+    # in band through a loop far wider than the band, the output keeps sqrt(39.99 / 78.125) of it
+    wide = noise.Loop(1.0, 1e9, 32, 1e3, 1e-9, 1e-15)
+    band = np.geomspace(LOW, HIGH, 200)
+    shaped = level * np.abs(wide.in_band(band)) ** 2
+    assert np.abs(wide.in_band(band)) == pytest.approx(32, rel=0.01)
+    inside = noise.jitter_seconds(band, shaped, 32 * reference, LOW, HIGH)
+    assert inside == pytest.approx(100e-15 * math.sqrt((HIGH - LOW) / (reference / 2)), rel=0.01)
+    assert inside == pytest.approx(71.54e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("sigma_t, reference", [(None, 156.25e6), (-1e-15, 156.25e6), (100e-15, 0.0),
+                                                (100e-15, float("inf"))])
+def test_sampled_phase_noise_refuses_missing_or_garbled_inputs(sigma_t, reference):
+    with pytest.raises(MeasurementError):
+        noise.sampled_phase_noise(sigma_t, reference)
+
+
+def test_white_node_noise_folds_into_the_sampled_floor():
+    print("white node noise with a single pole at 1 GHz, sampled once a reference cycle")
+    reference, pole = 156.25e6, 1e9
+    frequency = np.geomspace(1e4, 1e12, 161)
+    # 1 mV rms in all: S0 pi / 2 fp = 1e-6 V^2
+    white = 1e-6 / (math.pi / 2 * pole)
+    psd = white / (1 + (frequency / pole) ** 2)
+    offsets = np.geomspace(LOW, HIGH, 5)
+    phase, sigma_t = noise.edge_phase_noise(frequency, psd, 10e9, reference, offsets)
+    assert sigma_t == pytest.approx(100e-15, rel=0.01)
+    assert phase == pytest.approx(np.full(5, noise.sampled_phase_noise(100e-15, reference)), rel=0.02)
+    falling = noise.edge_phase_noise(frequency, psd, 20e9, reference, offsets)[0]
+    assert falling == pytest.approx(phase / 4, rel=1e-6)
+
+
+def test_node_flicker_keeps_its_own_spectrum_at_the_pfd():
+    print("flicker of 1e-12 V^2/Hz at 10 kHz over a small white floor")
+    reference = 156.25e6
+    frequency = np.geomspace(1e4, 1e12, 161)
+    psd = 1e-12 * 1e4 / frequency + 1e-22
+    offsets = np.array([1e4, 1e5])
+    phase, _ = noise.edge_phase_noise(frequency, psd, 10e9, reference, offsets)
+    expected = (2 * math.pi * reference / 10e9) ** 2 * np.array([1e-12, 1e-13])
+    assert phase == pytest.approx(expected, rel=0.05)
+
+
+def test_edge_phase_noise_refuses_short_or_garbled_spectra():
+    frequency = np.geomspace(1e4, 1e12, 161)
+    psd = np.full_like(frequency, 1e-18)
+    offsets = np.array([1e5])
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(frequency[:60], psd[:60], 10e9, 156.25e6, offsets)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(frequency, -psd, 10e9, 156.25e6, offsets)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(frequency, psd[:-1], 10e9, 156.25e6, offsets)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(frequency, psd, None, 156.25e6, offsets)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(frequency, psd, 10e9, 156.25e6, np.array([1e8]))
+
+
+def test_window_scales_slow_noise_by_the_node_impedance():
+    print("node of 100 kohm and 10 fF (pole 159 MHz) seen by an edge of 16 ps (10 GHz)")
+    frequency = np.geomspace(1e4, 1e12, 81)
+    impedance = 1e5 / np.abs(1 + 2j * np.pi * frequency * 1e5 * 10e-15)
+    psd = 1e-16 * impedance ** 2 / 1e10
+    window = 1 / (2 * math.pi * 1e10)
+    seen = noise.windowed_noise(frequency, psd, impedance, window)
+    at_window = 1 / (2 * math.pi * 1e10 * 10e-15)
+    # at 10 kHz the held node shows the whole 100 kohm, the edge only 1.59 kohm
+    assert seen[0] == pytest.approx(psd[0] * (at_window / 1e5) ** 2, rel=0.02)
+    assert seen[-1] == pytest.approx(psd[-1])
+    with pytest.raises(MeasurementError):
+        noise.windowed_noise(frequency, psd, -impedance, window)
+    with pytest.raises(MeasurementError):
+        noise.windowed_noise(frequency, psd, impedance, None)
+    with pytest.raises(MeasurementError):
+        noise.windowed_noise(frequency, psd, impedance[:-1], window)
+
+
+def test_stages_add_in_quadrature():
+    assert noise.root_sum_square([30e-15, 40e-15]) == pytest.approx(50e-15)
+    with pytest.raises(MeasurementError):
+        noise.root_sum_square([30e-15, None])
+
+
 # budget
 
-def bench_figures(vco, pump, filter_=0.05):
-    return {"vco_ps": vco, "pump_ps": pump, "filter_ps": filter_,
-            "jitter_ps": math.sqrt(vco ** 2 + pump ** 2 + filter_ ** 2), "cpu_s": 400.0}
+def bench_figures(vco, pump, filter_=0.05, reference=0.03, divider=0.04):
+    return {"vco_ps": vco, "pump_ps": pump, "filter_ps": filter_, "reference_ps": reference, "divider_ps": divider,
+            "jitter_ps": math.sqrt(vco ** 2 + pump ** 2 + filter_ ** 2 + reference ** 2 + divider ** 2),
+            "cpu_s": 400.0}
 
 
 @pytest.mark.parametrize("vco, pump, first", [(0.7, 0.4, "vco"), (0.4, 0.7, "pump")])
@@ -319,7 +430,7 @@ def test_budget_rows_put_the_largest_source_first(vco, pump, first):
     rows, total, margin = noise.budget_rows(bench_figures(vco, pump), 1.5)
     assert [row[0] for row in rows][0] == first
     assert noise.largest_source(bench_figures(vco, pump)) == first
-    assert total == pytest.approx(math.sqrt(vco ** 2 + pump ** 2 + 0.05 ** 2))
+    assert total == pytest.approx(math.sqrt(vco ** 2 + pump ** 2 + 0.05 ** 2 + 0.03 ** 2 + 0.04 ** 2))
     assert margin == pytest.approx(1.5 - total)
     assert sum(row[2] for row in rows) == pytest.approx(100)
 
