@@ -170,3 +170,5 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 **The pump's in-band noise comes from its UP replica.** In-band the pump and filter sit at -100.0 dBc/Hz at 100 kHz against the plan's floor of -105, and the pump takes 0.68 ps against the 0.6 ps of the in-band share (record noise_typical). The UP replica's two fingers (xmru, xmrn2) set vgp for UP legs that carry nine times their current, so their noise reaches vctrl 81 times larger in power and does not cancel against DN; they give 79 % of the pump's current noise at 1 MHz (the bench's device summary). Tried in a copy of the tree: the UP replica four times wider (eight fingers each), which put the in-band level at -104.6 dBc/Hz and the pump at 0.33 ps, for about 60 uA more current (record noise_typical_up_replica_x4). Not fixed here; the replica loop's stability with the wider devices was not checked.
 
 **The first kick run read each shift before the oscillator had settled.** With kicks 16 periods apart and each shift read from 2 ns after its kick, the kicked copy's phase was still creeping by up to 0.3 mrad some 3 ns later, and part of each kick's shift landed on the next one. Fix: kicks 24 periods apart, read from 3.6 ns on. The tank nodes' rms ISF rose by 6 and 9 %, the tail's ISF at DC moved by less than 1 % and the jitter by 0.002 ps (records noise_typical_spacing16, noise_typical). The source of the slow creep is not found. The kicks' DC now agrees within 5 % with the frequency shift of a steady current of 10 uA into outp and into the tail, which the bench runs as its own check.
+
+**The counters would not hold a DC operating point at a stage's threshold.** For the edge-jitter estimate each stage that sets the div edge was to be held at its switching threshold with its input on a clamp. With the prescaler's output node, the counters' clock buffer or the output register's nodes clamped, every .dc and .op of the counters failed (transient op, timestep too small) at typical, with the other registers' latches and dynamic nodes left to find a DC state. The reference path and the prescaler's clock driver converged. Not fixed: those stages stay out of the estimate and the noise bench lists them. A deck that clamps every register's stored nodes at their values at the div edge, or holds the stage inside a copy of the cell that drops the other registers, would be the next try.

@@ -1,6 +1,6 @@
 # Random-jitter estimate
 
-ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the random jitter of laoclockgen is an estimate. It combines the VCO's impulse sensitivity function (ISF), measured with small charge kicks in one transient, with .noise at fixed bias points of the VCO and of the pump at lock, and shapes each source with the trimmed loop. Every figure on this page is such an estimate, from the schematic at the typical corner, and comes from record noise_typical unless another record is named.
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the random jitter of laoclockgen is an estimate. It combines the VCO's impulse sensitivity function (ISF), measured with small charge kicks in one transient, with .noise at fixed bias points of the VCO and of the pump at lock, adds the edge jitter of the reference path and of the prescaler's clock driver, and shapes each source with the trimmed loop. Every figure on this page is such an estimate, from the schematic at the typical corner, and comes from record noise_typical_refdiv unless another record is named.
 
 The noise bench (`benches/jitter.py`, bench noise in `signoff/laoclockgen.toml`) runs at typical only, where the specification sets the row: at most 1.5 ps rms from 10 kHz to 40 MHz, with a stretch goal of 1.2 ps.
 
@@ -11,6 +11,8 @@ The noise bench (`benches/jitter.py`, bench noise in `signoff/laoclockgen.toml`)
 | Charge pump and its bias, at the overlap duty | 0.684 | 52 % |
 | VCO, high-passed by the loop | 0.658 | 48 % |
 | Loop filter resistor | 0.063 | 0.4 % |
+| Reference path (refbuf) | 0.012 | 0.02 % |
+| Divider (the prescaler's clock driver psdrv) | 0.012 | 0.02 % |
 | Total, root sum of squares | 0.951 | |
 
 | Figure | Value | Plan |
@@ -19,14 +21,16 @@ The noise bench (`benches/jitter.py`, bench noise in `signoff/laoclockgen.toml`)
 | of which the tank's white noise through the rms ISF | -114.5 dBc/Hz | |
 | of which low-frequency noise through the ISF at DC | -96.3 dBc/Hz | |
 | of which the varactor control node through Kv | -126.0 dBc/Hz | |
-| Pump and filter at 100 kHz, closed loop | -100.0 dBc/Hz | in-band floor -105 dBc/Hz |
+| In-band sources at 100 kHz, closed loop | -100.0 dBc/Hz | in-band floor -105 dBc/Hz |
+| Reference path at the PFD referred to the output, 100 kHz | -134.0 dBc/Hz | |
+| Divider at the PFD referred to the output, 100 kHz | -136.1 dBc/Hz | |
 | Loop bandwidth (open-loop unity gain) | 1.85 MHz | 2 MHz |
 | Band, vctrl, Kv at the lock point | 6, 0.733 V, 149.2 MHz/V | |
 | Trim code, pump current, gain under pulses | 6, 182.0 uA, 1.136 | |
 | Detector overlap, pump duty | 334 ps, 5.2 % | |
-| Bench CPU time | 499 s | |
+| Bench CPU time | 636 s | |
 
-The row and its stretch goal are met. The plan's split is not: the VCO takes 0.66 ps against its 0.6 ps and misses -100 dBc/Hz at 1 MHz by 3.8 dB, and the in-band sources take 0.68 ps against 0.6 ps with a floor 5 dB above the plan's. The total stays under the plan's 1.0 ps. `doc/phase_noise.png` shows each source through the loop, their total and the free-running VCO.
+The row and its stretch goal are met. The plan's split is not: the VCO takes 0.66 ps against its 0.6 ps and misses -100 dBc/Hz at 1 MHz by 3.8 dB, and the in-band sources take 0.68 ps against 0.6 ps with a floor 5 dB above the plan's. The total stays under the plan's 1.0 ps. The edges add 0.0002 ps to the total of record noise_typical. `doc/phase_noise.png` shows each source through the loop, their total and the free-running VCO.
 
 ![Phase noise by source](phase_noise.png)
 
@@ -67,6 +71,20 @@ At 12 phases of the free copy's last cycle before the first kick, outp, outn and
 | Filter voltage | 2 pi Kv / s / (1 + G) |
 | Phase at the detector's inputs | N G / (1 + G) |
 
+### Reference path and divider
+
+Every stage whose edge reaches the PFD's rising ref or div edge without retiming is held at its switching threshold: the stage's input sits on a clamp that a coarse and a fine .dc move until the output is at vdd/2 (the self-biased first stage of psdrv sits at its own threshold). .noise then gives the output's voltage noise from 10 kHz to 100 GHz, well past the node's pole, and an AC run gives the node's impedance. One transient of the reference path from its 50 ohm source and of the divider chain from a tank-like drive (0.4 V through 150 ohm a side, at 5 GHz, with the prescaler, counters at N = 32, toggle and PFD as loads) gives each output's slew at the crossing that the PFD uses. A held node turns slow current noise into voltage on its whole output resistance, while an edge integrates it only over its ramp, so below 1/(2 pi t_edge), with t_edge = vdd/slew, the noise is scaled by the square of the node's impedance at that frequency over its impedance at each offset. The edge jitter is sigma_v / slew. Sampled once a reference cycle, the noise below fref/2 keeps its spectrum and the rest folds into a white floor, so a white jitter sigma_t gives 2 (2 pi fref sigma_t)^2 / fref (single-sided, up to fref/2) at the PFD. The stages of each group add in power.
+
+| Stage | Edge | sigma_v (mV rms) | Slew (V/ns) | sigma_t (fs rms) |
+|---|---|---|---|---|
+| refbuf, xsquare (refn) | fall | 0.744 | 22.2 | 33.5 |
+| refbuf, xdrive (ref) | rise | 0.824 | 26.7 | 30.9 |
+| psdrv, gain stage (mid) | fall | 1.011 | 23.6 | 42.8 |
+| psdrv, second stage (sharp) | rise | 0.594 | 27.5 | 21.6 |
+| psdrv, output (prescaler clock) | fall | 0.450 | 33.1 | 13.6 |
+
+The prescaler's latches sample on the falling clock edge, so the driver's falling output and the edges before it count. The PFD acts on the rising edges of ref and div. The edges take about 140 CPU-seconds of the bench.
+
 Each part is integrated from 10 kHz to 40 MHz, taking the spectrum as a power law between its points, and the parts are added as uncorrelated.
 
 ## What is left out
@@ -74,7 +92,8 @@ Each part is integrated from 10 kHz to 40 MHz, taking the spectrum as a power la
 | Source | Why |
 |---|---|
 | Reference source | Its own phase noise is outside the IP. |
-| Reference path (refbuf, the PFD's flip-flops) and divider (psdrv, prescaler, counters) | Switching logic whose noise acts only at its edges. A fixed bias point cannot place a flip-flop at its decision, and an edge sensitivity of every stage would need kicked twins of each clock path, beyond the bench's CPU time. 100 fs rms of edge jitter at the detector, once a reference cycle, would add 0.023 ps (figure edge_100fs_ps). |
+| The clocked stages inside the PFD's flip-flops and the prescaler's latches | Their decision has no static threshold to hold for .noise. |
+| The prescaler's output stages, and the counters' clock buffer, output register and div buffer | Their operating point at the threshold did not converge with the counters' latches held at DC (see `doc/failures.md`). 100 fs rms of edge jitter at the detector, once a reference cycle, would add 0.023 ps (figure edge_100fs_ps). |
 | Supply and substrate | Not modelled. |
 | Output buffer | It follows the loop. |
 | The pump's switching transients and charge injection | Not in .noise at a bias point. |
