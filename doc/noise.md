@@ -115,4 +115,4 @@ make budget
 make noise-plot
 ```
 
-`make budget` (CORNER=typical by default) runs the noise bench through `signoff sim` into `build/budget` and prints the budget table: each source's jitter, the total and its margin to 1.5 ps, the VCO's level at 1 MHz, the in-band level and the sources left out. It exits non-zero when the bench fails or the estimate misses 1.5 ps. `make noise-plot` draws `doc/phase_noise.png` from that run's `noise.json`, titled with the record named by NOISE_RECORD (noise_typical by default). The bench takes about 8 CPU-minutes, most of it in the kick run.
+`make budget` (CORNER=typical by default) runs the noise bench through `signoff sim` into `build/budget` and prints the budget table: each source's jitter, the total and its margin to 1.5 ps, the VCO's level at 1 MHz, the in-band level and the sources left out. It exits non-zero when the bench fails or the estimate misses 1.5 ps. `make noise-plot` draws `doc/phase_noise.png` from that run's `noise.json`, titled with the record named by NOISE_RECORD (noise_typical by default). The bench takes about 11 CPU-minutes, most of it in the kick run.
