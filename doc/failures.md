@@ -171,6 +171,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **The first kick run read each shift before the oscillator had settled.** With kicks 16 periods apart and each shift read from 2 ns after its kick, the kicked copy's phase was still creeping by up to 0.3 mrad some 3 ns later, and part of each kick's shift landed on the next one. Fix: kicks 24 periods apart, read from 3.6 ns on. The tank nodes' rms ISF rose by 6 and 9 %, the tail's ISF at DC moved by less than 1 % and the jitter by 0.002 ps (records noise_typical_spacing16, noise_typical). The source of the slow creep is not found. The kicks' DC now agrees within 5 % with the frequency shift of a steady current of 10 uA into outp and into the tail, which the bench runs as its own check.
 
+**The counters would not hold a DC operating point at a stage's threshold.** For the edge-jitter estimate each stage that sets the div edge was to be held at its switching threshold with its input on a clamp. With the prescaler's output node, the counters' clock buffer or the output register's nodes clamped, every .dc and .op of the counters failed (transient op, timestep too small) at typical, with the other registers' latches and dynamic nodes left to find a DC state. The reference path and the prescaler's clock driver converged. Not fixed: those stages stay out of the estimate and the noise bench lists them. A deck that clamps every register's stored nodes at their values at the div edge, or holds the stage inside a copy of the cell that drops the other registers, would be the next try.
+
 ## Reference spur
 
 **The whole loop's net charge sets the spur, and six of ten samples miss the -60 dBc aim.** At the slow corner the charge that the pump moves and takes back within a cycle gives -78 to -90 dBc over ten mismatch samples, but at the whole loop's static phase error of -50.46 ps the pump delivers 2.1 to 16.1 fC of net DN charge a cycle, which the bench current takes away as the unknown load of finding 24 would. Its sawtooth on vctrl gives -55.3 to -72.2 dBc, and -58.5 dBc without mismatch (records spur_slow, spur_slow_nominal). The specification's -40 dBc is met in every sample. Not fixed: the cause of the whole loop's offset is still to be found, and with it removed the spur would fall to the zero-charge figures.
