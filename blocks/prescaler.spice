@@ -26,8 +26,9 @@ xmn2b b2 clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 $ clocked reset of b, twic
 xmp2q x2 clk vdd well_slave sg13_lv_pmos w=2.4u l=0.13u ng=2 $ clocked load, wide so x rises within the low phase at slow
 xmn2q x2 b2 vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2 $ output pull-down, 1.25x the load
 
-* flip-flop 3, D = mc and x1
+* flip-flop 3, D = mc and x1, with the rise of mc taken late
 xmp3a a3 mc vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input pull-up, beats the clocked pull-down in hold only by ratio
+xmp3d a3 mc_late vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ holds a3 up until the late copy of mc has risen
 xmp3c a3 x1 vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input pull-up, beats the clocked pull-down in hold only by ratio
 xmn3a a3 clk vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ weak predischarge, so a starts high when D is low
 xmp3b b3 a3 vdd well_master sg13_lv_pmos w=0.9u l=0.13u ng=1 $ narrow, so mn_b holds b below the NMOS threshold in hold
@@ -36,8 +37,17 @@ xmp3q x3 clk vdd well_slave sg13_lv_pmos w=2.4u l=0.13u ng=2 $ clocked load, wid
 xmn3q x3 b3 vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2 $ output pull-down, 1.25x the load
 
 * inverse of x1 for flip-flop 2
-xmpn1 nx1 x1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ small, to load x1 lightly
+xmpn1 nx1 x1 vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ small, to load x1 lightly; in the master well beside mp2c, so nx1 stays short
 xmnn1 nx1 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ half the PMOS width
+
+* late copy of mc for flip-flop 3
+* At the fast corner the counters raise mc about one input period after the output edge, right at the
+* falling clock edge that decides the modulus. The pull-up gated by the late copy keeps a3 high for two
+* inverter delays more, so a rising mc counts only after that edge; a falling mc acts through mp3a at once.
+xmpd1 mc_inv mc vdd well_master sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmnd1 mc_inv mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpd2 mc_late mc_inv vdd well_master sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmnd2 mc_late mc_inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * output buffer from x2
 xmpo1 o1 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small, to load x2 lightly and to set the mc path delay
@@ -46,8 +56,8 @@ xmpo2 out o1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ drives the counters cloc
 xmno2 out o1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the counters clock, about 30 fF
 
 * master well bias
-xmmtop topm vss vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=4 $ always on; weaker at slow, so the bias deepens there and eases at fast
-xrmup topm well_master vss rppd w=1.0u l=2.5u $ with the PMOS above, sets vdd - 0.29 V at typical
+xmmtop topm vss vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=4 $ always on; weaker at slow, so the bias deepens there and eases at fast
+xrmup topm well_master vss rppd w=1.0u l=2.65u $ with the PMOS above, sets vdd - 0.29 V at typical
 xrmdn well_master footm vss rppd w=1.0u l=10u $ about 2.8 kohm
 xmmft footm clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
 xmmsw well_master clkb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=4 $ returns the well to vdd while clk is high
