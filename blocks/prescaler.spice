@@ -29,6 +29,7 @@ xmn2q x2 b2 vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2 $ output pull-down, 1.25x t
 
 * flip-flop 3, D = mc and x1
 xmp3a a3 mc vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input pull-up, beats the clocked pull-down in hold only by ratio
+xmp3d a3 mc_late vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ as mp3a, on the late copy of mc
 xmp3c a3 x1 vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input pull-up, beats the clocked pull-down in hold only by ratio
 xmn3a a3 clk vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ weak predischarge, so a starts high when D is low
 xmp3b b3 a3 vdd well_master sg13_lv_pmos w=0.9u l=0.13u ng=1 $ narrow, so mn_b holds b below the NMOS threshold in hold
@@ -41,22 +42,24 @@ xmpn1 nx1 x1 vdd well_master sg13_lv_pmos w=1.2u l=0.13u ng=1 $ small, to load x
 xmnn1 nx1 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ half the PMOS width
 
 * output buffer from x2
-* Four stages, so that the counters see the output edge late enough at the fast corner for mc to
-* change after the falling clock edge that samples it. With two stages and the compact drawing,
-* a rising mc came within a few picoseconds of that edge at 4.5 GHz, and a period of 5 followed
-* where mc had been low.
-xmpo1 o1 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small, to load x2 lightly
+xmpo1 o1 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small, to load x2 lightly and to set the mc path delay
 xmno1 o1 x2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half the PMOS width
-xmpo2 o2 o1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ with mpo3, the two stages add about 50 ps at fast and 110 ps at slow
-xmno2 o2 o1 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ half the PMOS width
-xmpo3 o3 o2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ as mpo2; smaller ones put mc past the setup at slow
-xmno3 o3 o2 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ half the PMOS width
-xmpo4 out o3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ drives the counters clock, about 30 fF
-xmno4 out o3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the counters clock, about 30 fF
+xmpo2 out o1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ drives the counters clock, about 30 fF
+xmno2 out o1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the counters clock, about 30 fF
+
+* late copy of mc for flip-flop 3
+* At the fast corner the counters raise mc about one input period after the output edge, close to
+* the falling clock edge that decides the modulus. The pull-up mp3d, gated by this copy, holds a3 up
+* for two inverter delays more, so a rising mc counts only after that edge; a falling mc acts
+* through mp3a at once, which keeps the setup at the slow corner.
+xmpd1 mc_inv mc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnd1 mc_inv mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ with mpd2, delays the rise of mc_late by about 60 ps at fast and 120 ps at slow
+xmpd2 mc_late mc_inv vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ with mnd1; at 0.6 um, with mnd1 at 0.3 um, the delay was 180 ps at slow
+xmnd2 mc_late mc_inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * master well bias
 xmmtop topm vss vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=4 $ always on; weaker at slow, so the bias deepens there and eases at fast
-xrmup topm well_master vss rppd w=1.0u l=2.65u $ with the PMOS above, sets vdd - 0.29 V at typical; longer than the slave's for the nx1 PMOS in this well
+xrmup topm well_master vss rppd w=1.0u l=2.72u $ with the PMOS above, sets vdd - 0.29 V at typical; longer than the slave's for the nx1 PMOS and mp3d in this well
 xrmdn well_master footm vss rppd w=1.0u l=10u $ about 2.8 kohm
 xmmft footm clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ foot switch, on only while clk is low; a wider one kicks the well in hold
 xmmsw well_master clkb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=4 $ returns the well to vdd while clk is high

@@ -25,6 +25,7 @@ DEVICES = [
     ("mp2q", "pmos", 2.4, 0.13, 2, "x2 clk vdd well_slave"),
     ("mn2q", "nmos", 3.0, 0.13, 2, "x2 b2 vss vss"),
     ("mp3a", "pmos", 1.2, 0.13, 1, "a3 mc vdd well_master"),
+    ("mp3d", "pmos", 1.2, 0.13, 1, "a3 mc_late vdd well_master"),
     ("mp3c", "pmos", 1.2, 0.13, 1, "a3 x1 vdd well_master"),
     ("mn3a", "nmos", 1.05, 0.13, 1, "a3 clk vss vss"),
     ("mp3b", "pmos", 0.9, 0.13, 1, "b3 a3 vdd well_master"),
@@ -35,14 +36,14 @@ DEVICES = [
     ("mnn1", "nmos", 0.6, 0.13, 1, "nx1 x1 vss vss"),
     ("mpo1", "pmos", 0.6, 0.13, 1, "o1 x2 vdd vdd"),
     ("mno1", "nmos", 0.3, 0.13, 1, "o1 x2 vss vss"),
-    ("mpo2", "pmos", 1.8, 0.13, 2, "o2 o1 vdd vdd"),
-    ("mno2", "nmos", 0.9, 0.13, 1, "o2 o1 vss vss"),
-    ("mpo3", "pmos", 1.8, 0.13, 2, "o3 o2 vdd vdd"),
-    ("mno3", "nmos", 0.9, 0.13, 1, "o3 o2 vss vss"),
-    ("mpo4", "pmos", 2.4, 0.13, 2, "out o3 vdd vdd"),
-    ("mno4", "nmos", 1.2, 0.13, 1, "out o3 vss vss"),
+    ("mpo2", "pmos", 2.4, 0.13, 2, "out o1 vdd vdd"),
+    ("mno2", "nmos", 1.2, 0.13, 1, "out o1 vss vss"),
+    ("mpd1", "pmos", 0.6, 0.13, 1, "mc_inv mc vdd vdd"),
+    ("mnd1", "nmos", 0.5, 0.13, 1, "mc_inv mc vss vss"),
+    ("mpd2", "pmos", 1.0, 0.13, 1, "mc_late mc_inv vdd vdd"),
+    ("mnd2", "nmos", 0.3, 0.13, 1, "mc_late mc_inv vss vss"),
     ("mmtop", "pmos", 6.0, 0.13, 4, "topm vss vdd vdd"),
-    ("rmup", "rppd", 1.0, 2.65, 1, "topm well_master vss"),
+    ("rmup", "rppd", 1.0, 2.72, 1, "topm well_master vss"),
     ("rmdn", "rppd", 1.0, 10.0, 1, "well_master footm vss"),
     ("mmft", "nmos", 1.5, 0.13, 2, "footm clkb vss vss"),
     ("mmsw", "pmos", 5.0, 0.13, 4, "well_master clkb vdd vdd"),
@@ -59,21 +60,24 @@ DEVICES = [
 # start under a named PMOS of it. Each slave PMOS sits under the NMOS named, in the row below the NMOS.
 # The flip-flops keep their a, b and x columns over one another, with x1's inverter beside mp2c; a
 # PMOS in SPACE moves right by that much (um), so that it stays over its NMOS past a wider output NMOS.
+# The mc delay has a small vdd well of its own beside flip-flop 3, so that mc and mc_late stay clear
+# of the x1 and x2 tracks.
 TOP_ROW = [
-    ("vdd", "tap mstop mmtop mssw mmsw mpo4 mpo3 mpo2 mpo1".split()),
-    ("well_master", "mp1a mp1b mpn1 mp2c mp2a mp2b mp3c mp3a mp3b tap".split()),
+    ("vdd", "tap mstop mmtop mssw mmsw mpo2 mpo1".split()),
+    ("well_master", "mp1a mp1b mpn1 mp2c mp2a mp2b mp3c mp3d mp3a mp3b tap".split()),
+    ("vdd", "mpd2 mpd1 tap".split()),
 ]
-NMOS_ROW = "msft mmft mno4 mno3 mno2 mno1 mn1a mn1b mn1q mnn1 mn2q mn2a mn2b mn3a mn3b mn3q".split()
-UNDER = {"mno4": "mpo4", "mno3": "mpo3", "mno2": "mpo2", "mno1": "mpo1", "mn1a": "mp1a", "mn3a": "mp3a"}
+NMOS_ROW = "msft mmft mno2 mno1 mn1a mn1b mn1q mnn1 mn2q mn2a mn2b mn3a mn3b mn3q mnd2 mnd1".split()
+UNDER = {"mno2": "mpo2", "mno1": "mpo1", "mn1a": "mp1a", "mn3a": "mp3d", "mnd2": "mpd2", "mnd1": "mpd1"}
 SPACE = {"mp2c": 0.51, "mp2b": 0.51}
 SLAVE_ROW = {"mp1q": "mn1q", "mp2q": "mn2q", "mp3q": "mn3q"}
 
 # Metal3 tracks, one a net, by level from the bottom of the channel over the NMOS (A) and under them (B).
-# Level 3 carries only the short mc track, so that x1 and x2 run a level apart.
+# Level 3 carries only mc, which starts past the ends of x1 and x2, so that they run a level apart.
 CHANNEL_A = {
-    "footm": 0, "out": 0, "b1": 0, "b2": 0, "b3": 0, "o2": 0,
-    "foots": 1, "vss": 1, "o1": 1, "o3": 1,
-    "clkb": 2, "x1": 2,
+    "footm": 0, "out": 0, "b1": 0, "b2": 0, "b3": 0, "mc_inv": 0,
+    "foots": 1, "vss": 1, "o1": 1,
+    "clkb": 2, "x1": 2, "mc_late": 2,
     "mc": 3,
     "x2": 4,
     "x3": 5,
