@@ -131,11 +131,12 @@ Findings of the review of the first cut
        deepens the bias at slow and eases it at fast.
      - The project rows prescaler_well_holding (at most 30 mV) and
        prescaler_well_conducting (at least 200 mV) at every corner on the
-       extracted layout: 14.6 to 22.9 mV holding and 214 to 278 mV
-       conducting, and at the crossings 13.4 to 23.3 mV and 201 to 288 mV
-       (records prescaler_slow_extracted, prescaler_typical_extracted,
-       prescaler_fast_extracted and the five crossing records
-       prescaler_*_extracted).
+       extracted layout: 18.4 to 26.1 mV holding and 215 to 285 mV
+       conducting, and at the crossings 14.9 to 26.4 mV and 202 to 290 mV
+       (records prescaler_slow_extracted_attempt3,
+       prescaler_typical_extracted_attempt3,
+       prescaler_fast_extracted_attempt3 and the five crossing records
+       prescaler_*_extracted_attempt3).
    * - 13
      - The latches have no room for their wiring.
      - serious
@@ -143,11 +144,14 @@ Findings of the review of the first cut
        driver stage for a square clock, wider clocked loads, then the
        extracted layout in every bench that holds the prescaler.
      - Before layout the prescaler divided at 6.0 GHz at slow with the
-       estimates (record prescaler_slow_wired). The extracted prescaler
-       divides at 4.5 to 5.3 GHz at every corner and crossing and up to
-       5.7 GHz at slow (record prescaler_slow_extracted_top). The project
-       row prescaler_top_speed at 6.0 GHz is listed in
-       ``signoff/pending``.
+       estimates (record prescaler_slow_wired). The first drawing divided
+       up to 5.7 GHz at slow (record prescaler_slow_extracted_top). The
+       compact drawing, with the x1 inverter beside mp2c and mp3d against
+       the mc race at fast, divides at 4.5 to 5.3 GHz at every corner and
+       crossing and holds the modulus up to 6.1 GHz at slow, which meets
+       the project row prescaler_top_speed (records
+       prescaler_slow_extracted_attempt3,
+       prescaler_slow_extracted_top_attempt3).
    * - 14
      - The trim centred the bandwidth low and its code range missed the
        fast corner's lowest band.

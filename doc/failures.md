@@ -152,3 +152,17 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 ## Sign-off runs
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
+
+## Prescaler top speed, third attempt
+
+**The x1 inverter set the top speed at slow.** Copies of the extracted netlist with the wiring of one net scaled at a time, run at slow outside signoff and not kept, showed that nx1 mattered most: its wiring cut from 3.5 fF to 1.0 fF raised the top frequency from 5.7 to 6.0 GHz alone, while half the wiring of x1, x2 or a2 gave about 0.1 GHz each on top of that. The inverter sat at the end of the vdd well, 6 um from mp2c, which it drives. Wider inverter devices or a narrower mp2c did not help, since they load x1 or weaken the a2 pull-up. Fix: the inverter's PMOS sits in the master well beside mp2c, its body on that well, the flip-flops keep their a, b and x columns over one another, and x1 and x2 run a track level apart. Extracted, nx1 carries 2.3 fF, x1 4.8 fF, x2 4.6 fF and clk 9.0 fF, and the modulus holds up to 6.1 GHz at slow (records prescaler_slow_extracted_attempt3, prescaler_slow_extracted_top_attempt3).
+
+**The mc race at fast came back with the compact drawing.** With the faster x2 the counters raised mc about 10 ps after the falling clock edge that samples it at 4.5 GHz, in the copies above, and in a copy with the second attempt's wiring it raced there three times. Fix: the pull-up mp3d, in parallel with mp3a, holds a3 up until a copy of mc two inverters late has risen, so only a rising mc is delayed, by about 60 ps at fast and 120 ps at slow in those copies. Every corner and crossing then divides at 4.5 to 5.3 GHz (records prescaler_fast_extracted_attempt3 and the other attempt3 records).
+
+**A long-channel delay on mc tracked the corners badly.** The first fix took mc into flip-flop 3 through two inverters whose first pull-down was 0.3/0.8 um. It cleared the race at fast, but it delayed the rise of mc by about 100 ps at fast and 400 ps at slow, so at slow, 5.8 GHz, mc missed the edge that samples it and 4 periods were off the modulus, although 6.0 GHz passed (record prescaler_slow_extracted_attempt3a). Fix: minimum-length devices, and the delay on the rising edge alone (mp3d).
+
+**More PMOS in the master well moved its bias.** With the inverters of the late copy in the master well as well as mpn1 and mp3d, 3.2 um of PMOS more than before, the well's conducting bias fell to 195 mV with slow transistors and low passives at 5.3 GHz, in copies outside signoff. Deepened until it read 203 mV there (upper resistor 2.65 um, always-on PMOS 5.4 um), the holding bias came to 28.4 mV at the same crossing and the peak to 348 mV with slow transistors cold at 1.26 V. Fix: the inverters of the late copy sit in a vdd well of their own beside flip-flop 3, and only mpn1 and mp3d join the master well, whose upper resistor is 2.72 um. The slave well's upper resistor is 2.4 um, to keep its peak below 350 mV with fast transistors and high passives. The worst figures over the corners and crossings are 201.8 mV conducting and 26.4 mV holding (record prescaler_ss_bcs_extracted_attempt3) and a 346.3 mV peak (record prescaler_ss_cold_high_extracted_attempt3).
+
+**Two small output stages put mc past its setup at slow.** Tried in place of mp3d, to leave the master well as it was: two more inverters of 0.6/0.3 um in the output buffer, to delay the counters and so mc. With their wiring they put the output edge 420 to 440 ps after the clock edge at slow, so a falling mc came after the setup of flip-flop 3: one period off the modulus at 6.0 GHz and one divider period off 31 at 5.7 GHz (record prescaler_slow_extracted_attempt3b). Wider stages of 1.8/0.9 um held every prescaler row (record prescaler_slow_extracted_attempt3c) but failed the divider bench, in the next note.
+
+**A later output edge failed the divider bench at slow.** The four-stage buffer put the output edge 95 ps later at slow, which moved the toggle edge of the divider's start-up period from 0.916 to 1.012 ns, past the 1 ns start that divider_post leaves out. At ratio 8 the first toggle period then counted 17 (record divider_slow_extracted_attempt3c). Fix: the buffer is back to its two stages and mp3d clears the race inside the prescaler, so the toggle edge falls at 0.918 ns (record divider_slow_extracted_attempt3). Note that the post counts toggle periods from the first toggle edge after 1 ns whatever divider period it ends, so any later start could fail this row again; the bench was not changed here.
