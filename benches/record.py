@@ -374,7 +374,8 @@ def record_report(out, configuration=None):
     totals = {bench: round(sum(runs.values()), 1) for bench, runs in cpu.items()}
     printed = printed_by_run(Path(out) / "spec")
     faults = {}
-    for log in sorted(Path(out).glob("faults/*/**/command.log")):
+    fault_logs = sorted(Path(out).glob("faults/*/**/command.log")) + sorted(Path(out).glob("faults/*/run/spec/*/*/run.log"))
+    for log in fault_logs:
         values = cpu_lines(log)
         if values:
             fault = log.relative_to(Path(out) / "faults").parts[0]

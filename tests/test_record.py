@@ -360,3 +360,18 @@ def test_samples_keep_every_printed_figure_in_order(tmp_path):
     assert list(samples) == ["1", "2", "10"]
     assert samples["2"] == {"spur_dbc": -57.5, "cpu_s": 100.0}
     assert record.sample_figures(tmp_path, "spur", "fast") == {}
+
+
+def test_report_counts_the_cpu_of_deck_and_command_faults(tmp_path):
+    print("a deck fault prints cpu_s in run.log, a command fault in command.log")
+    out = signoff_tree(tmp_path)
+    for fault, run, log, value in (("deck_fault", "typical", "run.log", 19.5),
+                                   ("deck_fault", "fast", "run.log", 21.0),
+                                   ("command_fault", "typical", "command.log", 80.0)):
+        folder = out / "faults" / fault / "run" / "spec" / "bench" / run
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / log).write_text(f"cpu_s = {value}\n")
+    (out / "faults" / "deck_fault" / "run.log").write_text("cpu_s = 1000\n")
+    result = record.record_report(out)
+    assert result["cpu_seconds_by_fault"] == {"command_fault": 80.0, "deck_fault": 40.5}
+    assert result["cpu_seconds"] == round(sum(result["cpu_seconds_by_bench"].values()) + 120.5, 1)
