@@ -311,14 +311,21 @@ Findings of the review of the logic, model and corners
    * - 29
      - The parts still to build do not fit the CPU budget.
      - serious
-     - With the flow, noise and spur work. The whole run now takes 167.7
-       CPU-minutes (record signoff_ci5), which leaves about 70 for them.
-     - The CPU figures of the README.
+     - The earlier cuts (the cycles run's lead and lag from one open loop,
+       the settling run's cycles, the model bench's measurements) left room,
+       and the Verilator builds compile at -O1. With the flow, noise and
+       spur benches, the bring-up and the fourth fault, the benches' own
+       figures add up to 172.9 CPU-minutes for both configurations, faults
+       included, and ``time`` gave 174.9 for the whole ``.ci/run``.
+     - The CPU figures of the README, from the clean-clone run of record
+       signoff_ci10.
    * - 30
      - The README is a run log as much as a user guide.
      - minor
-     - Not done yet. The verification narrative moves to a page of its own.
-     - Listed in ``signoff/pending`` (readme_user_guide).
+     - The README keeps the design, results, ports, registers and getting
+       started, and the verification narrative is in
+       ``doc/verification.md``.
+     - The README (12 kB) and ``doc/verification.md``.
 
 Cases of the second reading
 ---------------------------

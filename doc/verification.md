@@ -4,6 +4,8 @@ This page keeps how the figures of the README were made: the clean-clone sign-of
 
 ## Sign-off runs
 
+Record signoff_ci10 holds the clean-clone run of `.ci/run` at commit 51de6e7, the first with the logic's flow, the noise and spur benches, the bring-up at both rates, the charge pump fault and the prescaler's third drawing. It ended SIGNOFF PASS on `signoff/laoclockgen.toml` (48 of 48 row items, 3 of 3 faults) and on `signoff/prescaler.toml` (record signoff_ci10_prescaler), in 28.2 minutes on eight cores and 174.9 CPU-minutes under `time`. The runs below came before it.
+
 Record signoff_ci7 holds the clean-clone run of `.ci/run` at commit 394ff9d, which ended SIGNOFF OPEN on `signoff/laoclockgen.toml` with 42 of 48 row items met and the six open ones (jitter, reference spur, the three rows of the logic flow and the prescaler at 6.0 GHz at slow) in `signoff/pending`, and SIGNOFF PASS on `signoff/prescaler.toml` (record signoff_ci7_prescaler). All three planted faults were caught there. With the zero resistor at half its length the bandwidth after trim fell to 1.23 to 1.49 MHz over the three corners, with the band search keeping the farther neighbour the logic bench counted 22 failed checks, and with the two wells drawn as one n-well the prescaler's LVS failed. The settling run takes a largest time step of 25 ps, because at 50 ps it left a slow tail of its own at the fast corner (`doc/failures.md`). Halving the step again moved the fast corner's settled error and wander by less than 1 ps (records settling_fast_step25c, settling_fast_step12c).
 
 ## Pump gain under pulses
@@ -36,6 +38,8 @@ The trimmed pump code and the bandwidth it gives, from the model bench:
 The last column applies the trim's formula, before the clip, to Kv between the measured taps of each band the search can end on at N = 32 and 31 (with its neighbours), so it shows how far the code is from clipping. At the crossings it reads 6 to 9 (ss, -40 C, 1.26 V), 5 to 7 (ff, 125 C, 1.14 V), 6 to 8 (ss with low passives) and 5 to 7 (ff with high passives) (records model_ss_cold_high, model_ff_hot_low, model_ss_bcs, model_ff_wcs). At ss, -40 C, 1.14 V the model bench now passes the divider-delay fit, but the search ends on band 9 at N = 32, whose curve reaches only 4.9989 GHz, so the bench stops there (record model_ss_cold_low_extracted, listed under crossings_model).
 
 ## Prescaler before and after layout
+
+The table below holds the second drawing, before the third attempt at the 6.0 GHz row. The third drawing, in the README, moved the inverter of x1 beside mp2c and took a rising mc late into flip-flop 3, which raised the highest frequency that keeps the modulus at slow to 6.1 GHz.
 
 The figures below compare the schematic with 2 fF wire estimates on every latch and output node (before the bias divider got its PMOS) with the extracted layout. Each cell gives the range over 4.5 to 5.3 GHz.
 
