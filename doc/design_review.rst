@@ -325,7 +325,8 @@ Findings of the review of the logic, model and corners
      - The README keeps the design, results, ports, registers and getting
        started, and the verification narrative is in
        ``doc/verification.md``.
-     - The README (12 kB) and ``doc/verification.md``.
+     - The README (21 kB, most of it the tables of results, registers and
+       benches) and ``doc/verification.md``.
 
 Cases of the second reading
 ---------------------------
