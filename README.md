@@ -57,7 +57,7 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 | Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 2.13 to 2.30 MHz | every corner | model | signoff_ci10 |
 | Stretch: jitter | at most 1.2 ps | 0.951 ps | typical | estimate | signoff_ci10 |
 
-The clean-clone run of `.ci/run` in record signoff_ci10 (commit 51de6e7) ended SIGNOFF PASS on both configurations. Every row of the specification and every project row was met there, and the four planted faults were caught: a charge pump leg drawn with three fingers where four were asked (pump mismatch 5.9 %), the loop filter's zero resistor at half its length (bandwidth 1.23 MHz), a band search keeping the farther neighbour (23 failed checks of the logic bench) and the prescaler's two wells drawn as one n-well (LVS). The logic's power is the flow's report at typical with its default switching activity, and the bring-up's lock times are in `doc/bringup.md`.
+The clean-clone run of `.ci/run` in record signoff_ci10 (commit 51de6e7) ended SIGNOFF PASS on both configurations. `signoff run --release` on both configurations, in the same clone after it, ended SIGNOFF PASS too (records signoff_release, signoff_release_prescaler). Every row of the specification and every project row was met there, and the four planted faults were caught: a charge pump leg drawn with three fingers where four were asked (pump mismatch 5.9 %), the loop filter's zero resistor at half its length (bandwidth 1.23 MHz), a band search keeping the farther neighbour (23 failed checks of the logic bench) and the prescaler's two wells drawn as one n-well (LVS). The logic's power is the flow's report at typical with its default switching activity, and the bring-up's lock times are in `doc/bringup.md`.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench combines the VCO's impulse sensitivity from charge kicks with .noise at its bias points and of the pump at lock, shaped by the trimmed loop (`doc/noise.md`). The reference spur holds the detector, pump, bias and filter on transistors with each sample's mismatch at the lock point and at the whole loop's static phase error (`doc/spur.md`). Rows that stay unmet, and the plan's budgets that the design misses, stand in `signoff/pending` with their best figures. `doc/verification.md` describes the clean-clone runs, the whole transistor loop, the trim and the prescaler before and after layout.
 

@@ -4,7 +4,7 @@ This page keeps how the figures of the README were made: the clean-clone sign-of
 
 ## Sign-off runs
 
-Record signoff_ci10 holds the clean-clone run of `.ci/run` at commit 51de6e7, the first with the logic's flow, the noise and spur benches, the bring-up at both rates, the charge pump fault and the prescaler's third drawing. It ended SIGNOFF PASS on `signoff/laoclockgen.toml` (48 of 48 row items, 3 of 3 faults) and on `signoff/prescaler.toml` (record signoff_ci10_prescaler), in 28.2 minutes on eight cores and 174.9 CPU-minutes under `time`. The runs below came before it.
+Record signoff_ci10 holds the clean-clone run of `.ci/run` at commit 51de6e7, the first with the logic's flow, the noise and spur benches, the bring-up at both rates, the charge pump fault and the prescaler's third drawing. It ended SIGNOFF PASS on `signoff/laoclockgen.toml` (48 of 48 row items, 3 of 3 faults) and on `signoff/prescaler.toml` (record signoff_ci10_prescaler), in 28.2 minutes on eight cores and 174.9 CPU-minutes under `time`. In the same clone, `signoff run --release` then ended SIGNOFF PASS on both configurations, with the same figures (records signoff_release, signoff_release_prescaler). The runs below came before it.
 
 Record signoff_ci7 holds the clean-clone run of `.ci/run` at commit 394ff9d, which ended SIGNOFF OPEN on `signoff/laoclockgen.toml` with 42 of 48 row items met and the six open ones (jitter, reference spur, the three rows of the logic flow and the prescaler at 6.0 GHz at slow) in `signoff/pending`, and SIGNOFF PASS on `signoff/prescaler.toml` (record signoff_ci7_prescaler). All three planted faults were caught there. With the zero resistor at half its length the bandwidth after trim fell to 1.23 to 1.49 MHz over the three corners, with the band search keeping the farther neighbour the logic bench counted 22 failed checks, and with the two wells drawn as one n-well the prescaler's LVS failed. The settling run takes a largest time step of 25 ps, because at 50 ps it left a slow tail of its own at the fast corner (`doc/failures.md`). Halving the step again moved the fast corner's settled error and wander by less than 1 ps (records settling_fast_step25c, settling_fast_step12c).
 
