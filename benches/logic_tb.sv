@@ -74,6 +74,16 @@ module logic_tb;
     took_us = now_us() - write_time * 1e-6;
   endtask
 
+  // Start from reset and wait for lock, printing its time
+  task automatic start_and_lock(input int control, output bit locked);
+    real took;
+    reset_logic();
+    write_register(CTRL, ENABLE | START | control);
+    wait_lock(150.0, locked, took);
+    if (!locked) $display("logic_tb: no lock within %0.1f us of enable", took);
+    else $display("lock_us = %0.3f", took);
+  endtask
+
   // Compare a register with what was written
   int mismatches;
 
@@ -161,14 +171,8 @@ module logic_tb;
     int auto_relock, status, band_before, band_after;
     if (!$value$plusargs("auto_relock=%d", auto_relock)) auto_relock = 0;
     if (!$value$plusargs("shift_pct=%f", shift_pct)) shift_pct = 3.0;
-    reset_logic();
-    write_register(CTRL, ENABLE | START | (auto_relock != 0 ? AUTO_RELOCK : 0));
-    wait_lock(150.0, locked, took);
-    if (!locked) begin
-      $display("logic_tb: no lock within %0.1f us of enable", took);
-      return;
-    end
-    $display("lock_us = %0.3f", took);
+    start_and_lock(auto_relock != 0 ? AUTO_RELOCK : 0, locked);
+    if (!locked) return;
     read_register(BAND, band_before);
 
     // past two lock windows, so the loss is not a failed attempt
@@ -268,7 +272,7 @@ module logic_tb;
 
   task automatic count_loss();
     bit locked;
-    real took, near, far;
+    real near, far;
     int status, hold_windows, loss_windows;
     if (!$value$plusargs("near_counts=%f", near)) $fatal(1, "logic_tb: count_loss needs +near_counts");
     if (!$value$plusargs("far_counts=%f", far)) $fatal(1, "logic_tb: count_loss needs +far_counts");
@@ -276,14 +280,8 @@ module logic_tb;
     if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 6;
     if (!$value$plusargs("loss_windows=%d", loss_windows)) loss_windows = 4;
     table_factor = 1.0;
-    reset_logic();
-    write_register(CTRL, ENABLE | START);
-    wait_lock(150.0, locked, took);
-    if (!locked) begin
-      $display("logic_tb: no lock within %0.1f us of enable", took);
-      return;
-    end
-    $display("lock_us = %0.3f", took);
+    start_and_lock(0, locked);
+    if (!locked) return;
 
     // past two lock windows, so a loss is not a failed attempt
     wait_us(6.0);
