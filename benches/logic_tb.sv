@@ -99,6 +99,12 @@ module logic_tb;
   task automatic registers();
     mismatches = 0;
     reset_logic();
+
+    // band 8 from reset, so the VCO never starts in the fastest band
+    if (dut.band != 8) begin
+      mismatches++;
+      $display("logic_tb: band pins at %0d after reset, expected 8", dut.band);
+    end
     expect_register(CTRL, 0, "CTRL after reset");
     expect_register(RATE, 0, "RATE after reset");
     expect_register(STATUS, 0, "STATUS after reset");
@@ -207,6 +213,7 @@ module logic_tb;
 
   real table_factor;
   int early_cycles;
+  bit loss_flagged;
 
   task automatic move_table(input real counts);
     real factor;
@@ -223,23 +230,25 @@ module logic_tb;
     fell_us = now_us() - from;
   endtask
 
-  // Table back, pump and lockwin released, and lock declared again on the real lockwin
-  // The loop takes a few microseconds to pull the phase back, and lockwin may end a lock that
-  // held, so the wait for lock starts after that.
+  // Table back, pump and lockwin released, and lock declared again after a new start
   task automatic free_loop(output bit locked);
     real took;
     move_table(0.0);
     dut.hold_pump(0);
     dut.hold_lockwin(0);
     wait_us(4.0);
-    write_time = $realtime;
-    wait_lock(30.0, locked, took);
+
+    // without auto_relock only a new start declares lock again; wait past its two windows
+    write_register(CTRL, ENABLE | START);
+    wait_lock(60.0, locked, took);
+    if (locked) wait_us(6.0);
   endtask
 
   task automatic count_side(input string side, input real sign, input real near, input real far,
                             input int hold_windows, input int loss_windows);
     bit fell, locked, early;
     real fell_us;
+    int status;
 
     // Hold lock within one count for HOLD_WINDOWS
     dut.hold_pump(1);
@@ -265,6 +274,8 @@ module logic_tb;
         if (lock === 1'b1) early = 1;
       end
       $display("count_%s_early_lock = %0d", side, early);
+      read_register(STATUS, status);
+      if (side == "high") loss_flagged = (status & LOSS_OF_LOCK) != 0;
     end
     free_loop(locked);
     $display("count_%s_relocked = %0d", side, locked);
@@ -273,7 +284,7 @@ module logic_tb;
   task automatic count_loss();
     bit locked;
     real near, far;
-    int status, hold_windows, loss_windows;
+    int hold_windows, loss_windows;
     if (!$value$plusargs("near_counts=%f", near)) $fatal(1, "logic_tb: count_loss needs +near_counts");
     if (!$value$plusargs("far_counts=%f", far)) $fatal(1, "logic_tb: count_loss needs +far_counts");
     if (!$value$plusargs("early_cycles=%d", early_cycles)) $fatal(1, "logic_tb: count_loss needs +early_cycles");
@@ -285,11 +296,343 @@ module logic_tb;
 
     // past two lock windows, so a loss is not a failed attempt
     wait_us(6.0);
+    loss_flagged = 0;
     count_side("high", 1.0, near, far, hold_windows, loss_windows);
-    read_register(STATUS, status);
-    $display("loss_of_lock = %0d", (status & LOSS_OF_LOCK) != 0);
-    wait_us(2.0);
+    $display("loss_of_lock = %0d", loss_flagged);
     count_side("low", -1.0, near, far, hold_windows, loss_windows);
+  endtask
+
+  // lockwin hits on one edge of clk_logic alone, that is on every other reference cycle
+  // Each hit is forced from just after one clk_logic edge to just after the next, so that
+  // only the second edge samples it, as the model's own lockwin changes.
+  task automatic lockwin_burst(input string edge_name, input int pulses, output bit lost);
+    real from;
+    dut.hold_lockwin(1);
+    for (int pulse = 0; pulse < pulses; pulse++) begin
+      if (edge_name == "falling") @(posedge clk_logic);
+      else @(negedge clk_logic);
+      #(dut.lockwin_width * 1e12);
+      force dut.lockwin_out = 1'b1;
+      if (edge_name == "falling") @(negedge clk_logic);
+      else @(posedge clk_logic);
+      #(dut.lockwin_width * 1e12);
+      force dut.lockwin_out = 1'b0;
+      repeat (3) @(posedge clk_logic);
+    end
+    from = now_us();
+    while (lock === 1'b1 && now_us() - from < 1.0) @(negedge clk_logic);
+    lost = lock !== 1'b1;
+    release dut.lockwin_out;
+    dut.hold_lockwin(0);
+  endtask
+
+  task automatic lockwin_edges();
+    bit locked, lost;
+    real took;
+    int pulses;
+    if (!$value$plusargs("pulses=%d", pulses)) pulses = 6;
+    start_and_lock(0, locked);
+    if (!locked) return;
+    wait_us(6.0);
+    lockwin_burst("falling", pulses, lost);
+    $display("lockwin_falling_lost = %0d", lost);
+
+    // a new start, then the same on the rising edges
+    write_register(CTRL, ENABLE | START);
+    wait_lock(60.0, locked, took);
+    if (!locked) begin
+      $display("logic_tb: no lock within %0.1f us of the new start", took);
+      return;
+    end
+    wait_us(6.0);
+    lockwin_burst("rising", pulses, lost);
+    $display("lockwin_rising_lost = %0d", lost);
+  endtask
+
+  // Calibrations begun, seen as the divider going to N = 8
+  int calibrations;
+  bit was_calibrating;
+
+  initial begin
+    calibrations = 0;
+    was_calibrating = 0;
+    forever begin
+      @(negedge clk_logic);
+      if (dut.ratio == 8 && !was_calibrating) calibrations++;
+      was_calibrating = dut.ratio == 8;
+    end
+  end
+
+  function automatic int tap_in_use();
+    return int'({dut.tap1, dut.tap0});
+  endfunction
+
+  // Wait for the tap of a calibration step, at most LIMIT_US
+  task automatic wait_tap(input int wanted, input real limit_us, output bit found);
+    real from;
+    from = now_us();
+    while (tap_in_use() != wanted && now_us() - from < limit_us) @(negedge clk_logic);
+    found = tap_in_use() == wanted;
+  endtask
+
+  task automatic print_frequency_error();
+    real first, last;
+    @(dut.divider_edge_seen);
+    first = dut.divider_edge_time();
+    repeat (156) @(dut.divider_edge_seen);
+    last = dut.divider_edge_time();
+    $display("lock_error_ppm = %0.3f", (156.0 / (last - first) / dut.fref - 1.0) * 1e6);
+  endtask
+
+  // Band, code, trim count, status and loop state as the logic leaves them
+  task automatic print_state();
+    int band, code, low, high, status;
+    if (lock === 1'b1) print_frequency_error();
+    read_register(BAND, band);
+    read_register(PUMP, code);
+    read_register(KVCOUNT_LO, low);
+    read_register(KVCOUNT_HI, high);
+    read_register(STATUS, status);
+    $display("band = %0d", band);
+    $display("code = %0d", code);
+    $display("kvcount = %0d", (high << 8) | low);
+    $display("cal_fail = %0d", (status & CAL_FAIL) != 0);
+    $display("busy = %0d", (status & BUSY) != 0);
+    $display("lock_vctrl_v = %0.4f", dut.filter.v1);
+    $display("loop_closed = %0d", dut.loopen === 1'b1);
+    $display("ratio = %0d", dut.ratio);
+  endtask
+
+  // Watch lock and loss_of_lock for HOLD_US; held is 0 when lock fell or a loss was flagged
+  task automatic watch_held(input real hold_us, output bit held);
+    real from;
+    int status;
+    from = now_us();
+    held = 1;
+    while (now_us() - from < hold_us) begin
+      read_register(STATUS, status);
+      if (lock !== 1'b1 || (status & LOSS_OF_LOCK) != 0) begin
+        held = 0;
+        break;
+      end
+    end
+  endtask
+
+  // Watch for any lock, busy or new calibration over WAIT_US
+  task automatic watch_quiet(input real wait_us_limit, output bit locked, output bit busy_seen,
+                             output bit calibrated, output bit loss_held);
+    real from;
+    int status, first_count;
+    from = now_us();
+    first_count = calibrations;
+    locked = 0;
+    busy_seen = 0;
+    loss_held = 1;
+    while (now_us() - from < wait_us_limit) begin
+      read_register(STATUS, status);
+      if (lock === 1'b1 || (status & LOCKED) != 0) locked = 1;
+      if ((status & BUSY) != 0) busy_seen = 1;
+      if ((status & LOSS_OF_LOCK) == 0) loss_held = 0;
+    end
+    calibrated = calibrations != first_count;
+  endtask
+
+  // Cold start, then lock watched for a while, or the failed state watched for a lock
+  task automatic cold_watch();
+    bit locked, held, busy_seen, calibrated, loss_held;
+    real took, hold_us;
+    int ratio;
+    if (!$value$plusargs("rate=%d", ratio)) ratio = 32;
+    if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 40.0;
+    reset_logic();
+    write_register(RATE, ratio == 31 ? 1 : 0);
+    write_register(CTRL, ENABLE | START);
+    wait_lock(150.0, locked, took);
+    if (locked) begin
+      $display("lock_us = %0.3f", took);
+      wait_us(2.0);
+      print_state();
+      watch_held(hold_us, held);
+      $display("lock_held = %0d", held);
+    end else begin
+      $display("logic_tb: no lock within %0.1f us of enable", took);
+      watch_quiet(hold_us, locked, busy_seen, calibrated, loss_held);
+      $display("lock_after_fail = %0d", locked);
+      print_state();
+    end
+  endtask
+
+  // Manual start on a band that cannot reach the target
+  task automatic manual_unreachable();
+    int band, code, status;
+    real started, limit_us, fail_us;
+    bit locked;
+    if (!$value$plusargs("band=%d", band)) $fatal(1, "logic_tb: manual_unreachable needs +band");
+    if (!$value$plusargs("code=%d", code)) code = 6;
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 40.0;
+    reset_logic();
+    write_register(BAND, band);
+    write_register(PUMP, code);
+    write_register(CTRL, ENABLE | START | MANUAL);
+    started = write_time * 1e-6;
+    locked = 0;
+    fail_us = -1.0;
+    while (now_us() - started < limit_us) begin
+      read_register(STATUS, status);
+      if (lock === 1'b1 || (status & LOCKED) != 0) locked = 1;
+      if ((status & CAL_FAIL) != 0 && fail_us < 0.0) fail_us = now_us() - started;
+    end
+    $display("lock_seen = %0d", locked);
+    if (fail_us >= 0.0) $display("cal_fail_us = %0.3f", fail_us);
+    print_state();
+  endtask
+
+  // Losses forced with auto_relock set: after each lock the table moves so that the band in
+  // use cannot reach the target, alternately up by SHIFT_PCT and back.
+  task automatic relock_limit();
+    bit locked, up, busy_seen, calibrated, loss_held;
+    real took, shift_pct, fell_at, watch_us;
+    int losses, first, rounds;
+    if (!$value$plusargs("shift_pct=%f", shift_pct)) shift_pct = 3.0;
+    if (!$value$plusargs("rounds=%d", rounds)) rounds = 5;
+    if (!$value$plusargs("watch_us=%f", watch_us)) watch_us = 60.0;
+    start_and_lock(AUTO_RELOCK, locked);
+    if (!locked) return;
+    first = calibrations;
+    losses = 0;
+    up = 1;
+    while (locked && losses < rounds) begin
+      // past two lock windows, so the loss is not a failed attempt
+      wait_us(6.0);
+      dut.shift_table(up ? shift_pct / 100.0 : 1.0 / (1.0 + shift_pct / 100.0) - 1.0);
+      up = !up;
+      fell_at = now_us();
+      while (lock === 1'b1 && now_us() - fell_at < 20.0) @(negedge clk_logic);
+      if (lock === 1'b1) begin
+        $display("logic_tb: lock held for 20 us after the shift");
+        break;
+      end
+      losses++;
+      write_time = $realtime;
+      wait_lock(150.0, locked, took);
+    end
+    $display("losses = %0d", losses);
+    $display("restarts = %0d", calibrations - first);
+    watch_quiet(watch_us, locked, busy_seen, calibrated, loss_held);
+    $display("lock_after_fail = %0d", locked);
+    $display("busy_after_fail = %0d", busy_seen);
+    $display("calibrated_after_fail = %0d", calibrated);
+    print_state();
+  endtask
+
+  // A loss without auto_relock from which the loop itself recovers: the table moves away
+  // until lock falls, then back, and lock must stay low until the next start.
+  task automatic loss_held_low();
+    bit locked, busy_seen, calibrated, loss_held;
+    real took, shift_pct, fell_at, watch_us;
+    if (!$value$plusargs("shift_pct=%f", shift_pct)) shift_pct = 3.0;
+    if (!$value$plusargs("watch_us=%f", watch_us)) watch_us = 60.0;
+    start_and_lock(0, locked);
+    if (!locked) return;
+    wait_us(6.0);
+    dut.shift_table(shift_pct / 100.0);
+    fell_at = now_us();
+    while (lock === 1'b1 && now_us() - fell_at < 20.0) @(negedge clk_logic);
+    if (lock === 1'b1) begin
+      $display("logic_tb: lock held for 20 us after the shift");
+      return;
+    end
+    $display("lock_fell_us = %0.3f", now_us() - fell_at);
+    wait_us(2.0);
+    dut.shift_table(1.0 / (1.0 + shift_pct / 100.0) - 1.0);
+    watch_quiet(watch_us, locked, busy_seen, calibrated, loss_held);
+    $display("lock_again = %0d", locked);
+    $display("busy_seen = %0d", busy_seen);
+    $display("calibrated_again = %0d", calibrated);
+    $display("loss_of_lock_held = %0d", loss_held);
+
+    // the next start clears the loss and locks
+    write_register(CTRL, ENABLE | START);
+    wait_lock(150.0, locked, took);
+    if (locked) $display("restart_lock_us = %0.3f", took);
+    else $display("logic_tb: no lock within %0.1f us of the next start", took);
+    print_state();
+  endtask
+
+  // A step reached, for the interruptions: tap mid plus 4 us is in the search, tap lo plus
+  // 2 us in the trim's first window
+  task automatic reach_step(input string step, output bit found);
+    if (step == "search") begin
+      wait_tap(2, 20.0, found);
+      if (found) wait_us(4.0);
+    end else if (step == "trim") begin
+      wait_tap(1, 40.0, found);
+      if (found) wait_us(2.0);
+    end else $fatal(1, "logic_tb: unknown step '%s'", step);
+    if (!found) $display("logic_tb: the %s was not reached", step);
+  endtask
+
+  // RATE written during a calibration step
+  task automatic rate_during();
+    bit locked, found;
+    real took;
+    string step;
+    if (!$value$plusargs("step=%s", step)) $fatal(1, "logic_tb: rate_during needs +step");
+    reset_logic();
+    write_register(RATE, 0);
+    write_register(CTRL, ENABLE | START);
+    reach_step(step, found);
+    if (!found) return;
+    write_register(RATE, 1);
+    wait_lock(150.0, locked, took);
+    if (locked) begin
+      $display("lock_us = %0.3f", took);
+      wait_us(2.0);
+    end else $display("logic_tb: no lock within %0.1f us of the RATE write", took);
+    print_state();
+  endtask
+
+  // Enable dropped during the trim, then a new start
+  task automatic enable_drop();
+    bit locked, found, busy_seen, calibrated, loss_held;
+    real took;
+    int status;
+    reset_logic();
+    write_register(CTRL, ENABLE | START);
+    reach_step("trim", found);
+    if (!found) return;
+    write_register(CTRL, 0);
+    wait_us(1.0);
+    read_register(STATUS, status);
+    $display("stopped_outputs_idle = %0d", dut.en === 1'b0 && dut.loopen === 1'b0 && dut.tap0 === 1'b0 &&
+                                           dut.tap1 === 1'b0 && lock === 1'b0);
+    $display("stopped_busy = %0d", (status & BUSY) != 0);
+    watch_quiet(10.0, locked, busy_seen, calibrated, loss_held);
+    $display("stopped_activity = %0d", locked || busy_seen || calibrated || dut.en !== 1'b0);
+    write_register(CTRL, ENABLE | START);
+    wait_lock(150.0, locked, took);
+    if (locked) begin
+      $display("lock_us = %0.3f", took);
+      wait_us(2.0);
+    end else $display("logic_tb: no lock within %0.1f us of the new start", took);
+    print_state();
+  endtask
+
+  // start written again during the search
+  task automatic start_twice();
+    bit locked, found;
+    real took;
+    reset_logic();
+    write_register(CTRL, ENABLE | START);
+    reach_step("search", found);
+    if (!found) return;
+    write_register(CTRL, ENABLE | START);
+    wait_lock(150.0, locked, took);
+    if (locked) begin
+      $display("lock_us = %0.3f", took);
+      wait_us(2.0);
+    end else $display("logic_tb: no lock within %0.1f us of the second start", took);
+    print_state();
   endtask
 
   initial begin
@@ -302,6 +645,14 @@ module logic_tb;
     else if (scenario == "reset") reset_mid();
     else if (scenario == "loss") loss();
     else if (scenario == "count_loss") count_loss();
+    else if (scenario == "cold") cold_watch();
+    else if (scenario == "manual_unreachable") manual_unreachable();
+    else if (scenario == "relock_limit") relock_limit();
+    else if (scenario == "loss_held_low") loss_held_low();
+    else if (scenario == "rate_during") rate_during();
+    else if (scenario == "enable_drop") enable_drop();
+    else if (scenario == "start_twice") start_twice();
+    else if (scenario == "lockwin_edges") lockwin_edges();
     else $fatal(1, "logic_tb: unknown scenario '%s'", scenario);
     dut.report();
     $finish;

@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from laoclockgen import measure, spice  # noqa: E402
+from laoclockgen import measure, provenance, spice  # noqa: E402
+import drift  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
 
@@ -54,6 +55,14 @@ PULSE_FIGURE_MAX = 1e-9
 MIN_COMPARED_CYCLES = 20
 MODEL_SOURCES = ("model/*.sv", "rtl/*.sv")
 MODEL_TOP = "pll_model_tb"
+VERILATOR_OPTIONS = ("--binary", "--timing", "-j", "2", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1")
+
+# calibration sweep: the reference moved over +-0.7 % of each rate in 15 steps
+SWEEP_SPAN = 0.007
+SWEEP_STEPS = 15
+TEMPERATURE_ENDS = (-40.0, 125.0)
+LOCK_ERROR_PPM = 10.0
+SWEEP_FIGURES = ("locked", "band", "code", "cal_fail", "lock_vctrl_v")
 
 COLD_FIGURES = ("lock_us", "band", "code", "kvcount", "cal_fail", "lock_vctrl_v", "kv_mhz_per_v",
                 "icp_ua", "bw_mhz", "pm_deg", "bw_dc_mhz", "pm_dc_deg")
@@ -70,6 +79,56 @@ def curve_controls(vdd):
     return [round(float(value), 6) for value in np.linspace(CONTROL_MARGIN, vdd - CONTROL_MARGIN, CURVE_POINTS)]
 
 
+# Sweep targets and the temperatures the die moves to
+def sweep_shares(span=SWEEP_SPAN, steps=SWEEP_STEPS):
+    """Shares by which the reference moves, from -SPAN to +SPAN in equal steps."""
+    return [round(float(share), 12) for share in np.linspace(-span, span, steps)]
+
+
+def sweep_targets(ratio):
+    """VCO frequencies in Hz that the sweep asks of one rate."""
+    return [ratio * REFERENCE_HZ * (1 + share) for share in sweep_shares()]
+
+
+def corner_temperature(header_text):
+    """Temperature in C of the corner's SPICE header, from its one .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)", header_text, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the corner's header holds {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise measure.MeasurementError(f"the corner's .temp line reads {found[0]!r}") from None
+
+
+def far_temperatures(temperature):
+    """Ends of -40 to 125 C that the die moves to from TEMPERATURE, colder first."""
+    low, high = TEMPERATURE_ENDS
+    if not low <= temperature <= high:
+        raise measure.MeasurementError(f"the corner's {temperature:g} C is outside {low:g} to {high:g} C")
+    return [end for end in TEMPERATURE_ENDS if abs(end - temperature) > 1e-9]
+
+
+def temperature_label(temperature):
+    return f"m{round(-temperature)}" if temperature < 0 else f"p{round(temperature)}"
+
+
+def room_judgement(vctrl, needs, vdd, margin=CONTROL_MARGIN):
+    """Whether a lock at VCTRL keeps inside MARGIN to vdd - MARGIN at every far temperature.
+
+    NEEDS maps each far temperature to the vctrl its table asks for the same frequency in the
+    same band. Returns (passed, slack in V, temperature that sets the slack or None).
+    """
+    low, high = margin, vdd - margin
+    slack, binding = min(vctrl - low, high - vctrl), None
+    for temperature, need in needs.items():
+        # the drift moves vctrl toward one end, and only that end's room counts
+        room = need - low if need < vctrl else high - need
+        if room < slack:
+            slack, binding = room, temperature
+    return slack >= 0, slack, binding
+
+
 # Band choice
 def search_band(centres, target):
     """Band the binary search and the last neighbour compare end on, from each band's mid frequency."""
@@ -83,6 +142,12 @@ def search_band(centres, target):
     if abs(centres[neighbour] - target) < abs(centres[band] - target):
         band = neighbour
     return band
+
+
+def reaches(points, target):
+    """Whether a measured curve of (vctrl, Hz) points spans TARGET."""
+    frequencies = [frequency for _, frequency in sorted(points)]
+    return len(frequencies) > 1 and frequencies[0] <= target <= frequencies[-1]
 
 
 def reachable_bands(centres, targets):
@@ -260,10 +325,14 @@ def tap_time_constant(stamps, vctrl, start, stop, tolerance=TAP_TOLERANCE):
 # Parameter file of the model
 def format_parameters(parameters):
     """Text of the model's parameter file; every item must be present."""
-    lines = ["# loop model parameters measured at this corner"]
+    lines = ["# loop model parameters measured at this corner", provenance.stamp()]
     scalars = ("vdd", "fref_hz")
     for name in scalars:
         lines.append(f"{name} {_positive(parameters, name):.9g}")
+    temperature = parameters.get("temp_c")
+    if temperature is None or not np.isfinite(temperature):
+        raise measure.MeasurementError(f"model parameter temp_c is missing or not finite ({temperature})")
+    lines.append(f"temp_c {temperature:g}")
     table = parameters["vco"]
     if sorted(table) != list(range(BANDS)):
         raise measure.MeasurementError(f"the VCO table holds bands {sorted(table)}, not 0 to {BANDS - 1}")
@@ -275,6 +344,18 @@ def format_parameters(parameters):
             if not (np.isfinite(vctrl) and np.isfinite(frequency) and frequency > 0):
                 raise measure.MeasurementError(f"band {band} has a bad point {vctrl}, {frequency}")
             lines.append(f"vco {band} {vctrl:.6f} {frequency:.9e}")
+    far = parameters.get("vco_far", {})
+    if len(far) > 2 or any(abs(other - temperature) < 1e-9 for other in far):
+        raise measure.MeasurementError(f"far tables at {sorted(far)} C from a corner at {temperature:g} C")
+    for other in sorted(far):
+        for band in sorted(far[other]):
+            points = sorted(far[other][band])
+            if not 2 <= len(points) <= 9 or not 0 <= band < BANDS:
+                raise measure.MeasurementError(f"band {band} at {other:g} C has {len(points)} points, not 2 to 9")
+            for vctrl, frequency in points:
+                if not (np.isfinite(vctrl) and np.isfinite(frequency) and frequency > 0):
+                    raise measure.MeasurementError(f"band {band} at {other:g} C has a bad point {vctrl}, {frequency}")
+                lines.append(f"vco_far {other:g} {band} {vctrl:.6f} {frequency:.9e}")
     currents = parameters["icp"]
     if sorted(currents) != list(range(PUMP_CODES)):
         raise measure.MeasurementError(f"the pump table holds codes {sorted(currents)}, not 0 to {PUMP_CODES - 1}")
@@ -810,12 +891,47 @@ def vco_start(folder, band, vdd):
 
 
 # Every measurement the model takes
-def measure_blocks(folder, vdd, ratios=RATIOS):
-    """Everything the model takes, with tuning curves where the search can end at RATIOS."""
+def far_tables(folder, pool, header_text, temperatures, bands, controls, vdd):
+    """Tuning curves of BANDS at each of TEMPERATURES with the supply held, {temperature: {band: points}}."""
+    jobs = {}
+    for temperature in temperatures:
+        work = Path(folder) / f"far_{temperature_label(temperature)}"
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "header.spice"
+        header.write_text(drift.condition_header(header_text, temperature, vdd))
+
+        # the bias currents and loads move with the temperature too
+        loads = pool.submit(vco.bias_loads, work, header=header)
+
+        def tuning(band, work=work, header=header, loads=loads):
+            return vco.tuning(work, band, controls, "far", loads=loads.result(), header=header)
+
+        jobs[temperature] = {band: pool.submit(tuning, band) for band in bands}
+    tables = {}
+    for temperature, curves in jobs.items():
+        tables[temperature] = {}
+        for band, job in curves.items():
+            tables[temperature][band] = list(zip(controls, (float(value) for value in job.result())))
+            log(f"band {band:2d} at {temperature:+.0f} C: {tables[temperature][band][0][1] / 1e9:.4f} to "
+                f"{tables[temperature][band][-1][1] / 1e9:.4f} GHz")
+    return tables
+
+
+def measure_blocks(folder, vdd, ratios=RATIOS, sweep=True):
+    """Everything the model takes, with tuning curves where the search can end at RATIOS.
+
+    With SWEEP, the curves cover every target of the calibration sweep, and the same bands are
+    measured again at the ends of the temperature range.
+    """
     folder = Path(folder)
     mid = round(vdd / 2, 6)
     controls = curve_controls(vdd)
-    targets = [ratio * REFERENCE_HZ for ratio in ratios]
+    if sweep:
+        targets = [target for ratio in ratios for target in sweep_targets(ratio)]
+    else:
+        targets = [ratio * REFERENCE_HZ for ratio in ratios]
+    header_text = spice.header().read_text()
+    temperature = corner_temperature(header_text)
     pool = ThreadPoolExecutor(PARALLEL_RUNS)
     try:
         # one run of the vco bench's bias and vctrl loads serves every band
@@ -849,14 +965,28 @@ def measure_blocks(folder, vdd, ratios=RATIOS):
         curves = {band: pool.submit(tuning, band, others, "curve") for band in order}
         jobs["start"] = pool.submit(vco_start, folder / "start", search[32], vdd)
         table = {band: [(mid, centres[band])] for band in range(BANDS)}
+        target = 32 * REFERENCE_HZ
         for band in order:
             table[band] = sorted(table[band] + list(zip(others, (float(value) for value in curves[band].result()))))
 
             # varactor capacitance at the N = 32 lock point, as soon as its curve is in
-            if band == search[32]:
+            if band == search[32] and reaches(table[band], target):
                 fit = curve_fit(table, band, 32)
                 jobs["capacitance"] = pool.submit(loop.varactor_capacitance, folder / "capacitance", fit, vdd,
                                                   loads.result())
+
+        # a band whose curve ends short of the target is left for the neighbour that reaches it
+        if "capacitance" not in jobs:
+            reaching = [band for band in (search[32] - 1, search[32] + 1) if band in curves
+                        and reaches(table[band], target)]
+            if not reaching:
+                raise measure.MeasurementError(f"neither band {search[32]} nor its neighbours reach "
+                                               f"{target / 1e9:.4f} GHz")
+            band = min(reaching, key=lambda other: abs(curve_fit(table, other, 32)["vctrl"] - mid))
+            log(f"band {search[32]} ends short of {target / 1e9:.4f} GHz, so the lock point is taken in band {band}")
+            search[32] = band
+            jobs["capacitance"] = pool.submit(loop.varactor_capacitance, folder / "capacitance",
+                                              curve_fit(table, band, 32), vdd, loads.result())
         results = {name: job.result() for name, job in jobs.items()}
 
         # pump charge under pulses where the loop locks at N = 32, at the code its trim will take
@@ -866,10 +996,20 @@ def measure_blocks(folder, vdd, ratios=RATIOS):
                                         results["detector"]["refbuf_delay_s"], results["pump"]["icp"][code],
                                         results["detector"]["pfd_overlap_s"])
         results["pulses"]["pulse_code"] = code
+
+        # the same bands at the far temperatures, after every other run so that their CPU time shows
+        farther = far_temperatures(temperature) if sweep else []
+        started = spice.cpu_seconds()
+        tables = far_tables(folder, pool, header_text, farther, bands, controls, vdd)
+        far_cpu = spice.cpu_seconds() - started
+        if farther:
+            log(f"far tables at {', '.join(f'{value:+.0f} C' for value in farther)} in {len(bands)} bands, "
+                f"{len(farther) * len(bands) * len(controls)} points: {far_cpu:.1f} CPU-seconds")
     finally:
         pool.shutdown(cancel_futures=True)
 
-    parameters = {"vdd": vdd, "fref_hz": REFERENCE_HZ, "vco": table, "search": search, "bands": bands}
+    parameters = {"vdd": vdd, "fref_hz": REFERENCE_HZ, "vco": table, "search": search, "bands": bands,
+                  "temp_c": temperature, "vco_far": tables, "far_cpu_s": far_cpu}
     for name in ("pump", "detector", "taps", "filter", "start"):
         parameters.update(results[name])
     parameters["divider_delay_s"] = results["divider"]
@@ -941,9 +1081,33 @@ def build_model(folder):
     return binary
 
 
-def run_model(binary, parameters_path, name, arguments, required):
-    folder = Path(binary).parent
-    command = ["vvp", "-n", str(binary), f"+params={parameters_path}"] + [f"+{key}={value}" for key, value in arguments.items()]
+def build_verilator(folder):
+    """The model and logic compiled by Verilator, for the many runs of the sweep."""
+    sources = sorted(str(path) for pattern in MODEL_SOURCES for path in ROOT.glob(pattern))
+    if not any(Path(source).parent.name == "model" for source in sources):
+        raise spice.SimulationError(f"no model sources in {ROOT / 'model'}; the model is not built yet")
+    target = Path(folder).resolve() / "verilator"
+    command = ["verilator", *VERILATOR_OPTIONS, "--top-module", MODEL_TOP, "-Mdir", str(target)] + sources
+    started = spice.cpu_seconds()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise spice.SimulationError("verilator is not installed") from None
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "build.log").write_text(result.stdout + result.stderr)
+    binary = target / f"V{MODEL_TOP}"
+    if result.returncode != 0 or not binary.is_file():
+        raise spice.SimulationError(f"verilator failed: {(result.stdout + result.stderr).strip()[-800:]}")
+    cpu = spice.cpu_seconds() - started
+    log(f"built the model under Verilator in {cpu:.1f} CPU-seconds")
+    return binary, cpu
+
+
+def run_model(binary, parameters_path, name, arguments, required, folder=None, quiet=False):
+    """One scenario of the model under Icarus (a .vvp file) or Verilator; its figures and trace."""
+    folder = Path(folder or Path(binary).parent)
+    start = ["vvp", "-n", str(binary)] if str(binary).endswith(".vvp") else [str(binary)]
+    command = start + [f"+params={parameters_path}"] + [f"+{key}={value}" for key, value in arguments.items()]
     started = time.time()
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -953,9 +1117,185 @@ def run_model(binary, parameters_path, name, arguments, required):
     figures, trace = parse_model_output(result.stdout, list(required) + ["assertions"])
     for line in re.findall(r"^model: assertion.*$", result.stdout, re.MULTILINE):
         log(f"{name}: {line[7:]}")
-    log(f"model {name} ran in {time.time() - started:.1f} s: "
-        + ", ".join(f"{key} {value:g}" for key, value in figures.items()))
+    if not quiet:
+        log(f"model {name} ran in {time.time() - started:.1f} s: "
+            + ", ".join(f"{key} {value:g}" for key, value in figures.items()))
     return figures, trace
+
+
+# Calibration sweep and temperature ramps
+def read_parameters(text):
+    """Supply, reference, corner temperature and both VCO tables of a parameter file.
+
+    Lines of other keys are left to the model, which checks them.
+    """
+    values = {"vco": {}, "vco_far": {}}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "vco" and len(words) == 4:
+                values["vco"].setdefault(int(words[1]), []).append((float(words[2]), float(words[3])))
+            elif words[0] == "vco_far" and len(words) == 5:
+                table = values["vco_far"].setdefault(float(words[1]), {})
+                table.setdefault(int(words[2]), []).append((float(words[3]), float(words[4])))
+            elif words[0] in ("vdd", "fref_hz", "temp_c") and len(words) == 2:
+                values[words[0]] = float(words[1])
+            elif words[0] in ("vco", "vco_far", "vdd", "fref_hz", "temp_c"):
+                raise ValueError
+        except ValueError:
+            raise measure.MeasurementError(f"parameter line {number} is garbled: {line!r}") from None
+    missing = [name for name in ("vdd", "fref_hz", "temp_c") if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"the parameter file has no {', '.join(missing)} line")
+    for table in [values["vco"]] + list(values["vco_far"].values()):
+        for points in table.values():
+            points.sort()
+    return values
+
+
+def judge_target(figures, target, far, vdd):
+    """Outcome of one sweep target from the figures its run printed.
+
+    FAR holds the far tables {temperature: {band: [(vctrl, Hz), ...]}}. A target fails when it
+    does not lock, sets cal_fail, locks off frequency, or locks where a far table asks vctrl to
+    leave 0.25 V to vdd - 0.25 V.
+    """
+    outcome = {"target_hz": target, "locked": bool(figures["locked"]), "cal_fail": bool(figures["cal_fail"]),
+               "band": int(figures["band"]), "code": int(figures["code"]), "vctrl": figures["lock_vctrl_v"],
+               "lock_us": figures.get("lock_us"), "needs": {}, "slack_v": None, "binding": None}
+    if not outcome["locked"]:
+        return dict(outcome, passed=False, reason="no lock")
+    if outcome["cal_fail"]:
+        return dict(outcome, passed=False, reason="cal_fail with lock")
+    error = figures.get("lock_error_ppm")
+    if error is None or abs(error) > LOCK_ERROR_PPM:
+        return dict(outcome, passed=False, reason=f"locked {error} ppm off the target")
+    for temperature, table in far.items():
+        points = table.get(outcome["band"], [])
+        if len(points) < 2:
+            return dict(outcome, passed=False, reason=f"band {outcome['band']} has no curve at {temperature:+.0f} C")
+        controls, frequencies = zip(*points)
+        outcome["needs"][temperature] = drift.control_for(controls, frequencies, target)
+    passed, slack, binding = room_judgement(outcome["vctrl"], outcome["needs"], vdd)
+    outcome.update(slack_v=slack, binding=binding)
+    if passed:
+        return dict(outcome, passed=True, reason="")
+    if binding is None:
+        return dict(outcome, passed=False, reason="vctrl outside 0.25 V to vdd - 0.25 V")
+    return dict(outcome, passed=False, reason=f"{binding:+.0f} C needs {outcome['needs'][binding]:.3f} V")
+
+
+def ramp_events(figures, temperatures):
+    """Lock losses and cycles outside the range summed over the ramps of one target, and its least headroom.
+
+    A target without lock, or whose band has no far curve, counts one event, since its lock
+    cannot be shown to hold.
+    """
+    if figures.get("ramp_unlocked"):
+        return 1, None
+    events, headroom = 0, None
+    for temperature in temperatures:
+        label = temperature_label(temperature)
+        if figures.get(f"ramp_missing_{label}"):
+            events += 1
+            continue
+        if f"ramp_losses_{label}" not in figures or f"ramp_outside_{label}" not in figures:
+            raise measure.MeasurementError(f"the ramp to {temperature:+.0f} C printed no figures")
+        events += int(figures[f"ramp_losses_{label}"]) + int(figures[f"ramp_outside_{label}"])
+        value = figures[f"ramp_headroom_mv_{label}"]
+        headroom = value if headroom is None else min(headroom, value)
+    return events, headroom
+
+
+def sweep_figures(outcomes, ratios):
+    """Failures over the sweep, the worst target of each rate, and the ramps' events and headroom."""
+    figures = {"sweep_failures": sum(not outcome["passed"] for outcome in outcomes)}
+    for ratio in ratios:
+        own = [outcome for outcome in outcomes if outcome["ratio"] == ratio]
+        if len(own) != SWEEP_STEPS:
+            raise measure.MeasurementError(f"the sweep at N = {ratio} has {len(own)} targets, not {SWEEP_STEPS}")
+        figures[f"sweep_failures_n{ratio}"] = sum(not outcome["passed"] for outcome in own)
+        worst = min(own, key=lambda outcome: -math.inf if outcome["slack_v"] is None else outcome["slack_v"])
+        figures[f"sweep_worst_ghz_n{ratio}"] = worst["target_hz"] / 1e9
+        figures[f"sweep_worst_band_n{ratio}"] = worst["band"]
+        if worst["slack_v"] is not None:
+            room = min(worst["vctrl"] - CONTROL_MARGIN, worst["vdd"] - CONTROL_MARGIN - worst["vctrl"])
+            figures[f"sweep_worst_vctrl_v_n{ratio}"] = worst["vctrl"]
+            figures[f"sweep_worst_room_mv_n{ratio}"] = room * 1e3
+            figures[f"sweep_worst_slack_mv_n{ratio}"] = worst["slack_v"] * 1e3
+            if worst["binding"] is not None:
+                figures[f"sweep_worst_need_v_n{ratio}"] = worst["needs"][worst["binding"]]
+        locks = [outcome["lock_us"] for outcome in own if outcome["lock_us"] is not None]
+        if locks:
+            figures[f"sweep_lock_us_max_n{ratio}"] = max(locks)
+    if all("ramp_events" in outcome for outcome in outcomes):
+        figures["temperature_lock_losses"] = sum(outcome["ramp_events"] for outcome in outcomes)
+        headrooms = [outcome["ramp_headroom_mv"] for outcome in outcomes if outcome["ramp_headroom_mv"] is not None]
+        if headrooms:
+            figures["temperature_headroom_mv"] = min(headrooms)
+    return figures
+
+
+def describe(outcome):
+    text = (f"N = {outcome['ratio']}, {outcome['target_hz'] / 1e9:.5f} GHz ({outcome['share'] * 100:+.2f} %): "
+            f"band {outcome['band']}, code {outcome['code']}")
+    if outcome["locked"]:
+        text += f", lock at {outcome['lock_us']:.1f} us, vctrl {outcome['vctrl']:.3f} V"
+    else:
+        text += ", no lock"
+    if outcome["cal_fail"]:
+        text += ", cal_fail"
+    for temperature, need in outcome["needs"].items():
+        text += f", {temperature:+.0f} C needs {need:.3f} V"
+    if outcome["slack_v"] is not None:
+        text += f", slack {outcome['slack_v'] * 1e3:.1f} mV"
+    if "ramp_events" in outcome:
+        text += f"; ramp {outcome['ramp_events']} events"
+        if outcome["ramp_headroom_mv"] is not None:
+            text += f", headroom {outcome['ramp_headroom_mv']:.1f} mV"
+    return text + (": pass" if outcome["passed"] else f": FAIL ({outcome['reason']})")
+
+
+def calibration_sweep(binary, parameters_path, folder, ratios=RATIOS, ramp=True):
+    """Cold start at every sweep target of each rate, with the temperature ramps after lock.
+
+    The reference is moved (+ref_scale) and the VCO tables stay as measured. Returns the
+    figures and every target's outcome.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = read_parameters(Path(parameters_path).read_text())
+    temperatures = far_temperatures(values["temp_c"])
+    if ramp and sorted(values["vco_far"]) != temperatures:
+        raise measure.MeasurementError(f"the parameter file has far tables at {sorted(values['vco_far'])} C, "
+                                       f"the corner at {values['temp_c']:g} C needs {temperatures}")
+    cases = [(ratio, index, share) for ratio in ratios for index, share in enumerate(sweep_shares())]
+
+    def one(case):
+        ratio, index, share = case
+        arguments = {"scenario": "sweep", "rate": ratio, "ref_scale": f"{1 + share:.12f}", "ramp": int(ramp)}
+        figures, _ = run_model(binary, Path(parameters_path).resolve(), f"sweep_n{ratio}_{index:02d}", arguments,
+                               SWEEP_FIGURES, folder=folder, quiet=True)
+        target = ratio * values["fref_hz"] * (1 + share)
+        outcome = judge_target(figures, target, values["vco_far"], values["vdd"])
+        outcome.update(ratio=ratio, share=share, vdd=values["vdd"], assertions=figures["assertions"])
+        if ramp:
+            outcome["ramp_events"], outcome["ramp_headroom_mv"] = ramp_events(figures, temperatures)
+        log(describe(outcome))
+        return outcome
+
+    started = spice.cpu_seconds()
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        outcomes = list(pool.map(one, cases))
+    figures = sweep_figures(outcomes, ratios)
+    figures["sweep_cpu_s"] = spice.cpu_seconds() - started
+    (folder / "sweep.json").write_text(json.dumps({"figures": figures, "outcomes": outcomes}, indent=1))
+    log(f"sweep of {len(cases)} targets in {figures['sweep_cpu_s']:.1f} CPU-seconds; "
+        f"{figures['sweep_failures']} fail" + (f", {figures['temperature_lock_losses']} ramp events"
+                                               if ramp else ""))
+    return figures, outcomes
 
 
 def write_parameters(folder, parameters, name="model_params.txt"):
@@ -994,7 +1334,10 @@ def model_figures(cold, relocks):
 
 
 def model_bench(folder, vdd):
+    # both simulators' builds from the same sources, before the long block runs; the sweep's many
+    # runs take the Verilator build
     binary = build_model(folder)
+    fast, build_cpu = build_verilator(folder)
     parameters = measure_blocks(folder / "blocks", vdd)
     spread, gains = trim_spread(parameters, parameters["bands"])
     for band, (gain, codes) in gains.items():
@@ -1004,15 +1347,29 @@ def model_bench(folder, vdd):
     log(f"wrote {path}")
     runs = [(f"cold_n{ratio}", {"scenario": "cold", "rate": ratio}, COLD_FIGURES) for ratio in RATIOS]
     runs += [(f"relock_n{ratio}", {"scenario": "relock", "rate": ratio}, RELOCK_FIGURES) for ratio in RATIOS]
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        results = list(pool.map(lambda run: run_model(binary, path, *run)[0], runs))
-    cold = dict(zip(RATIOS, results[:len(RATIOS)]))
+    failure = None
+    try:
+        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+            results = list(pool.map(lambda run: run_model(binary, path, *run)[0], runs))
+        cold = dict(zip(RATIOS, results[:len(RATIOS)]))
+        model = model_figures(cold, results[len(RATIOS):])
+    except (measure.MeasurementError, spice.SimulationError) as error:
+        failure = error
     measured = measured_figures(parameters)
-    model = model_figures(cold, results[len(RATIOS):])
+
+    figures, _ = calibration_sweep(fast, path, folder / "sweep")
+
+    # a failed cold start or relock still fails the bench, after the sweep has been logged
+    if failure is not None:
+        log(f"the sweep gave {', '.join(f'{key} {value:g}' for key, value in figures.items())}")
+        raise failure
 
     # the codes come from the trim's formula, the gains from the measured curves
     model.update((name, spread[name]) for name in ("trim_code_min", "trim_code_max"))
     measured.update((name, spread[name]) for name in ("trim_kv_min_mhz_per_v", "trim_kv_max_mhz_per_v"))
+    model.update(figures)
+    model["verilator_build_cpu_s"] = build_cpu
+    measured["far_tables_cpu_s"] = parameters["far_cpu_s"]
     return measured, model
 
 
@@ -1077,8 +1434,8 @@ def cycle_errors(reference_edges, divider_edges):
 def settling_bench(folder, vdd, cycles_total):
     binary = build_model(folder)
     # the settling run is at N = 32, so only the bands the search can end on there get curves
-    return settling_compare(folder, vdd, measure_blocks(folder / "blocks", vdd, ratios=(32,)), cycles_total,
-                            binary)
+    parameters = measure_blocks(folder / "blocks", vdd, ratios=(32,), sweep=False)
+    return settling_compare(folder, vdd, parameters, cycles_total, binary)
 
 
 def settling_compare(folder, vdd, parameters, cycles_total, binary):
@@ -1136,12 +1493,82 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def sweep_main(arguments):
+    """The calibration sweep alone on a parameter file, outside signoff."""
+    parameters = Path(arguments.parameters).resolve()
+    if not parameters.is_file():
+        raise measure.MeasurementError(f"{parameters}: no such parameter file")
+    folder = Path(arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    fast, build_cpu = build_verilator(folder)
+    figures, _ = calibration_sweep(fast, parameters, folder, ratios=arguments.rates, ramp=not arguments.no_ramp)
+    figures["verilator_build_cpu_s"] = build_cpu
+    figures["cpu_s"] = spice.cpu_seconds()
+    print(f"model: sweep on {parameters}, figures from the model; the ramps move the VCO table alone, "
+          f"the pump, filter and detector keep the corner's values", flush=True)
+    print_figures(figures)
+
+
+def sweep_record(data, command, source):
+    """A run record of a sweep's figures and every target's outcome, from the sweep.json it wrote."""
+    outcomes = []
+    for outcome in data["outcomes"]:
+        row = {"n": outcome["ratio"], "share_pct": round(outcome["share"] * 100, 3),
+               "target_ghz": round(outcome["target_hz"] / 1e9, 6), "band": outcome["band"], "code": outcome["code"],
+               "locked": outcome["locked"], "cal_fail": outcome["cal_fail"], "lock_us": outcome["lock_us"],
+               "vctrl_v": outcome["vctrl"], "needs_v": {f"{float(key):+.0f} C": round(value, 4)
+                                                        for key, value in outcome["needs"].items()},
+               "slack_mv": None if outcome["slack_v"] is None else round(outcome["slack_v"] * 1e3, 1),
+               "passed": outcome["passed"], "reason": outcome["reason"]}
+        if "ramp_events" in outcome:
+            row.update(ramp_events=outcome["ramp_events"], ramp_headroom_mv=outcome["ramp_headroom_mv"])
+        outcomes.append(row)
+    return {"command": command, "source": source,
+            "rule": "a target fails on no lock, cal_fail, a lock more than 10 ppm off, vctrl outside 0.25 V to "
+                    "vdd - 0.25 V, or a far table asking vctrl outside that range in the chosen band; the ramps "
+                    "count lock losses and reference cycles with vctrl outside it, the VCO table alone moving",
+            "figures": data["figures"], "outcomes": outcomes}
+
+
+def record_main(arguments):
+    import record
+
+    data = json.loads(Path(arguments.parameters).read_text())
+    result = sweep_record(data, arguments.command, arguments.source)
+    result.update(commit=record.commit(), finished=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+                  written_by="benches/model.py")
+    target = ROOT / "runs" / f"{arguments.name}.json"
+    target.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"model: wrote {target.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop model bench and settling run")
-    parser.add_argument("run", choices=["model", "settling"])
+    parser.add_argument("run", choices=["model", "settling", "sweep", "record"])
+    parser.add_argument("parameters", nargs="?",
+                        help="parameter file of the sweep run, or the sweep.json to record")
+    parser.add_argument("--name", help="record name under runs/, for the record run")
+    parser.add_argument("--command", help="the command that made the sweep, for the record run")
+    parser.add_argument("--source", help="where the sweep's parameters came from, for the record run")
     parser.add_argument("--cycles", type=int, default=loop.SETTLING_CYCLES,
                         help="reference cycles of the settling run")
+    parser.add_argument("--out", default="build/work/sweep", help="folder of the sweep run")
+    parser.add_argument("--rates", type=int, nargs="+", default=list(RATIOS), choices=RATIOS,
+                        help="rates of the sweep run")
+    parser.add_argument("--no-ramp", action="store_true", help="cold starts alone in the sweep run")
     arguments = parser.parse_args()
+    if arguments.run == "sweep":
+        if not arguments.parameters:
+            parser.error("the sweep run needs a parameter file")
+        sweep_main(arguments)
+        return
+    if arguments.run == "record":
+        if not (arguments.parameters and arguments.name and arguments.command and arguments.source):
+            parser.error("the record run needs a sweep.json, --name, --command and --source")
+        record_main(arguments)
+        return
+    if arguments.parameters:
+        parser.error(f"the {arguments.run} run takes no parameter file")
 
     vdd = spice.corner_parameter("vdd")
     folder = spice.work_folder(arguments.run)
@@ -1150,7 +1577,8 @@ def main():
 
         # the model's figures first, so that signoff's one-line summary holds them
         print_figures({"cpu_s": spice.cpu_seconds()})
-        print("model: figures below come from the model", flush=True)
+        print("model: figures below come from the model; its temperature ramps move the VCO table alone, "
+              "the pump, filter and detector keep the corner's values", flush=True)
         print_figures(model)
         print("model: figures below are measured on the blocks at this corner", flush=True)
         print_figures(measured)

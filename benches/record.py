@@ -7,11 +7,15 @@ import hashlib
 import json
 import re
 import subprocess
+import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from laoclockgen import provenance  # noqa: E402
 WHOLE_FIGURES = ("start_error_ps", "wander_ps", "vco_ppm", "count_error", "cycles", "wall_minutes", "cpu_minutes")
 
 
@@ -116,6 +120,7 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE
 BRINGUP_FIGURES = ("lock_us", "model_assertions", "cpu_s")
 BRINGUP_PARAMETERS = re.compile(r"^model: parameters from (\S+)$", re.MULTILINE)
 BRINGUP_VERDICT = re.compile(r"^bringup: (PASS|FAIL)$", re.MULTILINE)
+BRINGUP_EXIT = re.compile(r"^bringup: +[-0-9.]+ us  enable cleared, exit code (\d+) \(([^)]*)\)$", re.MULTILINE)
 
 
 def record_bringup(log, rate, command=None):
@@ -129,6 +134,9 @@ def record_bringup(log, rate, command=None):
     missing = [name for name in BRINGUP_FIGURES if name not in figures]
     if verdict[0] == "PASS" and missing:
         raise SystemExit(f"record: {log} lacks {', '.join(missing)}")
+    exits = BRINGUP_EXIT.findall(text)
+    if len(exits) > 1 or (verdict[0] == "PASS" and exits):
+        raise SystemExit(f"record: {log} holds {len(exits)} failed ends of the bring-up with verdict {verdict[0]}")
     record = {
         "command": command or f"make bringup RATE={rate}",
         "source": f"model, parameters from {parameters[0]}",
@@ -136,6 +144,8 @@ def record_bringup(log, rate, command=None):
         "figures": figures,
         "steps": re.findall(r"^bringup: +[-0-9.]+ us  .*$", text, re.MULTILINE),
     }
+    if exits:
+        record["exit_code"], record["failure"] = int(exits[0][0]), exits[0][1]
     if "cpu_s" in figures:
         record["cpu_seconds"] = figures["cpu_s"]
     return f"bringup_{rate}", record
@@ -220,18 +230,30 @@ def record_sim(out, bench, corner, log, config="signoff/laoclockgen.toml"):
 
 
 def logic_parameters(out, corner, name, cases=ROOT / "tests" / "cases", user="the logic bench"):
-    """The model bench's parameter file at CORNER, as USER's set for that corner, in folder CASES."""
+    """The model bench's parameter file at CORNER, as USER's set for that corner, in folder CASES.
+
+    The copy keeps the file's '# sources' line as it is, so that the set can be checked against the tree."""
     source = Path(out) / "spec" / "model" / corner / "model" / "model_params.txt"
     if not source.is_file():
         raise SystemExit(f"record: {source} is missing; the model bench did not write its parameters")
     lines = source.read_text().splitlines()
-    if not lines or not lines[0].startswith("# loop model parameters"):
+    heading = [index for index, line in enumerate(lines) if line.startswith("# loop model parameters")]
+    if not heading or any(not line.startswith("#") for line in lines[:heading[0]]):
         raise SystemExit(f"record: {source} does not start as the model bench's parameter file")
+    try:
+        recorded = provenance.recorded_hash("\n".join(lines))
+    except provenance.StaleParameters as error:
+        raise SystemExit(f"record: {source}: {error}; the model bench did not stamp its sources")
+
+    # a copy made from other sources is still written, but the bring-up and the logic bench refuse it
+    if recorded != provenance.source_hash(ROOT):
+        print(f"record: {source} was made from other blocks or benches than the tree's; "
+              f"its copy fails the provenance check until they match")
     target = Path(cases) / f"model_params_{corner}.txt"
     target.write_text(
         f"# Model parameters, {corner} corner, for {user}. Generated: benches/record.py copied them\n"
         f"# from the parameter file that the model bench (benches/model.py) wrote in the run recorded as {name}.\n"
-        + "\n".join(lines[1:]) + "\n")
+        + "\n".join(lines[:heading[0]] + lines[heading[0] + 1:]) + "\n")
     return target
 
 

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -27,17 +28,22 @@ CURVES_GHZ = {
     11: (4.7958, 4.8153, 4.8350, 4.8526, 4.8668, 4.8759, 4.8791),
 }
 TAPS_V = {"lo": 0.3819, "mid": 0.5721, "hi": 0.7637}
-SHIFTS_PPM = (-400, -200, -100, 0, 100, 200, 400)
-FIGURES = ("band", "code", "kvcount", "cal_fail", "lock_vctrl_v", "assertions")
+SHIFTS_PPM = logic.CROSSING_SHIFTS_PPM
+FIGURES = logic.CROSSING + ("assertions",)
+SHOWN = ("lock_us", "lock_held", "lock_after_fail")
 
 
-def crossing_table():
+def crossing_table(scalars_from=SCALARS_FROM):
     """The crossing's VCO table and taps, with the slow set's pump, filter and detector."""
-    parameters = logic.read_parameters(SCALARS_FROM.read_text())
+    parameters = logic.read_parameters(Path(scalars_from).read_text())
     parameters["vco"] = {band: [(MID_V, MID_GHZ[band] * 1e9)] for band in range(logic.BANDS)}
     for band, frequencies in CURVES_GHZ.items():
         parameters["vco"][band] = [(vctrl, ghz * 1e9) for vctrl, ghz in zip(CONTROLS_V, frequencies)]
     parameters["tap_v"] = dict(TAPS_V)
+
+    # drop the slow set's temperature curves, which belong to another table
+    parameters["vco_far"] = {}
+    parameters.pop("temp_c", None)
     return parameters
 
 
@@ -57,45 +63,66 @@ def mid_errors(parameters, ratio=32, window=512):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", metavar="NAME", help="write runs/NAME.json")
+    parser.add_argument("--sets-dir", type=Path, default=logic.SETS_DIR,
+                        help="folder of the parameter sets, tests/cases by default; the slow set gives the scalars")
     options = parser.parse_args()
-    folder = (ROOT / "build" / "search_crossing").resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "search_crossing").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Compile the model with the logic
+    # Check the sets, then compile the model with the logic and its bench
     try:
-        binary = logic.compile_design(folder, "pll_model_tb", logic.sources(*logic.MODEL_SOURCES), "pll_model")
-    except logic.ToolError as error:
+        logic.check_sets(options.sets_dir)
+        binary = logic.compile_cases(folder)
+    except (logic.ToolError, logic.provenance.StaleParameters) as error:
         print(f"search: {error}", file=sys.stderr)
         return 1
 
-    # Run a cold start at N = 32 on the table moved by each shift
-    base = crossing_table()
+    # Run a cold start at N = 32 on the table moved by each shift, with lock watched after it
+    base = crossing_table(Path(options.sets_dir) / logic.PARAMETERS.format("slow"))
     errors = mid_errors(base)
     print("search: at mid, band {above_band} is {above_counts:.2f} counts above the target and band {below_band} "
           "{below_counts:.2f} counts below it, in 512-cycle windows".format(**errors))
     points = {}
     for shift in SHIFTS_PPM:
-        path = folder / f"table_{shift}ppm.txt"
+        name = logic.crossing_name(shift)
+        path = folder / f"{name}.txt"
         path.write_text(logic.format_parameters(logic.scaled(base, 1 + shift * 1e-6),
                                                 f"crossing ss, -40 C, 1.14 V, table moved by {shift} ppm"))
         print(f"search: cold start at N = 32, table moved by {shift} ppm", flush=True)
         try:
-            text = logic.simulate(binary, f"cold_{shift}ppm", {"params": path, "scenario": "cold", "rate": 32})
+            text = logic.simulate(binary, name, {"params": path, "scenario": "cold",
+                                                 "hold_us": logic.CROSSING_HOLD_US})
             values = logic.figures(text, FIGURES)
         except (logic.ToolError, ValueError) as error:
             print(f"search: {error}", file=sys.stderr)
             return 1
-        values = {name: values[name] for name in FIGURES + ("lock_us",) if name in values}
-        points[f"{shift}ppm"] = values
-        print(f"search: {shift:+d} ppm: " + ", ".join(f"{name} {value:g}" for name, value in values.items()))
+        problems = logic.crossing_problems(values, base["vdd"])
+        if values["assertions"] != 0:
+            problems.append(f"{values['assertions']:g} model assertions")
+        values = {"lock_us": None, **{name: values[name] for name in SHOWN + FIGURES if name in values}}
+        margins = logic.reach_margins(logic.scaled(base, 1 + shift * 1e-6))
+        points[f"{shift}ppm"] = {**values, "problems": problems,
+                                 "table_margins_mhz": {str(band): round(margin / 1e6, 2)
+                                                       for band, margin in margins.items()}}
+        print(f"search: {shift:+d} ppm: " + ", ".join(f"{name} {value:g}" for name, value in values.items()
+                                                      if value is not None)
+              + (f"; {'; '.join(problems)}" if problems else "; passes"))
 
     if options.record:
         result = {
             "command": f"python3 benches/search_crossing.py --record {options.record}",
-            "source": "model, on the VCO table and taps of record model_ss_cold_low_extracted with the slow set's "
-                      "pump, filter and detector",
+            "source": "model with the logic bench's cold start, on the VCO table and taps of record "
+                      "model_ss_cold_low_extracted with the slow set's pump, filter and detector",
+            "rule": f"each shift locks within {logic.LOCK_LIMIT_US:.0f} us with vctrl inside "
+                    f"{logic.VCTRL_ROOM_V} V to vdd - {logic.VCTRL_ROOM_V} V and holds lock for "
+                    f"{logic.CROSSING_HOLD_US:.0f} us, or ends with cal_fail and the loop open",
             "mid_errors": {name: round(value, 3) for name, value in errors.items()},
+            "table_margins": f"each neighbour's reach from the table at {logic.VCTRL_ROOM_V} V or vdd - "
+                             f"{logic.VCTRL_ROOM_V} V beyond the target, less the drift's room of "
+                             f"{logic.DRIFT_ROOM_BELOW_HZ / 1e6:.0f} MHz below or "
+                             f"{logic.DRIFT_ROOM_ABOVE_HZ / 1e6:.0f} MHz above",
             "points": points,
+            "cpu_seconds": round(logic.cpu_seconds(), 1),
             "commit": record.commit(),
             "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "written_by": "benches/search_crossing.py",

@@ -53,16 +53,25 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def circuit(band, vctrl, loads):
+def includes(header=None):
+    """Include lines of the corner's header, or of HEADER at another temperature, and the cells."""
+    if header is None:
+        return spice.includes()
+    if not Path(header).is_file():
+        raise spice.SimulationError(f"header {header} does not exist")
+    return f".include {header}\n.include {spice.netlist()}\n"
+
+
+def circuit(band, vctrl, loads, header=None):
     """The oscillator at one band, loaded as in the loop, with vctrl through the loop filter.
 
     LOADS holds the bias currents and the pump and tap buffer capacitance on vctrl, from
-    bias_loads() at the same corner.
+    bias_loads() with the same HEADER.
     """
     bits = "\n".join(
         f"vb{bit} b{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(band_bits(band))
     )
-    return f"""{spice.includes()}
+    return f"""{includes(header)}
 * supplies, control voltage and band code
 vsup_vco vdd_vco 0 {{vdd}}
 vsup_aux vdd_aux 0 {{vdd}}
@@ -102,10 +111,10 @@ cwibbuf ibias_buf 0 60f
 """
 
 
-def loads_deck(vctrl):
+def loads_deck(vctrl, header=None):
     """Operating point of the bias block into the VCO and buffer, and AC of the idle pump and tap buffer."""
     return f"""VCO bench loads
-{spice.includes()}
+{includes(header)}
 vsup vdd 0 {{vdd}}
 
 * bias with taps off, feeding the oscillator and buffer mirrors through sense sources
@@ -169,14 +178,17 @@ def loads_figures(log_text, vdd):
     return loads
 
 
-def bias_loads(folder, vctrl=None):
-    """Bias currents and the pump and tap capacitance on vctrl at this corner, at VCTRL (vdd/2)."""
+def bias_loads(folder, vctrl=None, header=None):
+    """Bias currents and the pump and tap capacitance on vctrl at this corner, at VCTRL (vdd/2).
+
+    HEADER replaces the corner's header, for a run at another temperature.
+    """
     vdd = spice.corner_parameter("vdd")
     vctrl = vdd / 2 if vctrl is None else vctrl
-    return loads_figures(spice.run(loads_deck(vctrl), Path(folder), "loads"), vdd)
+    return loads_figures(spice.run(loads_deck(vctrl, header), Path(folder), "loads"), vdd)
 
 
-def deck(band, vctrl_values, name, loads, settle=SETTLE):
+def deck(band, vctrl_values, name, loads, settle=SETTLE, header=None):
     """ngspice deck of the loaded tank at one band, one transient a control voltage.
 
     Each transient is written from SETTLE after the kick, for one WINDOW.
@@ -190,7 +202,7 @@ def deck(band, vctrl_values, name, loads, settle=SETTLE):
             "destroy all"
         )
     return f"""VCO tuning, band {band}
-{circuit(band, vctrl_values[0], loads)}
+{circuit(band, vctrl_values[0], loads, header)}
 * kick the tank
 * A charge pulse starts the oscillation. An initial condition on the tank nodes did the same
 * but left some points with a time step too small just after release.
@@ -292,28 +304,28 @@ def point_figures(path, vdd):
     return frequency, swing, power, ripple
 
 
-def sweep_band(folder, band, vctrl_values, name="tuning", loads=None, settle=SETTLE):
+def sweep_band(folder, band, vctrl_values, name="tuning", loads=None, settle=SETTLE, header=None):
     """Run one band over VCTRL_VALUES; return arrays of frequency (Hz), swing (V), power (W) and ripple (V).
 
-    LOADS comes from bias_loads(); without it a loads run is made first.
+    LOADS comes from bias_loads() with the same HEADER; without it a loads run is made first.
     """
     vdd = spice.corner_parameter("vdd")
     if loads is None:
-        loads = bias_loads(folder)
+        loads = bias_loads(folder, header=header)
     folder = Path(folder) / f"band_{band:02d}"
 
     # clear what an earlier run left, so a skipped point cannot pass
     for stale in folder.glob(f"{name}_*.txt"):
         stale.unlink()
-    spice.run(deck(band, vctrl_values, name, loads, settle), folder, name)
+    spice.run(deck(band, vctrl_values, name, loads, settle, header), folder, name)
     figures = [point_figures(folder / f"{name}_{index:02d}.txt", vdd) for index in range(len(vctrl_values))]
     frequency, swing, power, ripple = (np.array(column) for column in zip(*figures))
     return {"frequency": frequency, "swing": swing, "power": power, "ripple": ripple}
 
 
-def tuning(folder, band, vctrl_values, name="tuning", loads=None):
+def tuning(folder, band, vctrl_values, name="tuning", loads=None, header=None):
     """Settled oscillation frequency in Hz at each control voltage of one band."""
-    return sweep_band(folder, band, vctrl_values, name, loads)["frequency"]
+    return sweep_band(folder, band, vctrl_values, name, loads, header=header)["frequency"]
 
 
 def settle_points(vdd):

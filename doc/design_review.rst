@@ -328,6 +328,189 @@ Findings of the review of the logic, model and corners
      - The README (21 kB, most of it the tables of results, registers and
        benches) and ``doc/verification.md``.
 
+Findings of the review of the built specification
+-------------------------------------------------
+
+The first release was read again as built, with short runs in copies. Findings
+31 to 35, 46, 49, 51 and 52 are fixed in the calibration logic, the model, the
+bring-up code and the Makefile. The others stay open, each under a row of
+``signoff/pending``, until the VCO's bias, the prescaler's wells and offset, and
+the integration views are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - At ss, -40 C, 1.14 V the neighbour compare keeps band 9, nearer at
+       mid but ending at 4.9989 GHz, and the trim closes the loop on it.
+     - serious
+     - The faster neighbour is counted at the lo tap and the slower at the
+       hi tap, and the band with the larger reach past the target is kept.
+       The reach test is repeated with the trim's tap counts.
+     - Logic bench cases on that crossing's VCO table at 0, +-100, 200 and
+       400 ppm, and the model bench at the crossing.
+   * - 32
+     - A loop pinned beyond its band is declared locked again and again, and
+       manual mode and auto_relock never time out.
+     - serious
+     - The lock wait times out in every mode and sets cal_fail in manual
+       mode. auto_relock restarts at most twice. Without it a loss leaves
+       lock low until the next start.
+     - Logic bench cases for manual mode, auto_relock and a loss without it,
+       on a band that cannot reach.
+   * - 33
+     - The asynchronous count reaches the logic of 79 clk_logic flip-flops.
+     - serious
+     - The count is loaded into a holding register in the last read cycle,
+       and only that register reaches the logic.
+     - Fan-in check on the synthesized netlist in the RTL tests, with a
+       planted copy that it must catch, and the logic bench.
+   * - 34
+     - The bring-up code checks lock once, 10 us after it, and every failure
+       looks alike.
+     - moderate
+     - It polls lock and loss_of_lock for 100 us, returns a code for each
+       failure and clears enable after one.
+     - Bring-up at both rates, and a run on a VCO table that cannot reach
+       the target, which must return the cal_fail code.
+   * - 35
+     - The parameter sets of the logic bench and the bring-up were made
+       before the prescaler was redrawn, and nothing notices.
+     - moderate
+     - Each set carries the hash of the blocks and benches that made it, and
+       the logic bench and the bring-up stop when it differs.
+     - Provenance tests on a changed copy, and the sets made again from the
+       model bench.
+   * - 36
+     - The VCO's phase noise, -96.2 dBc/Hz at 1 MHz, is its bias chain's.
+     - serious
+     - Open. The tail's gate is to be filtered and its mirror ratio cut.
+     - Locked row vco_phase_noise, in ``signoff/pending``.
+   * - 37
+     - The VCO pushes by -0.92 GHz/V, and the estimates leave the supply
+       out.
+     - serious
+     - Open. A VCO current that does not follow vdd, and a supply model in
+       the noise and spur benches.
+     - Locked row vco_pushing, in ``signoff/pending``.
+   * - 38
+     - The pump's noise is scaled by the duty where slow noise scales by its
+       square.
+     - moderate
+     - Open. The windowed density is to be summed over the window's
+       harmonics.
+     - Noise bench, in ``signoff/pending`` (noise_pump_window).
+   * - 39
+     - The spur bench cancels an unexplained charge with a bench current.
+     - serious
+     - Open until finding 45 names the cause.
+     - Spur bench, in ``signoff/pending`` (spur_aim).
+   * - 40
+     - The noise bench's lock point is not the trimmed loop's, and two of its
+       checks cannot fail.
+     - minor
+     - Open.
+     - Noise bench, in ``signoff/pending`` (noise_lock_point).
+   * - 41
+     - The extracted wells carry no junction to the substrate.
+     - serious
+     - Open. Each well's junction is to be added from its drawn area and
+       edge.
+     - Prescaler rows on that netlist, in ``signoff/pending``
+       (prescaler_well_junction).
+   * - 42
+     - Mismatch on the extracted prescaler runs only where its margins are
+       wide.
+     - serious
+     - Open. Ten samples at slow, 5.3 GHz and at fast, 4.5 GHz.
+     - Locked rows prescaler_mismatch_slow_top and
+       prescaler_mismatch_fast_bottom, which run in CI now.
+   * - 43
+     - The layout fault is not a designer's slip.
+     - minor
+     - Open. A one-line slip, the well gap set to zero.
+     - Layout fault of the prescaler's configuration, in ``signoff/pending``
+       (fault_layout_slip).
+   * - 44
+     - The plan promised a well clamp that the design does not have.
+     - minor
+     - The plan says that the divider ratio holds the peak.
+     - Prescaler bench, well_forward_mv at every corner.
+   * - 45
+     - The whole loop ends about 45 ps from zero, and the cause is unknown.
+     - serious
+     - Open. A run that saves the pump's charge each cycle, then half-swaps.
+     - ``signoff/pending`` (pump_lock_offset).
+   * - 46
+     - ``make loop``, ``make model`` and ``make crossings`` stop on a fresh
+       clone because the prescaler's GDS is missing.
+     - serious
+     - Every target that simulates the prescaler depends on
+       ``prescaler-gds``.
+     - Every README target run from a fresh clone by
+       ``benches/targets.py``, with its exit code recorded.
+   * - 47
+     - The datasheet says every row is met and leaves out the limits inside
+       the operating range.
+     - serious
+     - Open. A limitations section from ``signoff/pending`` and labels from
+       the records.
+     - ``signoff/pending`` (datasheet_limitations).
+   * - 48
+     - No view carries the IP's ports.
+     - serious
+     - Open. A SystemVerilog view of the whole IP and a top SPICE netlist.
+     - ``signoff/pending`` (integration_views).
+   * - 49
+     - The band resets to 0, lockwin is sampled every other reference cycle,
+       the count clock is the 5 GHz target's, and the slack row mixes two
+       kinds of path.
+     - minor
+     - Band resets to 8, lockwin is seen every reference cycle, the count
+       clock is the fastest band's, and the flow reports synchronous and
+       crossing slack apart. BAND and PUMP read back the codes in use, as
+       the README says.
+     - Logic bench, RTL tests and the flow bench's figures.
+   * - 50
+     - A fixed tail current needs headroom that 1.14 V does not give, and a
+       pushing row at the mid tap hides part of the pushing.
+     - serious
+     - Open. The row holds vctrl fixed, and the swing is held against vdd.
+     - Locked row vco_pushing, in ``signoff/pending``.
+   * - 51
+     - A reach judged at the taps alone would fail good parts at slow, where
+       bands overlap by 0 to 7 % of a step between the taps.
+     - serious
+     - The reach is estimated beyond the taps from the counts at mid and at
+       the tap, and cal_fail is set only where no band reaches the target
+       with the drift's room.
+     - Locked row calibration_sweep.
+   * - 52
+     - The rates' own targets lock near mid at slow while parts with bands a
+       little higher lose lock on a move to -40 C.
+     - serious
+     - A calibration sweep of the reference over +-0.7 % in 15 steps, with a
+       temperature ramp at every target.
+     - Locked rows calibration_sweep and hold_over_temperature.
+   * - 53
+     - The phase-noise row was budgeted against Leeson, not against the
+       bench's own tank.
+     - moderate
+     - Open. The bench prints each source's share after the filter.
+     - Locked row vco_phase_noise, in ``signoff/pending``.
+   * - 54
+     - A tail filter with a start-up bypass alone lets every band switch move
+       the count.
+     - moderate
+     - Open. The bypass stays closed through the calibration.
+     - Model bench codes with the filtered VCO, with finding 36.
+
 Cases of the second reading
 ---------------------------
 

@@ -3,8 +3,11 @@
 source /opt/signoff/sdc.tcl
 
 set clk_period   12.8
-set count_period 3.2
 set port_share   0.4
+
+# The count clock is f_vco/16 of the fastest band that the search counts. Band 0 reaches
+# 5.68 GHz at the top of its range (record vco_ss_cold_low), so the clock is set for 5.82 GHz.
+set count_period 2.75
 
 # Clocks
 create_clock -name clk_logic -period $clk_period [get_ports clk_logic]

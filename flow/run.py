@@ -79,7 +79,8 @@ def main():
         return 1
     for corner in ("slow", "fast"):
         log(f"{corner}: setup slack {figures[f'setup_slack_{corner}_ns']:.3f} ns, "
-            f"hold slack {figures[f'hold_slack_{corner}_ns']:.3f} ns")
+            f"hold slack {figures[f'hold_slack_{corner}_ns']:.3f} ns, "
+            f"crossing bounds {figures[f'crossing_slack_{corner}_ns']:.3f} ns")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     print(f"wall_s = {wall:.1f}")

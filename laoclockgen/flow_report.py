@@ -13,7 +13,9 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.\s*$")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.\s*$")
 CORNER_LINE = re.compile(r"^Corner: (\S+)\s*$")
-SLACK_LINE = re.compile(r"^worst (setup|hold) slack (\S+)\s*$")
+SLACK_LINE = re.compile(r"^worst (setup|hold|crossing) slack (\S+)\s*$")
+# Synchronous setup and hold, and the setup of the bounds on signals that cross between clocks
+SLACK_CHECKS = ("setup", "hold", "crossing")
 POWER_TOTAL = re.compile(r"^Total((?:\s+\S+){4})\s+\S+%\s*$")
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 \S+% utilization\.\s*$")
 CELL_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\S+)\s*$")
@@ -68,7 +70,11 @@ def antenna_violations(log_text):
 
 # Timing
 def corner_slacks(text):
-    """{corner: {"setup": ns, "hold": ns}} from the flow's slack report of each corner."""
+    """{corner: {"setup": ns, "hold": ns, "crossing": ns}} from the flow's slack report of each corner.
+
+    setup and hold are the synchronous paths' own, and crossing is the worst slack against the
+    SDC's bounds on the signals that cross between the clocks or come from rst_n and lockwin.
+    """
     slacks = {}
     corner = None
     for line in text.splitlines():
@@ -89,7 +95,7 @@ def corner_slacks(text):
         else:
             raise ReportError(f"slack report line not understood: {line.strip()!r}")
     for corner, checks in slacks.items():
-        missing = [check for check in ("setup", "hold") if check not in checks]
+        missing = [check for check in SLACK_CHECKS if check not in checks]
         if missing:
             raise ReportError(f"no {' or '.join(missing)} slack at {corner}")
     return slacks
@@ -178,9 +184,10 @@ def flow_figures(reports, logs):
         "drc_markers": markers,
         "setup_slack_ns": worst_slack(slacks, "setup"),
         "hold_slack_ns": worst_slack(slacks, "hold"),
+        "crossing_slack_ns": worst_slack(slacks, "crossing"),
     }
     for corner in TIMING_CORNERS:
-        for check in ("setup", "hold"):
+        for check in SLACK_CHECKS:
             figures[f"{check}_slack_{corner}_ns"] = slacks[corner][check]
     figures["power_mw"] = 1e3 * power_watts(read_text(Path(reports) / "6_finish.rpt"))
     figures["cells"] = cell_count(final_log)

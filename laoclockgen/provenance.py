@@ -40,8 +40,10 @@ def stamp(root=ROOT):
 
 def recorded_hash(text):
     hashes = [line[len(LINE_PREFIX):].strip() for line in text.splitlines() if line.startswith(LINE_PREFIX)]
-    if len(hashes) != 1 or len(hashes[0]) != 64:
+    if len(hashes) != 1:
         raise StaleParameters(f"expected one '{LINE_PREFIX.strip()} <sha256>' line, found {len(hashes)}")
+    if len(hashes[0]) != 64 or any(digit not in "0123456789abcdef" for digit in hashes[0]):
+        raise StaleParameters(f"the '{LINE_PREFIX.strip()}' line holds {hashes[0]!r}, not a SHA-256 in hex")
     return hashes[0]
 
 
@@ -52,6 +54,8 @@ def check(path, root=ROOT):
         raise StaleParameters(f"{path}: no such parameter file")
     try:
         recorded = recorded_hash(path.read_text())
+    except UnicodeDecodeError:
+        raise StaleParameters(f"{path}: not a text file") from None
     except StaleParameters as error:
         raise StaleParameters(f"{path}: {error}") from None
     current = source_hash(root)

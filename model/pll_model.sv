@@ -38,6 +38,7 @@ module pll_model (
   real pump_offset, pump_turn_on, pump_turn_on_tau;
   real tap_voltage [0:3];
   string parameter_file;
+  bit has_temperature;
 
   // Present state, times in seconds
   real t_now, t_ref, t_start;
@@ -53,6 +54,12 @@ module pll_model (
 
   // Faults that the testbench can set: a pump that delivers no charge, a lock window held low
   bit pump_held, lockwin_held;
+
+  // Temperature ramp: the VCO table follows the die, the other blocks keep the corner's values
+  bit ramping, ramp_lock_before;
+  real ramp_target, ramp_step;
+  int ramp_losses, ramp_outside;
+  real ramp_headroom, ramp_vctrl_min, ramp_vctrl_max;
 
   // Assertions
   int assertions;
@@ -114,8 +121,8 @@ module pll_model (
 
   task automatic read_parameters();
     int handle, fields, band_number, code_number, found;
-    string line, key, label;
-    real first, second, third;
+    string line, key, label, rest;
+    real first, second, third, scale;
     bit seen [0:17];
 
     for (int i = 0; i < 18; i++) seen[i] = 0;
@@ -132,6 +139,11 @@ module pll_model (
         fields = $sscanf(line, "%s %d %f %f", key, band_number, first, second);
         if (fields != 4) $fatal(1, "model: garbled line '%s'", line);
         vco.add_point(band_number, first, second);
+      end else if (key == "vco_far") begin
+        fields = $sscanf(line, "%s %f %d %f %f", key, third, band_number, first, second);
+        if (fields != 5 || $sscanf(line, "%s %s %s %s %s %s", label, label, label, label, label, rest) == 6)
+          $fatal(1, "model: garbled line '%s'", line);
+        vco.add_far_point(third, band_number, first, second);
       end else if (key == "icp") begin
         fields = $sscanf(line, "%s %d %f %f", key, code_number, first, second);
         if (fields != 4 || code_number < 0 || code_number > 15) $fatal(1, "model: garbled line '%s'", line);
@@ -162,7 +174,10 @@ module pll_model (
         else if (key == "pump_offset_s") pump_offset = first;
         else if (key == "pump_turn_on_s") pump_turn_on = first;
         else if (key == "pump_turn_on_tau_s") pump_turn_on_tau = first;
-        else $fatal(1, "model: unknown parameter '%s'", key);
+        else if (key == "temp_c") begin
+          vco.corner_temperature = first;
+          has_temperature = 1;
+        end else $fatal(1, "model: unknown parameter '%s'", key);
       end
     end
     $fclose(handle);
@@ -175,7 +190,14 @@ module pll_model (
     if (pump_turn_on_tau <= 0.0) $fatal(1, "model: pump_turn_on_tau_s must be positive");
     vco.complete(vctrl_min, vctrl_max);
     if (vco.table_errors > 0) $fatal(1, "model: the vco table is incomplete");
+    if (vco.far_tables > 0 && !has_temperature) $fatal(1, "model: vco_far lines need a temp_c line");
+    vco.temperature = vco.corner_temperature;
 
+    // a reference moved by a share stands for a VCO table moved the other way
+    if ($value$plusargs("ref_scale=%f", scale)) begin
+      if (!(scale > 0.9 && scale < 1.1)) $fatal(1, "model: +ref_scale=%g is not near 1", scale);
+      fref = fref * scale;
+    end
     reference_period = 1.0 / fref;
     filter.configure(resistance, c1_f, c2_f, vctrl_min, vctrl_max, tap_tau);
     pfd.configure(overlap, lockwin_width);
@@ -249,6 +271,24 @@ module pll_model (
         fail($sformatf("vctrl %0.3f V outside 0.25 V to vdd - 0.25 V in lock for %0d reference cycles",
                        filter.v2, LOSS_WINDOW_CYCLES));
     end else cycles_outside = 0;
+    if (ramping) ramp_cycle();
+  endtask
+
+  // One reference cycle of a temperature ramp: count lock losses and cycles with vctrl outside
+  // 0.25 V to vdd - 0.25 V, then move the die one step
+  task automatic ramp_cycle();
+    real headroom;
+    if (ramp_lock_before && lock !== 1'b1) ramp_losses++;
+    ramp_lock_before = lock === 1'b1;
+    if (filter.v2 < 0.25 || filter.v2 > vdd - 0.25) ramp_outside++;
+    headroom = filter.v2 - 0.25 < vdd - 0.25 - filter.v2 ? filter.v2 - 0.25 : vdd - 0.25 - filter.v2;
+    if (headroom < ramp_headroom) ramp_headroom = headroom;
+    if (filter.v2 < ramp_vctrl_min) ramp_vctrl_min = filter.v2;
+    if (filter.v2 > ramp_vctrl_max) ramp_vctrl_max = filter.v2;
+    if (vco.temperature == ramp_target) return;
+    if (ramp_target > vco.temperature)
+      vco.set_temperature(vco.temperature + ramp_step < ramp_target ? vco.temperature + ramp_step : ramp_target);
+    else vco.set_temperature(vco.temperature - ramp_step > ramp_target ? vco.temperature - ramp_step : ramp_target);
   endtask
 
   task automatic apply_requests();
@@ -282,6 +322,8 @@ module pll_model (
     shift_requested = 0;
     pump_held = 0;
     lockwin_held = 0;
+    ramping = 0;
+    has_temperature = 0;
     read_parameters();
     t_now = 0.0;
     t_ref = 0.25 * reference_period + refbuf_delay;
@@ -390,6 +432,23 @@ module pll_model (
   task automatic shift_table(input real share);
     shift_share = share;
     shift_requested = 1;
+  endtask
+
+  // Move the die toward TARGET_C at RATE (C/s), counting from the next reference edge
+  task automatic start_ramp(input real target_c, input real rate);
+    ramp_target = target_c;
+    ramp_step = rate * reference_period;
+    ramp_losses = 0;
+    ramp_outside = 0;
+    ramp_headroom = 1e30;
+    ramp_vctrl_min = 1e30;
+    ramp_vctrl_max = -1e30;
+    ramp_lock_before = lock === 1'b1;
+    ramping = 1;
+  endtask
+
+  task automatic stop_ramp();
+    ramping = 0;
   endtask
 
   task automatic hold_pump(input bit on);

@@ -4,6 +4,8 @@ module pll_model_tb;
   localparam int CTRL = 0, RATE = 1, STATUS = 2, BAND = 3, PUMP = 4, WINDOWS = 5, KVCOUNT_LO = 6, KVCOUNT_HI = 7;
   localparam int ENABLE = 1, START = 2, AUTO_RELOCK = 4, MANUAL = 8;
   localparam int LOCKED = 1, CAL_FAIL = 8, BUSY = 16;
+  localparam real RAMP_C_PER_S = 165.0 / 200e-6;
+  localparam real RAMP_HOLD_US = 2.0;
 
   logic rst_n, reg_write, lock, clk_logic;
   logic [3:0] reg_addr;
@@ -242,6 +244,76 @@ module pll_model_tb;
     end
   endtask
 
+  // Cold start at a moved reference, then the die moved to each end of the temperature range
+  task automatic sweep();
+    bit locked;
+    real took, target, ends [0:1];
+    int band, ramp, count;
+    string name;
+    if (!$value$plusargs("ramp=%d", ramp)) ramp = 1;
+    wait (dut.vdd > 0.0);
+    $display("model: sweep start at N = %0d, reference %0.4f MHz, real-number model", rate, dut.fref * 1e-6);
+    reset_logic();
+    write_register(RATE, rate == 31 ? 1 : 0);
+    write_register(CTRL, ENABLE | START);
+    wait_lock(timeout_us, locked, took);
+    $display("locked = %0d", locked);
+    if (locked) $display("lock_us = %0.3f", took);
+    else $display("model: no lock within %0.1f us of enable", took);
+    wait_us(2.0);
+    print_lock_state(rate);
+    if (ramp == 0) return;
+    if (!dut.has_temperature) $fatal(1, "model: the ramp needs a temp_c line");
+    if (!locked) begin
+      $display("ramp_unlocked = 1");
+      return;
+    end
+    read_register(BAND, band);
+
+    // ends of the range that have a table, the colder first
+    count = dut.vco.far_tables;
+    for (int i = 0; i < count; i++) ends[i] = dut.vco.far_temperature[i];
+    if (count == 2 && ends[1] < ends[0]) begin
+      target = ends[0];
+      ends[0] = ends[1];
+      ends[1] = target;
+    end
+    $display("model: die moved at %0.3f C/us from %0.1f C, pump, filter and detector at the corner's values",
+             RAMP_C_PER_S * 1e-6, dut.vco.temperature);
+    for (int i = 0; i < count; i++) begin
+      target = ends[i];
+      if (target < 0.0) name = $sformatf("m%0d", $rtoi(-target + 0.5));
+      else name = $sformatf("p%0d", $rtoi(target + 0.5));
+      if (!dut.vco.has_far_curve(band & 15, target)) begin
+        $display("model: band %0d has no vco_far curve toward %0.1f C", band & 15, target);
+        $display("ramp_missing_%s = 1", name);
+        continue;
+      end
+      dut.start_ramp(target, RAMP_C_PER_S);
+      while (dut.vco.temperature != target) wait_us(1.0);
+      wait_us(RAMP_HOLD_US);
+      dut.stop_ramp();
+      $display("ramp_losses_%s = %0d", name, dut.ramp_losses);
+      $display("ramp_outside_%s = %0d", name, dut.ramp_outside);
+      $display("ramp_headroom_mv_%s = %0.2f", name, dut.ramp_headroom * 1e3);
+      $display("ramp_vctrl_min_v_%s = %0.4f", name, dut.ramp_vctrl_min);
+      $display("ramp_vctrl_max_v_%s = %0.4f", name, dut.ramp_vctrl_max);
+      $display("ramp_lock_end_%s = %0d", name, lock === 1'b1);
+    end
+  endtask
+
+  // VCO table at one band, control voltage and temperature
+  task automatic table_point();
+    int band;
+    real v, temp_c;
+    if (!$value$plusargs("band=%d", band)) $fatal(1, "model: the table scenario needs +band");
+    if (!$value$plusargs("vctrl=%f", v)) $fatal(1, "model: the table scenario needs +vctrl");
+    wait (dut.vdd > 0.0);
+    if (!$value$plusargs("temp=%f", temp_c)) temp_c = dut.vco.corner_temperature;
+    dut.vco.set_temperature(temp_c);
+    $display("frequency_hz = %0.9e", dut.vco.frequency(band, v));
+  endtask
+
   // Bandwidth and phase margin of given numbers, against hand figures
   task automatic loop_check();
     real icp_ua, kv_mhz, bandwidth, margin;
@@ -269,6 +341,8 @@ module pll_model_tb;
     else if (scenario == "relock") relock();
     else if (scenario == "step") step();
     else if (scenario == "loop") loop_check();
+    else if (scenario == "sweep") sweep();
+    else if (scenario == "table") table_point();
     else $fatal(1, "model: unknown scenario '%s'", scenario);
     dut.report();
     $finish;

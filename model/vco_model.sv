@@ -3,12 +3,22 @@
 module vco_model;
   localparam int BANDS = 16;
   localparam int MOST_POINTS = 9;
+  localparam int FAR_TABLES = 2;
 
   real point_v [0:BANDS-1][0:MOST_POINTS-1];
   real point_f [0:BANDS-1][0:MOST_POINTS-1];
   int points [0:BANDS-1];
   real v_low, v_high;
   int table_errors;
+
+  // tables at the ends of the temperature range, and the corner's own table they blend with
+  real base_f [0:BANDS-1][0:MOST_POINTS-1];
+  real far_temperature [0:FAR_TABLES-1];
+  real far_v [0:FAR_TABLES-1][0:BANDS-1][0:MOST_POINTS-1];
+  real far_f [0:FAR_TABLES-1][0:BANDS-1][0:MOST_POINTS-1];
+  int far_points [0:FAR_TABLES-1][0:BANDS-1];
+  int far_tables;
+  real corner_temperature, temperature;
 
   // linear piece in use: f = piece_base + piece_gain v for v inside piece_low..piece_high
   int piece_band;
@@ -17,6 +27,9 @@ module vco_model;
 
   initial begin
     for (int band = 0; band < BANDS; band++) points[band] = 0;
+    for (int far = 0; far < FAR_TABLES; far++)
+      for (int band = 0; band < BANDS; band++) far_points[far][band] = 0;
+    far_tables = 0;
     table_errors = 0;
     piece_band = -1;
   end
@@ -30,6 +43,25 @@ module vco_model;
     point_v[band][points[band]] = v;
     point_f[band][points[band]] = f;
     points[band]++;
+  endtask
+
+  task add_far_point(input real temp_c, input int band, input real v, input real f);
+    int far;
+    far = -1;
+    for (int i = 0; i < far_tables; i++) if (far_temperature[i] == temp_c) far = i;
+    if (far < 0 && far_tables < FAR_TABLES) begin
+      far = far_tables;
+      far_temperature[far] = temp_c;
+      far_tables++;
+    end
+    if (far < 0 || band < 0 || band >= BANDS || far_points[far][band] >= MOST_POINTS || f <= 0.0) begin
+      $display("model: bad vco_far line, %g C, band %0d at %g V, %g Hz", temp_c, band, v, f);
+      table_errors++;
+      return;
+    end
+    far_v[far][band][far_points[far][band]] = v;
+    far_f[far][band][far_points[far][band]] = f;
+    far_points[far][band]++;
   endtask
 
   // Sort each band, and give one-point bands the shape of the nearest full band
@@ -74,12 +106,80 @@ module vco_model;
       points[band] = -points[shape];
     end
     for (int band = 0; band < BANDS; band++) if (points[band] < 0) points[band] = -points[band];
+    for (int band = 0; band < BANDS; band++)
+      for (int i = 0; i < points[band]; i++) base_f[band][i] = point_f[band][i];
+
+    // far tables rise with vctrl, in their own order
+    for (int far = 0; far < far_tables; far++)
+      for (int band = 0; band < BANDS; band++) begin
+        if (far_points[far][band] == 1) begin
+          $display("model: band %0d has one vco_far point at %g C", band, far_temperature[far]);
+          table_errors++;
+        end
+        for (int i = 1; i < far_points[far][band]; i++) begin
+          v = far_v[far][band][i];
+          f = far_f[far][band][i];
+          for (j = i - 1; j >= 0 && far_v[far][band][j] > v; j--) begin
+            far_v[far][band][j + 1] = far_v[far][band][j];
+            far_f[far][band][j + 1] = far_f[far][band][j];
+          end
+          far_v[far][band][j + 1] = v;
+          far_f[far][band][j + 1] = f;
+        end
+      end
+  endtask
+
+  // Far table on the side of TEMP_C from the corner's temperature, or -1
+  function int far_table_toward(input real temp_c);
+    for (int far = 0; far < far_tables; far++)
+      if ((far_temperature[far] - corner_temperature) * (temp_c - corner_temperature) > 0.0) return far;
+    return -1;
+  endfunction
+
+  function bit has_far_curve(input int band, input real temp_c);
+    int far;
+    far = far_table_toward(temp_c);
+    return far >= 0 && far_points[far][band] > 1;
+  endfunction
+
+  // Far table's frequency at V, flat beyond its ends
+  function real far_frequency(input int far, input int band, input real v);
+    int last;
+    last = far_points[far][band] - 1;
+    if (v <= far_v[far][band][0]) return far_f[far][band][0];
+    if (v >= far_v[far][band][last]) return far_f[far][band][last];
+    for (int i = 0; i < last; i++)
+      if (v < far_v[far][band][i + 1])
+        return far_f[far][band][i] + (far_f[far][band][i + 1] - far_f[far][band][i]) *
+               (v - far_v[far][band][i]) / (far_v[far][band][i + 1] - far_v[far][band][i]);
+    return far_f[far][band][last];
+  endfunction
+
+  // Blend each band's table linearly in temperature between the corner's and the far table;
+  // a band without a far table on that side keeps the corner's
+  task set_temperature(input real temp_c);
+    int far;
+    real share;
+    temperature = temp_c;
+    far = far_table_toward(temp_c);
+    share = far < 0 ? 0.0 : (temp_c - corner_temperature) / (far_temperature[far] - corner_temperature);
+    for (int band = 0; band < BANDS; band++)
+      for (int i = 0; i < points[band]; i++)
+        point_f[band][i] = far < 0 || far_points[far][band] < 2 ? base_f[band][i] :
+                           base_f[band][i] + share * (far_frequency(far, band, point_v[band][i]) - base_f[band][i]);
+    piece_band = -1;
   endtask
 
   // Move every band by a share, as a drift or a stale calibration would
   task shift(input real share);
-    for (int band = 0; band < BANDS; band++)
-      for (int i = 0; i < points[band]; i++) point_f[band][i] = point_f[band][i] * (1.0 + share);
+    for (int band = 0; band < BANDS; band++) begin
+      for (int i = 0; i < points[band]; i++) begin
+        point_f[band][i] = point_f[band][i] * (1.0 + share);
+        base_f[band][i] = base_f[band][i] * (1.0 + share);
+      end
+      for (int far = 0; far < far_tables; far++)
+        for (int i = 0; i < far_points[far][band]; i++) far_f[far][band][i] = far_f[far][band][i] * (1.0 + share);
+    end
     piece_band = -1;
   endtask
 

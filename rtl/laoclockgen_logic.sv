@@ -20,7 +20,10 @@ module laoclockgen_logic (
 );
 
   logic        rst_logic_n;
-  logic        lockwin_sync;
+  logic        lockwin_rise;
+  logic        lockwin_fall_stage;
+  logic        lockwin_fall;
+  logic        lockwin_fall_sync;
 
   logic        enable;
   logic        start;
@@ -33,6 +36,8 @@ module laoclockgen_logic (
   logic [3:0]  pump_manual;
 
   logic [12:0] count;
+  logic [12:0] count_held;
+  logic        count_load;
   logic        window;
   logic        detect_clear;
   logic        quiet;
@@ -60,12 +65,25 @@ module laoclockgen_logic (
     .rst_sync_n (rst_logic_n)
   );
 
+  // Sample lockwin on both clock edges, since each edge of clk_logic ends one reference cycle
   laoclockgen_sync u_lockwin (
     .clk   (clk_logic),
     .rst_n (rst_logic_n),
     .d     (lockwin),
-    .q     (lockwin_sync)
+    .q     (lockwin_rise)
   );
+
+  always_ff @(negedge clk_logic or negedge rst_logic_n)
+    if (!rst_logic_n)
+      {lockwin_fall, lockwin_fall_stage} <= 2'b00;
+    else
+      {lockwin_fall, lockwin_fall_stage} <= {lockwin_fall_stage, lockwin};
+
+  always_ff @(posedge clk_logic or negedge rst_logic_n)
+    if (!rst_logic_n)
+      lockwin_fall_sync <= 1'b0;
+    else
+      lockwin_fall_sync <= lockwin_fall;
 
   laoclockgen_registers u_registers (
     .clk          (clk_logic),
@@ -93,8 +111,9 @@ module laoclockgen_logic (
     .kvcount      (kvcount)
   );
 
-  // The count is static for the four cycles before it is read, so it crosses without a
-  // synchroniser. The flow's SDC bounds its path to one logic period and drops its hold check.
+  // The count stops with the window and is static for the four read cycles, so it crosses
+  // without a synchroniser into a holding register loaded in the last of them. The flow's SDC
+  // bounds its path to one logic period and drops its hold check.
   laoclockgen_freq_counter u_counter (
     .divhalf (divhalf),
     .rst_n   (rst_n),
@@ -102,11 +121,19 @@ module laoclockgen_logic (
     .count   (count)
   );
 
+  laoclockgen_count_hold u_count_hold (
+    .clk   (clk_logic),
+    .rst_n (rst_logic_n),
+    .load  (count_load),
+    .count (count),
+    .held  (count_held)
+  );
+
   laoclockgen_lock_detect u_lock_detect (
     .clk      (clk_logic),
     .rst_n    (rst_logic_n),
     .clear    (detect_clear),
-    .lockwin  (lockwin_sync),
+    .lockwin  ({lockwin_fall_sync, lockwin_rise}),
     .quiet    (quiet),
     .slipping (slipping)
   );
@@ -123,7 +150,8 @@ module laoclockgen_logic (
     .trim_long    (trim_long),
     .band_manual  (band_manual),
     .pump_manual  (pump_manual),
-    .count        (count),
+    .count_held   (count_held),
+    .count_load   (count_load),
     .quiet        (quiet),
     .slipping     (slipping),
     .window       (window),
@@ -155,7 +183,7 @@ module laoclockgen_logic (
   // Register the block controls so they switch together
   always_ff @(posedge clk_logic or negedge rst_logic_n)
     if (!rst_logic_n) begin
-      {b3, b2, b1, b0} <= 4'd0;
+      {b3, b2, b1, b0} <= 4'd8;
       {c3, c2, c1, c0} <= 4'd0;
       {p3, p2, p1, p0} <= 4'd0;
       {s1, s0}         <= 2'd0;

@@ -25,7 +25,7 @@ double now_us() { return static_cast<double>(context->time()) * us_per_step; }
 [[noreturn]] void stopped(const char *why) {
   std::printf("harness: %s at %.3f us\n", why, now_us());
   std::fflush(stdout);
-  std::exit(3);
+  std::exit(BRINGUP_MODEL_STOPPED);
 }
 
 // Run to the next time slot that holds an event
@@ -92,7 +92,7 @@ int main(int argc, char **argv) {
     if (argv[index][0] != '+') rate = argv[index];
   if (rate == nullptr) {
     std::printf("usage: %s +params=FILE 10|9p6875\n", argv[0]);
-    return 2;
+    return BRINGUP_USAGE;
   }
 
   context = std::make_unique<VerilatedContext>();
@@ -119,10 +119,10 @@ int main(int argc, char **argv) {
   std::printf("model_assertions = %d\n", assertions);
   if (assertions != 0) {
     std::printf("harness: the model raised %d assertions\n", assertions);
-    if (status == 0) status = 1;
+    if (status == BRINGUP_PASS) status = BRINGUP_ASSERTIONS;
   }
   top->final();
   std::printf("cpu_s = %.3f\n", cpu_seconds());
-  std::printf("bringup: %s\n", status == 0 ? "PASS" : "FAIL");
+  std::printf("bringup: %s\n", status == BRINGUP_PASS ? "PASS" : "FAIL");
   return status;
 }

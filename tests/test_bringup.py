@@ -4,6 +4,7 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,8 +16,21 @@ HEADER = SW / "laoclockgen_regs.h"
 STUB = Path(__file__).parent / "cases" / "bringup_stub.c"
 PROGRAM = "build/bringup/model/Vbringup_top"
 PARAMETERS = SW / "model_params_typical.txt"
-RECORD = ROOT / "runs" / "model_typical_bringup.json"
 LOCK_LIMIT_US = 50.0
+HOLD_US = 100.0
+
+sys.path.insert(0, str(SW))
+
+import unreachable_params  # noqa: E402
+
+
+def result_codes():
+    """{name: exit code} of enum bringup_result in sw/bringup.h."""
+    return {name: int(value) for name, value in
+            re.findall(r"^\s*BRINGUP_(\w+) = (\d+),?$", (SW / "bringup.h").read_text(), re.MULTILINE)}
+
+
+CODES = result_codes()
 
 
 def tool(name):
@@ -103,6 +117,12 @@ def test_stub_lock_writes_the_registers_and_times_each_lock(stub, rate, writes):
     values = figures(text)
     first, second = (31, 32) if rate == "9p6875" else (32, 31)
 
+    # four holds, each polled for 100 us at one read every 64 ns
+    holds = re.findall(r"lock held for ([\d.]+) us, (\d+) reads of STATUS", text)
+    assert len(holds) == 4
+    assert all(HOLD_US <= float(held) < HOLD_US + 0.1 and 1500 < int(reads) < 1600 for held, reads in holds)
+    assert HOLD_US <= values["hold_us"] < HOLD_US + 0.1
+
     # the stub locks 34.7 us after the start and 2.0 us after a change with stored codes
     assert 34.7 < values["lock_us"] < 34.8
     assert 34.7 < values[f"relock_us_{first}_to_{second}_uncalibrated"] < 34.8
@@ -112,28 +132,51 @@ def test_stub_lock_writes_the_registers_and_times_each_lock(stub, rate, writes):
     assert (values["band_n31"], values["code_n31"], values["kvcount_n31"]) == (8, 7, 25)
 
 
-@pytest.mark.parametrize("scenario, message", [
-    ("cal_fail", r"FAIL lock from enable: cal_fail set"),
-    ("never", r"FAIL lock from enable: no lock in 1000 polls"),
-    ("late", r"FAIL lock from enable: lock after 55\.0\d us, limit 50 us"),
-    ("slow_relock", r"FAIL relock with calibration: lock after 52\.0\d us, limit 50 us"),
-    ("wrong_stored", r"FAIL relock with stored codes: band 9 and pump code 7, but N = 31 calibrated to band 8"),
-    ("reserved", r"FAIL lock from enable: BAND reads 0x18"),
-    ("negative_count", r"FAIL lock from enable: KVCOUNT -16 outside 1 to 8191"),
-    ("stuck_lock", r"FAIL relock with calibration: lock still set"),
-    ("lost", r"FAIL lock from enable: lock not held"),
+def test_result_codes_are_distinct_and_named():
+    print("exit codes of sw/bringup.h:", CODES)
+    assert CODES["PASS"] == 0 and CODES["USAGE"] == 2 and CODES["MODEL_STOPPED"] == 3
+    assert len(set(CODES.values())) == len(CODES) == 8
+    assert 1 not in CODES.values()
+    for name in ("REGISTER", "CAL_FAIL", "LOCK_TIMEOUT", "LOST_LOCK", "ASSERTIONS"):
+        assert CODES[name] >= 10
+
+
+@pytest.mark.parametrize("scenario, result, message", [
+    ("cal_fail", "CAL_FAIL", r"FAIL lock from enable: cal_fail set after 17\.\d\d us"),
+    ("retry_fail", "CAL_FAIL", r"FAIL lock from enable: cal_fail set after 86\.\d\d us"),
+    ("never", "LOCK_TIMEOUT", r"FAIL lock from enable: no lock in 2000 polls"),
+    ("late", "LOCK_TIMEOUT", r"FAIL lock from enable: lock after 55\.0\d us, limit 50 us"),
+    ("slow_relock", "LOCK_TIMEOUT", r"FAIL relock with calibration: lock after 52\.0\d us, limit 50 us"),
+    ("wrong_stored", "REGISTER",
+     r"FAIL relock with stored codes: band 9 and pump code 7, but N = 31 calibrated to band 8"),
+    ("reserved", "REGISTER", r"FAIL lock from enable: BAND reads 0x18"),
+    ("negative_count", "REGISTER", r"FAIL lock from enable: KVCOUNT -16 outside 1 to 8191"),
+    ("stuck_lock", "REGISTER", r"FAIL relock with calibration: lock still set"),
+    ("lost", "LOST_LOCK", r"FAIL lock from enable: lock lost (4\.9|5\.0)\d us into the hold"),
+    ("late_loss", "LOST_LOCK", r"FAIL lock from enable: lock lost (59\.9|60\.0)\d us into the hold"),
 ])
-def test_stub_failed_step_exits_non_zero(stub, scenario, message):
+def test_stub_failed_step_exits_with_its_code_and_clears_enable(stub, scenario, result, message):
     code, text = run_stub(stub, "9p6875", scenario)
-    print(f"stub {scenario}: exit {code}")
-    assert code == 1
+    print(f"stub {scenario}: exit {code}, expected {CODES[result]}")
+    assert code == CODES[result]
     assert re.search(message, text), text
-    assert "every step passed" not in text
+    assert "every step passed" not in text and "hold_us" not in text
+
+    # the last write clears CTRL, and the run ends with the code and its name
+    writes = re.findall(r"^stub: write (\d+) 0x(\w+)$", text, re.MULTILINE)
+    assert writes[-1] == ("0", "00")
+    assert text.rstrip().endswith(f"enable cleared, exit code {code} ({result_name(result)})")
+
+
+def result_name(result):
+    return {"CAL_FAIL": "cal_fail", "LOCK_TIMEOUT": "lock timeout", "LOST_LOCK": "lost lock",
+            "REGISTER": "wrong register value"}[result]
 
 
 def test_stub_unknown_rate_is_refused(stub):
     code, text = run_stub(stub, "5", "lock")
-    assert code == 2 and "unknown rate" in text
+    assert code == CODES["USAGE"] and "unknown rate" in text
+    assert "stub: write" not in text
 
 
 # Bring-up code on the Verilated model
@@ -152,8 +195,18 @@ def run_model(program, parameters, rate):
     return result.returncode, result.stdout + result.stderr
 
 
+def bench_record(parameters):
+    """The record of the model bench run that the parameter set names in its heading."""
+    name = re.search(r"in the run recorded as (\w+)\.", parameters.read_text())
+    if name is None:
+        pytest.fail(f"{parameters} names no model bench record")
+    return ROOT / "runs" / f"{name.group(1)}.json"
+
+
 def test_model_locks_at_both_rates_as_the_model_bench(model):
-    bench = json.loads(RECORD.read_text())["figures"]
+    record = bench_record(PARAMETERS)
+    print(f"{PARAMETERS.name} against record {record.stem}")
+    bench = json.loads(record.read_text())["figures"]
     for rate, first in (("10", 32), ("9p6875", 31)):
         code, text = run_model(model, PARAMETERS, rate)
         values = figures(text)
@@ -170,22 +223,55 @@ def test_model_locks_at_both_rates_as_the_model_bench(model):
         assert abs(values[f"code_n{second}"] - bench[f"code_n{second}"]) <= 1
         relocks = [value for name, value in values.items() if name.startswith("relock_us_")]
         assert len(relocks) == 3 and max(relocks) <= LOCK_LIMIT_US
+        assert HOLD_US <= values["hold_us"] < HOLD_US + 0.1
 
 
-def test_model_that_cannot_reach_the_target_fails(model, tmp_path):
-    low = tmp_path / "vco_15_pct_low.txt"
-    lines = []
-    for line in PARAMETERS.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["vco"]:
-            line = f"vco {words[1]} {words[2]} {float(words[3]) * 0.85:.9e}"
-        lines.append(line)
-    low.write_text("# every band 15 % low, below the target at N = 31\n" + "\n".join(lines) + "\n")
-    code, text = run_model(model, low, "9p6875")
-    print(f"model with every band 15 % low: exit {code}")
-    assert code == 1
-    assert "FAIL lock from enable: cal_fail set" in text
-    assert "lock_us" not in text
+# Table that no band can bring to the target
+TABLE = """# loop model parameters
+# sources 0123
+fref_hz 100e6
+vco 0 0.6 4.0e9
+vco 1 0.3 3.6e9
+vco 1 0.6 3.8e9
+vco 1 0.9 3.9e9
+vco 2 0.6 3.5e9
+"""
+
+
+def test_unreachable_table_known_answer():
+    text, scale = unreachable_params.scaled(TABLE)
+    lines = text.splitlines()
+    print("scale of the small table:", scale)
+
+    # band 0 can reach 4.0 GHz times band 1's rise of 3.9 / 3.6, and must end 5 % below 31 x 100 MHz
+    assert scale == pytest.approx(0.95 * 3.1e9 / (4.0e9 * 3.9 / 3.6))
+    assert lines[0].startswith("# Generated by sw/unreachable_params.py")
+    assert lines[1:4] == ["# loop model parameters", "# sources 0123", "fref_hz 100e6"]
+    assert float(lines[4].split()[3]) == pytest.approx(4.0e9 * scale)
+    assert float(lines[6].split()[3]) == pytest.approx(3.8e9 * scale)
+    assert len(lines) == len(TABLE.splitlines()) + 1
+
+
+@pytest.mark.parametrize("text", [
+    TABLE.replace("fref_hz 100e6\n", ""),
+    "fref_hz 100e6\n",
+    TABLE.replace("vco 1 0.9 3.9e9", "vco 1 0.9 fast"),
+    "fref_hz 100e6\nvco 0 0.6 4.0e9\nvco 1 0.6 3.8e9\n",
+])
+def test_unreachable_table_from_a_short_or_garbled_set_fails(text):
+    with pytest.raises(unreachable_params.TableError):
+        unreachable_params.scaled(text)
+
+
+def test_model_that_cannot_reach_the_target_returns_cal_fail(model, tmp_path):
+    low = tmp_path / "unreachable.txt"
+    low.write_text(unreachable_params.scaled(PARAMETERS.read_text())[0])
+    for rate in ("9p6875", "10"):
+        code, text = run_model(model, low, rate)
+        print(f"model with no band that reaches the target at {rate}: exit {code}")
+        assert code == CODES["CAL_FAIL"]
+        assert "FAIL lock from enable: cal_fail set" in text
+        assert "lock_us" not in text and "enable cleared" in text
 
 
 def test_model_without_parameters_stops(model, tmp_path):

@@ -19,9 +19,13 @@ def case(name):
 
 
 def slack_report(slow, fast):
-    """A slack report with (setup, hold) at slow and at fast."""
-    return (f"Corner: slow\nworst setup slack {slow[0]}\nworst hold slack {slow[1]}\n"
-            f"Corner: fast\nworst setup slack {fast[0]}\nworst hold slack {fast[1]}\n")
+    """A slack report with (setup, hold) or (setup, hold, crossing) at slow and at fast."""
+    text = ""
+    for corner, slacks in (("slow", slow), ("fast", fast)):
+        setup, hold, crossing = (*slacks, 2.0)[:3]
+        text += (f"Corner: {corner}\nworst setup slack {setup}\nworst hold slack {hold}\n"
+                 f"worst crossing slack {crossing}\n")
+    return text
 
 
 @pytest.fixture
@@ -87,8 +91,26 @@ def test_antenna_counts_that_disagree_fail():
 def test_slack_of_each_corner():
     print("setup and hold at three corners")
     slacks = flow_report.corner_slacks(case("6_corner_slack.rpt"))
-    assert slacks["slow"] == {"setup": pytest.approx(0.8688), "hold": pytest.approx(0.3043)}
-    assert slacks["fast"] == {"setup": pytest.approx(1.8484), "hold": pytest.approx(0.0975)}
+    assert slacks["slow"] == {"setup": pytest.approx(0.8688), "hold": pytest.approx(0.3043),
+                              "crossing": pytest.approx(0.6120)}
+    assert slacks["fast"] == {"setup": pytest.approx(1.8484), "hold": pytest.approx(0.0975),
+                              "crossing": pytest.approx(1.2211)}
+
+
+def test_crossing_bounds_stay_apart():
+    print("the crossing bounds' 0.612 ns at slow is lower than any synchronous setup slack")
+    slacks = flow_report.corner_slacks(case("6_corner_slack.rpt"))
+    assert flow_report.worst_slack(slacks, "setup") == pytest.approx(0.8688)
+    assert flow_report.worst_slack(slacks, "crossing") == pytest.approx(0.6120)
+
+
+def test_worst_crossing_is_slow_then_fast():
+    print("crossing bounds worse at slow, then at fast")
+    slow_worse = flow_report.corner_slacks(slack_report((0.9, 0.3, 0.25), (0.9, 0.3, 1.10)))
+    fast_worse = flow_report.corner_slacks(slack_report((0.9, 0.3, 1.10), (0.9, 0.3, 0.25)))
+    for slacks in (slow_worse, fast_worse):
+        assert flow_report.worst_slack(slacks, "crossing") == pytest.approx(0.25)
+        assert flow_report.worst_slack(slacks, "setup") == pytest.approx(0.9)
 
 
 def test_worst_is_slow_then_fast():
@@ -113,11 +135,13 @@ def test_typical_corner_is_left_out():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("Corner: slow\nworst setup slack 0.5\nworst hold slack 0.1\n", "fast"),
-    ("Corner: slow\nworst setup slack 0.5\nCorner: fast\nworst setup slack 0.5\nworst hold slack 0.1\n", "hold"),
+    ("Corner: slow\nworst setup slack 0.5\nworst hold slack 0.1\nworst crossing slack 0.5\n", "fast"),
+    (slack_report((0.5, 0.1), (0.5, 0.1)).replace("worst hold slack 0.1\n", "", 1), "hold"),
     (slack_report((0.5, "none"), (0.5, 0.1)), "not a number"),
     (slack_report((0.5, "nan"), (0.5, 0.1)), "not finite"),
     (slack_report((0.5, 0.1), (0.5, 0.1)) + "slack 0.2\n", "not understood"),
+    (slack_report((0.5, 0.1), (0.5, 0.1)).replace("worst crossing slack 2.0\n", "", 1), "crossing"),
+    (slack_report((0.5, 0.1, "none"), (0.5, 0.1)), "not a number"),
     ("", "fast"),
 ])
 def test_missing_or_garbled_slack_fails(text, message):
@@ -167,6 +191,8 @@ def test_figures_of_a_run(run_folders):
     assert figures["setup_slack_ns"] == pytest.approx(0.8688)
     assert figures["hold_slack_ns"] == pytest.approx(0.0975)
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.3043)
+    assert figures["crossing_slack_ns"] == pytest.approx(0.6120)
+    assert figures["crossing_slack_fast_ns"] == pytest.approx(1.2211)
     assert figures["power_mw"] == pytest.approx(3.71, rel=1e-3)
     assert figures["cells"] == 2247
 

@@ -274,3 +274,240 @@ def test_trim_rounding_table_counts_half_way():
     for difference in range(logic.ROUNDING_COUNTS - 1, logic.ROUNDING_COUNTS + 2):
         assert constant / difference % 1 > 0.5
         assert logic.trim_code(difference, 31) == math.floor(constant / difference) + 1 - logic.CODE_OFFSET
+
+
+# temperature items of a parameter file
+
+def bare_set_text():
+    """The typical set without its temperature items, so that a test can add its own."""
+    lines = (CASES / "model_params_typical.txt").read_text().splitlines()
+    return "\n".join(line for line in lines if line.split()[:1] not in (["temp_c"], ["vco_far"])) + "\n"
+
+
+FAR_LINES = """temp_c 27
+vco_far -40 7 0.600000 5.03e9
+vco_far -40 7 0.400000 5.00e9
+vco_far 125 7 0.600000 4.96e9
+"""
+
+
+def test_temperature_items_read_and_write_back():
+    print("temp_c 27 and band 7's curves at -40 and 125 C, read, written and read again")
+    text = bare_set_text() + FAR_LINES
+    parameters = logic.read_parameters(text)
+    assert parameters["temp_c"] == 27.0
+    assert parameters["vco_far"][-40.0][7] == [(0.4, 5.00e9), (0.6, 5.03e9)]
+    assert parameters["vco_far"][125.0][7] == [(0.6, 4.96e9)]
+    again = logic.read_parameters(logic.format_parameters(parameters, "with temperatures"))
+    assert again["temp_c"] == 27.0
+    assert again["vco_far"] == parameters["vco_far"]
+    assert logic.scaled(parameters, 1.01)["vco_far"][-40.0][7][0][1] == pytest.approx(5.05e9)
+    assert parameters["vco_far"][-40.0][7][0][1] == 5.00e9
+
+
+def test_set_without_temperature_items_writes_none():
+    print("a set without temp_c writes no temp_c or vco_far line")
+    parameters = linear_set()
+    parameters.pop("temp_c", None)
+    parameters["vco_far"] = {}
+    text = logic.format_parameters(parameters, "no temperature")
+    assert "temp_c" not in text and "vco_far" not in text
+
+
+@pytest.mark.parametrize("line", ["vco_far -40 16 0.6 5e9", "vco_far -40 7 0.6", "vco_far -40 7 0.6 fast",
+                                  "vco_far -40 7 0.6 -5e9", "vco_far cold 7 0.6 5e9", "temp_c", "temp_c warm",
+                                  "temp_c 27 85", "temp_c 27\ntemp_c 85", "vco_far -40 7 0.6 5e9",
+                                  "temp_c 27\nvco_far 27 7 0.6 5e9"])
+def test_garbled_temperature_item_fails(line):
+    print(f"{line!r} must not read")
+    with pytest.raises(ValueError):
+        logic.read_parameters(bare_set_text() + line + "\n")
+
+
+# listed misses
+
+def test_misses_list_reads():
+    print("two listed cases with their reasons, comments skipped")
+    listed = logic.read_misses("# case set reason\ncrossing_0ppm slow the band stops short\n\n"
+                               "start_twice typical restarts late  # note\n")
+    assert listed == {("slow", "crossing_0ppm"): "the band stops short", ("typical", "start_twice"): "restarts late"}
+
+
+@pytest.mark.parametrize("text", ["crossing_0ppm slow\n", "crossing_9ppm slow short\n", "crossing_0ppm hot short\n",
+                                  "crossing_0ppm slow short\ncrossing_0ppm slow again\n"])
+def test_garbled_misses_list_fails(text):
+    print(f"{text!r} must not read")
+    with pytest.raises(ValueError):
+        logic.read_misses(text)
+
+
+def test_project_misses_list_reads():
+    print("tests/cases/logic_misses.txt")
+    logic.read_misses(logic.MISSES.read_text())
+
+
+def test_listed_cases_are_counted_apart(capsys):
+    print("a listed failure, a listed pass, an unlisted failure and a listing for another set")
+    bench = logic.Bench(Path("."), {("slow", "crossing_0ppm"): "stops short", ("typical", "start_twice"): "late"})
+    bench.report("slow", "crossing_0ppm", ["no lock"], "band 9")
+    bench.report("typical", "start_twice", [], "lock_us 34")
+    bench.report("typical", "cold_n32", ["no lock"], "band 6")
+    bench.report("fast", "crossing_0ppm", ["no lock"], "band 9")
+    assert (bench.failures, bench.listed_misses, bench.listed_passes) == (2, 1, 1)
+    out = capsys.readouterr().out
+    assert "logic: LISTED MISS slow crossing_0ppm: no lock (band 9); listed: stops short" in out
+    assert "logic: PASS typical start_twice: lock_us 34; listed miss now passes" in out
+    assert "logic: FAIL fast crossing_0ppm" in out
+
+
+# judges of the crossing and the modes
+
+def crossing_values(**changes):
+    values = {"lock_us": 34.2, "lock_error_ppm": 0.0, "cal_fail": 0, "lock_vctrl_v": 0.41, "loop_closed": 1,
+              "lock_held": 1}
+    values.update(changes)
+    return values
+
+
+def test_crossing_names():
+    print("-400, 0 and +100 ppm")
+    assert [logic.crossing_name(shift) for shift in (-400, 0, 100)] == ["crossing_m400ppm", "crossing_0ppm",
+                                                                         "crossing_p100ppm"]
+    assert all(logic.crossing_name(shift) in logic.CASES for shift in logic.CROSSING_SHIFTS_PPM)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"lock_vctrl_v": 0.964}, "outside 0.25 to 0.89 V"),
+    ({"lock_vctrl_v": 0.24}, "outside 0.25 to 0.89 V"),
+    ({"lock_us": 51.0}, "lock after 51.0 us"),
+    ({"lock_held": 0}, "lock lost"),
+    ({"lock_error_ppm": 180.0}, "ppm off"),
+])
+def test_crossing_lock_judged(changes, message):
+    print(f"a lock on the crossing with {changes}")
+    problems = logic.crossing_problems(crossing_values(**changes), 1.14)
+    assert problems == [] if message is None else len(problems) == 1 and message in problems[0]
+
+
+def test_crossing_failure_judged():
+    print("cal_fail with the loop open passes; closed, after a lock, or without cal_fail fails")
+    failed = {"cal_fail": 1, "loop_closed": 0, "lock_vctrl_v": 0.57, "lock_after_fail": 0}
+    assert logic.crossing_problems(failed, 1.14) == []
+    assert "loop closed" in logic.crossing_problems({**failed, "loop_closed": 1}, 1.14)[0]
+    assert "lock rose" in logic.crossing_problems({**failed, "lock_after_fail": 1}, 1.14)[0]
+    assert "then cal_fail" in logic.crossing_problems({**failed, "lock_us": 30.0}, 1.14)[0]
+    assert logic.crossing_problems({**failed, "cal_fail": 0}, 1.14) == ["no lock", "and no cal_fail"]
+
+
+def test_unreachable_band_is_three_steps_slower():
+    print("target at band 7: band 10 tops out at 4.906 GHz; with 600 MHz/V it reaches and is refused")
+    parameters = linear_set()
+    assert logic.unreachable_band(parameters) == 10
+    assert logic.frequency(parameters, 10, parameters["vctrl_max_v"]) < 4.95e9
+    with pytest.raises(ValueError, match="reaches"):
+        logic.unreachable_band(linear_set(gain=600e6))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"cal_fail": 0}, "cal_fail not set"),
+    ({"cal_fail_us": 12.5}, "12.5 us after the start"),
+    ({"busy": 1}, "busy still high"),
+    ({"lock_seen": 1}, "lock declared on band 10"),
+])
+def test_manual_timeout_judged(changes, message):
+    print(f"a manual start on band 10 with {changes}")
+    values = {"lock_seen": 0, "cal_fail": 1, "cal_fail_us": 9.07, "busy": 0, **changes}
+    problems = logic.manual_problems(values, 10)
+    assert problems == [] if message is None else len(problems) == 1 and message in problems[0]
+
+
+def test_manual_timeout_without_its_time_fails():
+    print("cal_fail set, but no cal_fail_us line")
+    assert logic.manual_problems({"lock_seen": 0, "cal_fail": 1, "busy": 0}, 10) == ["no cal_fail_us line"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"restarts": 1}, None),
+    ({"restarts": 3, "losses": 4}, "3 restarts after 4 losses"),
+    ({"restarts": 0}, "no restart"),
+    ({"cal_fail": 0}, "cal_fail not set"),
+    ({"calibrated_after_fail": 1}, "a calibration ran"),
+    ({"lock_after_fail": 1}, "lock declared"),
+    ({"loop_closed": 1}, "loop closed"),
+])
+def test_relock_limit_judged(changes, message):
+    print(f"losses with auto_relock and {changes}")
+    values = {"losses": 3, "restarts": 2, "cal_fail": 1, "lock_after_fail": 0, "busy_after_fail": 0,
+              "calibrated_after_fail": 0, "loop_closed": 0, **changes}
+    problems = logic.relock_limit_problems(values)
+    assert problems == [] if message is None else len(problems) == 1 and message in problems[0]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"lock_again": 1}, "declared again"),
+    ({"loss_of_lock_held": 0}, "loss_of_lock cleared"),
+    ({"busy_seen": 1}, "new sequence"),
+    ({"calibrated_again": 1}, "new sequence"),
+    ({"restart_lock_us": 51.0}, "51.0 us after the next start"),
+])
+def test_held_low_judged(changes, message):
+    print(f"a loss without auto_relock and {changes}")
+    values = {"lock_again": 0, "loss_of_lock_held": 1, "busy_seen": 0, "calibrated_again": 0,
+              "restart_lock_us": 34.5, **changes}
+    problems = logic.held_low_problems(values)
+    assert problems == [] if message is None else len(problems) == 1 and message in problems[0]
+    del values["restart_lock_us"]
+    assert "no lock after the next start" in logic.held_low_problems(values)
+
+
+@pytest.mark.parametrize("name", ["stopped_outputs_idle", "stopped_busy", "stopped_activity"])
+def test_enable_drop_judged(name):
+    print(f"{name} wrong after enable fell")
+    values = {"stopped_outputs_idle": 1, "stopped_busy": 0, "stopped_activity": 0}
+    assert logic.stopped_problems(values) == []
+    values[name] = 1 - values[name]
+    assert len(logic.stopped_problems(values)) == 1
+
+
+# reach of the bands either side of the target
+
+def test_reach_margins_known_answer():
+    print("target at band 7's mid: band 7 reaches 52.5 MHz down, band 8 2.5 MHz up, less 22 and 12 MHz")
+    margins = logic.reach_margins(linear_set())
+    assert sorted(margins) == [7, 8]
+    assert margins[7] == pytest.approx(30.5e6, abs=1)
+    assert margins[8] == pytest.approx(-9.5e6, abs=1)
+
+
+@pytest.mark.parametrize("best, outcome", [(6e6, "lock"), (4e6, "either"), (-4e6, "either"), (-6e6, "fail")])
+def test_reach_outcome_thresholds(best, outcome):
+    print(f"band 7's margin {best / 1e6:+.0f} MHz against one count of a 512-cycle window, 4.88 MHz")
+    parameters = linear_set(gain=(best + logic.DRIFT_ROOM_BELOW_HZ) / 0.35)
+    margins = logic.reach_margins(parameters)
+    assert margins[7] == pytest.approx(best, abs=1) and margins[8] < margins[7]
+    assert logic.reach_outcome(parameters)[0] == outcome
+
+
+def test_reach_outcome_at_the_slow_half_step():
+    print("half way between the slow set's bands 8 and 9, band 8 reaches with about 10 MHz beyond its room")
+    slow = logic.read_parameters((CASES / "model_params_slow.txt").read_text())
+    band = logic.nearest_bands(slow, logic.target(slow))[0]
+    parameters = logic.between_bands(slow, band, 0.5)
+    outcome, text = logic.reach_outcome(parameters)
+    assert outcome == "lock" and "band 8" in text and "band 9" in text
+    margins = logic.reach_margins(parameters)
+    assert margins[8] == pytest.approx(10.1e6, abs=0.5e6) and margins[9] < margins[8]
+
+
+@pytest.mark.parametrize("edge", ["falling", "rising"])
+def test_lockwin_edges_judged(edge):
+    print(f"lock held through hits on the {edge} edges")
+    values = {"lockwin_falling_lost": 1, "lockwin_rising_lost": 1}
+    assert logic.lockwin_problems(values) == []
+    values[f"lockwin_{edge}_lost"] = 0
+    problems = logic.lockwin_problems(values)
+    assert len(problems) == 1 and f"the {edge} edges" in problems[0]

@@ -156,6 +156,8 @@ def parameters():
         "pfd_overlap_s": 334e-12, "lockwin_s": 0.9e-9, "divider_delay_s": 176e-12,
         "refbuf_delay_s": 92e-12, "vco_start_s": 103e-9,
         "pump_offset_s": -5e-12, "pump_turn_on_s": 8e-12, "pump_turn_on_tau_s": 40e-12,
+        "temp_c": 27.0, "vco_far": {-40.0: {7: [(0.25, 4.95e9), (0.6, 5.0e9), (0.95, 5.1e9)]},
+                                    125.0: {7: [(0.25, 4.85e9), (0.6, 4.9e9), (0.95, 5.0e9)]}},
     }
 
 
@@ -183,6 +185,40 @@ def test_parameter_file_items():
     for name in ("tap_tau_s", "pfd_overlap_s", "lockwin_s", "divider_delay_s", "refbuf_delay_s", "vco_start_s",
                  "pump_offset_s", "pump_turn_on_s", "pump_turn_on_tau_s"):
         assert float(items[name][0][0]) == pytest.approx(parameters()[name])
+    assert float(items["temp_c"][0][0]) == 27.0
+    assert [row[:2] for row in items["vco_far"]] == [["-40", "7"]] * 3 + [["125", "7"]] * 3
+    assert float(items["vco_far"][4][3]) == pytest.approx(4.9e9)
+
+
+def test_parameter_file_carries_the_source_stamp():
+    text = model.format_parameters(parameters())
+    print("the second line stamps the blocks and benches the file came from")
+    assert text.splitlines()[0].startswith("# loop model parameters")
+    assert text.splitlines()[1] == model.provenance.stamp()
+
+
+def test_parameter_file_reads_back():
+    print("the sweep's reader takes the written file back, far tables included")
+    values = model.read_parameters(model.format_parameters(parameters()))
+    assert (values["vdd"], values["fref_hz"], values["temp_c"]) == (1.2, 156.25e6, 27.0)
+    assert values["vco"][7][0] == (0.25, 4.9e9) and len(values["vco"][3]) == 1
+    assert sorted(values["vco_far"]) == [-40.0, 125.0]
+    assert values["vco_far"][125.0][7] == [(0.25, 4.85e9), (0.6, 4.9e9), (0.95, 5.0e9)]
+
+
+@pytest.mark.parametrize("line", ["vco_far -40 7 0.25", "vco_far -40 x 0.25 5e9", "vco_far -40 7 0.25 5e9 1",
+                                  "temp_c", "temp_c warm", "vdd 1.2 1.3"])
+def test_parameter_reader_refuses_a_garbled_line(line):
+    text = model.format_parameters(parameters()) + line + "\n"
+    with pytest.raises(measure.MeasurementError):
+        model.read_parameters(text)
+
+
+def test_parameter_reader_needs_the_temperature():
+    text = "\n".join(line for line in model.format_parameters(parameters()).splitlines()
+                     if not line.startswith("temp_c"))
+    with pytest.raises(measure.MeasurementError):
+        model.read_parameters(text)
 
 
 @pytest.mark.parametrize("change", [
@@ -198,6 +234,10 @@ def test_parameter_file_items():
     lambda values: values.__setitem__("pump_turn_on_s", float("nan")),
     lambda values: values.__setitem__("pump_offset_s", 3e-9),
     lambda values: values.__setitem__("pump_turn_on_tau_s", 0.0),
+    lambda values: values.pop("temp_c"),
+    lambda values: values["vco_far"][-40.0].__setitem__(7, [(0.6, 5.0e9)]),
+    lambda values: values["vco_far"][-40.0].__setitem__(7, [(0.25, 4.9e9), (0.6, float("nan"))]),
+    lambda values: values["vco_far"].__setitem__(27.0, {7: [(0.25, 4.9e9), (0.6, 5e9)]}),
 ])
 def test_parameter_file_refuses_missing_or_bad_items(change):
     values = parameters()
@@ -405,12 +445,38 @@ def test_model_bench_prints_the_codes_with_the_model(constant, monkeypatch, tmp_
     monkeypatch.setattr(model, "run_model", lambda binary, path, name, *rest: (
         dict(cold) if name.startswith("cold") else {"relock_us": 2.0}, []))
     monkeypatch.setattr(model, "measured_figures", lambda values: {"tap_lo_v": values["tap_v"]["lo"]})
+    monkeypatch.setattr(model, "build_verilator", lambda folder: (tmp_path / "Vpll_model_tb", 30.0))
+    monkeypatch.setattr(model, "calibration_sweep", lambda binary, path, folder: (
+        {"sweep_failures": 2, "temperature_lock_losses": 3}, []))
+    parameters["far_cpu_s"] = 12.0
     measured, figures = model.model_bench(tmp_path, 1.2)
+    assert (figures["sweep_failures"], figures["temperature_lock_losses"]) == (2, 3)
+    assert measured["far_tables_cpu_s"] == 12.0
     assert (figures["trim_code_min"], figures["trim_code_max"]) == (5, 13)
     assert "trim_kv_min_mhz_per_v" not in figures
     assert measured["trim_kv_min_mhz_per_v"] == pytest.approx(128.495, rel=1e-5)
     assert measured["trim_kv_max_mhz_per_v"] == pytest.approx(179.893, rel=1e-5)
     assert "trim_code_max" not in measured
+
+
+def test_model_bench_runs_the_sweep_before_a_failed_start_fails_it(constant, monkeypatch, tmp_path):
+    parameters = trim_parameters({5: tap_curve(28), 6: tap_curve(20)})
+    parameters.update(bands=[5, 6], far_cpu_s=1.0)
+    failed = {name: 0.0 for name in model.COLD_FIGURES}
+    failed["cal_fail"] = 1
+    swept = []
+    monkeypatch.setattr(model, "build_model", lambda folder: tmp_path / "pll_model.vvp")
+    monkeypatch.setattr(model, "measure_blocks", lambda folder, vdd: parameters)
+    monkeypatch.setattr(model, "write_parameters", lambda folder, values: tmp_path / "model_params.txt")
+    monkeypatch.setattr(model, "run_model", lambda binary, path, name, *rest: (
+        dict(failed) if name.startswith("cold") else {"relock_us": 2.0}, []))
+    monkeypatch.setattr(model, "measured_figures", lambda values: {})
+    monkeypatch.setattr(model, "build_verilator", lambda folder: (tmp_path / "Vpll_model_tb", 30.0))
+    monkeypatch.setattr(model, "calibration_sweep", lambda binary, path, folder: (
+        swept.append(path) or ({"sweep_failures": 4}, [])))
+    with pytest.raises(measure.MeasurementError):
+        model.model_bench(tmp_path, 1.2)
+    assert swept == [tmp_path / "model_params.txt"]
 
 
 def test_lock_point_known_answer():
@@ -448,3 +514,138 @@ def test_missing_model_fails(tmp_path, monkeypatch):
     with pytest.raises(model.spice.SimulationError):
         model.build_model(tmp_path)
 
+
+
+# Calibration sweep
+def test_sweep_targets_known_answer():
+    targets = model.sweep_targets(32)
+    print("15 targets from 4.965 to 5.035 GHz at N = 32, the rate's own in the middle")
+    assert len(targets) == 15
+    assert targets[0] == pytest.approx(4.965e9, rel=1e-12)
+    assert targets[-1] == pytest.approx(5.035e9, rel=1e-12)
+    assert targets[7] == pytest.approx(5.0e9, rel=1e-12)
+    assert np.allclose(np.diff(targets), 5e6, rtol=1e-9)
+    assert model.sweep_targets(31)[0] == pytest.approx(31 * 156.25e6 * 0.993, rel=1e-12)
+
+
+@pytest.mark.parametrize("temperature, ends", [(27.0, [-40.0, 125.0]), (125.0, [-40.0]), (-40.0, [125.0])])
+def test_far_temperatures_follow_the_corner(temperature, ends):
+    assert model.far_temperatures(temperature) == ends
+
+
+@pytest.mark.parametrize("header", ["* no temperature\n", ".temp 27\n.temp 125\n", ".temp warm\n"])
+def test_corner_temperature_needs_one_temp_line(header):
+    with pytest.raises(measure.MeasurementError):
+        model.corner_temperature(header)
+
+
+def test_corner_temperature_read_and_range():
+    assert model.corner_temperature("* corner\n.temp -40\n.param vdd=1.26\n") == -40.0
+    with pytest.raises(measure.MeasurementError):
+        model.far_temperatures(150.0)
+
+
+@pytest.mark.parametrize("vctrl, needs, passed, slack", [
+    (0.24, {}, False, -0.01),
+    (0.30, {-40.0: 0.26}, True, 0.01),
+    (0.30, {-40.0: 0.24}, False, -0.01),
+    (0.30, {125.0: 0.34}, True, 0.05),
+    (0.90, {125.0: 0.94}, True, 0.01),
+    (0.90, {125.0: 0.96}, False, -0.01),
+    (0.90, {-40.0: 0.86}, True, 0.05),
+    (0.60, {-40.0: 0.26, 125.0: 0.96}, False, -0.01),
+    (0.60, {-40.0: 0.24, 125.0: 0.94}, False, -0.01),
+])
+def test_room_judgement_in_both_directions(vctrl, needs, passed, slack):
+    result = model.room_judgement(vctrl, needs, 1.2)
+    assert result[0] is passed
+    assert result[1] == pytest.approx(slack, abs=1e-9)
+
+
+def sweep_run(band=7, vctrl=0.45, locked=1, cal_fail=0, error=0.1):
+    return {"locked": locked, "band": band, "code": 6, "cal_fail": cal_fail, "lock_vctrl_v": vctrl,
+            "lock_us": 34.0, "lock_error_ppm": error, "assertions": 0}
+
+
+FAR = {-40.0: {7: [(0.25, 5.0e9), (0.95, 5.14e9)]}, 125.0: {7: [(0.25, 4.86e9), (0.95, 5.0e9)]}}
+
+
+def test_judge_target_known_answer():
+    print("5.02 GHz in band 7: -40 C needs 0.35 V, 125 C needs 1.05 V, past 0.95 V")
+    outcome = model.judge_target(sweep_run(vctrl=0.70), 5.02e9, FAR, 1.2)
+    assert outcome["needs"][-40.0] == pytest.approx(0.35)
+    assert outcome["needs"][125.0] == pytest.approx(1.05)
+    assert not outcome["passed"] and outcome["binding"] == 125.0
+    assert outcome["slack_v"] == pytest.approx(-0.10)
+    narrower = {-40.0: {7: [(0.25, 4.98e9), (0.95, 5.12e9)]}, 125.0: {7: [(0.25, 4.88e9), (0.95, 5.02e9)]}}
+    outcome = model.judge_target(sweep_run(vctrl=0.60), 5.0e9, narrower, 1.2)
+    assert outcome["needs"] == pytest.approx({-40.0: 0.35, 125.0: 0.85})
+    assert outcome["passed"] and outcome["slack_v"] == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("run", [sweep_run(locked=0), sweep_run(cal_fail=1), sweep_run(band=8),
+                                 sweep_run(error=250.0), sweep_run(vctrl=0.2)])
+def test_judge_target_failures(run):
+    outcome = model.judge_target(run, 4.95e9, FAR, 1.2)
+    assert not outcome["passed"] and outcome["reason"]
+
+
+def outcome(ratio, share, slack, passed=True, events=0, headroom=50.0):
+    return {"ratio": ratio, "share": share, "target_hz": ratio * 156.25e6 * (1 + share), "band": 7, "vctrl": 0.5,
+            "vdd": 1.2, "slack_v": slack, "needs": {-40.0: 0.3}, "binding": -40.0 if slack is not None else None,
+            "passed": passed, "lock_us": 34.0, "ramp_events": events, "ramp_headroom_mv": headroom}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_figures_pick_the_worst_in_either_order(order):
+    outcomes = [outcome(32, share, 0.1) for share in model.sweep_shares()]
+    outcomes += [outcome(31, share, 0.2) for share in model.sweep_shares()]
+    outcomes[3] = outcome(32, model.sweep_shares()[3], 0.02, events=2, headroom=-5.0)
+    outcomes[20] = outcome(31, model.sweep_shares()[5], None, passed=False, events=1, headroom=None)
+    figures = model.sweep_figures(outcomes[::order], (32, 31))
+    assert figures["sweep_failures"] == 1
+    assert (figures["sweep_failures_n32"], figures["sweep_failures_n31"]) == (0, 1)
+    assert figures["sweep_worst_ghz_n32"] == pytest.approx(32 * 0.15625 * 0.996)
+    assert figures["sweep_worst_slack_mv_n32"] == pytest.approx(20.0)
+    assert figures["sweep_worst_room_mv_n32"] == pytest.approx(250.0)
+    assert figures["sweep_worst_ghz_n31"] == pytest.approx(31 * 0.15625 * 0.998)
+    assert "sweep_worst_slack_mv_n31" not in figures
+    assert figures["temperature_lock_losses"] == 3
+    assert figures["temperature_headroom_mv"] == -5.0
+
+
+def test_sweep_figures_need_every_target():
+    outcomes = [outcome(32, share, 0.1) for share in model.sweep_shares()[1:]]
+    with pytest.raises(measure.MeasurementError):
+        model.sweep_figures(outcomes, (32,))
+
+
+def test_ramp_events_sum_and_missing_legs():
+    figures = {"ramp_losses_m40": 1, "ramp_outside_m40": 30, "ramp_headroom_mv_m40": -4.0,
+               "ramp_losses_p125": 0, "ramp_outside_p125": 0, "ramp_headroom_mv_p125": 12.0}
+    assert model.ramp_events(figures, [-40.0, 125.0]) == (31, -4.0)
+    assert model.ramp_events({"ramp_missing_p125": 1}, [125.0]) == (1, None)
+    assert model.ramp_events({"ramp_unlocked": 1}, [125.0]) == (1, None)
+    with pytest.raises(measure.MeasurementError):
+        model.ramp_events({"ramp_losses_m40": 0}, [-40.0])
+
+
+def test_reaches_needs_a_curve_that_spans_the_target():
+    curve = [(0.95, 5.03e9), (0.25, 4.93e9), (0.6, 4.99e9)]
+    assert model.reaches(curve, 5.0e9)
+    assert not model.reaches(curve, 5.031e9)
+    assert not model.reaches(curve, 4.92e9)
+    assert not model.reaches([(0.6, 5.0e9)], 5.0e9)
+
+
+def test_sweep_record_keeps_every_outcome():
+    outcomes = [dict(outcome(32, share, 0.0123), code=6, locked=True, cal_fail=False, reason="")
+                for share in model.sweep_shares()]
+    outcomes[0].update(passed=False, reason="no lock", slack_v=None, needs={})
+    data = {"figures": {"sweep_failures": 1}, "outcomes": outcomes}
+    result = model.sweep_record(data, "signoff sim", "model")
+    assert len(result["outcomes"]) == 15 and result["figures"] == {"sweep_failures": 1}
+    assert result["outcomes"][0]["slack_mv"] is None and result["outcomes"][0]["reason"] == "no lock"
+    assert result["outcomes"][14]["share_pct"] == 0.7
+    assert result["outcomes"][14]["needs_v"] == {"-40 C": 0.3}
+    assert result["outcomes"][14]["slack_mv"] == 12.3

@@ -162,36 +162,47 @@ def test_report_without_report_or_cpu_lines_fails(tmp_path):
         record.record_report(whole_run(tmp_path / "b", {("vco", "typical"): "fmin_ghz = 4.4\n"}))
 
 
+STAMP = "# sources " + "0123456789abcdef" * 4
+
+
 def test_model_parameters_become_the_logic_bench_set(tmp_path):
     folder = tmp_path / "spec" / "model" / "slow" / "model"
     folder.mkdir(parents=True)
-    (folder / "model_params.txt").write_text("# loop model parameters measured at this corner\nvdd 1.14\n")
+    (folder / "model_params.txt").write_text(f"# loop model parameters measured at this corner\n{STAMP}\nvdd 1.14\n")
     target = record.logic_parameters(tmp_path, "slow", "model_slow", cases=tmp_path)
     lines = target.read_text().splitlines()
     assert target.name == "model_params_slow.txt"
-    assert "model_slow" in lines[1] and lines[-1] == "vdd 1.14"
+    assert "model_slow" in lines[1] and lines[2:] == [STAMP, "vdd 1.14"]
 
 
 def test_model_parameters_for_the_bringup_name_it(tmp_path):
     folder = tmp_path / "spec" / "model" / "typical" / "model"
     folder.mkdir(parents=True)
-    (folder / "model_params.txt").write_text("# loop model parameters measured at this corner\nvdd 1.2\n")
+    (folder / "model_params.txt").write_text(f"{STAMP}\n# loop model parameters measured at this corner\nvdd 1.2\n")
     target = record.logic_parameters(tmp_path, "typical", "model_typical_bringup", tmp_path, "the bring-up")
     lines = target.read_text().splitlines()
     print("bring-up parameters:", lines[0])
     assert target == tmp_path / "model_params_typical.txt"
     assert lines[0].startswith("# Model parameters, typical corner, for the bring-up. Generated: benches/record.py")
-    assert "model_typical_bringup" in lines[1] and lines[2:] == ["vdd 1.2"]
+    assert "model_typical_bringup" in lines[1] and lines[2:] == [STAMP, "vdd 1.2"]
 
 
-@pytest.mark.parametrize("text", [None, "vdd 1.14\n"])
-def test_model_parameters_missing_or_foreign_fail(tmp_path, text):
+@pytest.mark.parametrize("text", [
+    None,
+    "vdd 1.14\n",
+    f"vdd 1.14\n# loop model parameters measured at this corner\n{STAMP}\n",
+    "# loop model parameters measured at this corner\nvdd 1.14\n",
+    f"# loop model parameters measured at this corner\n{STAMP}\n{STAMP}\nvdd 1.14\n",
+    f"# loop model parameters measured at this corner\n{STAMP[:-2]}\nvdd 1.14\n",
+])
+def test_model_parameters_missing_foreign_or_unstamped_fail(tmp_path, text):
     folder = tmp_path / "spec" / "model" / "slow" / "model"
     folder.mkdir(parents=True)
     if text is not None:
         (folder / "model_params.txt").write_text(text)
     with pytest.raises(SystemExit):
         record.logic_parameters(tmp_path, "slow", "model_slow", cases=tmp_path)
+    assert not (tmp_path / "model_params_slow.txt").exists()
 
 
 def test_sim_record_names_the_extracted_cells(tmp_path):
@@ -331,11 +342,25 @@ def test_bringup_record_keeps_figures_steps_and_verdict(tmp_path):
     assert data["source"] == "model, parameters from sw/model_params_typical.txt"
 
 
+FAILED_END = ("bringup:    17.518 us  FAIL lock from enable: cal_fail set after 17.23 us (STATUS 0x08)\n"
+              "bringup:    17.531 us  enable cleared, exit code 11 (cal_fail)\n")
+
+
 def test_bringup_record_of_a_failed_run_says_so(tmp_path):
     log = tmp_path / "bringup.log"
-    log.write_text(BRINGUP_LOG.split("lock_us")[0] + "bringup:    17.518 us  FAIL lock from enable: cal_fail set\n"
-                   "model_assertions = 0\ncpu_s = 0.014\nbringup: FAIL\n")
-    assert record.record_bringup(log, "9p6875")[1]["verdict"] == "FAIL"
+    log.write_text(BRINGUP_LOG.split("lock_us")[0] + FAILED_END
+                   + "model_assertions = 0\ncpu_s = 0.014\nbringup: FAIL\n")
+    data = record.record_bringup(log, "9p6875")[1]
+    print("failed bring-up:", data["verdict"], data.get("exit_code"), data.get("failure"))
+    assert data["verdict"] == "FAIL" and data["exit_code"] == 11 and data["failure"] == "cal_fail"
+    assert len(data["steps"]) == 3
+
+
+def test_bringup_record_of_a_pass_with_a_failed_end_fails(tmp_path):
+    log = tmp_path / "bringup.log"
+    log.write_text(BRINGUP_LOG.replace("model_assertions", FAILED_END + "model_assertions"))
+    with pytest.raises(SystemExit):
+        record.record_bringup(log, "10")
 
 
 @pytest.mark.parametrize("text", [

@@ -32,3 +32,26 @@ def test_mid_errors_name_both_neighbours():
     assert (errors["above_band"], errors["below_band"]) == (8, 9)
     assert errors["above_counts"] == pytest.approx(6.59, abs=0.05)
     assert errors["below_counts"] == pytest.approx(6.06, abs=0.05)
+
+
+def test_crossing_table_drops_the_sets_temperature_items(tmp_path):
+    print("a slow set with temp_c and vco_far lines gives a crossing table without them")
+    path = tmp_path / "model_params_slow.txt"
+    path.write_text(search_crossing.SCALARS_FROM.read_text().replace("temp_c", "# temp_c").replace("vco_far", "# vco")
+                    + "temp_c 125\nvco_far -40 9 0.5 5.0e9\n")
+    table = search_crossing.crossing_table(path)
+    assert "temp_c" not in table and table["vco_far"] == {}
+    assert "temp_c" not in logic.format_parameters(table, "crossing")
+    assert table["vdd"] == pytest.approx(1.14)
+
+
+def test_crossing_shifts_reach_400_ppm_both_ways():
+    print("shifts of 0, 100, 200 and 400 ppm either way, each with a bench case")
+    assert sorted(search_crossing.SHIFTS_PPM) == [-400, -200, -100, 0, 100, 200, 400]
+    assert all(logic.crossing_name(shift) in logic.CASES for shift in search_crossing.SHIFTS_PPM)
+
+
+def test_missing_scalars_fail(tmp_path):
+    print("a crossing table from a missing set")
+    with pytest.raises(OSError):
+        search_crossing.crossing_table(tmp_path / "model_params_slow.txt")

@@ -301,3 +301,24 @@ def test_settle_points_span_the_range():
     points = vco.settle_points(1.14)
     assert points[0] == (15, 0.25) and points[-1] == (0, pytest.approx(0.89))
     assert (8, 0.57) in points
+
+
+# Runs at another temperature
+def test_deck_takes_another_header(tmp_path, monkeypatch):
+    corner, far, netlist = (tmp_path / name for name in ("corner.spice", "far.spice", "cells.spice"))
+    corner.write_text(".temp 27\n")
+    far.write_text(".temp -40\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(corner))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    loads = {"vdd": VDD, "ibias_vco_v": 0.6, "ibias_vco_a": 20e-6, "ibias_buf_v": 0.6, "ibias_buf_a": 20e-6,
+             "pump_tap_f": 200e-15}
+    print("a far-temperature deck includes its own header and the same cells")
+    text = vco.deck(6, [0.6], "far", loads, header=far)
+    assert f".include {far}\n.include {netlist}\n" in text
+    assert str(corner) not in text
+    assert f".include {corner}\n" in vco.deck(6, [0.6], "curve", loads)
+    assert f".include {far}\n" in vco.loads_deck(0.6, header=far)
+    with pytest.raises(spice.SimulationError):
+        vco.deck(6, [0.6], "far", loads, header=tmp_path / "missing.spice")
+

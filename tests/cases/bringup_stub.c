@@ -51,6 +51,8 @@ static unsigned status(void)
         return LAOCLOCKGEN_STATUS_LOCK | done;
     if (is("cal_fail"))
         return since < 17.0 ? LAOCLOCKGEN_STATUS_BUSY : LAOCLOCKGEN_STATUS_CAL_FAIL;
+    if (is("retry_fail"))
+        return since < 86.0 ? LAOCLOCKGEN_STATUS_BUSY : LAOCLOCKGEN_STATUS_CAL_FAIL;
     if (is("never"))
         return LAOCLOCKGEN_STATUS_BUSY;
     if (calibrating && since >= 32.0 && !calibrated[active]) {
@@ -61,6 +63,8 @@ static unsigned status(void)
     if (since < lock_time())
         return done | LAOCLOCKGEN_STATUS_BUSY;
     if (is("lost") && since > lock_time() + 5.0)
+        return done | LAOCLOCKGEN_STATUS_LOSS_OF_LOCK;
+    if (is("late_loss") && since > lock_time() + 60.0)
         return done | LAOCLOCKGEN_STATUS_LOSS_OF_LOCK;
     return done | LAOCLOCKGEN_STATUS_LOCK;
 }

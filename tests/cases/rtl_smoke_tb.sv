@@ -27,6 +27,7 @@ module rtl_smoke_tb;
   real        offset_mhz = 0.0;
   real        vctrl = 0.6;
   logic       stuck_lockwin = 1'b0;
+  logic       odd_lockwin = 1'b0;
   logic       tap_used = 1'b0;
   logic       n8_seen = 1'b0;
   int         failures = 0;
@@ -83,8 +84,11 @@ module rtl_smoke_tb;
       end
     end
 
+  // A hit on the reference cycle that ends at the falling edge of clk_logic alone
+  always @(clk_logic)
+    lockwin <= #500 loopen && (stuck_lockwin || (odd_lockwin && clk_logic));
+
   always @(posedge clk_logic) begin
-    lockwin <= loopen && stuck_lockwin;
     if (tap1 || tap0)
       tap_used <= 1'b1;
     if ({tap1, tap0} == 2'd3 && {p3, p2, p1, p0, s1, s0} == {4'd2, 2'd0})
@@ -133,6 +137,7 @@ module rtl_smoke_tb;
     rst_n = 1'b0;
     offset_mhz = offset;
     stuck_lockwin = 1'b0;
+    odd_lockwin = 1'b0;
     #50000;
     @(negedge clk_logic);
     rst_n = 1'b1;
@@ -145,6 +150,17 @@ module rtl_smoke_tb;
     return value < 0 ? 0 : value > 15 ? 15 : value;
   endfunction
 
+  // Lock-window hits for 1 us
+  task automatic hits(input logic odd);
+    if (odd)
+      odd_lockwin = 1'b1;
+    else
+      stuck_lockwin = 1'b1;
+    #1000000;
+    odd_lockwin = 1'b0;
+    stuck_lockwin = 1'b0;
+  endtask
+
   initial begin
     real        took_us;
     logic [7:0] status;
@@ -156,6 +172,7 @@ module rtl_smoke_tb;
 
     // Cold start at N = 32
     restart(0.0);
+    check({b3, b2, b1, b0} == 4'd8, "band 8 after reset");
     $display("smoke: cold start at N = 32, target 5000 MHz between bands 6 and 7");
     write_reg(4'd1, 8'h00);
     write_reg(4'd0, 8'h03);
@@ -176,7 +193,7 @@ module rtl_smoke_tb;
     read_reg(4'd2, status);
     check(status[0] && !status[4], "still locked and no longer busy after two windows");
     check(n8_seen, "trim counted at N = 8");
-    check(band == 8'd7, "nearer band 7 kept by the neighbour compare");
+    check(band == 8'd7, "band 7, whose reach leaves more room, kept by the neighbour compare");
     check(difference >= 28 && difference <= 31, "trim count difference 28 to 31");
     check(pump == trim_code(difference, 32, 1024), "pump code from the trim formula");
     check(loopen && !tap1 && !tap0 && {p3, p2, p1, p0, s1, s0} == {4'd8, 2'd0}, "loop closed at N = 32, tap off");
@@ -265,6 +282,52 @@ module rtl_smoke_tb;
     $display("smoke: status 0x%02h after %0.2f us", status, took_us);
     check(status[3] && !status[0], "cal_fail after the retry");
     check(took_us > 75.0, "two attempts with 8 us timeouts");
+
+    // Hits on every other reference cycle, without auto_relock
+    restart(0.0);
+    $display("smoke: lock-window hits on the reference cycles that end at falling clock edges");
+    write_reg(4'd0, 8'h03);
+    wait_status(8'h09, 100.0, took_us);
+    repeat (400) @(posedge clk_logic);
+    hits(1'b1);
+    read_reg(4'd2, status);
+    check(status[1] && !status[0], "loss of lock seen on the falling-edge reference cycles");
+    #20000000;
+    read_reg(4'd2, status);
+    $display("smoke: status 0x%02h 20 us after the hits", status);
+    check(status[1] && !status[0] && !status[4] && !status[3], "lock stays low without auto_relock, not busy");
+
+    // auto_relock restarts twice, then gives up
+    restart(0.0);
+    $display("smoke: three losses with auto_relock");
+    write_reg(4'd0, 8'h07);
+    for (int loss = 1; loss <= 3; loss++) begin
+      wait_status(8'h09, 100.0, took_us);
+      read_reg(4'd2, status);
+      check(status[0] && !status[3], $sformatf("locked before loss %0d", loss));
+      repeat (400) @(posedge clk_logic);
+      hits(1'b0);
+    end
+    wait_status(8'h08, 10.0, took_us);
+    read_reg(4'd2, status);
+    $display("smoke: status 0x%02h after the third loss", status);
+    check(status[3] && !status[0] && !status[4] && !loopen, "cal_fail after the third loss, loop open");
+
+    // Manual start that never locks
+    restart(0.0);
+    stuck_lockwin = 1'b1;
+    $display("smoke: manual start with lockwin held high");
+    write_reg(4'd3, 8'h07);
+    write_reg(4'd4, 8'h06);
+    write_reg(4'd0, 8'h0b);
+    #5000000;
+    read_reg(4'd2, status);
+    check(status[4] && !status[3], "busy and no cal_fail 5 us after a manual start");
+    wait_status(8'h08, 20.0, took_us);
+    read_reg(4'd2, status);
+    $display("smoke: status 0x%02h after %0.2f us more", status, took_us);
+    check(status[3] && !status[4] && !status[0], "cal_fail after the lock timeout in manual mode");
+    check(took_us > 3.0 && took_us < 6.0, "timeout 8 us after the loop closed");
 
     $display("smoke_failures = %0d", failures);
     $finish;

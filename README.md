@@ -45,6 +45,8 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 | Reference spur, 10 mismatch samples, pump untrimmed | at most -40 dBc | -55.3 dBc worst, -60.7 dBc mean | slow | schematic | signoff_ci10 |
 | Lock from enable, calibration included | at most 50 us | 34.9 / 34.3 / 34.9 us | typical / slow / fast | model | signoff_ci10 |
 | Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.4 / 41.8 us | typical / slow / fast | model | signoff_ci10 |
+| Calibration sweep: targets over +-0.7 % of each rate in 15 steps that fail or lock without the drift's room | 0 | 0 at N = 32 and 31 | every corner | model | model_typical, model_slow, model_fast |
+| Hold over temperature: lock losses and cycles with vctrl outside 0.25 V to vdd - 0.25 V over -40 to 125 C after calibration | 0 | 0, smallest vctrl headroom 128.6 / 19.1 / 108.1 mV | typical / slow / fast | model | model_typical, model_slow, model_fast |
 | Total power in lock | at most 36 mW | 13.6 mW of transistors and 4.0 mW of logic | typical | schematic, routed logic | signoff_ci10 |
 | Model against the settling run, largest difference | at most 20 % of the step | 11.3 / 14.7 / 4.8 % | typical / slow / fast | model and schematic | signoff_ci10 |
 | Settling run, wander over the last 20 cycles | at most 5 ps | 3.31 / 1.65 / 1.49 ps | typical / slow / fast | schematic | signoff_ci10 |
@@ -59,7 +61,7 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 
 The clean-clone run of `.ci/run` in record signoff_ci10 (commit 51de6e7) ended SIGNOFF PASS on both configurations. `signoff run --release` on both configurations, in the same clone after it, ended SIGNOFF PASS too (records signoff_release, signoff_release_prescaler). Every row of the specification and every project row was met there, and the four planted faults were caught: a charge pump leg drawn with three fingers where four were asked (pump mismatch 5.9 %), the loop filter's zero resistor at half its length (bandwidth 1.23 MHz), a band search keeping the farther neighbour (23 failed checks of the logic bench) and the prescaler's two wells drawn as one n-well (LVS). The logic's power is the flow's report at typical with its default switching activity, and the bring-up's lock times are in `doc/bringup.md`.
 
-The random jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench combines the VCO's impulse sensitivity from charge kicks with .noise at its bias points and of the pump at lock, shaped by the trimmed loop (`doc/noise.md`). The reference spur holds the detector, pump, bias and filter on transistors with each sample's mismatch at the lock point and at the whole loop's static phase error (`doc/spur.md`). Rows that stay unmet, and the plan's budgets that the design misses, stand in `signoff/pending` with their best figures. `doc/verification.md` describes the clean-clone runs, the whole transistor loop, the trim and the prescaler before and after layout.
+The random jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench combines the VCO's impulse sensitivity from charge kicks with .noise at its bias points and of the pump at lock, shaped by the trimmed loop (`doc/noise.md`). The reference spur holds the detector, pump, bias and filter on transistors with each sample's mismatch at the lock point and at the whole loop's static phase error (`doc/spur.md`). Rows that stay unmet, and the plan's budgets that the design misses, stand in `signoff/pending` with their best figures. Inside the operating range but off the corners, the calibration sweep ends 7 of its 30 targets at ss, -40 C, 1.14 V and 2 at ss, -40 C, 1.26 V in cal_fail with the loop open (records sweep_ss_cold_low, sweep_ss_cold_high), and the model bench does not run at ff, -40 C, 1.26 V with high passives (record model_ff_wcs); both stand there too. `doc/verification.md` describes the clean-clone runs, the whole transistor loop, the trim and the prescaler before and after layout.
 
 ## Ports
 
@@ -76,7 +78,7 @@ The random jitter is an estimate: ngspice has no periodic noise analysis and its
 
 ## Registers
 
-The register port is sampled on the rising edge of clk_logic, which leaves the IP as a port, and every register resets to 0.
+The register port is sampled on the rising edge of clk_logic, which leaves the IP as a port, and every register resets to 0. BAND and PUMP read back the codes in use: those found by calibration or stored for the rate, and the written values while a manual start holds the loop. The band pins reset to band 8, the middle of the range, so BAND reads 8 after reset.
 
 | Address | Register | Bits |
 |---|---|---|
@@ -97,12 +99,17 @@ Set enable and write start. The logic then runs the steps below, and lock rises 
 | Bias and VCO start | en | 1.0 us |
 | vctrl to the mid tap, divider at N = 8 | tap = mid, loopen low | 2.4 us |
 | Band search, one compare per bit | b3 to b0, counts of divhalf in 256-cycle windows | 4 windows |
-| Neighbour compare | the nearer of two bands in 512-cycle windows | 2 windows |
+| Reach compare | the slower neighbour at the hi tap, then the faster at the lo tap, 0.8 us and a 512-cycle window each | 2 windows |
 | Trim | tap = lo, then hi, 0.8 us each and a 1024-cycle window at each; code = clip(round(K / dcount) - 12, 0, 15) | about 15 us |
+| Reach check | the kept band's reach from the trim's counts | |
 | Close the loop | N of the rate, tap off, loopen high | |
-| Lock wait | 256 quiet reference cycles, 8 us timeout with one retry | about 2 us |
+| Lock wait | 256 quiet reference cycles, 8 us timeout with one retry (manual mode: cal_fail at the timeout) | about 2 us |
 
-The whole sequence takes 34 to 35 us at every corner in the model. K is 491 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.01 MHz at typical from the measured pump under pulses, filter and Kv. The typical lock point trims to code 6, so Kv can move 30 % either way before the code clips. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in 1.7 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, about 41.3 to 41.9 us. cal_fail is set when an end band leaves the target more than half a measured step away, when the trim code clips, or when the second attempt does not lock. With auto_relock set, a loss of lock (four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128) restarts the sequence.
+The neighbour compare judges reach, not distance at mid, because a band's tuning curve can end short of the target. The search ends on band B, the slowest band whose count at mid is at or above the target, and both B and B + 1 were counted at mid on the way. B + 1 is then counted at the hi tap and B at the lo tap. The reach of each band past its tap is taken as a share of its count difference from mid to that tap (10/32 above the hi tap and 24/32 below the lo tap, from the tuning curves of records model_typical, model_slow, model_fast and model_ss_cold_low_extracted), and its margin is that reach past the target less a room for the temperature drift (12 MHz above the lock point and 22 MHz below it, from the VCO's tables at the far temperatures). The faster band B is kept only where its margin is at least twice the slower one's, because its count error is twice as large. After the trim the kept band's reach is checked again on the trim's own counts.
+
+The whole sequence takes 35.3, 35.4 and 36.0 us at typical, slow and fast in the model, the later of N = 32 and 31 (records model_typical, model_slow, model_fast). K is 491 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.01 MHz at typical from the measured pump under pulses, filter and Kv. The typical lock point trims to code 6, so Kv can move 30 % either way before the code clips. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in about 2 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, 43.0, 42.8 and 42.9 us in the same records.
+
+cal_fail is set, with the loop open and vctrl held at the mid tap, when neither neighbour reaches the target with the drift's room (at the compare, or at the reach check after the trim), when the trim code clips, when the second attempt does not lock, when a manual start does not lock within 8 us, and at the third loss with auto_relock set. A loss of lock is four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128. With auto_relock set, a loss restarts the sequence, at most twice. Without it, lock stays low and loss_of_lock stays set until the next start.
 
 ## Prescaler layout
 
@@ -140,11 +147,12 @@ The main job runs the whole loop on transistors. It holds vctrl open-loop until 
 make loop CORNER=typical
 ```
 
-A run takes 36 to 42 CPU-minutes (records loop_typical, loop_slow, loop_fast), so start it in the background.
+A run takes 36 to 42 CPU-minutes (records loop_typical, loop_slow, loop_fast), so start it in the background. `JOBS=N` on the command line of any target that runs `signoff sim` sets its cores; without it the tool takes its own default.
 
 | Target | What it does |
 |---|---|
 | `make bringup RATE=9p6875`, `make bringup RATE=10` | The C bring-up code against the model under Verilator: start, calibration, lock, and changes of N (`doc/bringup.md`) |
+| `make bringup-fail` | The bring-up code on a VCO table that no band can bring to the target; passes only on the cal_fail exit code |
 | `make budget CORNER=typical` | The noise bench at one corner and the jitter of each source, the total and the margin to 1.5 ps |
 | `make datasheet` | `doc/datasheet.md` from the last whole `signoff run`, or from the newest sign-off records under `runs/` |
 | `make flow` | The logic through the stock OpenROAD flow, with its violations, slack and power |

@@ -26,6 +26,8 @@ Each entry is a version that did not work, what caused it and what fixed it.
 
 **The low end missed with slow transistors and low passives** (4.81 GHz against 4.728 GHz). The ss varactor lifts the whole range. Fix: the bank unit from 49 fF to 56 fF and the coil recentred at 0.978 nH. A 53 um varactor and AC-coupled varactor gates were tried first and both cut the cover, and the gate-bias node of the AC-coupled version also settled slowly.
 
+**"Timestep too small" at the start of a far-temperature table (not fixed).** The model bench at ff, -40 C, 1.26 V with high passives stopped in its VCO table at 125 C with vdd held: band 3 at vctrl = 0.25 V stopped at 37.5 fs, the transient's first step, on the supply source's current, while the other six points of the band ran (record model_ff_wcs). Every stop was at the first transient of a band's deck: a copy that ran vctrl = 0.6 V first stopped there instead. Tried, in runs not recorded: a kick starting 10 ps after time 0, and 1 Tohm from every node to ground (rshunt), each of which moved the stop to another band at the same crossing (band 1, band 2); a transient step of 1 ps, which sets a first step of 10 fs and ran through at that crossing, but stopped band 0 of the fast corner's table at 125 C in the same way; and a retry of a stopped band with the smaller step, which signoff voids, since the bench's output then reports an ngspice error. In copies of a stopped point, a smaller tolerance, more iterations, gear integration, an op before the transient, gmin, noopiter and a series resistance or a capacitor on the supply stopped too (the last moved the trouble to the varactor's gate node), while other transient steps ran through. On band 3 the frequencies of both steps agreed within 0.13 ppm at all seven points. Not fixed: the bench keeps its step of 3.75 ps, with which the three corners and the other four crossings run, and the crossing stays under crossings_model in signoff/pending. The next step is a deck that settles the varactors' internal gate nodes before the kick.
+
 ## Bias and charge pump
 
 **Amplifier output range.** A five-transistor amplifier with an NMOS pair cannot pull its output below vctrl - Vgs near the top of vctrl, and the PMOS-pair version cannot rise above vctrl + Vsg near the bottom. The pump's replica loops lost regulation at 0.25 V or 0.95 V, and level shifters only narrowed the gap. Fix: a symmetrical rail-to-rail amplifier with a current-mirror output.
@@ -161,7 +163,13 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **Lock rose again one cycle after a loss seen only in the count.** When a 256-cycle window of divhalf read more than one count away from 128 while lockwin stayed low, the sequencer went back to waiting for lock, but the lock detector cleared its quiet flag only on the next cycle. The sequencer read the old flag in that cycle and declared lock 12.8 ns after it fell, with no new quiet time. A loss from lockwin hits never showed it, because each hit had already cleared the flag. It was found by the logic bench's count_loss case, which holds the pump and lockwin low and moves the VCO by 1.7 counts a window. Fix: the sequencer takes the quiet flag only once detect_clear has fallen, and the case requires lock to stay low for 64 logic cycles after such a loss.
 
-**The band search ends on a band that cannot reach 5 GHz at ss, -40 C, 1.14 V.** At mid, band 8 sits 6.6 counts above the target and band 9 6.0 counts below it in a 512-cycle window, so the neighbour compare keeps band 9. Its curve rises only 28.6 MHz above mid, under half a step, and stops 1.1 MHz short of 5.000 GHz, while band 8 reaches the target at 0.40 V, inside the trim taps. The tuning curves are concave (Kv falls towards the top of the range), and the compare at mid cannot see how far a band reaches. On that VCO table, with the slow set's pump, filter and detector, the logic in the model failed its calibration, locked only after a retry at 74 us, or declared lock with vctrl past the range, as the table moved by 100 to 400 ppm (record search_ss_cold_low). Tried in copies of the logic, not kept: a compare that counts the distance of the band below the target 1.25 or 1.5 times. The first still ended on band 9 at the end of its range with the table 400 ppm higher. The second moved the fast corner's N = 32 lock point to the other side of mid and further from it, and put the trim_rounding case's lock point outside the taps. Not fixed: the search needs to know whether the band below the target reaches it, for example from its count at the hi tap before the band is taken, or a VCO whose bands reach half a step either side of mid at this crossing.
+**The band search ends on a band that cannot reach 5 GHz at ss, -40 C, 1.14 V.** At mid, band 8 sits 6.6 counts above the target and band 9 6.0 counts below it in a 512-cycle window, so the neighbour compare keeps band 9. Its curve rises only 28.6 MHz above mid, under half a step, and stops 1.1 MHz short of 5.000 GHz, while band 8 reaches the target at 0.40 V, inside the trim taps. The tuning curves are concave (Kv falls towards the top of the range), and the compare at mid cannot see how far a band reaches. On that VCO table, with the slow set's pump, filter and detector, the logic in the model failed its calibration, locked only after a retry at 74 us, or declared lock with vctrl past the range, as the table moved by 100 to 400 ppm (record search_ss_cold_low). Tried in copies of the logic, not kept: a compare that counts the distance of the band below the target 1.25 or 1.5 times. The first still ended on band 9 at the end of its range with the table 400 ppm higher. The second moved the fast corner's N = 32 lock point to the other side of mid and further from it, and put the trim_rounding case's lock point outside the taps. Fix: the neighbour compare judges reach, with the slower band counted at the hi tap and the faster at the lo tap, and the reach is checked again on the trim's counts (the next two entries). On the same table at 0 and +-100, 200 and 400 ppm the logic now locks with vctrl inside 0.25 V to vdd - 0.25 V or ends in cal_fail with the loop open (record search_ss_cold_low_reach), and the model bench at that crossing locks on band 8 (record model_ss_cold_low).
+
+**The reach compare failed good parts with the plan's drift rooms.** The first version of the reach compare kept 33 MHz of room below the lock point and 12 MHz above it at every corner. The typical set's own N = 31 target then ended in cal_fail, as did four sweep targets at slow and the stale relocks at slow and fast, although the logic without the reach compare locked each of them with 60 to 206 mV of vctrl to spare after the temperature move. The VCO's tables at the far temperatures ask at most 21 MHz of room below the lock point (slow to -40 C, fast to 125 C) and 11 MHz above it (typical to -40 C), and never both at one corner. Fix: rooms of 22 MHz below and 12 MHz above.
+
+**A reach share taken from the flattest curve refused a part with room.** With the reach above the hi tap at 7/32 of the count difference from mid to the hi tap, the least share on the cold crossing's curves, the check after the trim refused band 11 for N = 31 at +0.2 % of the slow corner's sweep, where that band held the target at 0.698 V with 19.3 MHz of reach above it against the 12 MHz room (record sweep_slow_share7). Fix: 10/32, inside the 0.23 to 0.57 that the recorded curves give, with which the sweep at typical, slow and fast has no failure (records sweep_typical_share10, sweep_slow_share10, sweep_fast_share10). At ss, -40 C, 1.14 V seven of the 30 sweep targets still end in cal_fail with the loop open, against nine with 7/32 (records sweep_ss_cold_low_share10, sweep_ss_cold_low_share7).
+
+**A trim count one low clipped the code at the slow corner.** The logic bench's lowest_band_count_low case sets band 15's gain so that its trim count is one below the lowest expected. On a slow set made during this work from an earlier model run (not kept), it read 17 where the table gave 17.4, K / 17 asked code 17, and the trim clipped at 15 and set cal_fail, so the case was listed as a miss. On the sets made from the recorded model runs (records model_typical, model_slow, model_fast) it reads 18 at slow and the code lands on 15, the top of its range, so the case passes with no code to spare, and it is off the list again. Not fixed: the code range, or K, needs a count or two of room at the lowest band at slow.
 
 ## Random-jitter estimate
 
