@@ -160,10 +160,14 @@ budget: prescaler-gds
 	signoff sim $(CONFIG) noise --corner $(CORNER) --out build/budget $(SIM_JOBS)
 	$(PYTHON) benches/budget.py build/budget $(CORNER)
 
-# Phase noise by source from the last make budget, titled with the record that holds that run
+# Phase noise by source from the last make budget, titled with the record that holds that run;
+# where no budget run is there (a fresh clone), make budget runs first
 NOISE_RECORD ?= noise_typical
+NOISE_JSON = build/budget/spec/noise/$(CORNER)/noise/noise.json
+
+$(NOISE_JSON):
+	$(MAKE) budget CORNER=$(CORNER)
 
 .PHONY: noise-plot
-noise-plot:
-	$(PYTHON) benches/plot_noise.py build/budget/spec/noise/$(CORNER)/noise/noise.json doc/phase_noise.png \
-	    --run $(NOISE_RECORD)
+noise-plot: $(NOISE_JSON)
+	$(PYTHON) benches/plot_noise.py $(NOISE_JSON) doc/phase_noise.png --run $(NOISE_RECORD)

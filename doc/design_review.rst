@@ -354,7 +354,9 @@ the integration views are built.
        hi tap, and the band with the larger reach past the target is kept.
        The reach test is repeated with the trim's tap counts.
      - Logic bench cases on that crossing's VCO table at 0, +-100, 200 and
-       400 ppm, and the model bench at the crossing.
+       400 ppm (locks on band 8 from -400 to +200 ppm, a clean cal_fail at
+       +400 ppm, record search_ss_cold_low_reach), and the model bench at
+       the crossing, which locks on band 8 (record model_ss_cold_low).
    * - 32
      - A loop pinned beyond its band is declared locked again and again, and
        manual mode and auto_relock never time out.
@@ -490,14 +492,19 @@ the integration views are built.
      - The reach is estimated beyond the taps from the counts at mid and at
        the tap, and cal_fail is set only where no band reaches the target
        with the drift's room.
-     - Locked row calibration_sweep.
+     - Locked row calibration_sweep, 0 at every corner (record
+       signoff_ci11); at ss, -40 C the sweep ends 7 and 2 targets in
+       cal_fail, listed in ``signoff/pending``
+       (calibration_sweep_cold_crossings).
    * - 52
      - The rates' own targets lock near mid at slow while parts with bands a
        little higher lose lock on a move to -40 C.
      - serious
      - A calibration sweep of the reference over +-0.7 % in 15 steps, with a
        temperature ramp at every target.
-     - Locked rows calibration_sweep and hold_over_temperature.
+     - Locked rows calibration_sweep and hold_over_temperature, 0 at every
+       corner, with 19.1 mV of vctrl headroom at slow at the least (record
+       signoff_ci11).
    * - 53
      - The phase-noise row was budgeted against Leeson, not against the
        bench's own tank.

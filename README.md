@@ -8,7 +8,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `
 
 ```
              +--------+ ref  +-----+ up,dn  +------------+  vctrl  +-----+  tank  +------+
-ref_in ----->| refbuf |----->| pfd |------->| chargepump |----+--->| vco |<======>| coil |
+ref_in ----->| refbuf |----->| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 54 to 56 s |
              +--------+      +-----+        +------------+    |    +-----+        +------+
                  |              ^  | lockwin      ^ c0..c3 +------------+ |
             clk_logic           |  |              |        | loopfilter | +---> outbuf ---> clk_p, clk_n
@@ -33,33 +33,38 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 
 | Row of the specification | Limit | Figure | Corner | Source | Record |
 |---|---|---|---|---|---|
-| Lowest VCO frequency | at most 4.80 GHz | 4.482 GHz (worst 4.567 GHz at slow) | typical | schematic | signoff_ci10 |
-| Highest VCO frequency | at least 5.04 GHz | 5.411 GHz (worst 5.129 GHz at fast) | typical | schematic | signoff_ci10 |
-| Band overlap, smallest transition | at least 30 % | 80.1 % (worst 45.7 % at slow) | typical | schematic | signoff_ci10 |
-| Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0 | every corner | extracted prescaler | signoff_ci10, signoff_ci10_prescaler |
-| Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | signoff_ci10 |
-| Greatest well forward bias | at most 400 mV | 326 mV | fast | extracted prescaler | signoff_ci10 |
-| Loop bandwidth after trim, worst of N = 32 and 31 | 1.5 to 2.5 MHz | 2.23 / 2.13 / 2.30 MHz | typical / slow / fast | model | signoff_ci10 |
-| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.1 / 59.6 / 58.5 deg | typical / slow / fast | model | signoff_ci10 |
-| Random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.951 ps (pump 0.684, VCO 0.658, filter 0.063, reference and divider 0.012 each) | typical | estimate | signoff_ci10 |
-| Reference spur, 10 mismatch samples, pump untrimmed | at most -40 dBc | -55.3 dBc worst, -60.7 dBc mean | slow | schematic | signoff_ci10 |
-| Lock from enable, calibration included | at most 50 us | 34.9 / 34.3 / 34.9 us | typical / slow / fast | model | signoff_ci10 |
-| Relock after a change of N, worst with stale codes | at most 50 us | 41.9 / 41.4 / 41.8 us | typical / slow / fast | model | signoff_ci10 |
-| Calibration sweep: targets over +-0.7 % of each rate in 15 steps that fail or lock without the drift's room | 0 | 0 at N = 32 and 31 | every corner | model | model_typical, model_slow, model_fast |
-| Hold over temperature: lock losses and cycles with vctrl outside 0.25 V to vdd - 0.25 V over -40 to 125 C after calibration | 0 | 0, smallest vctrl headroom 128.6 / 19.1 / 108.1 mV | typical / slow / fast | model | model_typical, model_slow, model_fast |
-| Total power in lock | at most 36 mW | 13.6 mW of transistors and 4.0 mW of logic | typical | schematic, routed logic | signoff_ci10 |
-| Model against the settling run, largest difference | at most 20 % of the step | 11.3 / 14.7 / 4.8 % | typical / slow / fast | model and schematic | signoff_ci10 |
-| Settling run, wander over the last 20 cycles | at most 5 ps | 3.31 / 1.65 / 1.49 ps | typical / slow / fast | schematic | signoff_ci10 |
-| Settling run, VCO frequency error | at most 100 ppm | 28.2 / 13.5 / 12.5 ppm | typical / slow / fast | schematic | signoff_ci10 |
-| Cycles run, periods that miss N = 32, and runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci10 |
-| Logic bench failures, and outputs unknown after reset | 0 | 0 | one run, every corner's parameters | model | signoff_ci10 |
-| Logic routing and antenna violations | 0 | 0 | slow and fast in one run | routed logic | signoff_ci10 |
-| Logic setup slack, 5 % derate | at least 0 | 0.376 ns (1.879 ns at fast) | slow | routed logic | signoff_ci10 |
-| Logic hold slack, 5 % derate | at least 0 | 0.091 ns (0.301 ns at slow) | fast | routed logic | signoff_ci10 |
-| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 2.13 to 2.30 MHz | every corner | model | signoff_ci10 |
-| Stretch: jitter | at most 1.2 ps | 0.951 ps | typical | estimate | signoff_ci10 |
+| Lowest VCO frequency | at most 4.80 GHz | 4.482 GHz (worst 4.567 GHz at slow) | typical | schematic | signoff_ci11 |
+| Highest VCO frequency | at least 5.04 GHz | 5.411 GHz (worst 5.129 GHz at fast) | typical | schematic | signoff_ci11 |
+| Highest VCO frequency for the third rate (added after the first release) | at least 5.20 GHz | unmet: 5.129 GHz at fast (5.411 at typical, 5.660 at slow) | fast | schematic | signoff_ci11 |
+| Band overlap, smallest transition | at least 30 % | 80.1 % (worst 45.7 % at slow) | typical | schematic | signoff_ci11 |
+| VCO pushing (added after the first release) | at most 150 MHz/V | not built: the vco bench prints no figure yet | every corner | schematic | signoff_ci11 |
+| VCO phase noise at 1 MHz (added after the first release) | at most -110 dBc/Hz | unmet: -96.2 dBc/Hz | typical | estimate | signoff_ci11 |
+| Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0 | every corner | extracted prescaler | signoff_ci11, signoff_ci11_prescaler |
+| Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | signoff_ci11 |
+| Prescaler miscounts at 5.3 GHz, 10 mismatch samples (added after the first release) | 0 | unmet: 1, in sample 10 | slow | extracted prescaler | signoff_ci11 |
+| Prescaler miscounts at 4.5 GHz, 10 mismatch samples (added after the first release) | 0 | 0 | fast | extracted prescaler | signoff_ci11 |
+| Greatest well forward bias | at most 400 mV | 326 mV | fast | extracted prescaler | signoff_ci11 |
+| Loop bandwidth after trim, worst of N = 32 and 31 | 1.5 to 2.5 MHz | 1.85 / 2.24 / 2.30 MHz | typical / slow / fast | model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes; then, on the model built once by Verilator, the calibration sweep (+-0.7 % of each rate in 15 steps) and a temperature ramp at each of its targets on the VCO's tables at the far temperature, which the bench measures too | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick, sweep_failures, temperature_lock_losses, temperature_headroom_mv | 264 to 354 s, of which 61 to 134 s for the far-temperature tables and 4 to 6 s for the sweep and ramps |
+| Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.2 / 58.5 deg | typical / slow / fast | model | signoff_ci11 |
+| Random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.951 ps (pump 0.684, VCO 0.658, filter 0.063, reference and divider 0.012 each) | typical | estimate | signoff_ci11 |
+| Reference spur, 10 mismatch samples, pump untrimmed | at most -40 dBc | -55.3 dBc worst, -60.7 dBc mean | slow | schematic | signoff_ci11 |
+| Lock from enable, calibration included | at most 50 us | 35.3 / 35.4 / 36.0 us | typical / slow / fast | model | signoff_ci11 |
+| Relock after a change of N, worst with stale codes | at most 50 us | 43.0 / 42.8 / 42.9 us | typical / slow / fast | model | signoff_ci11 |
+| Calibration sweep (added after the first release): targets over +-0.7 % of each rate in 15 steps that fail or lock without the drift's room | 0 | 0 at N = 32 and 31 | every corner | model | signoff_ci11 |
+| Hold over temperature (added after the first release): lock losses and cycles with vctrl outside 0.25 V to vdd - 0.25 V over -40 to 125 C after calibration | 0 | 0, smallest vctrl headroom 128.6 / 19.1 / 108.1 mV | typical / slow / fast | model | signoff_ci11 |
+| Total power in lock | at most 36 mW | 13.6 mW of transistors and 4.4 mW of logic | typical | schematic, routed logic | signoff_ci11 |
+| Model against the settling run, largest difference | at most 20 % of the step | 11.3 / 17.0 / 4.8 % | typical / slow / fast | model and schematic | signoff_ci11 |
+| Settling run, wander over the last 20 cycles | at most 5 ps | 3.31 / 1.45 / 1.49 ps | typical / slow / fast | schematic | signoff_ci11 |
+| Settling run, VCO frequency error | at most 100 ppm | 28.2 / 11.8 / 12.5 ppm | typical / slow / fast | schematic | signoff_ci11 |
+| Cycles run, periods that miss N = 32, and runs of the wrong sign | 0 | 0 | every corner | schematic | signoff_ci11 |
+| Logic bench failures, and outputs unknown after reset | 0 | 0 | one run, every corner's parameters | model | signoff_ci11 |
+| Logic routing and antenna violations | 0 | 0 | slow and fast in one run | routed logic | signoff_ci11 |
+| Logic setup slack, 5 % derate | at least 0 | 0.255 ns (1.703 ns at fast) | slow | routed logic | signoff_ci11 |
+| Logic hold slack, 5 % derate | at least 0 | 0.094 ns (0.303 ns at slow) | fast | routed logic | signoff_ci11 |
+| Stretch: bandwidth within 15 % after trim | 1.7 to 2.3 MHz | 1.85 to 2.30 MHz | every corner | model | signoff_ci11 |
+| Stretch: jitter | at most 1.2 ps | 0.951 ps | typical | estimate | signoff_ci11 |
 
-The clean-clone run of `.ci/run` in record signoff_ci10 (commit 51de6e7) ended SIGNOFF PASS on both configurations. `signoff run --release` on both configurations, in the same clone after it, ended SIGNOFF PASS too (records signoff_release, signoff_release_prescaler). Every row of the specification and every project row was met there, and the four planted faults were caught: a charge pump leg drawn with three fingers where four were asked (pump mismatch 5.9 %), the loop filter's zero resistor at half its length (bandwidth 1.23 MHz), a band search keeping the farther neighbour (23 failed checks of the logic bench) and the prescaler's two wells drawn as one n-well (LVS). The logic's power is the flow's report at typical with its default switching activity, and the bring-up's lock times are in `doc/bringup.md`.
+The clean-clone run of `.ci/run` in record signoff_ci11 (commit 36b8121) ended SIGNOFF OPEN on `signoff/laoclockgen.toml`: every row of the first release and every project row was met, and the four rows added after it that fail (third-rate high end, pushing, phase noise and the prescaler's mismatch at slow, 5.3 GHz) are on `signoff/pending`. `signoff/prescaler.toml` ended SIGNOFF PASS (record signoff_ci11_prescaler). The four planted faults were caught: a charge pump leg drawn with three fingers where four were asked, the loop filter's zero resistor at half its length, a band search keeping the farther neighbour and the prescaler's two wells drawn as one n-well (LVS). The first release ended SIGNOFF PASS on both configurations, also under `signoff run --release` (records signoff_ci10, signoff_release, signoff_release_prescaler). The logic's power is the flow's report at typical with its default switching activity; the slack of the count's crossing into clk_logic is reported apart, 1.645 ns at slow and 2.290 ns at fast. The bring-up's lock times are in `doc/bringup.md`.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench combines the VCO's impulse sensitivity from charge kicks with .noise at its bias points and of the pump at lock, shaped by the trimmed loop (`doc/noise.md`). The reference spur holds the detector, pump, bias and filter on transistors with each sample's mismatch at the lock point and at the whole loop's static phase error (`doc/spur.md`). Rows that stay unmet, and the plan's budgets that the design misses, stand in `signoff/pending` with their best figures. Inside the operating range but off the corners, the calibration sweep ends 7 of its 30 targets at ss, -40 C, 1.14 V and 2 at ss, -40 C, 1.26 V in cal_fail with the loop open (records sweep_ss_cold_low, sweep_ss_cold_high), and the model bench does not run at ff, -40 C, 1.26 V with high passives (record model_ff_wcs); both stand there too. `doc/verification.md` describes the clean-clone runs, the whole transistor loop, the trim and the prescaler before and after layout.
 
@@ -128,7 +133,7 @@ The prescaler is drawn by `layout/prescaler.py`, which places the kit's PCells (
 | Peak forward bias | 299 to 326 mV, and 290 to 346 mV over the crossings |
 | Highest frequency that keeps the modulus at slow | 6.1 GHz (20 periods off at 6.2 GHz) |
 
-The figures are from the extracted layout in records prescaler_slow_extracted_attempt3, prescaler_typical_extracted_attempt3, prescaler_fast_extracted_attempt3, prescaler_slow_extracted_top_attempt3 and the five crossing records named prescaler_*_extracted_attempt3, and the area and LVS from record signoff_ci10_prescaler. A rising mc reaches flip-flop 3 through mp3d, two inverters late, so that it cannot act at the clock edge that decides the modulus at the fast corner, and a falling mc acts through mp3a at once. The margins to the well rows are thin at the crossings: 201.8 mV conducting at ss with low passives and 346.3 mV peak at ss, -40 C, 1.26 V.
+The figures are from the extracted layout in records prescaler_slow_extracted_attempt3, prescaler_typical_extracted_attempt3, prescaler_fast_extracted_attempt3, prescaler_slow_extracted_top_attempt3 and the five crossing records named prescaler_*_extracted_attempt3, and the area and LVS from record signoff_ci11_prescaler. A rising mc reaches flip-flop 3 through mp3d, two inverters late, so that it cannot act at the clock edge that decides the modulus at the fast corner, and a falling mc acts through mp3a at once. The margins to the well rows are thin at the crossings: 201.8 mV conducting at ss with low passives and 346.3 mV peak at ss, -40 C, 1.26 V.
 
 ## Getting started
 
@@ -166,22 +171,22 @@ A run takes 36 to 42 CPU-minutes (records loop_typical, loop_slow, loop_fast), s
 
 | Bench | What it runs | Figures | CPU a corner |
 |---|---|---|---|
-| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 217 to 227 s |
-| prescaler | two psdrv, the extracted prescaler and the counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, modulus_errors, well_forward_mv, well bias while conducting and holding, driver and prescaler power | 31 to 46 s a run, 20 runs in all, and 9 more in `signoff/prescaler.toml` |
-| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 22 to 52 s a ratio |
-| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 24 to 27 s |
-| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 23 to 30 s a case, four cases |
+| vco | every band at nine control voltages through the loop filter, the settled oscillator 5 ns after its kick | fmin_ghz, fmax_ghz, overlap_pct, Kv of each band, start-up gain, ripple on vctrl | 200 to 208 s |
+| prescaler | two psdrv, the extracted prescaler and the counters at N = 31 from a sine at fin_ghz, 40 points an input period | miscounts, modulus_errors, well_forward_mv, well bias while conducting and holding, driver and prescaler power | 27 to 38 s a run, 40 runs in all (30 of them mismatch samples), and 9 more in `signoff/prescaler.toml` |
+| divider | the whole divider at N = 8 (through the toggle) and 31 at 5.3 GHz | count_error | 19 to 38 s a ratio |
+| outbuf | a tank-like sine into outbuf at 5 and 4.84 GHz, 50 fF a side | swing_mv, duty_pct | 24 to 25 s |
+| pump | bias, pump and filter, static, and a tap move | Icp, UP-DN mismatch, taps, tap settling | 16 to 22 s a case, four cases |
 | pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 60 to 62 s |
 | model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick | 195 to 200 s |
-| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 25 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 520 to 532 s |
-| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 734 to 867 s |
-| noise | the lock point and trim at N = 32, the VCO's sensitivity from 50 charge kicks in one transient, .noise of the VCO at 12 points of its cycle, of the pump at lock, of the filter and of the reference and clock-driver stages at their thresholds, shaped by the trimmed loop | jitter_ps by source, L(1 MHz), in-band level | 705 s, typical only |
-| spur | the lock point and Kv at N = 32 on the VCO, then refbuf, pfd, pump, bias and filter at zero net charge and at the whole loop's static phase error, each with the sample's mismatch | spur_dbc, V1 of each case, Kv | 116 to 173 s a sample, 10 samples at slow |
-| logic | the logic around the model on the typical, slow and fast parameter sets, three more cases on the typical set, and the reset test | failures, reset_unknowns | 76 s, one run |
-| flow | the stock OpenROAD flow on `rtl/` for ihp-sg13g2 from an empty folder, slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, power_mw, cells, area_um2 | 632 s, one run |
+| settling | transistor refbuf, pfd, pump, filter and bias for 140 reference cycles at a largest step of 25 ps, with the VCO and dividers as one phase integrated on a capacitor from the transistor VCO's table, then the model's response to the same first error | start_error_ps, wander_ps, vco_ppm, model_error_pct | 466 to 485 s |
+| cycles | every block on transistors: one open loop held at N times the reference, then a lead and a lag run of ten cycles closed 50 ps either side of it | count_error, wrong_sign, close_error_ps, power_mw, swing_mv | 612 to 739 s |
+| noise | the lock point and trim at N = 32, the VCO's sensitivity from 50 charge kicks in one transient, .noise of the VCO at 12 points of its cycle, of the pump at lock, of the filter and of the reference and clock-driver stages at their thresholds, shaped by the trimmed loop | jitter_ps by source, L(1 MHz), in-band level | 641 s, typical only |
+| spur | the lock point and Kv at N = 32 on the VCO, then refbuf, pfd, pump, bias and filter at zero net charge and at the whole loop's static phase error, each with the sample's mismatch | spur_dbc, V1 of each case, Kv | 106 to 164 s a sample, 10 samples at slow |
+| logic | the logic around the model on the typical, slow and fast parameter sets: start-up, trim and search cases, the cold crossing's VCO table at 0, +-100, 200 and 400 ppm, lock timeouts in manual and auto_relock mode on a band that cannot reach, a loss without auto_relock, RATE writes in the search and the trim, enable dropped in the trim, start written twice, lockwin hits on either edge, and the reset test | failures, listed_misses, listed_passes, reset_unknowns | 97 s, one run |
+| flow | the stock OpenROAD flow on `rtl/` for ihp-sg13g2 from an empty folder, slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, crossing_slack_ns, power_mw, cells, area_um2 | 619 s, one run |
 | loop | every block on transistors from a 200 ps phase step (`make loop`) | the settling figures and count_error | 36 to 42 CPU-minutes for 50 to 60 cycles, outside CI |
 
-The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci10. The whole `signoff run` of `signoff/laoclockgen.toml` took 155.8 CPU-minutes and its three faults 12.4 more (9.5 for the filter fault, 1.8 for the logic fault, 1.1 for the pump fault), and `signoff/prescaler.toml` 4.7 CPU-minutes with its fault, 172.9 in all against the 240 that CI on two cores allows. The run took 28.2 minutes on eight cores, and `time` gave 174.9 CPU-minutes of user and system time for the whole of `.ci/run`, the tests and the bring-up build included. The total moves by tens of minutes from one machine to another (`doc/verification.md`). The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
+The CPU figures are each bench's own cpu_s in the clean-clone run of record signoff_ci11. The whole `signoff run` of `signoff/laoclockgen.toml` took 155.8 CPU-minutes and its three faults 18.4 more (16.1 for the filter fault, 1.3 for the logic fault, 1.0 for the pump fault), and `signoff/prescaler.toml` 5.5 CPU-minutes with its fault, 179.7 in all against the 240 that CI on two cores allows. The run took 27.8 minutes on eight cores, and `time` gave 181.9 CPU-minutes of user and system time for the whole of `.ci/run`, the tests and the bring-up build included. The total moves by tens of minutes from one machine to another (`doc/verification.md`). The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, high R and C) and fast (ff, 1.26 V, -40 C, low R and C). `benches/crossings.toml` adds the crossings ss at -40 C with both supplies, ff at 125 C and 1.14 V, and each process corner with the other extreme of the passives. Every deck reads the corner's models and the cells as `signoff` hands them over.
 
 ## Documents
 
