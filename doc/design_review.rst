@@ -456,7 +456,13 @@ the integration views are built.
      - Every target that simulates the prescaler depends on
        ``prescaler-gds``.
      - Every README target run from a fresh clone by
-       ``benches/targets.py``, with its exit code recorded.
+       ``benches/targets.py``, with its exit code recorded (records
+       readme_targets_17 and readme_targets_17_noise_plot). Each exits 0 or
+       is stopped once its ``signoff sim`` has started, the GDS built where
+       it simulates the prescaler, except ``make vco-plot``, which stops on
+       the pushing row not built yet and is listed in ``signoff/pending``
+       (readme_target_vco_plot). ``make noise-plot`` failed in the first of
+       those runs and now runs the budget first.
    * - 47
      - The datasheet says every row is met and leaves out the limits inside
        the operating range.

@@ -155,6 +155,8 @@ Fix: the oscillator became a phase integrator, and the model takes Q0, E and tau
 
 **CI failed on the commit that shared the post scripts' main().** Two clean-clone runs of .ci/run before it ended SIGNOFF OPEN with every built row met; the CI run of that commit ended SIGNOFF FAIL with the spec check failed, after 2229 s. Only the last lines of its output were kept, and they do not name the row. Looked at since: the post scripts on the waves of the earlier clean-clone run (same figures), the memory log (no process was killed), and the benches' time-outs against the earlier run's durations (cycles 32 minutes of 40, settling 28 of 40). Found on the way: the command benches start several ngspice runs in one folder, and each rewrote .spiceinit in place before starting, so a run starting just then could read it empty, without the kit's models, and fail. 1200 runs started four at a time did not show it, so it is not known to be the cause. Fix: .spiceinit is left alone when it already holds the same lines, and is otherwise written beside it and swapped in whole; the settling and cycles runs get 60 minutes.
 
+**make noise-plot stopped on a fresh clone.** It plotted the last `make budget` run and had no rule to make one, so from a fresh clone it failed at once (record readme_targets_17). Fix: the noise bench's output is a file target that runs `make budget`, and `make noise-plot` depends on it (record readme_targets_17_noise_plot).
+
 ## Bring-up
 
 **The bring-up program kept running the old C code.** After a change to `sw/bringup.c`, make compiled a new object and ran Verilator again, but the program printed the old lines. Verilator's generated makefile links an object given on its command line without listing it as a prerequisite, so it saw the program as up to date. Fix: the bring-up target removes the program before it calls Verilator, which then relinks it from objects that are still current.
