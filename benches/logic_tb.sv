@@ -572,10 +572,21 @@ module logic_tb;
     if (!found) $display("logic_tb: the %s was not reached", step);
   endtask
 
+  // Lock after a write, its time printed and the state 2 us later; WHAT names the write
+  task automatic lock_after(input string what);
+    bit locked;
+    real took;
+    wait_lock(150.0, locked, took);
+    if (locked) begin
+      $display("lock_us = %0.3f", took);
+      wait_us(2.0);
+    end else $display("logic_tb: no lock within %0.1f us of %s", took, what);
+    print_state();
+  endtask
+
   // RATE written during a calibration step
   task automatic rate_during();
-    bit locked, found;
-    real took;
+    bit found;
     string step;
     if (!$value$plusargs("step=%s", step)) $fatal(1, "logic_tb: rate_during needs +step");
     reset_logic();
@@ -584,18 +595,12 @@ module logic_tb;
     reach_step(step, found);
     if (!found) return;
     write_register(RATE, 1);
-    wait_lock(150.0, locked, took);
-    if (locked) begin
-      $display("lock_us = %0.3f", took);
-      wait_us(2.0);
-    end else $display("logic_tb: no lock within %0.1f us of the RATE write", took);
-    print_state();
+    lock_after("the RATE write");
   endtask
 
   // Enable dropped during the trim, then a new start
   task automatic enable_drop();
     bit locked, found, busy_seen, calibrated, loss_held;
-    real took;
     int status;
     reset_logic();
     write_register(CTRL, ENABLE | START);
@@ -610,29 +615,18 @@ module logic_tb;
     watch_quiet(10.0, locked, busy_seen, calibrated, loss_held);
     $display("stopped_activity = %0d", locked || busy_seen || calibrated || dut.en !== 1'b0);
     write_register(CTRL, ENABLE | START);
-    wait_lock(150.0, locked, took);
-    if (locked) begin
-      $display("lock_us = %0.3f", took);
-      wait_us(2.0);
-    end else $display("logic_tb: no lock within %0.1f us of the new start", took);
-    print_state();
+    lock_after("the new start");
   endtask
 
   // start written again during the search
   task automatic start_twice();
-    bit locked, found;
-    real took;
+    bit found;
     reset_logic();
     write_register(CTRL, ENABLE | START);
     reach_step("search", found);
     if (!found) return;
     write_register(CTRL, ENABLE | START);
-    wait_lock(150.0, locked, took);
-    if (locked) begin
-      $display("lock_us = %0.3f", took);
-      wait_us(2.0);
-    end else $display("logic_tb: no lock within %0.1f us of the second start", took);
-    print_state();
+    lock_after("the second start");
   endtask
 
   initial begin

@@ -526,7 +526,7 @@ module laoclockgen_sequencer (
           NEAR_FAST:
             if (measured) begin
               margin_fast <= margin;
-              state         <= CHOOSE;
+              state       <= CHOOSE;
             end
 
           // Band and trim failures set cal_fail at once, since a retry would measure the same
