@@ -8,7 +8,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `
 
 ```
              +--------+ ref  +-----+ up,dn  +------------+  vctrl  +-----+  tank  +------+
-ref_in ----->| refbuf |----->| pfd | refbuf and pfd, gating and lock window | overlap, gated_pulses, lockwin | 54 to 56 s |
+ref_in ----->| refbuf |----->| pfd |------->| chargepump |----+--->| vco |<======>| coil |
              +--------+      +-----+        +------------+    |    +-----+        +------+
                  |              ^  | lockwin      ^ c0..c3 +------------+ |
             clk_logic           |  |              |        | loopfilter | +---> outbuf ---> clk_p, clk_n
@@ -44,7 +44,7 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 | Prescaler miscounts at 5.3 GHz, 10 mismatch samples (added after the first release) | 0 | unmet: 1, in sample 10 | slow | extracted prescaler | signoff_ci11 |
 | Prescaler miscounts at 4.5 GHz, 10 mismatch samples (added after the first release) | 0 | 0 | fast | extracted prescaler | signoff_ci11 |
 | Greatest well forward bias | at most 400 mV | 326 mV | fast | extracted prescaler | signoff_ci11 |
-| Loop bandwidth after trim, worst of N = 32 and 31 | 1.5 to 2.5 MHz | 1.85 / 2.24 / 2.30 MHz | typical / slow / fast | model | every block measured at the corner, the pump's charge under pulses included, then the model: cold start at N = 32 and 31, change of N both ways with stored and stale codes; then, on the model built once by Verilator, the calibration sweep (+-0.7 % of each rate in 15 steps) and a temperature ramp at each of its targets on the VCO's tables at the far temperature, which the bench measures too | lock_us, relock_us, bw_mhz, pm_deg, trimmed codes, the code before the clip over every band the search can pick, sweep_failures, temperature_lock_losses, temperature_headroom_mv | 264 to 354 s, of which 61 to 134 s for the far-temperature tables and 4 to 6 s for the sweep and ramps |
+| Loop bandwidth after trim, worst of N = 32 and 31 | 1.5 to 2.5 MHz | 1.85 / 2.24 / 2.30 MHz | typical / slow / fast | model | signoff_ci11 |
 | Phase margin after trim, lowest of N = 32 and 31 | at least 55 deg | 60.3 / 59.2 / 58.5 deg | typical / slow / fast | model | signoff_ci11 |
 | Random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.951 ps (pump 0.684, VCO 0.658, filter 0.063, reference and divider 0.012 each) | typical | estimate | signoff_ci11 |
 | Reference spur, 10 mismatch samples, pump untrimmed | at most -40 dBc | -55.3 dBc worst, -60.7 dBc mean | slow | schematic | signoff_ci11 |
