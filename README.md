@@ -50,7 +50,8 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 | Reference spur, 10 mismatch samples, pump untrimmed | at most -40 dBc | -55.3 dBc worst, -60.7 dBc mean | slow | schematic | signoff_ci11 |
 | Lock from enable, calibration included | at most 50 us | 35.3 / 35.4 / 36.0 us | typical / slow / fast | model | signoff_ci11 |
 | Relock after a change of N, worst with stale codes | at most 50 us | 43.0 / 42.8 / 42.9 us | typical / slow / fast | model | signoff_ci11 |
-| Calibration sweep (added after the first release): targets over +-0.7 % of each rate in 15 steps that fail or lock without the drift's room | 0 | 0 at N = 32 and 31 | every corner | model | signoff_ci11 |
+| Calibration sweep (added after the first release): targets over +-0.7 % of each rate in 15 steps that fail or lock without the drift's room | 0 | 0 at N = 32 and 31, over the 15 steps alone (the row's refinement at each band switch, lock time and assertions are not built yet) | every corner | model | signoff_ci11 |
+| Assertions of the model in the cold starts and changes of rate (added after the first release) | 0 | 0 | every corner | model | signoff_ci12 |
 | Hold over temperature (added after the first release): lock losses and cycles with vctrl outside 0.25 V to vdd - 0.25 V over -40 to 125 C after calibration | 0 | 0, smallest vctrl headroom 128.6 / 19.1 / 108.1 mV | typical / slow / fast | model | signoff_ci11 |
 | Total power in lock | at most 36 mW | 13.6 mW of transistors and 4.4 mW of logic | typical | schematic, routed logic | signoff_ci11 |
 | Model against the settling run, largest difference | at most 20 % of the step | 11.3 / 17.0 / 4.8 % | typical / slow / fast | model and schematic | signoff_ci11 |
