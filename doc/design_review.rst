@@ -636,3 +636,23 @@ findings of the review, but each changes what the plan assumed.
      - minor
      - Bulk at vctrl in the schematic; the isolation goes into the layout.
      - vco bench, Kv at the hi tap of every band.
+
+Found in the documents
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - F
+     - README and datasheet implied lock over any supply move after
+       calibration, a power-down by enable, and the lock times with the
+       long windows.
+     - moderate
+     - Each document states the limit.
+     - ``signoff/pending`` (drift_after_calibration).

@@ -69,8 +69,15 @@ PORTS = {
 # The analog top names the logic clock without its underscore
 ANALOG_NAMES = {"clklogic": "clk_logic"}
 
+# The lock times of the results hold with the short windows only
+LONG_WINDOWS = ("The lock times in the results hold with WINDOWS at its reset value 0. The long windows lengthen "
+                "the search and the trim, and with both set, lock from enable and a relock at a rate not yet "
+                "calibrated take longer than the specification's 50 us.")
+
 FIELDS = {
-    "enable": "Powers the bias and the VCO and allows a start. Clearing it stops everything.",
+    "enable": "Powers the bias and the VCO and allows a start. Clearing it opens the loop and stops the bias and "
+              "the VCO. It is not a power-down: the prescaler, its two drivers and the counters keep drawing supply "
+              "current.",
     "start": "A write of 1 starts the sequence (band search, trim, lock).",
     "auto_relock": "A loss of lock restarts the sequence.",
     "manual": "A start closes the loop on band_manual and pump_manual, without search or trim.",
@@ -85,8 +92,8 @@ FIELDS = {
     "band": "Band in use.",
     "pump_manual": "Pump code for a manual start.",
     "code": "Pump code in use.",
-    "band_long": "Band search windows of 512 reference cycles (256 when clear).",
-    "trim_long": "Trim windows of 2048 reference cycles (1024 when clear).",
+    "band_long": "Band search windows of 512 reference cycles (256 when clear). " + LONG_WINDOWS,
+    "trim_long": "Trim windows of 2048 reference cycles (1024 when clear). " + LONG_WINDOWS,
     "kvcount_lo": "Count difference of the last trim, low byte.",
     "kvcount_hi": "Count difference of the last trim, high byte.",
 }
@@ -112,6 +119,11 @@ PLOTS = (
     ("phase_noise.png", "Phase noise by source (estimate)"),
     ("prescaler_layout.png", "Prescaler layout"),
 )
+
+# Calibration holds the band and the pump code, so the supply it ran at matters
+SUPPLY_MOVE = ("Lock holds only near the supply at which calibration ran, because the VCO pushes by about "
+               "-0.92 GHz/V (record drift): a supply move after calibration can lose lock, and at typical a rise "
+               "from 1.2 V to 1.26 V does. Write start again after a supply change, or set auto_relock.")
 
 PASSIVES = {"typ": "typical", "wcs": "worst case (high R, high C)", "bcs": "best case (low R, low C)"}
 
@@ -694,6 +706,8 @@ def render(root, runs):
         "Every row below is judged at these corners unless it names fewer.",
         "",
         *corner_lines(record.get("corners", [])),
+        "",
+        SUPPLY_MOVE,
         "",
         "## Ports",
         "",

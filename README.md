@@ -1,6 +1,6 @@
 # laoclockgen
 
-laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Its first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is applied only while the PMOS conduct: each well's rppd divider has an NMOS foot switch driven by the complement of the clock, and an always-on PMOS over its upper resistor deepens the bias at slow and eases it at fast, so the wells sit 0.2 to 0.35 V below vdd while clk is low and within 30 mV of vdd while it is high.
+laoclockgen is an integer-N LC clock synthesizer IP for the transmit side of a 10 Gb/s serial link on IHP SG13G2. From a 156.25 MHz reference it makes the 5.000 GHz (N = 32) or 4.84375 GHz (N = 31) half-rate clock of the serializer, from one 1.2 V supply (+-5 %) over -40 to 125 C. Lock holds only near the supply at which calibration ran, because the VCO pushes by about -0.92 GHz/V (record drift): a supply move after calibration can lose lock, and at typical a rise from 1.2 V to 1.26 V does. Write start again after a supply change, or set auto_relock. The first divider is a 4/5 prescaler of ratioed-latch pseudo-NMOS flip-flops whose PMOS wells get forward body bias from clocked bias pairs, never above 0.4 V. The bias is applied only while the PMOS conduct: each well's rppd divider has an NMOS foot switch driven by the complement of the clock, and an always-on PMOS over its upper resistor deepens the bias at slow and eases it at fast, so the wells sit 0.2 to 0.35 V below vdd while clk is low and within 30 mV of vdd while it is high.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `blocks/`. A SystemVerilog controller in `rtl/` searches the VCO band, trims the pump current to the measured VCO gain and watches lock, and it goes through the kit's stock OpenROAD flow with `flow/`. A real-number SystemVerilog model in `model/` runs that controller unchanged around the blocks, with parameters measured from the transistor blocks at each corner in the same run. The prescaler is drawn from the kit's device generators by `layout/prescaler.py`, and every bench that holds it simulates its extracted netlist. The C bring-up code in `sw/` drives the register port, and `doc/datasheet.md` gives every row at every corner.
 
@@ -37,7 +37,7 @@ Each figure names the record under `runs/` that holds it and its source: the sch
 | Highest VCO frequency | at least 5.04 GHz | 5.411 GHz (worst 5.129 GHz at fast) | typical | schematic | signoff_ci11 |
 | Highest VCO frequency for the third rate (added after the first release) | at least 5.20 GHz | unmet: 5.129 GHz at fast (5.411 at typical, 5.660 at slow) | fast | schematic | signoff_ci11 |
 | Band overlap, smallest transition | at least 30 % | 80.1 % (worst 45.7 % at slow) | typical | schematic | signoff_ci11 |
-| VCO pushing (added after the first release) | at most 150 MHz/V | not built: the vco bench prints no figure yet | every corner | schematic | signoff_ci11 |
+| VCO pushing (added after the first release) | at most 150 MHz/V | unmet: about -0.92 GHz/V | every corner | schematic | drift |
 | VCO phase noise at 1 MHz (added after the first release) | at most -110 dBc/Hz | unmet: -96.2 dBc/Hz | typical | estimate | signoff_ci11 |
 | Prescaler miscounts, 4.5 to 5.3 GHz | 0 | 0 | every corner | extracted prescaler | signoff_ci11, signoff_ci11_prescaler |
 | Prescaler miscounts at 5.3 GHz, 10 mismatch samples | 0 | 0 | typical | extracted prescaler | signoff_ci11 |
@@ -73,7 +73,7 @@ The random jitter is an estimate: ngspice has no periodic noise analysis and its
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.2 V +-5 % |
+| vdd, vss | supply | 1.2 V +-5 %. Lock holds only near the supply at which calibration ran, because the VCO pushes by about -0.92 GHz/V (record drift): a supply move after calibration can lose lock, and at typical a rise from 1.2 V to 1.26 V does. Write start again after a supply change, or set auto_relock. |
 | ref_in | input | 156.25 MHz CMOS reference |
 | clk_p, clk_n | output | CML clock to the serializer, 50 fF a side |
 | clk_logic | output | 78.125 MHz logic clock (ref_in halved), to which the register port is synchronous |
@@ -113,7 +113,7 @@ Set enable and write start. The logic then runs the steps below, and lock rises 
 
 The neighbour compare judges reach, not distance at mid, because a band's tuning curve can end short of the target. The search ends on band B, the slowest band whose count at mid is at or above the target, and both B and B + 1 were counted at mid on the way. B + 1 is then counted at the hi tap and B at the lo tap. The reach of each band past its tap is taken as a share of its count difference from mid to that tap (10/32 above the hi tap and 24/32 below the lo tap, from the tuning curves of records model_typical, model_slow, model_fast and model_ss_cold_low_extracted), and its margin is that reach past the target less a room for the temperature drift (12 MHz above the lock point and 22 MHz below it, from the VCO's tables at the far temperatures). The faster band B is kept only where its margin is at least twice the slower one's, because its count error is twice as large. After the trim the kept band's reach is checked again on the trim's own counts.
 
-The whole sequence takes 35.3, 35.4 and 36.0 us at typical, slow and fast in the model, the later of N = 32 and 31 (records model_typical, model_slow, model_fast). K is 491 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.01 MHz at typical from the measured pump under pulses, filter and Kv. The typical lock point trims to code 6, so Kv can move 30 % either way before the code clips. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in about 2 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, 43.0, 42.8 and 42.9 us in the same records.
+The whole sequence takes 35.3, 35.4 and 36.0 us at typical, slow and fast in the model, the later of N = 32 and 31 (records model_typical, model_slow, model_fast). K is 491 for N = 32 and a 1024-cycle window, scaled by N/32 and by the window, and sets 2.01 MHz at typical from the measured pump under pulses, filter and Kv. The typical lock point trims to code 6, so Kv can move 30 % either way before the code clips. Band and code are kept for each rate. A write to RATE while enabled presets the stored band and code of the new rate and keeps the loop closed, which relocks in about 2 us. A rate never calibrated is calibrated first, and stale codes cost the 8 us timeout and a whole sequence, 43.0, 42.8 and 42.9 us in the same records. These times hold with WINDOWS at its reset value 0. The long windows lengthen the search and the trim, and with both set, lock from enable and a relock at a rate not yet calibrated take longer than the specification's 50 us.
 
 cal_fail is set, with the loop open and vctrl held at the mid tap, when neither neighbour reaches the target with the drift's room (at the compare, or at the reach check after the trim), when the trim code clips, when the second attempt does not lock, when a manual start does not lock within 8 us, and at the third loss with auto_relock set. A loss of lock is four lock-window hits in 64 reference cycles, or a 256-cycle window of divhalf more than one count from 128. With auto_relock set, a loss restarts the sequence, at most twice. Without it, lock stays low and loss_of_lock stays set until the next start.
 
