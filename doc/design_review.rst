@@ -467,9 +467,10 @@ the integration views are built.
      - The datasheet says every row is met and leaves out the limits inside
        the operating range.
      - serious
-     - Open. A limitations section from ``signoff/pending`` and labels from
-       the records.
-     - ``signoff/pending`` (datasheet_limitations).
+     - The datasheet lists the rows of ``signoff/pending`` under the
+       project's own keys. Labels from the records are still open.
+     - Datasheet tests of that section; ``signoff/pending``
+       (datasheet_limitations).
    * - 48
      - No view carries the IP's ports.
      - serious

@@ -244,6 +244,23 @@ def load_runs(root):
 
 # Rows
 
+def own_pending(root):
+    """[(key, reason)] of the rows of signoff/pending under the project's own keys, those without a colon."""
+    path = Path(root) / "signoff" / "pending"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}, line {line_number}: {key} has no reason")
+        if ":" not in key:
+            rows.append((key, reason.strip()))
+    return rows
+
+
 def source(row):
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:
@@ -769,6 +786,15 @@ def render(root, runs):
                 lines.append(f"- `{row['name']}`, stretch row, {row_status(row)}: {detail}")
             else:
                 lines.append(f"- `{row['name']}`, unmet and not on signoff/pending: {row.get('text', '')}")
+        lines.append("")
+
+    own = own_pending(root)
+    if own:
+        lines += ["### Limitations and parts not built yet", "",
+                  "Each item stands in signoff/pending under a key of the project's own: a limit found inside the "
+                  "operating range or beside a row, a budget of the plan that the design misses, or a part that is "
+                  "not built yet.", ""]
+        lines += [f"- `{key}`: {reason}" for key, reason in own]
         lines.append("")
 
     layout = prescaler["record"].get("checks", {})

@@ -211,3 +211,30 @@ def test_power_keeps_to_the_corner_and_the_division_range():
     assert datasheet.power_cell(printed, "prescaler", "prescaler_power_mw", "slow") == "0.7"
     assert datasheet.power_cell(printed, "pump", "power_mw", "fast") == datasheet.NOT_MEASURED
     assert datasheet.power_cell(printed, "flow", "power_mw", "typical") == datasheet.NOT_MEASURED
+
+
+def test_limitations_list_the_project_rows_of_the_pending_list(tmp_path):
+    print("limitations section from the tree's signoff/pending")
+    text = generate(project(tmp_path))
+    section = text.split("### Limitations and parts not built yet", 1)[1].split("###", 1)[0]
+    assert "- `supply_move`: a supply move of 60 mV after calibration loses lock at typical" in section
+    assert "- `vco_power`: 6.66 mW at typical against the plan's 5.0 mW" in section
+    assert section.index("supply_move") < section.index("vco_power")
+    assert "jitter" not in section
+
+
+def test_missing_pending_list_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "signoff" / "pending").unlink()
+    with pytest.raises(SystemExit) as failure:
+        generate(root)
+    assert "pending is missing" in str(failure.value)
+
+
+def test_pending_row_without_a_reason_fails(tmp_path):
+    root = project(tmp_path)
+    with (root / "signoff" / "pending").open("a") as pending:
+        pending.write("tap_settle\n")
+    with pytest.raises(SystemExit) as failure:
+        generate(root)
+    assert "tap_settle has no reason" in str(failure.value)
